@@ -1,0 +1,3 @@
+# Kit set-up, then our own cells
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]/cells
