@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Czarnul cross-coupled MOS resistor, 5 R0 per side} -220 -220 0 0 0.4 0.4 {}
-T {W/L 0.064 gives 5 R0 = 362 kohm at VC1 - VC2 = 0.32 V;
-L keeps w0 L^2 / (mu Vov2) near 0.02} -220 120 0 0 0.25 0.25 {}
+T {W = 1.085 um rather than 1 um makes up the narrow-channel loss, so 5 R0 lands within 0.2%;
+L = 15.6 um keeps the channel RC negligible, W L = 17 um^2} -220 120 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -120 0 0 {name=p1 lab=ap}
 C {iopin.sym} -200 -90 0 0 {name=p2 lab=an}
 C {iopin.sym} -200 -60 0 0 {name=p3 lab=bp}
@@ -14,22 +14,22 @@ C {iopin.sym} -200 -30 0 0 {name=p4 lab=bn}
 C {iopin.sym} -200 0 0 0 {name=p5 lab=vc1}
 C {iopin.sym} -200 30 0 0 {name=p6 lab=vc2}
 C {iopin.sym} -200 60 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=M1 l=15.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=M1 l=15.6u w=1.085u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=ap}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=vc1}
 C {lab_pin.sym} 120 30 0 1 {name=l3 lab=bp}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M2 l=15.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M2 l=15.6u w=1.085u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=an}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vc1}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=bn}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=M3 l=15.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=M3 l=15.6u w=1.085u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l9 lab=ap}
 C {lab_pin.sym} 480 0 0 0 {name=l10 lab=vc2}
 C {lab_pin.sym} 520 30 0 1 {name=l11 lab=bn}
 C {lab_pin.sym} 520 0 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=M4 l=15.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=M4 l=15.6u w=1.085u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l13 lab=an}
 C {lab_pin.sym} 680 0 0 0 {name=l14 lab=vc2}
 C {lab_pin.sym} 720 30 0 1 {name=l15 lab=bp}

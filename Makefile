@@ -1,0 +1,45 @@
+# RISBI build and simulation targets
+
+CELLS := ota mrc_r1 mrc_r5 mrc_r10 mrc_r20 resonator bias dac vbuf pdctl
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CORNER ?= tt_3v3_27
+export PDK := ihp-sg13g2
+
+.PHONY: all netlist venv tt trim test signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits 10 on an unconnected pin or net, which stops the build here.
+build/netlist/%.spice: cells/%.sch xschemrc | build/netlist
+	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o build/netlist $<
+
+build/netlist/resonator.spice: cells/ota.sch cells/ota.sym cells/mrc_r1.sch cells/mrc_r1.sym
+
+build/netlist:
+	mkdir -p $@ $(HOME)/.xschem
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet numpy scipy pytest
+	touch $@
+
+tt: netlist venv
+	$(PYTHON) benches/wake.py --report
+
+trim: netlist venv
+	signoff sim signoff/risbi.toml trim --corner $(CORNER)
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist venv
+	signoff run signoff/risbi.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,99 @@
+* bias: start-up from en and from a supply ramp, reset delay, power-down current
+
+* copy a: steady supply, en steps up at 5 us
+vdda vdda 0 {vdd}
+vsa vdda vca 0
+vena enas 0 pwl(0 0 5u 0 5.1u {vdd})
+rena enas ena 1k
+xba vca 0 ena enba pba vcma vc2a bias
+xpa vca 0 ena pba enba rsta pdctl
+
+* copy b: supply ramps from 0 in 10 us, en tied high
+vddb vddb 0 pwl(0 0 10u {vdd})
+renb vddb enb_in 1k
+xbb vddb 0 enb_in enbb pbb vcmb vc2b bias
+xpb vddb 0 enb_in pbb enbb rstb_b pdctl
+
+* copy c: en held low
+vddc vddc 0 {vdd}
+vsc vddc vcc 0
+renc enc 0 1k
+xbc vcc 0 enc enbc pbc vcmc vc2c bias
+xpc vcc 0 enc pbc enbc rstc pdctl
+
+* loads, the same on every copy
+.subckt biasload vdd pbias vcm vc2 enb rstb
+* core current, seen through a unit mirror into a diode
+xmir imir pbias vdd vdd sg13_hv_pmos w=4u l=2u ng=1
+xdio dio dio 0 0 sg13_hv_nmos w=4u l=5u ng=1
+vmir imir dio 0
+* about 60 unit mirrors elsewhere on pbias
+xgate vdd pbias vdd vdd sg13_hv_pmos w=240u l=2u ng=1
+* the DAC string returns about 4 uA into vc2
+xstr vc2 pbias vdd vdd sg13_hv_pmos w=3.2u l=2u ng=1
+cvcm vcm 0 1p
+cvc2 vc2 0 2p
+cenb enb 0 0.5p
+crst rstb 0 1p
+.ends biasload
+xla vdda pba vcma vc2a enba rsta biasload
+xlb vddb pbb vcmb vc2b enbb rstb_b biasload
+xlc vddc pbc vcmc vc2c enbc rstc biasload
+
+* Vov2 as the MRC devices gated at vc2 see it: a triode device with its source at vcm and 10 mV
+* across it, gated at vc2 and at vc2 - 0.1 V. The conductance over its slope is the overdrive.
+esr sr 0 vcma 0 1
+vdr dr sr 0.01
+eg1 g1 0 vc2a 0 1
+vg2 g1 g2 0.1
+vt1 dr d1 0
+vt2 dr d2 0
+xt1 d1 g1 sr 0 sg13_hv_nmos w=18u l=6.25u ng=1
+xt2 d2 g2 sr 0 sg13_hv_nmos w=18u l=6.25u ng=1
+
+.control
+save vdda vddb ena enb_in rsta vcma vc2a vsa#branch vt1#branch vt2#branch vsc#branch v.xla.vmir#branch v.xlb.vmir#branch
+tran 20n 100u 0 50n
+
+* final current and the last time outside the 2% band; a core that never starts counts the whole window
+meas tran ia avg v.xla.vmir#branch from=90u to=100u
+meas tran ib avg v.xlb.vmir#branch from=90u to=100u
+let outa = abs(v.xla.vmir#branch / ia - 1) gt 0.02
+let outb = abs(v.xlb.vmir#branch / ib - 1) gt 0.02
+let start_en_us = 1e6 * (vecmax(time * outa) - 5u)
+let start_ramp_us = 1e6 * vecmax(time * outb)
+if ia < 0.5u
+  let start_en_us = 95
+end
+if ib < 0.5u
+  let start_ramp_us = 100
+end
+let startup_us = start_en_us
+if start_ramp_us > start_en_us
+  let startup_us = start_ramp_us
+end
+let ibias_ua = 1e6 * ia
+
+meas tran vcm_v avg v(vcma) from=90u to=100u
+meas tran vc2_v avg v(vc2a) from=90u to=100u
+meas tran g1 avg vt1#branch from=90u to=100u
+meas tran g2 avg vt2#branch from=90u to=100u
+let vov2_v = 0.1 * g1 / (g1 - g2)
+
+let ena_n = v(ena) / v(vdda)
+meas tran ten when ena_n = 0.5 rise=1
+let rst_n = v(rsta) / v(vdda)
+let rst_delay_us = 95
+if vecmax(rst_n) > 0.6
+  meas tran trst when rst_n = 0.5 rise=1
+  let rst_delay_us = 1e6 * (trst - ten)
+end
+
+meas tran ioff avg vsc#branch from=60u to=100u
+let idd_off_na = 1e9 * ioff
+meas tran ion avg vsa#branch from=90u to=100u
+let idd_on_ua = 1e6 * ion
+
+print startup_us start_en_us start_ramp_us ibias_ua vcm_v vc2_v vov2_v rst_delay_us idd_off_na idd_on_ua
+.endc
+.end

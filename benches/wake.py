@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""Wake bench: code search, then the whole filter from enable with the tone already on."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from risbi import measure, raw, spice, testbench  # noqa: E402
+from risbi.testbench import TONE_HZ, TONE_VPP, figure  # noqa: E402
+
+ENABLE_S = 20e-6
+RECORD_S = 1e-3
+STEP_S = 100e-9
+WINDOW_PERIODS = 10
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--report", action="store_true", help="also print the AC figures of the chosen code")
+    options = parser.parse_args()
+    folder = testbench.run_folder("wake")
+
+    chosen = testbench.search(folder)
+    stop = ENABLE_S + RECORD_S
+    text = testbench.deck(f"RISBI wake-up at code {chosen.code}", [
+        *testbench.harness(chosen.code, enable_at=ENABLE_S, tone=True),
+        ".save v(outp) v(outn) v(en) i(vsup)",
+        f".tran {STEP_S:g} {stop:g} 0 {STEP_S:g}",
+    ])
+    _, path = spice.run(text, folder, "wake", minutes=40)
+    record = raw.read(path, "transient")
+    time = record.scale.real
+    output = (record["v(outp)"] - record["v(outn)"]).real
+
+    # settled window: the last whole periods of the record
+    window_start = stop - WINDOW_PERIODS / TONE_HZ
+    settled = measure.tone(time, output, TONE_HZ, window_start, stop)
+    wake = measure.settling_time(time, output, TONE_HZ, ENABLE_S)
+    thd = measure.thd_dbc(time, output, TONE_HZ, window_start, stop)
+    idd = measure.average(time, -record["i(vsup)"].real, window_start, stop)
+
+    figure("code", chosen.code)
+    figure("wake_us", wake * 1e6)
+    figure("tone_gain_db", measure.gain_db(settled.amplitude, TONE_VPP / 2))
+    figure("thd_dbc", thd)
+    figure("idd_ua", idd * 1e6)
+    if options.report:
+        print(f"typical corner, code {chosen.code}: f0 {chosen.shape.f0_hz / 1e3:.2f} kHz, "
+              f"bandwidth {chosen.shape.bw_hz / 1e3:.2f} kHz, peak gain {chosen.shape.peak_gain_db:.2f} dB, "
+              f"wake-up {wake * 1e6:.0f} us (schematic, run in {folder})")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+"""Measurement and simulation helpers for the RISBI benches."""

@@ -1,0 +1,129 @@
+"""Testbench around the whole filter, shared by the command benches."""
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "risbi.spice"
+
+TONE_HZ = 100e3
+TONE_VPP = 0.3
+SOURCE_OHM = 1e3
+CODE_OHM = 10e3
+LOAD_F = 1e-12
+CM_OFFSET_V = 0.05
+EDGE_S = 100e-9
+
+
+def code_bits(code):
+    if not 0 <= code <= 63:
+        raise ValueError(f"tune code {code} is outside 0 to 63")
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+def harness(code, enable_at=None, tone=False, ac=False):
+    """Supply, pins and loads around xdut. en is high from the start unless enable_at is given."""
+    lines = [f".include \"{TOP}\"", "vsup vdd 0 {vdd}"]
+
+    # tune code, static, through the pin's source resistance
+    for bit, level in enumerate(code_bits(code)):
+        lines.append(f".param code{bit}={level}")
+        lines.append(f"vcode{bit} code{bit}s 0 {{code{bit}*vdd}}")
+        lines.append(f"rcode{bit} code{bit}s code{bit} {CODE_OHM:g}")
+
+    # enable with a real edge
+    if enable_at is None:
+        lines.append("ven ens 0 {vdd}")
+    else:
+        lines.append(f"ven ens 0 pwl(0 0 {enable_at:g} 0 {enable_at + EDGE_S:g} {{vdd}})")
+    lines.append("ren ens en 1k")
+
+    # input at vcm + 50 mV, taken from the vcm pin, through the source resistance
+    lines.append(f"ecm incm 0 vcm 0 1")
+    lines.append(f"voff incmo incm {CM_OFFSET_V:g}")
+    amplitude = TONE_VPP / 4
+    sine = f" sin(0 {amplitude:g} {TONE_HZ:g})" if tone else ""
+    sine_n = f" sin(0 {-amplitude:g} {TONE_HZ:g})" if tone else ""
+    ac_p = " ac 0.5" if ac else ""
+    ac_n = " ac 0.5 180" if ac else ""
+    lines.append(f"vinp inps incmo dc 0{ac_p}{sine}")
+    lines.append(f"vinn inns incmo dc 0{ac_n}{sine_n}")
+    lines.append(f"rsp inps inp {SOURCE_OHM:g}")
+    lines.append(f"rsn inns inn {SOURCE_OHM:g}")
+
+    # next stage's load
+    lines.append(f"clp outp 0 {LOAD_F:g}")
+    lines.append(f"cln outn 0 {LOAD_F:g}")
+    lines.append("xdut vdd 0 en code0 code1 code2 code3 code4 code5 inp inn outp outn vcm risbi")
+    return lines
+
+
+def code_params(code):
+    return " ".join(f"code{bit}={level}" for bit, level in enumerate(code_bits(code)))
+
+
+def run_folder(name):
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / name)
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+# Runs of the whole filter
+
+CELLS = ["ota", "mrc_r1", "mrc_r5", "mrc_r10", "mrc_r20", "resonator", "bias", "dac", "vbuf", "pdctl"]
+SAVED = "v(outp) v(outn) v(inps) v(inns) v(vcm) v(xdut.vc1) v(xdut.vc2) i(vsup)"
+DEAD_BIAS_A = 50e-6
+
+
+def netlists():
+    return [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS]
+
+
+def deck(title, body):
+    from . import spice
+    return "\n".join([f"* {title}", spice.header(netlists()), *body, ".end"])
+
+
+@dataclass(frozen=True)
+class Response:
+    code: int
+    shape: object
+    idd_a: float
+    vc1_v: float
+    vc2_v: float
+    vcm_v: float
+
+
+def ac_response(code, folder):
+    """AC response of the filter at one code, with the operating point that it rests on."""
+    from . import measure, raw, spice
+    text = deck(f"RISBI AC at code {code}", [*harness(code, ac=True), f".save {SAVED}", ".op",
+                                                ".ac dec 400 35k 260k"])
+    log, path = spice.run(text, folder, f"ac_{code:02d}")
+    point = raw.read(path, "operating")
+    idd = -float(point["i(vsup)"][0])
+    if idd < DEAD_BIAS_A:
+        raise RuntimeError(f"supply current {idd * 1e6:.3g} uA at code {code}: the bias is dead")
+    sweep = raw.read(path, "ac")
+    gain = (sweep["v(outp)"] - sweep["v(outn)"]) / (sweep["v(inps)"] - sweep["v(inns)"])
+    shape = measure.bandpass(sweep.scale.real, gain)
+    return Response(code, shape, idd, float(point["v(xdut.vc1)"][0]), float(point["v(xdut.vc2)"][0]),
+                    float(point["v(vcm)"][0]))
+
+
+def search(folder, target=TONE_HZ):
+    """The code nearest the target f0, by bisection, and that code's response."""
+    from . import measure
+    responses = {}
+
+    def f0(code):
+        responses[code] = ac_response(code, folder)
+        return responses[code].shape.f0_hz
+
+    code, _, _ = measure.search_code(f0, target)
+    return responses[code]
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,304 @@
+import math
+
+import numpy as np
+import pytest
+from scipy.integrate import quad
+
+import make_cases as known
+from conftest import CASES
+from risbi import measure, raw
+
+DROP = math.sqrt(10 ** 0.3 - 1)
+
+
+def edges2():
+    """-3 dB edges of the second-order case: Q (f/f0 - f0/f) = +-DROP."""
+    f0, q = known.BANDPASS2["f0"], known.BANDPASS2["q"]
+    half = DROP / (2 * q)
+    return f0 * (math.sqrt(1 + half ** 2) - half), f0 * (math.sqrt(1 + half ** 2) + half)
+
+
+def edges6():
+    """-3 dB edges of the sixth-order case: (f^2 - f0^2) / (f bw) = +-DROP^(1/3)."""
+    f0, bw = known.BANDPASS6["f0"], known.BANDPASS6["bw"]
+    half = DROP ** (1 / 3) * bw / 2
+    return math.sqrt(half ** 2 + f0 ** 2) - half, math.sqrt(half ** 2 + f0 ** 2) + half
+
+
+# bandpass
+
+def test_bandpass2():
+    plot = raw.read(CASES / "bandpass2.raw")
+    result = measure.bandpass(plot["frequency"], plot["v(out)"] / plot["v(in)"])
+    low, high = edges2()
+    gain = 20 * math.log10(abs(known.BANDPASS2["gain"]))
+    assert result.f_low_hz == pytest.approx(low, abs=2)
+    assert result.f_high_hz == pytest.approx(high, abs=2)
+    assert result.f0_hz == pytest.approx(known.BANDPASS2["f0"], abs=1)
+    assert result.bw_hz == pytest.approx(high - low, abs=2)
+    assert result.gain_db == pytest.approx(gain, abs=0.005)
+    assert result.peak_gain_db == pytest.approx(gain, abs=0.005)
+
+
+def test_bandpass6():
+    plot = raw.read(CASES / "bandpass6.raw")
+    result = measure.bandpass(plot["frequency"], plot["v(outp)"] - plot["v(outn)"])
+    low, high = edges6()
+    gain = 20 * math.log10(known.BANDPASS6["gain"])
+    assert result.f_low_hz == pytest.approx(low, abs=10)
+    assert result.f_high_hz == pytest.approx(high, abs=10)
+    assert result.f0_hz == pytest.approx(known.BANDPASS6["f0"], abs=10)
+    assert result.bw_hz == pytest.approx(high - low, abs=10)
+    assert result.gain_db == pytest.approx(gain, abs=0.002)
+    assert result.peak_gain_db == pytest.approx(gain, abs=0.002)
+
+
+def test_bandpass_takes_magnitude():
+    freq = np.logspace(4, 6, 401)
+    from_complex = measure.bandpass(freq, known.bandpass6(freq))
+    from_magnitude = measure.bandpass(freq, np.abs(known.bandpass6(freq)))
+    assert from_magnitude == from_complex
+
+
+def tilted(freq):
+    """The second-order case times a pole at f0, so the upper skirt is steeper."""
+    return known.bandpass2(freq) / (1 + 1j * freq / known.BANDPASS2["f0"])
+
+
+def test_bandpass_uneven_skirts_both_ways():
+    freq = np.logspace(4, 6, 2001)
+    steep_high = measure.bandpass(freq, tilted(freq))
+
+    # Mirror on log frequency about f0, so the steep skirt is the lower one.
+    f0 = known.BANDPASS2["f0"]
+    mirrored = f0 ** 2 / freq[::-1]
+    steep_low = measure.bandpass(mirrored, tilted(freq)[::-1])
+
+    assert steep_high.f_low_hz < f0 < steep_high.f_high_hz
+    assert steep_low.f_low_hz == pytest.approx(f0 ** 2 / steep_high.f_high_hz, rel=1e-5)
+    assert steep_low.f_high_hz == pytest.approx(f0 ** 2 / steep_high.f_low_hz, rel=1e-5)
+    assert steep_low.bw_hz != pytest.approx(steep_high.bw_hz, rel=1e-3)
+    assert steep_low.peak_gain_db == pytest.approx(steep_high.peak_gain_db, abs=1e-9)
+
+
+@pytest.mark.parametrize("span", [(96e3, 1e6), (1e4, 104e3)])
+def test_bandpass_without_an_edge(span):
+    freq = np.logspace(math.log10(span[0]), math.log10(span[1]), 400)
+    with pytest.raises(ValueError, match="never falls"):
+        measure.bandpass(freq, known.bandpass2(freq))
+
+
+def test_bandpass_bad_input():
+    freq = np.logspace(4, 6, 401)
+    with pytest.raises(ValueError):
+        measure.bandpass(freq[::-1], known.bandpass2(freq))
+    with pytest.raises(ValueError):
+        measure.bandpass(freq, known.bandpass2(freq)[:-1])
+    response = known.bandpass2(freq)
+    response[7] = np.nan
+    with pytest.raises(ValueError):
+        measure.bandpass(freq, response)
+
+
+# Tones
+
+@pytest.fixture(scope="module")
+def transient():
+    return raw.read(CASES / "tone.raw")
+
+
+def test_tone(transient):
+    result = measure.tone(transient["time"], transient["v(tone)"], known.TONE["freq"], 50e-6, 355.5e-6)
+    assert result.periods == 30
+    assert result.stop == pytest.approx(350e-6, rel=1e-12)
+    assert result.amplitude == pytest.approx(known.TONE["amplitude"], rel=1e-5)
+    assert result.phase_deg == pytest.approx(math.degrees(known.TONE["phase"]), abs=0.01)
+    assert result.dc == pytest.approx(known.TONE["dc"], abs=1e-6)
+
+
+@pytest.mark.parametrize("phase", [-2.5, -0.5, 0.0, 1.2, 3.0])
+def test_tone_phase(phase):
+    t = np.sort(np.random.default_rng(3).uniform(0, 100e-6, 4000))
+    result = measure.tone(t, -0.2 + 0.3 * np.sin(2 * np.pi * 50e3 * t + phase), 50e3, 10e-6, 90e-6)
+    assert result.phase_deg == pytest.approx(math.degrees(phase), abs=0.01)
+    assert result.amplitude == pytest.approx(0.3, rel=1e-5)
+    assert result.dc == pytest.approx(-0.2, abs=1e-6)
+
+
+def test_tone_window_checks(transient):
+    t, v, freq = transient["time"], transient["v(tone)"], known.TONE["freq"]
+    with pytest.raises(ValueError, match="outside"):
+        measure.tone(t, v, freq, 300e-6, 500e-6)
+    with pytest.raises(ValueError, match="outside"):
+        measure.tone(t, v, freq, -10e-6, 50e-6)
+    with pytest.raises(ValueError, match="less than one period"):
+        measure.tone(t, v, freq, 100e-6, 109e-6)
+    with pytest.raises(ValueError, match="empty"):
+        measure.tone(t, v, freq, 200e-6, 100e-6)
+
+
+def test_thd(transient):
+    t, v, freq = transient["time"], transient["v(tone)"], known.TONE["freq"]
+    expected = 10 * math.log10((known.TONE["h2"] ** 2 + known.TONE["h3"] ** 2) / known.TONE["amplitude"] ** 2)
+    assert measure.thd_dbc(t, v, freq, 50e-6, 350e-6) == pytest.approx(expected, abs=0.01)
+
+    second = 20 * math.log10(known.TONE["h2"] / known.TONE["amplitude"])
+    assert measure.thd_dbc(t, v, freq, 50e-6, 350e-6, harmonics=2) == pytest.approx(second, abs=0.01)
+
+
+def test_thd_ninth_harmonic():
+    t = np.sort(np.random.default_rng(5).uniform(0, 200e-6, 20000))
+    angle = 2 * np.pi * 100e3 * t
+    v = 0.1 * np.sin(angle) + 1e-3 * np.sin(9 * angle + 0.3)
+    assert measure.thd_dbc(t, v, 100e3, 20e-6, 180e-6) == pytest.approx(-40, abs=0.02)
+    assert measure.thd_dbc(t, v, 100e3, 20e-6, 180e-6, harmonics=8) < -80
+
+
+def test_envelope(transient):
+    centres, amplitude = measure.envelope(transient["time"], transient["v(settle)"], known.SETTLE["freq"], 20e-6, 120e-6)
+    assert centres.size == 10
+    np.testing.assert_allclose(centres, 20e-6 + (np.arange(10) + 0.5) * 10e-6, rtol=1e-12)
+
+    # The least-squares amplitude over each period, from the analytic waveform
+    omega = 2 * np.pi * known.SETTLE["freq"]
+    expected = []
+    for centre in centres:
+        start, stop = centre - 5e-6, centre + 5e-6
+        sine = quad(lambda t: known.settle(np.array([t]))[0] * math.sin(omega * t), start, stop, limit=200)[0]
+        cosine = quad(lambda t: known.settle(np.array([t]))[0] * math.cos(omega * t), start, stop, limit=200)[0]
+        expected.append(math.hypot(sine, cosine) * 2 / (stop - start))
+    np.testing.assert_allclose(amplitude, expected, rtol=1e-4)
+    assert np.all(np.diff(amplitude) > 0)
+
+
+def test_settling_time_rising(transient):
+    t, v, freq = transient["time"], transient["v(settle)"], known.SETTLE["freq"]
+    expected = known.SETTLE["tau"] * math.log(100)
+    assert measure.settling_time(t, v, freq, 20e-6) == pytest.approx(expected, abs=1e-6)
+    assert measure.settling_time(t, v, freq, 40e-6) == pytest.approx(expected - 20e-6, abs=1e-6)
+    assert measure.settling_time(t, v, freq, 20e-6, tolerance=0.05) == pytest.approx(known.SETTLE["tau"] * math.log(20), abs=1e-6)
+
+
+def test_settling_time_falling():
+    t = np.concatenate(([0], np.sort(np.random.default_rng(11).uniform(0, 600e-6, 30000)), [600e-6]))
+    tau = 40e-6
+    v = 0.2 * (1 + 0.5 * np.exp(-t / tau)) * np.sin(2 * np.pi * 100e3 * t)
+    assert measure.settling_time(t, v, 100e3, 0) == pytest.approx(tau * math.log(50), abs=1e-6)
+
+
+def test_settling_time_never_settles():
+    t = np.linspace(0, 400e-6, 20001)
+    v = 0.2 * (1 - np.exp(-t / 300e-6)) * np.sin(2 * np.pi * 100e3 * t)
+    with pytest.raises(ValueError, match="not within"):
+        measure.settling_time(t, v, 100e3, 0)
+
+
+def test_settling_time_short_record(transient):
+    with pytest.raises(ValueError, match="periods"):
+        measure.settling_time(transient["time"], transient["v(settle)"], known.SETTLE["freq"], 300e-6, final_periods=10)
+
+
+# Plain numbers
+
+def test_gain_db():
+    assert measure.gain_db(2.0, 1.0) == pytest.approx(6.0206, abs=1e-4)
+    assert measure.gain_db(0.15, 0.3) == pytest.approx(-6.0206, abs=1e-4)
+    for bad in [(0.0, 1.0), (1.0, 0.0), (-1.0, 1.0), (math.nan, 1.0)]:
+        with pytest.raises(ValueError):
+            measure.gain_db(*bad)
+
+
+def test_average(transient):
+    t, current = transient["time"], transient["i(vdd)"]
+    start, stop = 50e-6, 330e-6
+    expected = -(known.SUPPLY["base"] + known.SUPPLY["ramp"] * (start + stop) / 2 / known.RECORD)
+    assert measure.average(t, current, start, stop) == pytest.approx(expected, rel=1e-12)
+    with pytest.raises(ValueError):
+        measure.average(t, current, stop, start)
+    with pytest.raises(ValueError):
+        measure.average(t, current, 350e-6, 500e-6)
+
+
+def test_average_of_a_step():
+    t = np.array([0, 1, 1, 2, 4.0])
+    y = np.array([0, 0, 1, 1, 1.0])
+    assert measure.average(t, y, 0, 4) == pytest.approx(0.75)
+    assert measure.average(t, y, 0.5, 1.5) == pytest.approx(0.5)
+
+
+# Tune code
+
+def test_best_code_either_side():
+    assert measure.best_code({3: 99.0e3, 4: 101.5e3}) == 3
+    assert measure.best_code({3: 98.0e3, 4: 100.5e3}) == 4
+    assert measure.best_code({4: 100.5e3, 3: 98.0e3}) == 4
+    assert measure.best_code({3: 99.0e3, 4: 101.0e3}) == 3
+    assert measure.best_code({4: 101.0e3, 3: 99.0e3}) == 3
+    assert measure.best_code({0: 60e3, 9: 90e3, 20: 140e3}, target=90e3) == 9
+    assert measure.best_code({5: None, 6: 103e3, 8: 97.5e3}) == 8
+
+
+def test_best_code_bad_input():
+    with pytest.raises(ValueError):
+        measure.best_code({})
+    with pytest.raises(ValueError):
+        measure.best_code({1: None})
+    with pytest.raises(ValueError):
+        measure.best_code({1: math.nan, 2: 100e3})
+
+
+def f0_of(code):
+    return 70e3 * 1.0135 ** code
+
+
+@pytest.mark.parametrize("target", [50e3, 70e3, 80e3, 100e3, 100.9e3, 101.5e3, 140e3, f0_of(63), 200e3])
+def test_search_code(target):
+    calls = []
+
+    def evaluate(code):
+        calls.append(code)
+        return f0_of(code)
+
+    code, f0, seen = measure.search_code(evaluate, target)
+    assert code == measure.best_code({code: f0_of(code) for code in range(64)}, target)
+    assert f0 == f0_of(code)
+    assert len(calls) == len(set(calls)) <= 8
+    assert seen == {code: f0_of(code) for code in calls}
+
+
+def test_search_code_sweep():
+    for target in np.linspace(60e3, 180e3, 241):
+        code, _, seen = measure.search_code(f0_of, target)
+        assert code == measure.best_code({code: f0_of(code) for code in range(64)}, target)
+        assert len(seen) <= 8
+        neighbours = [each for each in (code - 1, code + 1) if 0 <= each <= 63]
+        assert any(each in seen for each in neighbours)
+
+
+def test_search_code_not_rising():
+    with pytest.raises(ValueError, match="does not rise"):
+        measure.search_code(lambda code: 150e3 - 1e3 * code)
+
+
+# Noise
+
+def test_integrate_noise():
+    plot = raw.read(CASES / "noise.raw", "noise spectral")
+    freq, density = plot["frequency"], plot["onoise_spectrum"]
+    assert measure.integrate_noise(freq, density, 95e3, 105e3) == pytest.approx(known.noise_total(95e3, 105e3), rel=1e-9)
+    assert measure.integrate_noise(freq, plot["inoise_spectrum"], 95e3, 105e3) == pytest.approx(known.noise_total(95e3, 105e3) / 2, rel=1e-9)
+
+    total = raw.read(CASES / "noise.raw")["onoise_total"][0]
+    assert measure.integrate_noise(freq, density, freq[0], freq[-1]) == pytest.approx(total, rel=1e-9)
+
+
+def test_integrate_noise_band_checks():
+    freq = np.logspace(3, 6, 151)
+    density = np.full_like(freq, 1e-8)
+    assert measure.integrate_noise(freq, density, 10e3, 20e3) == pytest.approx(1e-8 * 100, rel=1e-12)
+    with pytest.raises(ValueError):
+        measure.integrate_noise(freq, density, 105e3, 95e3)
+    with pytest.raises(ValueError):
+        measure.integrate_noise(freq, density, 500, 2e3)
+    with pytest.raises(ValueError):
+        measure.integrate_noise(freq, density, 500e3, 2e6)
