@@ -1,11 +1,10 @@
 * MOS resistor characterisation for the error budget
-.param vov2i=10u dvc=0.32 vd=0 vacm=0.05
+.param dvc=0.32 vd=0 vacm=0.05
 
-* control voltages from a diode stack, as in the bias
-ivcm vdd vcm {vov2i}
-xdcm vcm vcm vss vss sg13_hv_nmos w=16u l=1u ng=1
-ivc2 vdd vc2 {vov2i}
-xdc2 vc2 vc2 vcm vss sg13_hv_nmos w=8u l=4u ng=1
+* control voltages from the bias cell's stack, 10 uA of mirrors and 4 uA of string
+ivc2 vdd vc2 14u
+xdc2 vc2 vc2 vcm vss sg13_hv_nmos w=18u l=6.25u ng=1
+xdcm vcm vcm vss vss sg13_hv_nmos w=14u l=2u ng=1
 evc1 vc1 vc2 value={dvc}
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -30,19 +29,27 @@ ebn2 bnx2 vss vcm vss 1
 
 .control
 op
-print v(vcm) v(vc2)
-let vov2 = v(vc2) - v(vcm)
-print vov2
+let vcm_v = v(vcm)
+let vc2_v = v(vc2)
+print vcm_v vc2_v
 
 * conductance against VC1 - VC2
-foreach d 0.20 0.32 0.45
-  alterparam dvc=$d
-  alterparam vd=0.01
-  reset
-  op
-  let r = 0.01/(i(vmn)-i(vmp))
-  print r
-end
+alterparam vd=0.01
+alterparam dvc=0.20
+reset
+op
+let r_low_kohm = 1e-3*0.01/(i(vmn)-i(vmp))
+set r_low_kohm = $&r_low_kohm
+alterparam dvc=0.45
+reset
+op
+let r_high_kohm = 1e-3*0.01/(i(vmn)-i(vmp))
+set r_high_kohm = $&r_high_kohm
+alterparam dvc=0.32
+reset
+op
+let r0_kohm = 1e-3*0.01/(i(vmn)-i(vmp))
+set r0_kohm = $&r0_kohm
 
 * large signal at 1.6 times 75 mV peak per side
 alterparam dvc=0.32
@@ -56,7 +63,7 @@ reset
 op
 let glarge = (i(vmn)-i(vmp))/0.24
 let lin_pct = 100*(glarge/$gsmall - 1)
-print lin_pct
+set lin_pct = $&lin_pct
 
 * input common mode at vcm and at vcm + 50 mV
 alterparam vd=0.01
@@ -65,7 +72,7 @@ reset
 op
 let gcm0 = (i(vmn)-i(vmp))/0.01
 let cm_pct = 100*($gsmall/gcm0 - 1)
-print cm_pct
+set cm_pct = $&cm_pct
 
 * 20 R0 admittance at 100 kHz against DC
 alterparam vacm=0.05
@@ -75,7 +82,12 @@ let y = vm2#branch
 let ydc = y[0]
 let yac = y[length(y)-1]
 let ac_mag_pct = 100*(abs(yac)/abs(ydc)-1)
+let lin_pct = $lin_pct
+let cm_pct = $cm_pct
 let ac_phase_deg = 180/pi*(cph(yac)-cph(ydc))
-print ac_mag_pct ac_phase_deg
+let r_low_kohm = $r_low_kohm
+let r0_kohm = $r0_kohm
+let r_high_kohm = $r_high_kohm
+print r_low_kohm r0_kohm r_high_kohm lin_pct cm_pct ac_mag_pct ac_phase_deg
 .endc
 .end

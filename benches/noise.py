@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """Noise bench: code search, then output noise from 95 to 105 kHz by .noise, an estimate."""
 
+import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -11,24 +14,44 @@ from risbi.testbench import figure  # noqa: E402
 
 BAND_HZ = (95e3, 105e3)
 
+# device totals in the noise summary, by group
+GROUPS = {
+    "rppd": re.compile(r"^onoise_n\.xdut\..*\.nr1$"),
+    "mrc": re.compile(r"^onoise_n\.xdut\.(xres\d\.x[34]|xrin|xrd1|xr21|xr12|xr32|xr23|xrd3)\.xm\d\.nsg13_hv_nmos$"),
+    "ota": re.compile(r"^onoise_n\.xdut\.xres\d\.x[12]\.xm\d+\.nsg13_hv_[np]mos$"),
+}
+
+
+def group_noise(density, name):
+    pattern = GROUPS[name]
+    members = [vector for vector in density.names() if pattern.match(vector.lower())]
+    if not members:
+        raise RuntimeError(f"the noise summary has no {name} device, so the bench can't show its noise")
+    power = sum(np.abs(density[vector].real) ** 2 for vector in members)
+    return measure.integrate_noise(density.scale.real, np.sqrt(power), *BAND_HZ), len(members)
+
 
 def main():
     folder = testbench.run_folder("noise")
     chosen = testbench.search(folder)
 
-    # The default solver: KLU breaks .noise.
+    # The default solver: KLU breaks .noise. The summary point gives every device's share.
     text = testbench.deck(f"RISBI output noise at code {chosen.code}", [
         *testbench.harness(chosen.code, ac=True),
         ".op",
-        ".noise v(outp,outn) vinp lin 201 94k 106k 1",
+        ".noise v(outp,outn) vinp lin 121 94k 106k 1",
     ])
     log, path = spice.run(text, folder, "noise")
     density = raw.read(path, "noise spectral")
-    frequency = density.scale.real
-    total = measure.integrate_noise(frequency, density["onoise_spectrum"].real, *BAND_HZ)
+    total = measure.integrate_noise(density.scale.real, density["onoise_spectrum"].real, *BAND_HZ)
 
     figure("code", chosen.code)
     figure("vn_uvrms", total * 1e6)
+    for name in GROUPS:
+        part, count = group_noise(density, name)
+        if part <= 0:
+            raise RuntimeError(f"the {count} {name} devices make no noise in .noise, so the total can't be trusted")
+        figure(f"{name}_uvrms", part * 1e6)
     figure("idd_op_ua", chosen.idd_a * 1e6)
 
 

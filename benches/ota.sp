@@ -3,14 +3,8 @@
 * one copy of the integrator with its own biasing
 .subckt integ vdd vdda en enb vcmota oxp oxn yp yn vcmbuf sump sumn
 
-* pbias from a diode and an ideal sink
-xpb pbias pbias vdd vdd sg13_hv_pmos w=4u l=2u ng=1
-ipb pbias 0 5u
-
-* vcm and vc2 stack, vc1 above vc2
-istk vdd vc2 5u
-xstk2 vc2 vc2 vcm 0 sg13_hv_nmos w=2u l=2u ng=1
-xstk1 vcm vcm 0 0 sg13_hv_nmos w=2.8u l=1u ng=1
+* the bias cell, so that the OTA's GB follows its constant-gm current; vc1 above its vc2
+xbias vdd 0 en enb pbias vcm vc2 bias
 vtune vc1 vc2 0.32
 
 * The far ends of the MRCs from and to other amplifiers are virtual grounds or low-impedance
@@ -20,9 +14,9 @@ evcm vcmbuf 0 vcm 0 1
 x1 vdda 0 en enb pbias vcmota sump sumn oxp oxn ota
 
 * integrating capacitors with Rz
-xrzp yp czp 0 rppd w=4u l=6u b=0 m=1
+xrzp yp czp 0 rppd w=4u l=4u b=0 m=1
 xcip sumn czp cap_cmim w=121u l=121u m=1
-xrzn yn czn 0 rppd w=4u l=6u b=0 m=1
+xrzn yn czn 0 rppd w=4u l=4u b=0 m=1
 xcin sump czn cap_cmim w=121u l=121u m=1
 
 * MRCs driven by this output

@@ -17,6 +17,7 @@ class Plot:
     flags: tuple
     variables: list
     vectors: dict = field(repr=False)
+    ambiguous: frozenset = frozenset()
 
     @property
     def complex(self):
@@ -35,6 +36,8 @@ class Plot:
 
     def _key(self, name):
         key = name.strip().lower()
+        if key in self.ambiguous:
+            raise RawError(f"vector {name!r} appears twice in plot {self.name!r}, so it can't be told apart")
         if key in self.vectors:
             return key
 
@@ -150,9 +153,11 @@ def _read_plot(data, offset, path):
         if len(words) < 3 or words[0] != str(number):
             raise RawError(f"{path}: variable line {line[:80]!r} is not variable {number}")
         variables.append((words[1], words[2]))
+    # ngspice's noise summary names some device contributions twice; those can't be read, the rest can
     names = [name.lower() for name, _ in variables]
-    if len(set(names)) != len(names):
-        raise RawError(f"{path}: a variable name appears twice")
+    ambiguous = frozenset(name for name in names if names.count(name) > 1)
+    if names[0] in ambiguous:
+        raise RawError(f"{path}: the scale {names[0]!r} appears twice")
 
     # anything else ngspice writes before the data
     while True:
@@ -170,12 +175,14 @@ def _read_plot(data, offset, path):
 
     vectors = {}
     for column, name in enumerate(names):
+        if name in ambiguous:
+            continue
         values = table[:, column]
         if is_complex and column == 0:
             # The scale is real, and ngspice leaves its imaginary part uninitialised.
             values = values.real.copy()
         vectors[name] = values
-    plot = Plot(header.get("title", ""), header["plotname"], flags, variables, vectors)
+    plot = Plot(header.get("title", ""), header["plotname"], flags, variables, vectors, ambiguous)
     return plot, offset
 
 

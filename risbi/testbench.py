@@ -112,13 +112,14 @@ def ac_response(code, folder):
                     float(point["v(vcm)"][0]))
 
 
-def search(folder, target=TONE_HZ):
-    """The code nearest the target f0, by bisection, and that code's response."""
+def search(folder, target=TONE_HZ, responses=None):
+    """The code nearest the target f0, by bisection, and that code's response. responses caches runs by code."""
     from . import measure
-    responses = {}
+    responses = {} if responses is None else responses
 
     def f0(code):
-        responses[code] = ac_response(code, folder)
+        if code not in responses:
+            responses[code] = ac_response(code, folder)
         return responses[code].shape.f0_hz
 
     code, _, _ = measure.search_code(f0, target)

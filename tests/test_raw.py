@@ -138,3 +138,25 @@ def test_extra_data(tmp_path):
         file.write(np.zeros(4).tobytes())
     with pytest.raises(raw.RawError):
         raw.read_all(path)
+
+
+def test_twice_named_vector_fails_only_when_read(tmp_path):
+    path = tmp_path / "twice.raw"
+    freq = np.array([1e3, 2e3, 3e3])
+    known.write_raw(path, [
+        ("Noise Spectral Density Curves", "real",
+         [("frequency", "frequency"), ("onoise_m1_flicker", "voltage-density"), ("onoise_m1_flicker", "voltage-density"),
+          ("onoise_spectrum", "voltage-density")], [freq, freq * 0 + 1, freq * 0 + 2, freq * 0 + 3]),
+    ], binary=True)
+    plot = raw.read(path)
+    np.testing.assert_array_equal(plot["onoise_spectrum"], [3, 3, 3])
+    with pytest.raises(raw.RawError, match="twice"):
+        plot["onoise_m1_flicker"]
+
+
+def test_twice_named_scale_fails(tmp_path):
+    path = tmp_path / "scale.raw"
+    known.write_raw(path, [("AC Analysis", "real", [("frequency", "frequency"), ("frequency", "frequency")],
+                            [np.array([1.0, 2.0]), np.array([1.0, 2.0])])], binary=False)
+    with pytest.raises(raw.RawError, match="scale"):
+        raw.read(path)
