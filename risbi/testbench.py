@@ -72,8 +72,14 @@ def run_folder(name):
 # Runs of the whole filter
 
 CELLS = ["ota", "mrc_r1", "mrc_r5", "mrc_r10", "mrc_r20", "resonator", "bias", "dac", "vbuf", "pdctl"]
-SAVED = "v(outp) v(outn) v(inps) v(inns) v(vcm) v(xdut.vc1) v(xdut.vc2) i(vsup)"
+SAVED = "v(vdd) v(outp) v(outn) v(inps) v(inns) v(vcm) v(xdut.vc1) v(xdut.vc2) v(xdut.rstb) i(vsup)"
 DEAD_BIAS_A = 50e-6
+
+# Newton fails on the whole filter in some mismatch samples, because the off branches of the DAC's tree
+# leave nodes that only leakage holds. A 1 Tohm shunt at every node, far below any conductance of the
+# filter, lets it converge. ngspice's own fallback, a 10 us transient, stops before pdctl releases the
+# reset, so a run that needed it is refused.
+OPERATING_POINT = [".options rshunt=1e12", ".op"]
 
 
 def netlists():
@@ -98,13 +104,18 @@ class Response:
 def ac_response(code, folder):
     """AC response of the filter at one code, with the operating point that it rests on."""
     from . import measure, raw, spice
-    text = deck(f"RISBI AC at code {code}", [*harness(code, ac=True), f".save {SAVED}", ".op",
-                                                ".ac dec 400 35k 260k"])
+    text = deck(f"RISBI AC at code {code}", [*harness(code, ac=True), f".save {SAVED}", *OPERATING_POINT,
+                                                ".ac dec 200 35k 260k"])
     log, path = spice.run(text, folder, f"ac_{code:02d}")
+    if "transient op" in log.lower():
+        raise RuntimeError(f"no operating point by Newton at code {code}, only ngspice's transient fallback")
     point = raw.read(path, "operating")
     idd = -float(point["i(vsup)"][0])
     if idd < DEAD_BIAS_A:
         raise RuntimeError(f"supply current {idd * 1e6:.3g} uA at code {code}: the bias is dead")
+    supply = float(point["v(vdd)"][0])
+    if float(point["v(xdut.rstb)"][0]) < supply / 2:
+        raise RuntimeError(f"rstb is low at code {code}: the operating point holds the filter in reset")
     sweep = raw.read(path, "ac")
     gain = (sweep["v(outp)"] - sweep["v(outn)"]) / (sweep["v(inps)"] - sweep["v(inns)"])
     shape = measure.bandpass(sweep.scale.real, gain)
