@@ -74,6 +74,14 @@ let gcm0 = (i(vmn)-i(vmp))/0.01
 let cm_pct = 100*($gsmall/gcm0 - 1)
 set cm_pct = $&cm_pct
 
+* resistance that each a pin of R0 presents, both a pins 10 mV above the b pins
+alterparam vd=0
+alterparam vacm=0.01
+reset
+op
+let rside_kohm = -1e-3*0.01/i(vmp)
+set rside_kohm = $&rside_kohm
+
 * 20 R0 admittance at 100 kHz against DC
 alterparam vacm=0.05
 reset
@@ -84,10 +92,11 @@ let yac = y[length(y)-1]
 let ac_mag_pct = 100*(abs(yac)/abs(ydc)-1)
 let lin_pct = $lin_pct
 let cm_pct = $cm_pct
+let rside_kohm = $rside_kohm
 let ac_phase_deg = 180/pi*(cph(yac)-cph(ydc))
 let r_low_kohm = $r_low_kohm
 let r0_kohm = $r0_kohm
 let r_high_kohm = $r_high_kohm
-print r_low_kohm r0_kohm r_high_kohm lin_pct cm_pct ac_mag_pct ac_phase_deg
+print r_low_kohm r0_kohm r_high_kohm rside_kohm lin_pct cm_pct ac_mag_pct ac_phase_deg
 .endc
 .end

@@ -42,6 +42,7 @@ def main():
         ".noise v(outp,outn) vinp lin 121 94k 106k 1",
     ])
     log, path = spice.run(text, folder, "noise")
+    testbench.check_operating_point(log, "the noise run")
     density = raw.read(path, "noise spectral")
     total = measure.integrate_noise(density.scale.real, density["onoise_spectrum"].real, *BAND_HZ)
 

@@ -27,9 +27,11 @@ def main():
     text = testbench.deck(f"RISBI wake-up at code {chosen.code}", [
         *testbench.harness(chosen.code, enable_at=ENABLE_S, tone=True),
         ".save v(outp) v(outn) v(en) i(vsup)",
+        testbench.SHUNT,
         f".tran {STEP_S:g} {stop:g} 0 {STEP_S:g}",
     ])
-    _, path = spice.run(text, folder, "wake", minutes=40)
+    log, path = spice.run(text, folder, "wake", minutes=40)
+    testbench.check_operating_point(log, "the start of the transient")
     record = raw.read(path, "transient")
     time = record.scale.real
     output = (record["v(outp)"] - record["v(outn)"]).real

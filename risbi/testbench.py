@@ -75,11 +75,17 @@ CELLS = ["ota", "mrc_r1", "mrc_r5", "mrc_r10", "mrc_r20", "resonator", "bias", "
 SAVED = "v(vdd) v(outp) v(outn) v(inps) v(inns) v(vcm) v(xdut.vc1) v(xdut.vc2) v(xdut.rstb) i(vsup)"
 DEAD_BIAS_A = 50e-6
 
-# Newton fails on the whole filter in some mismatch samples, because the off branches of the DAC's tree
-# leave nodes that only leakage holds. A 1 Tohm shunt at every node, far below any conductance of the
-# filter, lets it converge. ngspice's own fallback, a 10 us transient, stops before pdctl releases the
-# reset, so a run that needed it is refused.
-OPERATING_POINT = [".options rshunt=1e12", ".op"]
+# Newton fails on the whole filter at some corners and mismatch samples, because nodes that only leakage
+# holds (the DAC tree's off branches, and everything with en low) leave it ill-conditioned. A 1 Tohm shunt
+# at every node, far below any conductance that matters here, lets it converge. ngspice's own fallback, a
+# 10 us transient, stops before pdctl releases the reset, so a run that needed it is refused.
+SHUNT = ".options rshunt=1e12"
+OPERATING_POINT = [SHUNT, ".op"]
+
+
+def check_operating_point(log, what):
+    if "transient op" in log.lower():
+        raise RuntimeError(f"no operating point by Newton for {what}, only ngspice's transient fallback")
 
 
 def netlists():
@@ -107,8 +113,7 @@ def ac_response(code, folder):
     text = deck(f"RISBI AC at code {code}", [*harness(code, ac=True), f".save {SAVED}", *OPERATING_POINT,
                                                 ".ac dec 200 35k 260k"])
     log, path = spice.run(text, folder, f"ac_{code:02d}")
-    if "transient op" in log.lower():
-        raise RuntimeError(f"no operating point by Newton at code {code}, only ngspice's transient fallback")
+    check_operating_point(log, f"code {code}")
     point = raw.read(path, "operating")
     idd = -float(point["i(vsup)"][0])
     if idd < DEAD_BIAS_A:
