@@ -38,7 +38,7 @@ def main():
     # The default solver: KLU breaks .noise. The summary point gives every device's share.
     text = testbench.deck(f"RISBI output noise at code {chosen.code}", [
         *testbench.harness(chosen.code, ac=True),
-        *testbench.OPERATING_POINT,
+        *testbench.operating_point(folder),
         ".noise v(outp,outn) vinp lin 121 94k 106k 1",
     ])
     log, path = spice.run(text, folder, "noise")

@@ -1,7 +1,7 @@
 * RISBI passives: the bias resistor, the lead resistor Rz and the integrating capacitor
 
 vrb b 0 1
-xrb b 0 0 rppd w=1u l=121u b=0 m=1
+xrb b 0 0 rppd w=1u l=305u b=0 m=1
 vrz z 0 1
 xrz z 0 0 rppd w=4u l=4u b=0 m=1
 vc c 0 dc 0 ac 1

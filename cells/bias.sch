@@ -24,22 +24,23 @@ C {lab_pin.sym} 280 -200 0 0 {name=l6 lab=pbias}
 C {lab_pin.sym} 320 -170 0 1 {name=l7 lab=ng}
 C {lab_pin.sym} 320 -200 0 1 {name=l8 lab=vdd}
 T {matches M3} 280 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M2 l=5u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M2 l=5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l9 lab=pbias}
 C {lab_pin.sym} -20 100 0 0 {name=l10 lab=ng}
 C {lab_pin.sym} 20 130 0 1 {name=l11 lab=rs}
 C {lab_pin.sym} 20 100 0 1 {name=l12 lab=vss}
 T {k = 4 times M1} -20 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=M1 l=5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=M1 l=5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l13 lab=ng}
 C {lab_pin.sym} 280 100 0 0 {name=l14 lab=ng}
 C {lab_pin.sym} 320 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 320 100 0 1 {name=l16 lab=vss}
-T {Vov near 0.3 V at 5 uA} 280 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RB w=1u l=121u b=0 m=1 model=rppd body=vss spiceprefix=X}
+T {Vov near 0.6 V: strong inversion, so the
+current goes as 1/mu and tracks the MOS resistors} 280 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RB w=1u l=305u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l17 lab=rs}
 C {lab_pin.sym} 0 430 0 1 {name=l18 lab=vss}
-T {sets 5 uA at typical} -20 450 0 0 0.2 0.2 {}
+T {sets 5 uA at typical; w = 1u as the DAC units} -20 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=M5 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 580 -200 0 0 {name=l20 lab=enb}

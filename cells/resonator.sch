@@ -63,7 +63,7 @@ T {integrating capacitors with their lead resistors} 1400 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1500 -100 0 0 {name=R1 w=4e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -130 0 1 {name=l35 lab=sump}
 C {lab_pin.sym} 1500 -70 0 1 {name=l36 lab=zxp}
-T {Rz, about 300 ohm, set in the whole filter for
+T {Rz, 277 ohm at typical, set in the whole filter for
 the gain at f0 with C and the OTA in place; the
 lead follows the lag because wt and 1/Rz
 both go as 1/rppd} 1440 -50 0 0 0.2 0.2 {}

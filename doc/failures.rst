@@ -12,3 +12,33 @@ devices lose about 43 nm of effective width, so 10 R0 measured 10.8 R0 and 20 R0
 were raised to 1.085, 1.095 and 0.57 um and the length of R0 cut to 6.15 um, which puts every ratio within 0.7%
 and the bandwidth at 9.96 kHz (plain ngspice run of the filter with the MOS resistors and ideal amplifiers, at
 typical).
+
+Gain at f0 1 dB low with Rz from the formula
+--------------------------------------------
+
+Rz was first sized from Rz C = (1 + Cn/C)/wt with the OTA's loop crossover, about 410 ohm (rppd 4 um by
+6 um). The whole filter then gave -0.99 dB at f0 at typical, against -0.42 dB with ideal amplifiers. The
+crossover that the ota bench measures already contains the lead of Rz and the OTA's second pole, so the
+formula over-corrects. Rz was set in the whole filter instead (4 um by 4 um, 277 ohm), which gives
+-0.37 dB. The sweep was a run by hand with VC1 from an ideal source and was not kept: 212, 277, 309 and
+504 ohm gave -0.08, -0.38, -0.53 and -1.44 dB.
+
+AC runs held in reset
+---------------------
+
+In three of five mismatch samples at typical the trim bench failed, because the response at one code was
+flat at -151 dB. Newton had found no operating point for the whole filter, and ngspice fell back to a 10 us
+transient, which ends before pdctl releases the reset, so the capacitors were still shorted. Every AC and
+noise run now starts Newton from the state at the end of a 150 us transient from enable, with a 1 Tohm shunt
+at every node. A run that still needs ngspice's fallback is refused, and a low rstb at the operating point
+stops the bench. A first try with a 10 Gohm shunt moved f0 by 1.3%, because the shunts at the DAC string's
+113 nodes draw a measurable part of its 4 uA.
+
+f0 drifting 12% from 0 to 70 C at a fixed code
+----------------------------------------------
+
+With the constant-gm core at W/L = 4/5 and 16/5 (overdrive near 0.3 and 0.15 V), code 31 gave 105.2 kHz at
+0 C and 92.6 kHz at 70 C at typical. The core sat in moderate inversion, where its current rose only 1.18
+times over the range while the MOS resistors' mobility fell 1.35 times. The core now runs at W/L = 0.5/5 and
+2/5 (overdrive near 0.6 V) with Rb = 305 um of rppd, so its current goes as 1/mu, and code 31 gives 99.1,
+100.5 and 101.3 kHz at 0, 27 and 70 C.

@@ -75,17 +75,43 @@ CELLS = ["ota", "mrc_r1", "mrc_r5", "mrc_r10", "mrc_r20", "resonator", "bias", "
 SAVED = "v(vdd) v(outp) v(outn) v(inps) v(inns) v(vcm) v(xdut.vc1) v(xdut.vc2) v(xdut.rstb) i(vsup)"
 DEAD_BIAS_A = 50e-6
 
-# Newton fails on the whole filter at some corners and mismatch samples, because nodes that only leakage
-# holds (the DAC tree's off branches, and everything with en low) leave it ill-conditioned. A 1 Tohm shunt
-# at every node, far below any conductance that matters here, lets it converge. ngspice's own fallback, a
-# 10 us transient, stops before pdctl releases the reset, so a run that needed it is refused.
+# Newton from scratch often fails on the whole filter: the bias, pdctl's hysteresis and six common-mode loops
+# give it several solutions to wander between, and nodes that only leakage holds (the DAC tree's off
+# branches, everything with en low) leave the matrix ill-conditioned. So every AC and noise run starts Newton
+# from the state that a short transient from enable settles to, and a 1 Tohm shunt at every node, far below
+# any conductance that matters here, keeps the matrix regular. ngspice's own fallback, a 10 us transient,
+# stops before pdctl releases the reset, so a run that needed it is refused.
 SHUNT = ".options rshunt=1e12"
-OPERATING_POINT = [SHUNT, ".op"]
+SETTLE_CODE = 31
+SETTLE_S = 150e-6
+_settled = {}
 
 
 def check_operating_point(log, what):
     if "transient op" in log.lower():
         raise RuntimeError(f"no operating point by Newton for {what}, only ngspice's transient fallback")
+
+
+def settled_state(folder):
+    """.nodeset lines from the end of a transient from enable, one run for each folder."""
+    from . import raw, spice
+    folder = Path(folder)
+    if folder not in _settled:
+        text = deck("RISBI settling from enable", [*harness(SETTLE_CODE, enable_at=1e-6), SHUNT,
+                                                   f".tran 0.5u {SETTLE_S:g}"])
+        log, path = spice.run(text, folder, "settle")
+        check_operating_point(log, "the settling run")
+        record = raw.read(path, "transient")
+        values = {name: float(record[name][-1].real) for name in record.names()
+                  if name.lower().startswith("v(") and "#" not in name}
+        if not values:
+            raise RuntimeError("the settling run saved no node voltage")
+        _settled[folder] = [f".nodeset {name}={value:.6g}" for name, value in sorted(values.items())]
+    return _settled[folder]
+
+
+def operating_point(folder):
+    return [*settled_state(folder), SHUNT, ".op"]
 
 
 def netlists():
@@ -110,7 +136,7 @@ class Response:
 def ac_response(code, folder):
     """AC response of the filter at one code, with the operating point that it rests on."""
     from . import measure, raw, spice
-    text = deck(f"RISBI AC at code {code}", [*harness(code, ac=True), f".save {SAVED}", *OPERATING_POINT,
+    text = deck(f"RISBI AC at code {code}", [*harness(code, ac=True), f".save {SAVED}", *operating_point(folder),
                                                 ".ac dec 200 35k 260k"])
     log, path = spice.run(text, folder, f"ac_{code:02d}")
     check_operating_point(log, f"code {code}")
