@@ -14,10 +14,13 @@ from risbi.testbench import figure  # noqa: E402
 
 BAND_HZ = (95e3, 105e3)
 
-# device totals in the noise summary, by group
+# Shares of the noise summary: every rppd's total, the channel thermal noise (idid) of every MOS
+# resistor device, and every OTA device's total. ngspice names some flicker terms twice, so the rppd's
+# thermal and flicker parts can't be told apart, but flicker is negligible at 100 kHz.
 GROUPS = {
     "rppd": re.compile(r"^onoise_n\.xdut\..*\.nr1$"),
-    "mrc": re.compile(r"^onoise_n\.xdut\.(xres\d\.x[34]|xrin|xrd1|xr21|xr12|xr32|xr23|xrd3)\.xm\d\.nsg13_hv_nmos$"),
+    "mrc_thermal": re.compile(r"^onoise_n\.xdut\.(xres\d\.x[34]|xrin|xrd1|xr21|xr12|xr32|xr23|xrd3)\.xm\d"
+                              r"\.nsg13_hv_nmos_idid$"),
     "ota": re.compile(r"^onoise_n\.xdut\.xres\d\.x[12]\.xm\d+\.nsg13_hv_[np]mos$"),
 }
 

@@ -27,8 +27,9 @@ Where the covering run is still missing, the row says so and the item stands in 
      - The MOS resistor devices gated at VC2 run at about 0.1 V overdrive and pinch off with a 300 mVpp tone at an
        input common mode of vcm + 0.1 V, losing about 1 dB of gain.
      - high
-     - The vc2 diode of the bias is sized on its own for an overdrive of at least 0.25 V. The input common-mode
-       range is vcm +/- 50 mV, and the trim and wake benches run at vcm + 50 mV taken from the vcm pin.
+     - The vc2 diode of the bias is sized on its own for an overdrive of at least 0.25 V (the bias bench gives
+       0.26 V at slow, 0.29 V at typical and 0.36 V at fast). The input common-mode range is vcm +/- 50 mV,
+       and the trim and wake benches run at vcm + 50 mV taken from the vcm pin.
      - Rows thd, function and gain at every corner, with the common mode at its limit.
    * - R3
      - Headroom binds at slow, 3.0 V and 70 C, where VC1 at code 63 would reach the buffer's ceiling and f0
@@ -47,7 +48,8 @@ Where the covering run is still missing, the row says so and the item stands in 
        (Vov1 + Vov2)/(VC1 - VC2).
      - medium
      - C = 22 pF.
-     - Stretch row noise, from .noise with the resistors' thermal noise shown.
+     - Stretch row noise, from .noise, which shows the MOS resistors' channel noise and the rppd noise apart.
+       The row is still missed at 201 uVrms (MOS resistors 152, OTAs 131) and stands on the pending list.
    * - R6
      - The output integrator's OTA could not hold 55 degrees with a 2 pF pin load.
      - medium

@@ -1,0 +1,246 @@
+Error budget
+============
+
+Each integrator of RISBI has f0 = 1/(2 pi R0 C), where R0 is a Czarnul MOS resistor whose conductance is
+K'(W/L)(VC1 - VC2). The DAC makes VC1 - VC2 = I Ru (50 + code), with I from the constant-gm bias, which goes
+as 1/(mu Cox Rb^2). Ru and Rb are the same rppd, so every conductance goes as 1/Rb and f0 as 1/(Rb C). What is
+left for the code to trim is the spread of Rb C and the part of the mobility that the bias does not cancel.
+The gain and bandwidth depend on ratios (MOS resistor W/L, equal capacitors) and on how well the lead of Rz
+cancels the OTAs' lag.
+
+Every number below is a transistor simulation of the schematics, run on 2026-12-23 with the sign-off
+command, either as `signoff sim signoff/risbi.toml BENCH --corner CORNER --at temp=T` (benches passives, mrc,
+dac, ota and bias) or as part of the whole run `signoff run signoff/risbi.toml` (bench trim at every corner,
+at 0 and 70 C and in five mismatch samples). The corners are the specification's: typical (tt, 3.3 V,
+27 C), slow (ss, 3.0 V, 0 C, resistors and capacitors at wcs) and fast (ff, 3.6 V, 70 C, at bcs).
+
+Passives
+--------
+
+The bench passives measures the bias resistor Rb (rppd 1 um by 305 um), the lead resistor Rz (4 um by 4 um)
+and one integrating capacitor (cap_cmim 121.1 um square).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rb (kohm)
+     - Rz (ohm)
+     - C (pF)
+   * - typical
+     - 78.43
+     - 276.7
+     - 22.02
+   * - slow (wcs)
+     - +10.0%
+     - +10.0%
+     - +10.0%
+   * - fast (bcs)
+     - -10.0%
+     - -10.0%
+     - -10.0%
+
+From 0 to 70 C the rppd rises 1.2% and the capacitor 0.03%. In the kit's corners the resistors and the
+capacitors move together, so Rb C, and with it the untrimmed f0, moves by 0.83 times at slow and 1.23 times
+at fast.
+
+MOS resistors
+-------------
+
+The bench mrc drives one R0 (mrc_r1) from a bias stack like the bias cell's, with VC1 - VC2 from an ideal
+source, so it shows the resistor alone, without the tracking of the bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - R0 at 0.32 V (kohm)
+     - R at 0.20 V / R0
+     - R at 0.45 V / R0
+     - Large signal (%)
+     - Input common mode +50 mV (%)
+   * - typical, 0 C
+     - 65.42
+     - 1.664
+     - 0.691
+     - -0.78
+     - -4.0
+   * - typical, 27 C
+     - 73.43
+     - 1.651
+     - 0.696
+     - -0.77
+     - -3.3
+   * - typical, 70 C
+     - 88.22
+     - 1.636
+     - 0.701
+     - -0.72
+     - -2.4
+   * - slow, 0 C
+     - 69.87
+     - 1.658
+     - 0.693
+     - -0.76
+     - -3.7
+   * - slow, 70 C
+     - 94.05
+     - 1.631
+     - 0.703
+     - -0.70
+     - -2.2
+   * - fast, 0 C
+     - 61.04
+     - 1.671
+     - 0.688
+     - -0.80
+     - -4.4
+   * - fast, 70 C
+     - 82.42
+     - 1.642
+     - 0.699
+     - -0.75
+     - -2.7
+
+At a fixed control voltage R0 rises 1.35 times from 0 to 70 C, because the mobility falls. This is the term
+that the bias tracking must remove. Against the control voltage the conductance is not quite proportional:
+at 0.20 V it is 3% below and at 0.45 V 2% above a straight line through 0.32 V, because the threshold
+cancellation leaves the body effect. The code-to-f0 law therefore bends slightly upwards. The DAC steps
+3.949 mV a code at typical, monotonic, from 0.197 V at code 0 to 0.446 V at code 63 (bench dac), so the step
+in f0 falls from about 2.1% at code 0 to 0.9% at code 63, and the best code lands f0 within about 1%.
+
+The large-signal column is the conductance at 240 mV differential (1.6 times the 150 mV input peak, the
+largest state swing) against 10 mV. The common-mode column is the change of the input resistor's conductance
+when its input sits 50 mV above vcm, as the benches drive it. That costs the gain at f0 0.19 to 0.39 dB.
+Each input pin sees 138 kohm to its summing node at typical (bench mrc, 27.7 kohm per side of R0, times 5),
+so a 1 kohm source costs 0.06 dB.
+
+Channel RC
+----------
+
+The longest devices (20 R0, W/L = 0.57/31.2) keep w0 L^2/(mu Vov) far below 0.5. The bench mrc drives
+one 20 R0 in AC: at 100 kHz its admittance differs from DC by 2e-5% in magnitude and by -0.034 to
+-0.048 degrees in phase over every corner and temperature. This is below 0.001 dB in the passband and is
+left out of the sums below.
+
+OTA gain-bandwidth and Rz
+-------------------------
+
+The ota bench loads the OTA as the output integrator of the third resonator (Rz, C, three MOS resistor
+channels on its summing node, 1 pF and wiring on its outputs) with the bias cell in place. It gives a loop crossover of 19.1 MHz at typical,
+15.3 MHz at slow and 24.7 MHz at fast, with 80, 82 and 77 degrees of phase margin and a DC gain of 84, 85 and
+82 dB.
+The excess phase of each integrator is about w0/wt, 0.3 degrees, and the lead of Rz C w0 cancels it. Since
+wt goes as gm/Cc, which the constant-gm bias ties to 1/Rb, and Rz is rppd, the product Rz C wt depends only on
+rppd and MIM ratios and on how the input pair's gm follows the NMOS gm of the bias core. Rz was set in the
+whole filter at typical (doc/failures.rst has the sweep). The DC gain of 82 to 85 dB adds 2/A0 = 1.3e-4 to
+each resonator's damping, below 0.01 dB.
+
+Untrimmed f0 and the code range
+-------------------------------
+
+The trim bench gives f0 at codes 0, 31 and 63 and the best code, at every corner and at both ends of the
+temperature range. f0 at code 31 is the untrimmed f0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - f0 at code 31 (kHz)
+     - f0 at code 0 (kHz)
+     - f0 at code 63 (kHz)
+     - VC1 at code 63 (V)
+     - Best code
+     - f0 at best code (kHz)
+   * - typical, 0 C
+     - 99.14
+     - 59.37
+     - 141.28
+     - 2.30
+     - 32
+     - 100.45
+   * - typical, 27 C
+     - 100.52
+     - 60.73
+     - 141.96
+     - 2.36
+     - 31
+     - 100.52
+   * - typical, 70 C
+     - 101.31
+     - 62.03
+     - 141.21
+     - 2.48
+     - 30
+     - 100.05
+   * - slow, 3.0 V, 0 C
+     - 78.31
+     - 46.91
+     - 111.63
+     - 2.36
+     - 52
+     - 100.11
+   * - slow, 3.0 V, 70 C
+     - 80.11
+     - 49.00
+     - 111.81
+     - 2.51
+     - 51
+     - 100.01
+   * - fast, 3.6 V, 0 C
+     - 128.34
+     - 76.83
+     - 182.89
+     - 2.25
+     - 14
+     - 99.85
+   * - fast, 3.6 V, 70 C
+     - 130.72
+     - 80.08
+     - 182.11
+     - 2.45
+     - 12
+     - 99.71
+
+The untrimmed f0 spreads from 78.3 to 130.7 kHz, that is 0.78 to 1.31 of its typical value, and the code
+range reaches from 0.60 to 1.39 of f0 at code 31 or wider at every corner. At slow and 3.0 V the top code still gives
+111.6 kHz at 0 C and 111.8 kHz at 70 C, with VC1 at 2.36 and 2.51 V, so 0.64 and 0.49 V below vdd and
+inside the buffer's reach. VC2 is 1.98 and 2.00 V there. At fast the bottom code gives 76.8 and 80.1 kHz.
+Most of the spread is Rb C (0.83 and 1.23 times). The tracking leaves f0 at a fixed code within 99.1 to
+101.3 kHz from 0 to 70 C at typical, where the MOS resistors alone would move by 1.35 times, so a filter
+trimmed once holds f0 within about 1% over temperature. Mismatch moves f0 at code 31 from 97.96 to
+109.47 kHz in the five samples, which the trim takes out (best codes 24 to 33).
+
+Gain at f0
+----------
+
+The trim bench measures the gain at f0 after trim at -0.37 dB at typical, -0.13 dB at slow and -0.64 dB
+at fast, and from -0.75 to -0.37 dB in the five mismatch samples. The whole-filter transients from enable
+give -0.39, -0.16 and -0.65 dB for the tone. The known terms at typical are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Gain at f0 (dB)
+     - Source
+   * - 1 kohm source against 138 kohm per side
+     - -0.06
+     - bench mrc
+   * - input common mode at vcm + 50 mV
+     - -0.29 (-0.19 to -0.39 over corners)
+     - bench mrc
+   * - 2/A0 with A0 of 84 dB
+     - below 0.01
+     - bench ota
+   * - MOS resistor channel RC
+     - below 0.001
+     - bench mrc
+   * - residue of the Rz lead against the OTA lag, and MOS resistor ratios
+     - -0.02
+     - the rest of the -0.37 dB that bench trim measures
+
+At fast the residue grows to about -0.3 dB. There the OTA's crossover is 24.7 MHz against 19.1 MHz at
+typical, while Rz C falls by 19% with the bcs passives, so the lead is slightly larger than the lag. In
+mismatch the gain at f0 falls further where the resistor ratios tilt the passband (sample 2 has a peak of
+-0.51 dB and -0.75 dB at f0). The worst of all runs is -0.75 dB against the -1 dB limit.
