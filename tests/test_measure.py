@@ -27,30 +27,27 @@ def edges6():
 
 # bandpass
 
+def assert_shape(result, low, high, f0, gain, tolerance_hz, tolerance_f0_hz, tolerance_db):
+    assert result.f_low_hz == pytest.approx(low, abs=tolerance_hz)
+    assert result.f_high_hz == pytest.approx(high, abs=tolerance_hz)
+    assert result.f0_hz == pytest.approx(f0, abs=tolerance_f0_hz)
+    assert result.bw_hz == pytest.approx(high - low, abs=tolerance_hz)
+    assert result.gain_db == pytest.approx(gain, abs=tolerance_db)
+    assert result.peak_gain_db == pytest.approx(gain, abs=tolerance_db)
+
+
 def test_bandpass2():
     plot = raw.read(CASES / "bandpass2.raw")
     result = measure.bandpass(plot["frequency"], plot["v(out)"] / plot["v(in)"])
-    low, high = edges2()
     gain = 20 * math.log10(abs(known.BANDPASS2["gain"]))
-    assert result.f_low_hz == pytest.approx(low, abs=2)
-    assert result.f_high_hz == pytest.approx(high, abs=2)
-    assert result.f0_hz == pytest.approx(known.BANDPASS2["f0"], abs=1)
-    assert result.bw_hz == pytest.approx(high - low, abs=2)
-    assert result.gain_db == pytest.approx(gain, abs=0.005)
-    assert result.peak_gain_db == pytest.approx(gain, abs=0.005)
+    assert_shape(result, *edges2(), known.BANDPASS2["f0"], gain, tolerance_hz=2, tolerance_f0_hz=1, tolerance_db=0.005)
 
 
 def test_bandpass6():
     plot = raw.read(CASES / "bandpass6.raw")
     result = measure.bandpass(plot["frequency"], plot["v(outp)"] - plot["v(outn)"])
-    low, high = edges6()
     gain = 20 * math.log10(known.BANDPASS6["gain"])
-    assert result.f_low_hz == pytest.approx(low, abs=10)
-    assert result.f_high_hz == pytest.approx(high, abs=10)
-    assert result.f0_hz == pytest.approx(known.BANDPASS6["f0"], abs=10)
-    assert result.bw_hz == pytest.approx(high - low, abs=10)
-    assert result.gain_db == pytest.approx(gain, abs=0.002)
-    assert result.peak_gain_db == pytest.approx(gain, abs=0.002)
+    assert_shape(result, *edges6(), known.BANDPASS6["f0"], gain, tolerance_hz=10, tolerance_f0_hz=10, tolerance_db=0.002)
 
 
 def test_bandpass_takes_magnitude():

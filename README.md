@@ -82,7 +82,7 @@ make trim CORNER=ss_3v0_0    # best tune code at one corner
 make signoff                 # the whole sign-off, as CI runs it
 ```
 
-`make tt` takes about six minutes and `make test` a few seconds. `.ci/run` installs what it needs, builds
+`make tt` takes about four minutes and `make test` a few seconds. `.ci/run` installs what it needs, builds
 everything from source in `build/`, runs `make test` and `signoff run signoff/risbi.toml`, and prints
 signoff/pending.
 
