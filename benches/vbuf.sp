@@ -5,9 +5,8 @@ vsup vdd vdda 0
 ven en 0 {vdd}
 venb enb 0 0
 
-* pbias from a diode and an ideal sink
-xpb pbias pbias vdd vdd sg13_hv_pmos w=4u l=2u ng=1
-ipb pbias 0 5u
+* the bias cell, so that the buffer's current follows its constant-gm core at every corner
+xbias vdd 0 en enb pbias vcmb vc2b bias
 
 vtap vtap 0 dc 2.23 ac 1
 vvc2 vc2 0 1.9

@@ -29,13 +29,13 @@ C {lab_pin.sym} 20 70 0 1 {name=l9 lab=pbias}
 C {lab_pin.sym} -20 100 0 0 {name=l10 lab=ng}
 C {lab_pin.sym} 20 130 0 1 {name=l11 lab=rs}
 C {lab_pin.sym} 20 100 0 1 {name=l12 lab=vss}
-T {k = 4 times M1} -20 150 0 0 0.2 0.2 {}
+T {k = 4 times M1; Vov near 0.55 V} -20 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=M1 l=5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l13 lab=ng}
 C {lab_pin.sym} 280 100 0 0 {name=l14 lab=ng}
 C {lab_pin.sym} 320 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 320 100 0 1 {name=l16 lab=vss}
-T {Vov near 0.6 V: strong inversion, so the
+T {Vov near 1.0 V: strong inversion, so the
 current goes as 1/mu and tracks the MOS resistors} 280 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RB w=1u l=305u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l17 lab=rs}

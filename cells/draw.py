@@ -61,17 +61,14 @@ class Sheet:
         self.text(x, y, note)
 
     def res(self, name, w, l, p, m, note):
-        x, y = self.place()
-        self.lines.append("C {%s} %d %d 0 0 {name=%s w=%s l=%s b=0 m=1 model=rppd body=vss spiceprefix=X}"
-                          % (SYM["r"], x, y, name, w, l))
-        self.pin(x, y - 30, p)
-        self.pin(x, y + 30, m)
-        self.text(x, y, note)
+        self.two_pin("r", "{name=%s w=%s l=%s b=0 m=1 model=rppd body=vss spiceprefix=X}" % (name, w, l), p, m, note)
 
     def cap(self, name, w, l, top, bottom, note):
+        self.two_pin("c", "{name=%s model=cap_cmim w=%s l=%s m=1 spiceprefix=X}" % (name, w, l), top, bottom, note)
+
+    def two_pin(self, kind, attributes, top, bottom, note):
         x, y = self.place()
-        self.lines.append("C {%s} %d %d 0 0 {name=%s model=cap_cmim w=%s l=%s m=1 spiceprefix=X}"
-                          % (SYM["c"], x, y, name, w, l))
+        self.lines.append("C {%s} %d %d 0 0 %s" % (SYM[kind], x, y, attributes))
         self.pin(x, y - 30, top)
         self.pin(x, y + 30, bottom)
         self.text(x, y, note)

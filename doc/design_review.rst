@@ -20,9 +20,11 @@ Where the covering run is still missing, the row says so and the item stands in 
        +2.9 dB at typical, and since trim fixes f0 while GB follows the bias, no fixed predistortion holds at
        every corner.
      - high
-     - An rppd Rz in series with each integrating capacitor, Rz C = (1 + Cn/C)/wt, so the lead tracks the lag
-       through rppd and MIM ratios. No GB predistortion and no middle damping.
-     - Rows gain, function and gain_mismatch at every corner, ota_pm with Rz in place.
+     - An rppd Rz in series with each integrating capacitor, so the lead tracks the lag through rppd and MIM
+       ratios. Rz = (1 + Cn/C)/(wt C) over-corrected by 0.6 dB, so Rz was set in the whole filter at typical
+       (277 ohm, rppd 4 um by 4 um). No GB predistortion and no middle damping.
+     - Rows gain, function and gain_mismatch at every corner, ota_pm with Rz in place. The worst gain at f0 is
+       -0.64 dB at fast and -0.75 dB in a mismatch sample.
    * - R2
      - The MOS resistor devices gated at VC2 run at about 0.1 V overdrive and pinch off with a 300 mVpp tone at an
        input common mode of vcm + 0.1 V, losing about 1 dB of gain.

@@ -37,8 +37,19 @@ stops the bench. A first try with a 10 Gohm shunt moved f0 by 1.3%, because the 
 f0 drifting 12% from 0 to 70 C at a fixed code
 ----------------------------------------------
 
-With the constant-gm core at W/L = 4/5 and 16/5 (overdrive near 0.3 and 0.15 V), code 31 gave 105.2 kHz at
-0 C and 92.6 kHz at 70 C at typical. The core sat in moderate inversion, where its current rose only 1.18
-times over the range while the MOS resistors' mobility fell 1.35 times. The core now runs at W/L = 0.5/5 and
-2/5 (overdrive near 0.6 V) with Rb = 305 um of rppd, so its current goes as 1/mu, and code 31 gives 99.1,
-100.5 and 101.3 kHz at 0, 27 and 70 C.
+With the constant-gm core at W/L = 4/5 and 16/5, code 31 gave 105.2 kHz at 0 C and 92.6 kHz at 70 C at
+typical (trim bench in the whole sign-off run). The core sat near moderate inversion, with overdrives of
+0.39 and 0.19 V, and its current rose only 1.18 times over the range while the MOS resistors' mobility fell
+1.35 times (bench mrc). The core now runs at W/L = 0.5/5 and 2/5 with Rb = 305 um of rppd, at overdrives of
+1.04 and 0.55 V, so its current goes as 1/mu (1.36 times over the range). Code 31 now gives 99.1, 100.5 and
+101.3 kHz at 0, 27 and 70 C. The overdrives and current ratios come from runs of the bias cell alone at
+typical, by hand, which were not kept.
+
+Operating point failing at slow with en low
+-------------------------------------------
+
+The wake bench at slow stopped before its transient, because Newton found no operating point for the filter
+with en low and ngspice's transient fallback hit "timestep too small". With everything off, most nodes are
+held only by leakage. The 1 Tohm shunt of the AC runs is now in the wake transient too, and the operating
+point then converges at every corner and in five mismatch samples at slow. Each node's shunt draws at most 3.6 V / 1 Tohm, a few nanoamperes
+in all against a supply current of 300 to 560 uA. The standby bench, which measures nanoamperes, has no shunt.

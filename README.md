@@ -55,7 +55,7 @@ at 0 and 70 C, and the mismatch samples run at typical with fixed seeds.
 | tone gain after wake-up, every corner | -1 to +1 dB | -0.65 dB | fast | -0.65 to -0.16 dB |
 | OTA phase margin in its integrator | at least 55 deg | 77.4 deg | fast | 77.4 to 82.2 deg |
 | OTA common-mode loop phase margin | at least 45 deg | 71.4 deg | fast | 71.4 to 77.1 deg |
-| VC1 buffer phase margin | at least 55 deg | 76.4 deg | fast | 76.4 to 90.5 deg |
+| VC1 buffer phase margin | at least 55 deg | 78.4 deg | fast | 78.4 to 90.7 deg |
 | bias start-up from enable and from a supply ramp | at most 50 us | 16.3 us | slow | 12.6 to 16.3 us |
 | output noise 95 to 105 kHz (stretch) | at most 150 uVrms | 201 uVrms, missed | typical | |
 | f0, five mismatch samples | 98 to 102 kHz | 100.47 kHz | sample 3 | 99.69 to 100.47 kHz |
