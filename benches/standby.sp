@@ -1,8 +1,9 @@
-* RISBI power-down current
+* RISBI power-down current, from power-up and after a burst
 .include ../spice/risbi.spice
 
+* en low from power-up, a 200 us burst, then low again
 vsup vdd 0 {vdd}
-ven ens 0 0
+ven ens 0 pwl(0 0 200u 0 200.1u {vdd} 400u {vdd} 400.1u 0)
 ren ens en 1k
 vcode codes 0 0
 rc0 codes code0 10k
@@ -20,6 +21,9 @@ clp outp 0 1p
 cln outn 0 1p
 xdut vdd 0 en code0 code1 code2 code3 code4 code5 inp inn outp outn vcm risbi
 
-.tran 1u 300u
-.meas tran idd_na avg par('-i(vsup)*1e9') from=200u to=300u
+.tran 1u 700u
+.meas tran idd_cold_na avg par('-i(vsup)*1e9') from=100u to=200u
+.meas tran idd_on_ua avg par('-i(vsup)*1e6') from=350u to=400u
+.meas tran idd_after_na avg par('-i(vsup)*1e9') from=600u to=700u
+.meas tran idd_na param='max(idd_cold_na,idd_after_na)'
 .end
