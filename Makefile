@@ -5,6 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CORNER ?= tt_3v3_27
+export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 .PHONY: all netlist venv tt trim test signoff clean
@@ -13,9 +14,13 @@ all: netlist
 
 netlist: $(NETLISTS)
 
-# xschem exits 10 on an unconnected pin or net, which stops the build here.
+# xschem exits 10 on an unconnected pin or net, but writes "IS MISSING" for a symbol that it can't find (a
+# wrong PDK_ROOT) and exits 0. Either way the netlist is removed, so that the next make doesn't take it as built.
 build/netlist/%.spice: cells/%.sch xschemrc | build/netlist
-	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o build/netlist $<
+	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o build/netlist $< || { rm -f $@; exit 1; }
+	@test -s $@ || { echo "$@: xschem wrote no netlist" >&2; exit 1; }
+	@if grep -n 'IS MISSING' $@ >&2; then \
+	  rm -f $@; echo "$@: symbols are missing, so the netlist was removed (PDK_ROOT is $(PDK_ROOT))" >&2; exit 1; fi
 
 build/netlist/resonator.spice: cells/ota.sch cells/ota.sym cells/mrc_r1.sch cells/mrc_r1.sym
 

@@ -48,13 +48,16 @@ def main():
     testbench.check_operating_point(log, "the noise run")
     density = raw.read(path, "noise spectral")
     total = measure.integrate_noise(density.scale.real, density["onoise_spectrum"].real, *BAND_HZ)
+    parts = {}
+    for name in GROUPS:
+        parts[name], count = group_noise(density, name)
+        if parts[name] <= 0:
+            raise RuntimeError(f"the {count} {name} devices make no noise in .noise, so the total can't be trusted")
 
+    # Print only once every share is known, so that a failed bench leaves no figure behind.
     figure("code", chosen.code)
     figure("vn_uvrms", total * 1e6)
-    for name in GROUPS:
-        part, count = group_noise(density, name)
-        if part <= 0:
-            raise RuntimeError(f"the {count} {name} devices make no noise in .noise, so the total can't be trusted")
+    for name, part in parts.items():
         figure(f"{name}_uvrms", part * 1e6)
     figure("idd_op_ua", chosen.idd_a * 1e6)
 

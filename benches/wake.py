@@ -16,10 +16,10 @@ STEP_S = 100e-9
 WINDOW_PERIODS = 10
 
 
-def main():
+def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--report", action="store_true", help="also print the AC figures of the chosen code")
-    options = parser.parse_args()
+    options = parser.parse_args(arguments)
     folder = testbench.run_folder("wake")
 
     chosen = testbench.search(folder)

@@ -229,8 +229,18 @@ def average(t, y, start, stop):
     _check_window(t, start, stop)
     inside = (t > start) & (t < stop)
     times = np.concatenate(([start], t[inside], [stop]))
-    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    values = np.concatenate(([_value_at(t, y, start, later=True)], y[inside], [_value_at(t, y, stop, later=False)]))
     return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (stop - start))
+
+
+def _value_at(t, y, x, later):
+    """y at x, linear between samples. Where x is a repeated time point (a step), the later or the earlier value."""
+    index = int(np.searchsorted(t, x, "right" if later else "left"))
+    if later and index > 0 and t[index - 1] == x:
+        return float(y[index - 1])
+    if not later and index < t.size and t[index] == x:
+        return float(y[index])
+    return float(np.interp(x, t, y))
 
 
 # Tune code

@@ -1,3 +1,4 @@
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -12,3 +13,13 @@ import make_cases  # noqa: E402
 CASES = Path(tempfile.mkdtemp(prefix="risbi-cases-"))
 make_cases.synthetic(CASES)
 make_cases.divider(CASES)
+
+
+def pytest_sessionfinish(session, exitstatus):
+    shutil.rmtree(CASES, ignore_errors=True)
+
+
+def pytest_configure(config):
+    # List the slip tests' expected misses, with their reasons, in every summary
+    if "x" not in config.option.reportchars and "a" not in config.option.reportchars.lower():
+        config.option.reportchars += "x"

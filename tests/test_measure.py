@@ -78,6 +78,28 @@ def test_bandpass_uneven_skirts_both_ways():
     assert steep_low.peak_gain_db == pytest.approx(steep_high.peak_gain_db, abs=1e-9)
 
 
+# A sloping top parts the peak from the gain at f0, as in the real filter, and the slope goes both ways.
+
+@pytest.fixture(scope="module")
+def sloped():
+    return raw.read(CASES / "tilted6.raw")
+
+
+@pytest.mark.parametrize("tilt", ["rising", "falling"])
+def test_bandpass_tilted(sloped, tilt):
+    expected = known.tilted6_shape(tilt)
+    assert abs(expected.peak_db - expected.gain_db) > 0.2
+
+    # The peak is the largest sample, which is up to 0.03 dB under the true one at 200 points a decade.
+    result = measure.bandpass(sloped["frequency"], sloped[f"v({tilt})"])
+    assert result.f_low_hz == pytest.approx(expected.f_low, abs=12)
+    assert result.f_high_hz == pytest.approx(expected.f_high, abs=12)
+    assert result.bw_hz == pytest.approx(expected.bw, abs=20)
+    assert result.f0_hz == pytest.approx(expected.f0, abs=5)
+    assert result.gain_db == pytest.approx(expected.gain_db, abs=0.002)
+    assert result.peak_gain_db == pytest.approx(expected.peak_db, abs=0.03)
+
+
 @pytest.mark.parametrize("span", [(96e3, 1e6), (1e4, 104e3)])
 def test_bandpass_without_an_edge(span):
     freq = np.logspace(math.log10(span[0]), math.log10(span[1]), 400)
@@ -193,6 +215,57 @@ def test_settling_time_never_settles():
 def test_settling_time_short_record(transient):
     with pytest.raises(ValueError, match="periods"):
         measure.settling_time(transient["time"], transient["v(settle)"], known.SETTLE["freq"], 300e-6, final_periods=10)
+
+
+# Wake-up envelopes, in a record that repeats its breakpoints as ngspice does
+
+@pytest.fixture(scope="module")
+def wakeup():
+    return raw.read(CASES / "wake.raw")
+
+
+def test_record_repeats_breakpoints(wakeup):
+    t = wakeup["time"]
+    np.testing.assert_array_equal(t[1:][np.diff(t) == 0], known.BREAKPOINTS)
+
+
+@pytest.mark.parametrize("name", ["rings_under", "rings_under_slow", "rings_over"])
+def test_settling_time_rings(wakeup, name):
+    expected = known.last_exit(name)
+    assert expected - known.first_entry(name) > 50e-6
+    assert np.sign(known.envelope(expected - 1e-6, name) - 1) == (1 if name == "rings_over" else -1)
+
+    # The envelope of each period is its mean, which sits up to 0.5 us off the envelope at its centre.
+    t, v = wakeup["time"], wakeup[f"v({name})"]
+    assert measure.settling_time(t, v, 100e3, known.ENABLE) == pytest.approx(expected, abs=1e-6)
+    assert measure.settling_time(t, v, 100e3, known.ENABLE + 10e-6) == pytest.approx(expected - 10e-6, abs=1e-6)
+    assert measure.settling_time(t, v, 100e3, known.ENABLE, tolerance=0.05) == pytest.approx(known.last_exit(name, 0.05), abs=1e-6)
+
+
+def test_settling_time_enters_once(wakeup):
+    expected = known.last_exit("once")
+    assert expected == pytest.approx(known.first_entry("once"), abs=1e-12)
+    measured = measure.settling_time(wakeup["time"], wakeup["v(once)"], 100e3, known.ENABLE)
+    assert measured == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["once", "rings_under", "rings_over"])
+def test_tone_across_a_breakpoint(wakeup, name):
+    result = measure.tone(wakeup["time"], wakeup[f"v({name})"], 100e3, 250e-6, 350e-6)
+    assert result.periods == 10
+
+    # What is left of the ringing is a slow envelope, so the fit gives its mean over the window.
+    level = np.mean(known.envelope(np.linspace(250e-6, 350e-6, 100001) - known.ENABLE, name))
+    assert result.amplitude == pytest.approx(known.SETTLE["amplitude"] * level, rel=1e-5)
+    assert result.phase_deg == pytest.approx(0, abs=0.01)
+    assert result.dc == pytest.approx(0, abs=1e-4 * known.SETTLE["amplitude"])
+
+
+def test_average_of_a_repeated_step(wakeup):
+    expected = -(known.STEP_SUPPLY["off"] * known.ENABLE + known.STEP_SUPPLY["on"] * (known.WAKE_RECORD - known.ENABLE))
+    assert measure.average(wakeup["time"], wakeup["i(vdd)"], 0, known.WAKE_RECORD) == pytest.approx(expected / known.WAKE_RECORD, rel=1e-9)
+    assert measure.average(wakeup["time"], wakeup["i(vdd)"], 0, known.ENABLE) == pytest.approx(-known.STEP_SUPPLY["off"], rel=1e-9)
+    assert measure.average(wakeup["time"], wakeup["i(vdd)"], known.ENABLE, 40e-6) == pytest.approx(-known.STEP_SUPPLY["on"], rel=1e-9)
 
 
 # Plain numbers

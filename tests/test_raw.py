@@ -87,7 +87,7 @@ def cut(tmp_path, name, keep):
 
 
 @pytest.mark.parametrize("keep", [lambda size: size - 1, lambda size: size - 8, lambda size: size // 2, lambda size: 200])
-@pytest.mark.parametrize("name", ["divider_binary.raw", "divider_ascii.raw", "tone.raw"])
+@pytest.mark.parametrize("name", ["divider_binary.raw", "divider_ascii.raw", "tone.raw", "tilted6.raw", "wake.raw"])
 def test_truncated(tmp_path, name, keep):
     path = cut(tmp_path, name, keep)
     with pytest.raises(raw.RawError):

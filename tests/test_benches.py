@@ -1,0 +1,385 @@
+import importlib.util
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import make_cases as known
+from risbi import raw, spice, testbench
+
+ROOT = Path(__file__).resolve().parents[1]
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(text):
+    """A SPICE number such as 35k, 2.01e-05 or 1meg."""
+    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+# Synthetic ngspice
+
+class Simulator:
+    """Stands in for spice.run. Each deck gets a synthetic raw file built from what the deck asks for.
+
+    fault spoils the runs whose names start with one of faulty: "dead" (supply current of a dead bias),
+    "reset" (rstb held low), "fallback" (ngspice's transient operating point), "missing" (no raw file) or
+    "garbled" (a raw file cut in half).
+    """
+
+    def __init__(self, fault=None, faulty=("ac_", "settle", "wake", "noise")):
+        self.fault = fault
+        self.faulty = faulty
+        self.runs = []
+
+    def __call__(self, deck, folder, name, minutes=20):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        self.runs.append((name, deck))
+        spoiled = self.fault if name.startswith(self.faulty) else None
+        path = folder / f"{name}.raw"
+
+        if name == "settle":
+            plots = self.settle(deck)
+        elif re.search(r"^\.ac ", deck, re.M):
+            plots = self.ac(deck, spoiled)
+        elif re.search(r"^\.noise ", deck, re.M):
+            plots = self.noise(deck)
+        else:
+            plots = self.wake(deck)
+        known.write_raw(path, plots, binary=True)
+
+        if spoiled == "missing":
+            path.unlink()
+        if spoiled == "garbled":
+            data = path.read_bytes()
+            path.write_bytes(data[:len(data) // 2])
+        log = "Transient op started\n" if spoiled == "fallback" else "Doing analysis\n"
+        return log, path
+
+    @staticmethod
+    def code(deck):
+        levels = dict(re.findall(r"^\.param code(\d)=(\d)$", deck, re.M))
+        assert sorted(levels) == [str(bit) for bit in range(6)]
+        return sum(int(levels[str(bit)]) << bit for bit in range(6))
+
+    @staticmethod
+    def settle(deck):
+        stop = number(re.search(r"^\.tran \S+ (\S+)$", deck, re.M)[1])
+        t = np.linspace(0, stop, 301)
+        state = {"v(vdd)": 3.3, "v(outp)": 0.81, "v(outn)": 0.79, "v(xdut.vc1)": 1.52, "v(xdut.rstb)": 3.3,
+                 "v(xdut.xbias.xm1#dbody)": 0.4, "i(vsup)": -0.39e-3}
+        variables = [("time", "time")] + [(name, "current" if name.startswith("i(") else "voltage") for name in state]
+        return [("Transient Analysis", "real", variables, [t, *(np.full_like(t, value) for value in state.values())])]
+
+    def ac(self, deck, spoiled):
+        code = self.code(deck)
+        point = known.trim_operating_point(code)
+        if spoiled == "dead":
+            point["idd"] = 20e-6
+        if spoiled == "reset":
+            point["rstb"] = 0.2
+        operating = {"v(vdd)": point["vdd"], "v(outp)": point["vcm"], "v(outn)": point["vcm"], "v(inps)": point["vcm"] + 0.05,
+                     "v(inns)": point["vcm"] + 0.05, "v(vcm)": point["vcm"], "v(xdut.vc1)": point["vc1"],
+                     "v(xdut.vc2)": point["vc2"], "v(xdut.rstb)": point["rstb"], "i(vsup)": -point["idd"]}
+        kinds = [(name, "current" if name.startswith("i(") else "voltage") for name in operating]
+
+        points, low, high = re.search(r"^\.ac dec (\d+) (\S+) (\S+)$", deck, re.M).groups()
+        low, high = number(low), number(high)
+        freq = np.logspace(math.log10(low), math.log10(high), int(int(points) * math.log10(high / low) + 1e-9) + 1)
+        response = known.trim_response(freq, code)
+        sweep = {"v(vdd)": np.zeros(freq.size, complex), "v(outp)": response / 2, "v(outn)": -response / 2, "v(inps)": np.full(freq.size, 0.5 + 0j),
+                 "v(inns)": np.full(freq.size, -0.5 + 0j), "v(vcm)": np.zeros(freq.size, complex),
+                 "v(xdut.vc1)": np.zeros(freq.size, complex), "v(xdut.vc2)": np.zeros(freq.size, complex),
+                 "v(xdut.rstb)": np.zeros(freq.size, complex), "i(vsup)": np.zeros(freq.size, complex)}
+        return [("Operating Point", "real", kinds, [np.array([value]) for value in operating.values()]),
+                ("AC Analysis", "complex", [("frequency", "frequency"), *kinds], [freq + 0j, *sweep.values()])]
+
+    @staticmethod
+    def wake(deck):
+        stop = number(re.search(r"^\.tran \S+ (\S+)", deck, re.M)[1])
+        enable = number(re.search(r"^ven ens 0 pwl\(0 0 (\S+) 0 ", deck, re.M)[1])
+        assert re.search(r"^vinp .* sin\(0 0\.075 100000\)$", deck, re.M)
+        t = known.time_grid(stop, (enable, enable + testbench.EDGE_S))
+        output = known.wake_output(t, enable)
+        supply = np.where(t < enable + testbench.EDGE_S, -known.WAKE["off"], -known.WAKE["idd"])
+        vcm = 0.8
+        variables = [("time", "time"), ("v(outp)", "voltage"), ("v(outn)", "voltage"), ("v(en)", "voltage"),
+                     ("i(vsup)", "current")]
+        return [("Transient Analysis", "real", variables,
+                 [t, vcm + output / 2, vcm - output / 2, np.where(t > enable, 3.3, 0.0), supply])]
+
+    @staticmethod
+    def noise(deck):
+        count, low, high = re.search(r"^\.noise v\(outp,outn\) vinp lin (\d+) (\S+) (\S+)", deck, re.M).groups()
+        freq = np.linspace(number(low), number(high), int(count))
+        densities = known.noise_densities(freq)
+        total = np.sqrt(sum(density ** 2 for density in densities.values()))
+
+        # ngspice names some flicker terms twice, and the bench must read past them
+        twice = "onoise_n.xdut.xres1.xrz1.nr1_1overf"
+        variables = [("frequency", "frequency"), ("onoise_spectrum", "voltage-density"),
+                     ("inoise_spectrum", "voltage-density"), *((name, "voltage-density") for name in densities),
+                     (twice, "voltage-density"), (twice, "voltage-density")]
+        columns = [freq, total, total / 0.9, *densities.values(), freq * 0, freq * 0]
+        band = np.array([known.NOISE_BENCH["total"] * 1.1])
+        return [("Noise Spectral Density Curves", "real", variables, columns),
+                ("Integrated Noise", "real", [("v(onoise_total)", "voltage"), ("v(inoise_total)", "voltage")],
+                 [band, band / 0.9])]
+
+
+@pytest.fixture
+def simulated(monkeypatch, tmp_path):
+    """The sign-off tool's environment around a bench, with ngspice replaced. Returns a function that sets the fault."""
+    tool = tmp_path / "tool"
+    tool.mkdir()
+    for name in ("header.spice", "cells.spice"):
+        (tool / name).write_text("* stand-in\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tool / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tool / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setattr(testbench, "_settled", {})
+
+    def install(fault=None, faulty=("ac_", "settle", "wake", "noise")):
+        simulator = Simulator(fault, faulty)
+        monkeypatch.setattr(spice, "run", simulator)
+        return simulator
+
+    return install
+
+
+def bench(name):
+    specification = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            assert name not in found, f"{name} printed twice"
+            found[name] = float(value)
+    return found
+
+
+def best_code():
+    return min(range(64), key=lambda code: (abs(known.trim_f0(code) - 100e3), code))
+
+
+def check(found, expected):
+    assert set(found) == set(expected)
+    for name, (value, tolerance) in expected.items():
+        assert found[name] == pytest.approx(value, abs=tolerance), name
+
+
+# The whole-filter testbench
+
+def test_code_bits():
+    assert testbench.code_bits(0) == [0] * 6
+    assert testbench.code_bits(63) == [1] * 6
+    assert testbench.code_bits(1) == [1, 0, 0, 0, 0, 0]
+    assert testbench.code_bits(32) == [0, 0, 0, 0, 0, 1]
+    assert testbench.code_bits(38) == [0, 1, 1, 0, 0, 1]
+    for bad in (-1, 64):
+        with pytest.raises(ValueError):
+            testbench.code_bits(bad)
+
+
+def test_harness():
+    lines = testbench.harness(38, enable_at=20e-6, tone=True)
+    assert [line for line in lines if line.startswith(".param code")] == [
+        ".param code0=0", ".param code1=1", ".param code2=1", ".param code3=0", ".param code4=0", ".param code5=1"]
+    assert "ven ens 0 pwl(0 0 2e-05 0 2.01e-05 {vdd})" in lines
+    assert "vinp inps incmo dc 0 sin(0 0.075 100000)" in lines
+    assert "vinn inns incmo dc 0 sin(0 -0.075 100000)" in lines
+    assert "voff incmo incm 0.05" in lines
+    assert "clp outp 0 1e-12" in lines and "cln outn 0 1e-12" in lines
+
+    lines = testbench.harness(5, ac=True)
+    assert "ven ens 0 {vdd}" in lines
+    assert "vinp inps incmo dc 0 ac 0.5" in lines
+    assert "vinn inns incmo dc 0 ac 0.5 180" in lines
+    assert testbench.code_params(5) == "code0=1 code1=0 code2=1 code3=0 code4=0 code5=0"
+
+
+def test_figure(capsys):
+    testbench.figure("f0_khz", 100.523456789)
+    testbench.figure("idd_ua", 3.2e-3)
+    assert capsys.readouterr().out == "f0_khz = 100.523\nidd_ua = 0.0032\n"
+
+
+def test_run_folder(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "tool"))
+    assert testbench.run_folder("trim") == tmp_path / "tool"
+    monkeypatch.delenv("SIGNOFF_DIR")
+    monkeypatch.setattr(testbench, "ROOT", tmp_path)
+    assert testbench.run_folder("trim") == tmp_path / "build" / "trim"
+    assert (tmp_path / "build" / "trim").is_dir()
+
+
+def test_check_operating_point():
+    testbench.check_operating_point("Doing analysis at TEMP = 27\n", "code 3")
+    with pytest.raises(RuntimeError, match="code 3"):
+        testbench.check_operating_point("Warning: singular matrix\nTransient op started\n", "code 3")
+
+
+def test_ac_response(simulated, tmp_path):
+    simulator = simulated()
+    response = testbench.ac_response(40, tmp_path / "run")
+    expected = known.trim_shape(40)
+    point = known.trim_operating_point(40)
+    assert response.code == 40
+    assert response.shape.f0_hz == pytest.approx(expected.f0, abs=2)
+    assert response.shape.bw_hz == pytest.approx(expected.bw, rel=0.005)
+    assert response.shape.gain_db == pytest.approx(expected.gain_db, abs=0.001)
+    assert response.idd_a == pytest.approx(point["idd"], rel=1e-12)
+    assert (response.vc1_v, response.vc2_v, response.vcm_v) == pytest.approx((point["vc1"], point["vc2"], point["vcm"]), rel=1e-12)
+
+    # One settling run, whose node voltages start Newton in every AC run of that folder
+    testbench.ac_response(41, tmp_path / "run")
+    assert [name for name, _ in simulator.runs] == ["settle", "ac_40", "ac_41"]
+    for _, deck in simulator.runs[1:]:
+        assert re.findall(r"^\.nodeset .*$", deck, re.M) == [
+            ".nodeset v(outn)=0.79", ".nodeset v(outp)=0.81", ".nodeset v(vdd)=3.3", ".nodeset v(xdut.rstb)=3.3",
+            ".nodeset v(xdut.vc1)=1.52"]
+        assert testbench.SHUNT in deck and ".ac dec 200 35k 260k" in deck
+
+
+def test_search_caches_runs(simulated, tmp_path):
+    simulator = simulated()
+    chosen = testbench.search(tmp_path / "run")
+    assert chosen.code == best_code()
+    codes = [Simulator.code(deck) for name, deck in simulator.runs if name.startswith("ac_")]
+    assert len(codes) == len(set(codes)) <= 8
+
+
+# Command benches, run whole on the synthetic simulator
+
+def test_trim(simulated, capsys):
+    simulated()
+    bench("trim").main()
+    code = best_code()
+    shape = known.trim_shape(code)
+    point = known.trim_operating_point(code)
+
+    # The peak is the largest sample of 200 a decade, up to 0.04 dB under the true one on this sloping top, and
+    # the edges follow it, so the bandwidth reads up to 0.4% wide.
+    check(figures(capsys.readouterr().out), {
+        "code": (code, 0),
+        "f0_khz": (shape.f0 / 1e3, 0.002),
+        "bw_khz": (shape.bw / 1e3, 0.004 * shape.bw / 1e3),
+        "gain_db": (shape.gain_db, 0.001),
+        "peak_gain_db": (shape.peak_db, 0.04),
+        "f0_bottom_khz": (known.trim_f0(0) / 1e3, 0.002),
+        "f0_top_khz": (known.trim_f0(63) / 1e3, 0.002),
+        "f0_mid_khz": (known.trim_f0(31) / 1e3, 0.002),
+        "vc1_top_v": (known.trim_operating_point(63)["vc1"], 1e-5),
+        "vc2_v": (point["vc2"], 1e-5),
+        "vcm_v": (point["vcm"], 1e-5),
+        "idd_op_ua": (point["idd"] * 1e6, 1e-3),
+    })
+
+
+def test_wake(simulated, capsys):
+    simulator = simulated()
+    bench("wake").main([])
+    code = best_code()
+    assert known.wake_time() - known.first_entry(known.WAKE) > 100e-6
+    check(figures(capsys.readouterr().out), {
+        "code": (code, 0),
+        "wake_us": (known.wake_time() * 1e6, 1.0),
+        "tone_gain_db": (known.WAKE["gain_db"], 0.002),
+        "thd_dbc": (known.wake_thd_db(), 0.05),
+        "idd_ua": (known.WAKE["idd"] * 1e6, 1e-3),
+    })
+    deck = dict(simulator.runs)["wake"]
+    assert f"{code:d}" in deck.splitlines()[0]
+    assert Simulator.code(deck) == code
+
+
+def test_wake_report(simulated, capsys):
+    simulated()
+    bench("wake").main(["--report"])
+    shape = known.trim_shape(best_code())
+    report = [line for line in capsys.readouterr().out.splitlines() if " = " not in line]
+    assert len(report) == 1
+    found = re.search(r"code (\d+): f0 (\S+) kHz, bandwidth (\S+) kHz, peak gain (\S+) dB, wake-up (\S+) us", report[0])
+    assert int(found[1]) == best_code()
+    assert float(found[2]) == pytest.approx(shape.f0 / 1e3, abs=0.006)
+    assert float(found[3]) == pytest.approx(shape.bw / 1e3, abs=0.04)
+    assert float(found[4]) == pytest.approx(shape.peak_db, abs=0.045)
+    assert float(found[5]) == pytest.approx(known.wake_time() * 1e6, abs=1.5)
+
+
+def test_noise(simulated, capsys):
+    simulated()
+    bench("noise").main()
+    code = best_code()
+    expected = {"code": (code, 0), "idd_op_ua": (known.trim_operating_point(code)["idd"] * 1e6, 1e-3),
+                "vn_uvrms": (known.NOISE_BENCH["total"] * 1e6, 1e-3)}
+    for group in ("rppd", "mrc_thermal", "ota"):
+        expected[f"{group}_uvrms"] = (known.NOISE_BENCH[group] * 1e6, 1e-3)
+    check(figures(capsys.readouterr().out), expected)
+
+
+# Failures raise before any figure is printed
+
+BENCHES = {"trim": [], "wake": ["wake"], "noise": ["noise"]}
+
+
+def run_bench(name):
+    module = bench(name)
+    if name == "wake":
+        module.main([])
+    else:
+        module.main()
+
+
+@pytest.mark.parametrize("name", list(BENCHES))
+@pytest.mark.parametrize("fault, error, message", [
+    ("dead", RuntimeError, "bias is dead"),
+    ("reset", RuntimeError, "rstb is low"),
+    ("fallback", RuntimeError, "transient fallback"),
+    ("missing", FileNotFoundError, "ac_"),
+    ("garbled", raw.RawError, "ac_"),
+])
+def test_bad_operating_point(simulated, capsys, name, fault, error, message):
+    simulated(fault, faulty=("ac_",))
+    with pytest.raises(error, match=message):
+        run_bench(name)
+    assert figures(capsys.readouterr().out) == {}
+
+
+@pytest.mark.parametrize("name, run", [("wake", "wake"), ("noise", "noise")])
+@pytest.mark.parametrize("fault, error", [("missing", FileNotFoundError), ("garbled", raw.RawError),
+                                          ("fallback", RuntimeError)])
+def test_bad_last_run(simulated, capsys, name, run, fault, error):
+    simulated(fault, faulty=(run,))
+    with pytest.raises(error):
+        run_bench(name)
+    assert figures(capsys.readouterr().out) == {}
+
+
+@pytest.mark.parametrize("fault, error", [("missing", FileNotFoundError), ("garbled", raw.RawError),
+                                          ("fallback", RuntimeError)])
+def test_bad_settling_run(simulated, capsys, fault, error):
+    simulated(fault, faulty=("settle",))
+    with pytest.raises(error):
+        run_bench("trim")
+    assert figures(capsys.readouterr().out) == {}
+
+
+def test_noise_group_missing(simulated, capsys, monkeypatch):
+    simulated()
+    module = bench("noise")
+    monkeypatch.setitem(module.GROUPS, "ota", re.compile(r"^onoise_n\.xdut\.nowhere$"))
+    with pytest.raises(RuntimeError, match="no ota device"):
+        module.main()
+    assert figures(capsys.readouterr().out) == {}
