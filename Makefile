@@ -8,7 +8,7 @@ CORNER ?= tt_3v3_27
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist venv tt trim test signoff clean
+.PHONY: all netlist venv tt trim stress test signoff clean
 
 all: netlist
 
@@ -37,8 +37,14 @@ $(VENV)/.done: pyproject.toml
 tt: netlist venv
 	$(PYTHON) benches/wake.py --report
 
+# The corner alone at its own temperature (the last part of its name), without the range rows' other
+# temperatures or the mismatch samples
 trim: netlist venv
-	signoff sim signoff/risbi.toml trim --corner $(CORNER)
+	signoff sim signoff/risbi.toml trim --corner $(CORNER) --samples 0 --at temp=$(lastword $(subst _, ,$(CORNER))) \
+	  --out build/signoff/trim-$(CORNER)
+
+stress: netlist venv
+	signoff sim signoff/risbi.toml stress --corner ff_3v6_70 --samples 0 --out build/signoff/stress
 
 test: venv
 	$(PYTHON) -m pytest -q tests
