@@ -1,11 +1,14 @@
 * RISBI power-down current, from power-up and after a burst
 .include ../spice/risbi.spice
 
+* Pins come from 3.3 V logic or from vdd. The code is held at 63, since its high pins leak the most.
+.param pin_v={vdd}
+
 * en low from power-up, a 200 us burst, then low again
 vsup vdd 0 {vdd}
-ven ens 0 pwl(0 0 200u 0 200.1u {vdd} 400u {vdd} 400.1u 0)
+ven ens 0 pwl(0 0 200u 0 200.1u {pin_v} 400u {pin_v} 400.1u 0)
 ren ens en 1k
-vcode codes 0 0
+vcode codes 0 {pin_v}
 rc0 codes code0 10k
 rc1 codes code1 10k
 rc2 codes code2 10k

@@ -24,19 +24,19 @@ def code_bits(code):
 
 def harness(code, enable_at=None, tone=False, ac=False):
     """Supply, pins and loads around xdut. en is high from the start unless enable_at is given."""
-    lines = [f".include \"{TOP}\"", "vsup vdd 0 {vdd}"]
+    lines = [f".include \"{TOP}\"", "vsup vdd 0 {vdd}", f".param pin_v={pin_level()}"]
 
     # tune code, static, through the pin's source resistance
     for bit, level in enumerate(code_bits(code)):
         lines.append(f".param code{bit}={level}")
-        lines.append(f"vcode{bit} code{bit}s 0 {{code{bit}*vdd}}")
+        lines.append(f"vcode{bit} code{bit}s 0 {{code{bit}*pin_v}}")
         lines.append(f"rcode{bit} code{bit}s code{bit} {CODE_OHM:g}")
 
     # enable with a real edge
     if enable_at is None:
-        lines.append("ven ens 0 {vdd}")
+        lines.append("ven ens 0 {pin_v}")
     else:
-        lines.append(f"ven ens 0 pwl(0 0 {enable_at:g} 0 {enable_at + EDGE_S:g} {{vdd}})")
+        lines.append(f"ven ens 0 pwl(0 0 {enable_at:g} 0 {enable_at + EDGE_S:g} {{pin_v}})")
     lines.append("ren ens en 1k")
 
     # input at vcm + 50 mV, taken from the vcm pin, through the source resistance
@@ -57,6 +57,12 @@ def harness(code, enable_at=None, tone=False, ac=False):
     lines.append(f"cln outn 0 {LOAD_F:g}")
     lines.append("xdut vdd 0 en code0 code1 code2 code3 code4 code5 inp inn outp outn vcm risbi")
     return lines
+
+
+def pin_level():
+    """High level of the en and code pins: vdd, or the sign-off tool's pin_v where a run sets it."""
+    level = os.environ.get("SIGNOFF_PIN_V")
+    return f"{float(level):g}" if level else "{vdd}"
 
 
 def code_params(code):

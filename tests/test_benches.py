@@ -192,18 +192,25 @@ def test_code_bits():
             testbench.code_bits(bad)
 
 
-def test_harness():
+def test_harness(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PIN_V", raising=False)
     lines = testbench.harness(38, enable_at=20e-6, tone=True)
     assert [line for line in lines if line.startswith(".param code")] == [
         ".param code0=0", ".param code1=1", ".param code2=1", ".param code3=0", ".param code4=0", ".param code5=1"]
-    assert "ven ens 0 pwl(0 0 2e-05 0 2.01e-05 {vdd})" in lines
+    assert ".param pin_v={vdd}" in lines
+    assert "vcode1 code1s 0 {code1*pin_v}" in lines
+    assert "ven ens 0 pwl(0 0 2e-05 0 2.01e-05 {pin_v})" in lines
     assert "vinp inps incmo dc 0 sin(0 0.075 100000)" in lines
     assert "vinn inns incmo dc 0 sin(0 -0.075 100000)" in lines
     assert "voff incmo incm 0.05" in lines
     assert "clp outp 0 1e-12" in lines and "cln outn 0 1e-12" in lines
 
     lines = testbench.harness(5, ac=True)
-    assert "ven ens 0 {vdd}" in lines
+    assert "ven ens 0 {pin_v}" in lines
+
+    # pins from 3.3 V logic while vdd is higher
+    monkeypatch.setenv("SIGNOFF_PIN_V", "3.3")
+    assert ".param pin_v=3.3" in testbench.harness(5, ac=True)
     assert "vinp inps incmo dc 0 ac 0.5" in lines
     assert "vinn inns incmo dc 0 ac 0.5 180" in lines
     assert testbench.code_params(5) == "code0=1 code1=0 code2=1 code3=0 code4=0 code5=0"
