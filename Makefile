@@ -8,7 +8,7 @@ CORNER ?= tt_3v3_27
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist venv tt trim stress test signoff clean
+.PHONY: all netlist venv tt trim crossings stress test signoff clean
 
 all: netlist
 
@@ -42,6 +42,18 @@ tt: netlist venv
 trim: netlist venv
 	signoff sim signoff/risbi.toml trim --corner $(CORNER) --samples 0 --at temp=$(lastword $(subst _, ,$(CORNER))) \
 	  --out build/signoff/trim-$(CORNER)
+
+# Each block's shortest bench at the crossings, by hand: every crossing corner at its own temperature, then
+# the pins at 3.3 V with vdd at 3.6 V. Results stay in build/signoff/crossing-*.
+CROSSINGS := ss_3v0_70 ff_3v0_70 ff_3v0_0 ff_3v6_0 ss_bcs_3v0_0 ff_wcs_3v6_70
+CROSSING_BENCHES := ota bias vbuf dac mrc passives standby trim
+
+crossings: netlist venv
+	status=0; for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	    --at temp=$${corner##*_} --out build/signoff/crossing-$$corner || status=1; done; \
+	signoff sim signoff/risbi.toml standby trim stress --corner ff_3v6_70 --samples 0 --at temp=70 --at pin_v=3.3 \
+	  --out build/signoff/crossing-pins_3v3 || status=1; exit $$status
 
 stress: netlist venv
 	signoff sim signoff/risbi.toml stress --corner ff_3v6_70 --samples 0 --out build/signoff/stress
