@@ -37,9 +37,29 @@ cwsp sump 0 50f
 cwsn sumn 0 50f
 .ends integ
 
+* The MRCs pinch off well before +/-0.5 V per side, so the swing copies close the loop with
+* plain resistors at gain -1, with the input common mode at vcm.
+.subckt swing vdd en enb outp outn pbias vcm tc ds dr vdiff=0
+xbias vdd 0 en enb pbias vcm vc2 bias
+x1 vdd 0 en enb pbias vcm sump sumn outp outn ota
+rinp dp sumn 72.3k
+rinn dn sump 72.3k
+rfbp outp sumn 72.3k
+rfbn outn sump 72.3k
+cpinp outp 0 1p
+cpinn outn 0 1p
+vdp dp vcm {vdiff/2}
+vdn vcm dn {vdiff/2}
+etc tc 0 x1.tc 0 1
+eds ds 0 x1.ds 0 1
+edr dr 0 x1.dr 0 1
+.ends swing
+
 vdd vdd 0 {vdd}
-ven en 0 {vdd}
-venb enb 0 0
+vens vens 0 {vdd}
+venbs venbs 0 0
+ren vens en 1k
+renb venbs enb 1k
 
 * differential loop, voltage injection at the outputs
 vidd vdd vdda 0
@@ -61,11 +81,54 @@ iinjbn 0 oxbn dc 0 ac 0.5 180
 xc vdd vdd en enb vcmc ocp ocn ocp ocn vcmbc sumcp sumcn integ
 vrefc vcmc vcmbc dc 0 ac 1
 
+* output swing of zero and +/-0.5 V per side
+xz vdd en enb zp zn zpb zcm ztc zds zdr swing vdiff=0
+xp vdd en enb pp pn ppb pcm ptc pds pdr swing vdiff=-1
+xn vdd en enb np nn npb ncm ntc nds ndr swing vdiff=1
+
+* Copies of M10 to M14, sized as in cells/ota.sch, sit at the cell's node voltages and give the
+* saturation voltage by name, which survives the renumbering of the cell's devices.
+xzs ztc zp zds ztc sg13_hv_pmos w=2u l=4u ng=1
+xzr ztc zcm zdr ztc sg13_hv_pmos w=2u l=4u ng=1
+xzt vdd zpb ztc vdd sg13_hv_pmos w=6.35u l=2u ng=1
+xpsp ptc pp pds ptc sg13_hv_pmos w=2u l=4u ng=1
+xpsn ptc pn pds ptc sg13_hv_pmos w=2u l=4u ng=1
+xpr ptc pcm pdr ptc sg13_hv_pmos w=2u l=4u ng=1
+xpt vdd ppb ptc vdd sg13_hv_pmos w=6.35u l=2u ng=1
+xnsp ntc np nds ntc sg13_hv_pmos w=2u l=4u ng=1
+xnsn ntc nn nds ntc sg13_hv_pmos w=2u l=4u ng=1
+xnr ntc ncm ndr ntc sg13_hv_pmos w=2u l=4u ng=1
+
 .control
 set num_threads=1
 op
 let ibias_ua = i(vidd)*1e6
 print ibias_ua
+
+* triode margin of the sense devices (VDSAT - VSD, positive in triode) and tail saturation
+let triode = vector(8)
+let triode[0] = @n.xzs.nsg13_hv_pmos[vdss] - @n.xzs.nsg13_hv_pmos[vds]
+let triode[1] = @n.xzr.nsg13_hv_pmos[vdss] - @n.xzr.nsg13_hv_pmos[vds]
+let triode[2] = @n.xpsp.nsg13_hv_pmos[vdss] - @n.xpsp.nsg13_hv_pmos[vds]
+let triode[3] = @n.xpsn.nsg13_hv_pmos[vdss] - @n.xpsn.nsg13_hv_pmos[vds]
+let triode[4] = @n.xpr.nsg13_hv_pmos[vdss] - @n.xpr.nsg13_hv_pmos[vds]
+let triode[5] = @n.xnsp.nsg13_hv_pmos[vdss] - @n.xnsp.nsg13_hv_pmos[vds]
+let triode[6] = @n.xnsn.nsg13_hv_pmos[vdss] - @n.xnsn.nsg13_hv_pmos[vds]
+let triode[7] = @n.xnr.nsg13_hv_pmos[vdss] - @n.xnr.nsg13_hv_pmos[vds]
+let cmfb_triode_v = vecmin(triode)
+let tail = vector(2)
+let tail[0] = @n.xzt.nsg13_hv_pmos[vds] - @n.xzt.nsg13_hv_pmos[vdss]
+let tail[1] = @n.xpt.nsg13_hv_pmos[vds] - @n.xpt.nsg13_hv_pmos[vdss]
+let tail_sat_v = vecmin(tail)
+
+* output common mode against vcm, and its move from zero to full swing
+let cm_zero = (v(zp) + v(zn))/2 - v(zcm)
+let cm_plus = (v(pp) + v(pn))/2 - v(pcm)
+let cm_minus = (v(np) + v(nn))/2 - v(ncm)
+let cm_offset_mv = 1000*cm_zero
+let cm_shift_mv = 1000*max(abs(cm_plus - cm_zero), abs(cm_minus - cm_zero))
+let swing_v = abs(v(np) - v(nn))
+print cmfb_triode_v tail_sat_v cm_offset_mv cm_shift_mv swing_v
 
 ac dec 40 1 1g
 

@@ -95,44 +95,47 @@ C {lab_pin.sym} 1490 220 0 1 {name=l43 lab=ncn}
 C {lab_pin.sym} 1490 280 0 1 {name=l44 lab=outn}
 T {matches C1} 1430 295 0 0 0.2 0.2 {}
 T {common-mode feedback} -60 380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=M10 l=2u w=6.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=M10 l=2u w=6.35u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} -20 500 0 0 {name=l46 lab=pbias}
 C {lab_pin.sym} 20 530 0 1 {name=l47 lab=tc}
 C {lab_pin.sym} 20 500 0 1 {name=l48 lab=vdd}
-T {8 uA CMFB tail} -60 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 500 0 0 {name=M11 l=5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {8 uA CMFB tail, W 0.8% under 8/15 of
+M5 to null the output common mode} -60 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 500 0 0 {name=M11 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 470 0 1 {name=l49 lab=tc}
 C {lab_pin.sym} 240 500 0 0 {name=l50 lab=outp}
 C {lab_pin.sym} 280 530 0 1 {name=l51 lab=ds}
-C {lab_pin.sym} 280 500 0 1 {name=l52 lab=vdd}
-T {triode, about 0.25 V across;
-sums outp and outn linearly} 200 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 500 0 0 {name=M12 l=5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 500 0 1 {name=l52 lab=tc}
+T {triode to +/-0.5 V per side with
+about 0.13 V across, sums outp and outn
+linearly. Bulk on tc drops the body effect} 200 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 500 0 0 {name=M12 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 470 0 1 {name=l53 lab=tc}
 C {lab_pin.sym} 500 500 0 0 {name=l54 lab=outn}
 C {lab_pin.sym} 540 530 0 1 {name=l55 lab=ds}
-C {lab_pin.sym} 540 500 0 1 {name=l56 lab=vdd}
+C {lab_pin.sym} 540 500 0 1 {name=l56 lab=tc}
 T {matches M11} 460 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 500 0 0 {name=M13 l=5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 500 0 0 {name=M13 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 470 0 1 {name=l57 lab=tc}
 C {lab_pin.sym} 760 500 0 0 {name=l58 lab=vcm}
 C {lab_pin.sym} 800 530 0 1 {name=l59 lab=dr}
-C {lab_pin.sym} 800 500 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} 800 500 0 1 {name=l60 lab=tc}
 T {reference side, gated by vcm} 720 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 500 0 0 {name=M14 l=5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 500 0 0 {name=M14 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 470 0 1 {name=l61 lab=tc}
 C {lab_pin.sym} 1020 500 0 0 {name=l62 lab=vcm}
 C {lab_pin.sym} 1060 530 0 1 {name=l63 lab=dr}
-C {lab_pin.sym} 1060 500 0 1 {name=l64 lab=vdd}
+C {lab_pin.sym} 1060 500 0 1 {name=l64 lab=tc}
 T {matches M13} 980 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 750 0 0 {name=M15 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 750 0 0 {name=M15 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 720 0 1 {name=l65 lab=ds}
 C {lab_pin.sym} -20 750 0 0 {name=l66 lab=ds}
 C {lab_pin.sym} 20 780 0 1 {name=l67 lab=ncm}
 C {lab_pin.sym} 20 750 0 1 {name=l68 lab=vss}
-T {lifts ds so that M11 to M14
-stay in triode} -60 795 0 0 0.2 0.2 {}
+T {weak diode, lifts ds to about
+2.1 V so that M11 to M14 stay
+in triode} -60 795 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 750 0 0 {name=M16 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 720 0 1 {name=l69 lab=ncm}
 C {lab_pin.sym} 240 750 0 0 {name=l70 lab=ncm}
@@ -140,7 +143,7 @@ C {lab_pin.sym} 280 780 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 280 750 0 1 {name=l72 lab=vss}
 T {mirror input of the loads,
 L as M3} 200 795 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 750 0 0 {name=M17 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 750 0 0 {name=M17 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 720 0 1 {name=l73 lab=dr}
 C {lab_pin.sym} 500 750 0 0 {name=l74 lab=dr}
 C {lab_pin.sym} 540 780 0 1 {name=l75 lab=er}
