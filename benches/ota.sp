@@ -39,7 +39,7 @@ cwsn sumn 0 50f
 
 * The MRCs pinch off well before +/-0.5 V per side, so the swing copies close the loop with
 * plain resistors at gain -1, with the input common mode at vcm.
-.subckt swing vdd en enb outp outn pbias vcm tc ds dr vdiff=0
+.subckt swing vdd en enb outp outn pbias vcm tc as ar vdiff=0
 xbias vdd 0 en enb pbias vcm vc2 bias
 x1 vdd 0 en enb pbias vcm sump sumn outp outn ota
 rinp dp sumn 72.3k
@@ -51,8 +51,8 @@ cpinn outn 0 1p
 vdp dp vcm {vdiff/2}
 vdn vcm dn {vdiff/2}
 etc tc 0 x1.tc 0 1
-eds ds 0 x1.ds 0 1
-edr dr 0 x1.dr 0 1
+eas as 0 x1.as 0 1
+ear ar 0 x1.ar 0 1
 .ends swing
 
 vdd vdd 0 {vdd}
@@ -82,22 +82,22 @@ xc vdd vdd en enb vcmc ocp ocn ocp ocn vcmbc sumcp sumcn integ
 vrefc vcmc vcmbc dc 0 ac 1
 
 * output swing of zero and +/-0.5 V per side
-xz vdd en enb zp zn zpb zcm ztc zds zdr swing vdiff=0
-xp vdd en enb pp pn ppb pcm ptc pds pdr swing vdiff=-1
-xn vdd en enb np nn npb ncm ntc nds ndr swing vdiff=1
+xz vdd en enb zp zn zpb zcm ztc zas zar swing vdiff=0
+xp vdd en enb pp pn ppb pcm ptc pas par swing vdiff=-1
+xn vdd en enb np nn npb ncm ntc nas nar swing vdiff=1
 
 * Copies of M10 to M14, sized as in cells/ota.sch, sit at the cell's node voltages and give the
 * saturation voltage by name, which survives the renumbering of the cell's devices.
-xzs ztc zp zds ztc sg13_hv_pmos w=2u l=4u ng=1
-xzr ztc zcm zdr ztc sg13_hv_pmos w=2u l=4u ng=1
-xzt vdd zpb ztc vdd sg13_hv_pmos w=6.35u l=2u ng=1
-xpsp ptc pp pds ptc sg13_hv_pmos w=2u l=4u ng=1
-xpsn ptc pn pds ptc sg13_hv_pmos w=2u l=4u ng=1
-xpr ptc pcm pdr ptc sg13_hv_pmos w=2u l=4u ng=1
-xpt vdd ppb ptc vdd sg13_hv_pmos w=6.35u l=2u ng=1
-xnsp ntc np nds ntc sg13_hv_pmos w=2u l=4u ng=1
-xnsn ntc nn nds ntc sg13_hv_pmos w=2u l=4u ng=1
-xnr ntc ncm ndr ntc sg13_hv_pmos w=2u l=4u ng=1
+xzs ztc zp zas ztc sg13_hv_pmos w=1.6u l=10u ng=1
+xzr ztc zcm zar ztc sg13_hv_pmos w=1.6u l=10u ng=1
+xzt vdd zpb ztc vdd sg13_hv_pmos w=3.2u l=2u ng=1
+xpsp ptc pp pas ptc sg13_hv_pmos w=1.6u l=10u ng=1
+xpsn ptc pn pas ptc sg13_hv_pmos w=1.6u l=10u ng=1
+xpr ptc pcm par ptc sg13_hv_pmos w=1.6u l=10u ng=1
+xpt vdd ppb ptc vdd sg13_hv_pmos w=3.2u l=2u ng=1
+xnsp ntc np nas ntc sg13_hv_pmos w=1.6u l=10u ng=1
+xnsn ntc nn nas ntc sg13_hv_pmos w=1.6u l=10u ng=1
+xnr ntc ncm nar ntc sg13_hv_pmos w=1.6u l=10u ng=1
 
 .control
 set num_threads=1
