@@ -53,3 +53,25 @@ with en low and ngspice's transient fallback hit "timestep too small". With ever
 held only by leakage. The 1 Tohm shunt of the AC runs is now in the wake transient too, and the operating
 point then converges at every corner and in five mismatch samples at slow. Each node's shunt draws at most 3.6 V / 1 Tohm, a few nanoamperes
 in all against a supply current of 300 to 560 uA. The standby bench, which measures nanoamperes, has no shunt.
+
+Common-mode sensing saturated, then offset by mismatch
+------------------------------------------------------
+
+The OTA's common-mode feedback sensed the outputs with a PMOS differential-difference pair (M11 to M14) that
+sat in saturation (VSD - VDSAT of +0.04 to +0.13 V over the corners), so the output common mode moved by 150 to
+250 mV between zero and 0.5 V of swing per side. The first fix put the pair in triode (bulk on its own tail
+node, weaker diodes under ds and dr), which held every row at the three corners. Ten mismatch samples at
+typical then gave an output common-mode offset of -398 to +124 mV, against -21 to +26 mV before. A triode
+device's current changes by about 1/Vov_eff per volt at its gate, so the loop's transconductance fell about
+30 times and the mirror errors after it (M5 against M10, M3 and M4 against M16) became offset. The cell now
+loads the triode pairs with PMOS cascodes into a current mirror, so the error amplifier has a high-gain node
+(ncm) of its own and the first-stage mirror errors are divided by its gain. The offset is -12.6 to +17.5 mV
+in ten samples (ota bench, `--samples 10`, typical), and the sense devices keep at least 0.09 V of triode
+margin at every corner and crossing.
+
+The first cut of the cascodes (2.4 um by 10 um, bulk on the tail node) ran at 0.6 to 0.7 V of overdrive, so
+the tail node rose 0.19 V from 0 to 70 C and the tail source kept only 0.06 V of VDS - VDSAT at 3.0 V and
+70 C. With their bulk on vdd and W of 12 um the body effect carries the VGS, and the tail keeps at least
+0.25 V. The new high-gain node first gave 36 degrees of common-mode phase margin with 104 kohm and 5 pF,
+and a three-high mirror stack. A two-high stack and 57 kohm with 16 pF (rppd and cap_cmim) give 49 to
+59 degrees at every corner and crossing. These were runs of the ota bench by hand and were not kept.
