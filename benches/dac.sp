@@ -4,8 +4,10 @@
 
 vdd vdd 0 {vdd}
 vsup vdd vdda 0
-ven en 0 {vdd}
-venb enb 0 0
+ven ens 0 {vdd}
+ren ens en 1k
+venb enbs 0 0
+renb enbs enb 1k
 
 * pbias from a diode and an ideal sink, pulled up by en as in the bias
 xpb pbias pbias vdd vdd sg13_hv_pmos w=4u l=2u ng=1
@@ -14,13 +16,20 @@ xpu pbias en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 
 vvc2 vc2 0 1.9
 
-* binary count, one code every microsecond
-vcode0 code0 0 pulse(0 {vdd} 1u 5n 5n 0.995u 2u)
-vcode1 code1 0 pulse(0 {vdd} 2u 5n 5n 1.995u 4u)
-vcode2 code2 0 pulse(0 {vdd} 4u 5n 5n 3.995u 8u)
-vcode3 code3 0 pulse(0 {vdd} 8u 5n 5n 7.995u 16u)
-vcode4 code4 0 pulse(0 {vdd} 16u 5n 5n 15.995u 32u)
-vcode5 code5 0 pulse(0 {vdd} 32u 5n 5n 31.995u 64u)
+* binary count, one code every microsecond, through the pins' source resistance. With 5 ns edges
+* ngspice stopped on "timestep too small" at tt and ff, so the edges are 20 ns.
+vcode0 code0s 0 pulse(0 {vdd} 1u 20n 20n 0.98u 2u)
+vcode1 code1s 0 pulse(0 {vdd} 2u 20n 20n 1.98u 4u)
+vcode2 code2s 0 pulse(0 {vdd} 4u 20n 20n 3.98u 8u)
+vcode3 code3s 0 pulse(0 {vdd} 8u 20n 20n 7.98u 16u)
+vcode4 code4s 0 pulse(0 {vdd} 16u 20n 20n 15.98u 32u)
+vcode5 code5s 0 pulse(0 {vdd} 32u 20n 20n 31.98u 64u)
+rcode0 code0s code0 10k
+rcode1 code1s code1 10k
+rcode2 code2s code2 10k
+rcode3 code3s code3 10k
+rcode4 code4s code4 10k
+rcode5 code5s code5 10k
 
 xdac vdda 0 en enb pbias vc2 code0 code1 code2 code3 code4 code5 vtap dac
 

@@ -3,8 +3,8 @@
 
 * control voltages from the bias cell's stack, 10 uA of mirrors and 4 uA of string
 ivc2 vdd vc2 14u
-xdc2 vc2 vc2 vcm vss sg13_hv_nmos w=18u l=6.25u ng=1
-xdcm vcm vcm vss vss sg13_hv_nmos w=14u l=2u ng=1
+xdc2 vc2 vc2 vcm vss sg13_hv_nmos w=18u l=6.25u ng=2
+xdcm vcm vcm vss vss sg13_hv_nmos w=14u l=2u ng=2
 evc1 vc1 vc2 value={dvc}
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -17,6 +17,17 @@ ebn bn vss vcm vss 1
 vmp bp bpx 0 ac 0
 vmn bn bnx 0
 xr1 ap an bpx bnx vc1 vc2 vss mrc_r1
+
+* 5 R0, 10 R0 and 20 R0 from the same drive, for their ratios to R0
+vm5p bp b5p 0
+vm5n bn b5n 0
+xr5 ap an b5p b5n vc1 vc2 vss mrc_r5
+vm10p bp b10p 0
+vm10n bn b10n 0
+xr10 ap an b10p b10n vc1 vc2 vss mrc_r10
+vm20p bp b20p 0
+vm20n bn b20n 0
+xr20d ap an b20p b20n vc1 vc2 vss mrc_r20
 
 * 20 R0 for the channel RC, driven in AC
 eap2 ap2 vss value={v(vcm)} 
@@ -50,6 +61,12 @@ reset
 op
 let r0_kohm = 1e-3*0.01/(i(vmn)-i(vmp))
 set r0_kohm = $&r0_kohm
+let ratio5 = (i(vmn)-i(vmp))/(i(vm5n)-i(vm5p))
+let ratio10 = (i(vmn)-i(vmp))/(i(vm10n)-i(vm10p))
+let ratio20 = (i(vmn)-i(vmp))/(i(vm20n)-i(vm20p))
+set ratio5 = $&ratio5
+set ratio10 = $&ratio10
+set ratio20 = $&ratio20
 
 * large signal at 1.6 times 75 mV peak per side
 alterparam dvc=0.32
@@ -97,6 +114,10 @@ let ac_phase_deg = 180/pi*(cph(yac)-cph(ydc))
 let r_low_kohm = $r_low_kohm
 let r0_kohm = $r0_kohm
 let r_high_kohm = $r_high_kohm
+let ratio5 = $ratio5
+let ratio10 = $ratio10
+let ratio20 = $ratio20
 print r_low_kohm r0_kohm r_high_kohm rside_kohm lin_pct cm_pct ac_mag_pct ac_phase_deg
+print ratio5 ratio10 ratio20
 .endc
 .end

@@ -2,8 +2,10 @@
 
 vdd vdd 0 {vdd}
 vsup vdd vdda 0
-ven en 0 {vdd}
-venb enb 0 0
+ven ens 0 {vdd}
+ren ens en 1k
+venb enbs 0 0
+renb enbs enb 1k
 
 * the bias cell, so that the buffer's current follows its constant-gm core at every corner
 xbias vdd 0 en enb pbias vcmb vc2b bias

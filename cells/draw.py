@@ -134,8 +134,8 @@ def vbuf(path, p):
     s.section("first stage")
     s.mos("n", "M4", p["in_w"], p["in_l"], "d1", "vc1", "tail", "vss", p["in_note"], ng=p["in_ng"])
     s.mos("n", "M5", p["in_w"], p["in_l"], "o1", "vtap", "tail", "vss", "matches M4", ng=p["in_ng"])
-    s.mos("p", "M6", p["ld_w"], p["ld_l"], "d1", "d1", "vdd", "vdd", p["ld_note"])
-    s.mos("p", "M7", p["ld_w"], p["ld_l"], "o1", "d1", "vdd", "vdd", "matches M6")
+    s.mos("p", "M6", p["ld_w"], p["ld_l"], "d1", "d1", "vdd", "vdd", p["ld_note"], ng=p["ld_ng"])
+    s.mos("p", "M7", p["ld_w"], p["ld_l"], "o1", "d1", "vdd", "vdd", "matches M6", ng=p["ld_ng"])
 
     s.section("output stage and compensation")
     s.mos("p", "M8", p["out_w"], p["ld_l"], "vc1", "o1", "vdd", "vdd", p["out_note"], ng=p["out_ng"])

@@ -71,22 +71,30 @@ C {lab_pin.sym} 880 100 0 0 {name=l38 lab=b}
 C {lab_pin.sym} 920 130 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 920 100 0 1 {name=l40 lab=vss}
 T {drives every power-down gate} 880 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=M11 l=12u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -230 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 1180 -200 0 0 {name=l42 lab=pbias}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -400 0 0 {name=M11A l=6u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -430 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 1180 -400 0 0 {name=l42 lab=pbias}
+C {lab_pin.sym} 1220 -370 0 1 {name=l91 lab=m11_1}
+C {lab_pin.sym} 1220 -400 0 1 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=M11B l=6u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -230 0 1 {name=l93 lab=m11_1}
+C {lab_pin.sym} 1180 -200 0 0 {name=l94 lab=pbias}
 C {lab_pin.sym} 1220 -170 0 1 {name=l43 lab=tc}
 C {lab_pin.sym} 1220 -200 0 1 {name=l44 lab=vdd}
-T {about 1/50 of the unit mirror} 1180 -150 0 0 0.2 0.2 {}
+T {about 1/50 of the unit mirror; two 6 um
+devices in series, as the model ends at L = 10 um} 1180 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=M12 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 1 {name=l45 lab=tc}
 C {lab_pin.sym} 1180 100 0 0 {name=l46 lab=enb}
 C {lab_pin.sym} 1220 130 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1220 100 0 1 {name=l48 lab=vss}
 T {discharge, rail gate} 1180 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 370 0 1 {name=l49 lab=tc}
 C {lab_pin.sym} 1200 430 0 1 {name=l50 lab=vss}
-T {timing cap, 20 us at typical} 1180 450 0 0 0.2 0.2 {}
+T {timing cap; rstb rises about 17 us after en at typical
+and at least 5 us after vcm, vc2 and vc1 settle at every
+corner, at 0 and 70 C (bench bias, rst_margin_us)} 1180 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -200 0 0 {name=M13 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -230 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1480 -200 0 0 {name=l52 lab=tc}
