@@ -91,6 +91,11 @@ vt2 dr d2 0
 xt1 d1 g1 sr 0 sg13_hv_nmos w=18u l=6.25u ng=2
 xt2 d2 g2 sr 0 sg13_hv_nmos w=18u l=6.25u ng=2
 
+* With en low most nodes are held only by leakage, and Newton then missed the operating point at 0 C and the
+* en edge stopped at 70 C with "timestep too small". A 1 Tohm shunt at every node keeps the matrix regular;
+* its few picoamperes do not show in the figures here.
+.options rshunt=1e12
+
 .control
 save vdda vddb vddd ena enb_in rsta vcma vc2a vcmd vc2d vc1d rstd vsa#branch vt1#branch vt2#branch vsc#branch v.xla.vmir#branch v.xlb.vmir#branch
 tran 20n 100u 0 50n

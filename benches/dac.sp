@@ -31,11 +31,24 @@ rcode3 code3s code3 10k
 rcode4 code4s code4 10k
 rcode5 code5s code5 10k
 
+* pin and enable wiring as in the top level
+xwen en 0 cparasitic c=50f
+xwenb enb 0 cparasitic c=200f
+xwc0 code0 0 cparasitic c=50f
+xwc1 code1 0 cparasitic c=50f
+xwc2 code2 0 cparasitic c=50f
+xwc3 code3 0 cparasitic c=50f
+xwc4 code4 0 cparasitic c=50f
+xwc5 code5 0 cparasitic c=50f
 xdac vdda 0 en enb pbias vc2 code0 code1 code2 code3 code4 code5 vtap dac
 
 * tap wire and the buffer's input gate
 xw vtap 0 cparasitic c=50f
 cgate vtap 0 50f
+
+* The code edges stopped the run at slow with "timestep too small" until a 1 Tohm shunt at every node
+* kept the matrix regular. It draws picoamperes against the string's 4 uA.
+.options rshunt=1e12
 
 .control
 set num_threads=1

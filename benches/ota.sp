@@ -88,16 +88,20 @@ xn vdd en enb np nn npb ncm ntc nas nar swing vdiff=1
 
 * Copies of M10 to M14, sized as in cells/ota.sch, sit at the cell's node voltages and give the
 * saturation voltage by name, which survives the renumbering of the cell's devices.
-xzs ztc zp zas ztc sg13_hv_pmos w=1.6u l=10u ng=1
-xzr ztc zcm zar ztc sg13_hv_pmos w=1.6u l=10u ng=1
+xzs ztc zp zas ztc sg13_hv_pmos w=0.64u l=4u ng=1
+xzr ztc zcm zar ztc sg13_hv_pmos w=0.64u l=4u ng=1
 xzt vdd zpb ztc vdd sg13_hv_pmos w=3.2u l=2u ng=1
-xpsp ptc pp pas ptc sg13_hv_pmos w=1.6u l=10u ng=1
-xpsn ptc pn pas ptc sg13_hv_pmos w=1.6u l=10u ng=1
-xpr ptc pcm par ptc sg13_hv_pmos w=1.6u l=10u ng=1
+xpsp ptc pp pas ptc sg13_hv_pmos w=0.64u l=4u ng=1
+xpsn ptc pn pas ptc sg13_hv_pmos w=0.64u l=4u ng=1
+xpr ptc pcm par ptc sg13_hv_pmos w=0.64u l=4u ng=1
 xpt vdd ppb ptc vdd sg13_hv_pmos w=3.2u l=2u ng=1
-xnsp ntc np nas ntc sg13_hv_pmos w=1.6u l=10u ng=1
-xnsn ntc nn nas ntc sg13_hv_pmos w=1.6u l=10u ng=1
-xnr ntc ncm nar ntc sg13_hv_pmos w=1.6u l=10u ng=1
+xnsp ntc np nas ntc sg13_hv_pmos w=0.64u l=4u ng=1
+xnsn ntc nn nas ntc sg13_hv_pmos w=0.64u l=4u ng=1
+xnr ntc ncm nar ntc sg13_hv_pmos w=0.64u l=4u ng=1
+
+* Newton alone misses the operating point at slow with six bias cores in the deck, and ngspice's transient
+* fallback then leaves some cores off. A 1 Tohm shunt at every node keeps the matrix regular.
+.options rshunt=1e12
 
 .control
 set num_threads=1

@@ -21,9 +21,11 @@ def states(code):
     """Deck lines for power-down and for the settled, enabled filter at one code."""
     # Power-down keeps en low past the end of the record. Nodes that only leakage holds settle slowly, so
     # the record is long and has no shunt, which would pull them.
-    yield "off", [*testbench.harness(code, enable_at=2 * OFF_S), f".tran 1u {OFF_S:g} {OFF_S - 5e-6:g}"]
+    # The step limit is given, since the default that a late tstart sets (0.1 us) stopped at fast on the en
+    # edge with "timestep too small".
+    yield "off", [*testbench.harness(code, enable_at=2 * OFF_S), f".tran 1u {OFF_S:g} {OFF_S - 5e-6:g} 1u"]
     yield "on", [*testbench.harness(code, enable_at=ENABLE_S, tone=True), testbench.SHUNT,
-                 f".tran 0.5u {ON_S:g} {ON_S - 5e-6:g}"]
+                 f".tran 0.5u {ON_S:g} {ON_S - 5e-6:g} 0.5u"]
 
 
 def final_voltages(path):

@@ -12,97 +12,113 @@ C {iopin.sym} -200 -30 0 0 {name=p4 lab=enb}
 C {iopin.sym} -200 0 0 0 {name=p5 lab=pbias}
 C {iopin.sym} -200 30 0 0 {name=p6 lab=vcm}
 C {iopin.sym} -200 60 0 0 {name=p7 lab=vc2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=pbias}
-C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=pbias}
-C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
-T {unit mirror, 5 uA; pbias reference} -20 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -200 0 0 {name=M4 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -230 0 1 {name=l5 lab=vdd}
-C {lab_pin.sym} 280 -200 0 0 {name=l6 lab=pbias}
-C {lab_pin.sym} 320 -170 0 1 {name=l7 lab=ng}
-C {lab_pin.sym} 320 -200 0 1 {name=l8 lab=vdd}
-T {matches M3} 280 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M2 l=5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 1 {name=l9 lab=pbias}
-C {lab_pin.sym} -20 100 0 0 {name=l10 lab=ng}
-C {lab_pin.sym} 20 130 0 1 {name=l11 lab=rs}
-C {lab_pin.sym} 20 100 0 1 {name=l12 lab=vss}
-T {k = 4 times M1; Vov near 0.55 V} -20 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=M1 l=5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 70 0 1 {name=l13 lab=ng}
-C {lab_pin.sym} 280 100 0 0 {name=l14 lab=ng}
-C {lab_pin.sym} 320 130 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 320 100 0 1 {name=l16 lab=vss}
-T {Vov near 1.0 V: strong inversion, so the
-current goes as 1/mu and tracks the MOS resistors} 280 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1500 -500 0 0 {name=M3A l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -1480 -530 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} -1520 -500 0 0 {name=l102 lab=pbias}
+C {lab_pin.sym} -1480 -470 0 1 {name=l103 lab=n3a}
+C {lab_pin.sym} -1480 -500 0 1 {name=l104 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1500 -380 0 0 {name=M3B l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -1480 -410 0 1 {name=l105 lab=n3a}
+C {lab_pin.sym} -1520 -380 0 0 {name=l106 lab=pbias}
+C {lab_pin.sym} -1480 -350 0 1 {name=l107 lab=pbias}
+C {lab_pin.sym} -1480 -380 0 1 {name=l108 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1300 -500 0 0 {name=M3C l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -1280 -530 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} -1320 -500 0 0 {name=l110 lab=pbias}
+C {lab_pin.sym} -1280 -470 0 1 {name=l111 lab=n3c}
+C {lab_pin.sym} -1280 -500 0 1 {name=l112 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1300 -380 0 0 {name=M3D l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -1280 -410 0 1 {name=l113 lab=n3c}
+C {lab_pin.sym} -1320 -380 0 0 {name=l114 lab=pbias}
+C {lab_pin.sym} -1280 -350 0 1 {name=l115 lab=pbias}
+C {lab_pin.sym} -1280 -380 0 1 {name=l116 lab=vdd}
+T {pbias reference: two stacks of two 4u/2u,
+so each unit is the 4u/2u of the other mirrors
+and the pair matches M4 twice as well} -1520 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1100 -500 0 0 {name=M4A l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -1080 -530 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} -1120 -500 0 0 {name=l118 lab=pbias}
+C {lab_pin.sym} -1080 -470 0 1 {name=l119 lab=n4a}
+C {lab_pin.sym} -1080 -500 0 1 {name=l120 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1100 -380 0 0 {name=M4B l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -1080 -410 0 1 {name=l121 lab=n4a}
+C {lab_pin.sym} -1120 -380 0 0 {name=l122 lab=pbias}
+C {lab_pin.sym} -1080 -350 0 1 {name=l123 lab=ng}
+C {lab_pin.sym} -1080 -380 0 1 {name=l124 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -900 -500 0 0 {name=M4C l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -880 -530 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} -920 -500 0 0 {name=l126 lab=pbias}
+C {lab_pin.sym} -880 -470 0 1 {name=l127 lab=n4c}
+C {lab_pin.sym} -880 -500 0 1 {name=l128 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -900 -380 0 0 {name=M4D l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -880 -410 0 1 {name=l129 lab=n4c}
+C {lab_pin.sym} -920 -380 0 0 {name=l130 lab=pbias}
+C {lab_pin.sym} -880 -350 0 1 {name=l131 lab=ng}
+C {lab_pin.sym} -880 -380 0 1 {name=l132 lab=vdd}
+T {matches M3} -1120 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1500 0 0 0 {name=M2A l=5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -1480 -30 0 1 {name=l133 lab=pbias}
+C {lab_pin.sym} -1520 0 0 0 {name=l134 lab=ng}
+C {lab_pin.sym} -1480 30 0 1 {name=l135 lab=n2a}
+C {lab_pin.sym} -1480 0 0 1 {name=l136 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1500 120 0 0 {name=M2B l=5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -1480 90 0 1 {name=l137 lab=n2a}
+C {lab_pin.sym} -1520 120 0 0 {name=l138 lab=ng}
+C {lab_pin.sym} -1480 150 0 1 {name=l139 lab=rs}
+C {lab_pin.sym} -1480 120 0 1 {name=l140 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1300 0 0 0 {name=M2C l=5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -1280 -30 0 1 {name=l141 lab=pbias}
+C {lab_pin.sym} -1320 0 0 0 {name=l142 lab=ng}
+C {lab_pin.sym} -1280 30 0 1 {name=l143 lab=n2c}
+C {lab_pin.sym} -1280 0 0 1 {name=l144 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1300 120 0 0 {name=M2D l=5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -1280 90 0 1 {name=l145 lab=n2c}
+C {lab_pin.sym} -1320 120 0 0 {name=l146 lab=ng}
+C {lab_pin.sym} -1280 150 0 1 {name=l147 lab=rs}
+C {lab_pin.sym} -1280 120 0 1 {name=l148 lab=vss}
+T {k = 4 times M1; Vov near 0.55 V;
+two stacks of two 2u/5u for matching} -1520 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1100 0 0 0 {name=M1A l=5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -1080 -30 0 1 {name=l149 lab=ng}
+C {lab_pin.sym} -1120 0 0 0 {name=l150 lab=ng}
+C {lab_pin.sym} -1080 30 0 1 {name=l151 lab=n1a}
+C {lab_pin.sym} -1080 0 0 1 {name=l152 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1100 120 0 0 {name=M1B l=5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -1080 90 0 1 {name=l153 lab=n1a}
+C {lab_pin.sym} -1120 120 0 0 {name=l154 lab=ng}
+C {lab_pin.sym} -1080 150 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} -1080 120 0 1 {name=l156 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 0 0 0 {name=M1C l=5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -880 -30 0 1 {name=l157 lab=ng}
+C {lab_pin.sym} -920 0 0 0 {name=l158 lab=ng}
+C {lab_pin.sym} -880 30 0 1 {name=l159 lab=n1c}
+C {lab_pin.sym} -880 0 0 1 {name=l160 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 120 0 0 {name=M1D l=5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -880 90 0 1 {name=l161 lab=n1c}
+C {lab_pin.sym} -920 120 0 0 {name=l162 lab=ng}
+C {lab_pin.sym} -880 150 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} -880 120 0 1 {name=l164 lab=vss}
+T {Vov near 1.0 V: strong inversion, so the current
+goes as 1/mu and tracks the MOS resistors;
+two stacks of two 0.5u/5u for matching} -1120 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RB w=1u l=305u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l17 lab=rs}
 C {lab_pin.sym} 0 430 0 1 {name=l18 lab=vss}
 T {sets 5 uA at typical; w = 1u as the DAC units} -20 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=M5 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -230 0 1 {name=l19 lab=su}
-C {lab_pin.sym} 580 -200 0 0 {name=l20 lab=enb}
-C {lab_pin.sym} 620 -170 0 1 {name=l21 lab=st}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=M6 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -230 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 580 -200 0 0 {name=l20 lab=vc2}
+C {lab_pin.sym} 620 -170 0 1 {name=l21 lab=su}
 C {lab_pin.sym} 620 -200 0 1 {name=l22 lab=vdd}
-T {enable switch, rail gate} 580 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 100 0 0 {name=M6A l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 70 0 1 {name=l101 lab=vdd}
-C {lab_pin.sym} 580 100 0 0 {name=l102 lab=vc2}
-C {lab_pin.sym} 620 130 0 1 {name=l103 lab=m6_1}
+T {weak, the longest L that the model covers;
+a few hundred nA into M7 once vc2 is up} 580 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 100 0 0 {name=M5 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 70 0 1 {name=l101 lab=su}
+C {lab_pin.sym} 580 100 0 0 {name=l102 lab=enb}
+C {lab_pin.sym} 620 130 0 1 {name=l103 lab=st}
 C {lab_pin.sym} 620 100 0 1 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 220 0 0 {name=M6B l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 190 0 1 {name=l105 lab=m6_1}
-C {lab_pin.sym} 580 220 0 0 {name=l106 lab=vc2}
-C {lab_pin.sym} 620 250 0 1 {name=l107 lab=m6_2}
-C {lab_pin.sym} 620 220 0 1 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 340 0 0 {name=M6C l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 310 0 1 {name=l109 lab=m6_2}
-C {lab_pin.sym} 580 340 0 0 {name=l110 lab=vc2}
-C {lab_pin.sym} 620 370 0 1 {name=l111 lab=m6_3}
-C {lab_pin.sym} 620 340 0 1 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 460 0 0 {name=M6D l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 430 0 1 {name=l113 lab=m6_3}
-C {lab_pin.sym} 580 460 0 0 {name=l114 lab=vc2}
-C {lab_pin.sym} 620 490 0 1 {name=l115 lab=m6_4}
-C {lab_pin.sym} 620 460 0 1 {name=l116 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 580 0 0 {name=M6E l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 550 0 1 {name=l117 lab=m6_4}
-C {lab_pin.sym} 580 580 0 0 {name=l118 lab=vc2}
-C {lab_pin.sym} 620 610 0 1 {name=l119 lab=m6_5}
-C {lab_pin.sym} 620 580 0 1 {name=l120 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 700 0 0 {name=M6F l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 670 0 1 {name=l121 lab=m6_5}
-C {lab_pin.sym} 580 700 0 0 {name=l122 lab=vc2}
-C {lab_pin.sym} 620 730 0 1 {name=l123 lab=m6_6}
-C {lab_pin.sym} 620 700 0 1 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 820 0 0 {name=M6G l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 790 0 1 {name=l125 lab=m6_6}
-C {lab_pin.sym} 580 820 0 0 {name=l126 lab=vc2}
-C {lab_pin.sym} 620 850 0 1 {name=l127 lab=m6_7}
-C {lab_pin.sym} 620 820 0 1 {name=l128 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 940 0 0 {name=M6H l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 910 0 1 {name=l129 lab=m6_7}
-C {lab_pin.sym} 580 940 0 0 {name=l130 lab=vc2}
-C {lab_pin.sym} 620 970 0 1 {name=l131 lab=m6_8}
-C {lab_pin.sym} 620 940 0 1 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1060 0 0 {name=M6I l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1030 0 1 {name=l133 lab=m6_8}
-C {lab_pin.sym} 580 1060 0 0 {name=l134 lab=vc2}
-C {lab_pin.sym} 620 1090 0 1 {name=l135 lab=m6_9}
-C {lab_pin.sym} 620 1060 0 1 {name=l136 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1180 0 0 {name=M6J l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1150 0 1 {name=l137 lab=m6_9}
-C {lab_pin.sym} 580 1180 0 0 {name=l138 lab=vc2}
-C {lab_pin.sym} 620 1210 0 1 {name=l139 lab=su}
-C {lab_pin.sym} 620 1180 0 1 {name=l140 lab=vdd}
-T {weak; tens of nA once vc2 is up.
-Ten 10 um devices in series make L = 100 um,
-since the model ends at L = 10 um. M5 sits below
-the stack, so its inner nodes rest at vdd when off
-rather than floating, which stopped the
-bias bench at 0 C} 660 100 0 0 0.2 0.2 {}
+T {enable switch, rail gate; below M6, so that su
+rests at vdd when off instead of floating} 660 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=M7 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 70 0 1 {name=l27 lab=st}
 C {lab_pin.sym} 880 100 0 0 {name=l28 lab=ng}

@@ -60,6 +60,14 @@ class Sheet:
         self.pin(x + 20, y, b)
         self.text(x, y, note)
 
+    def array(self, kind, name, w, l, d, g, s, b, note, ng=1):
+        """Two series stacks of two equal devices in parallel: the W/L of one, four times its area."""
+        for column in ("a", "c"):
+            inner = name.lower() + column
+            upper, lower = ("A", "B") if column == "a" else ("C", "D")
+            self.mos(kind, name + upper, w, l, d, g, inner, b, note if column == "a" else "", ng=ng)
+            self.mos(kind, name + lower, w, l, inner, g, s, b, "", ng=ng)
+
     def res(self, name, w, l, p, m, note):
         self.two_pin("r", "{name=%s w=%s l=%s b=0 m=1 model=rppd body=vss spiceprefix=X}" % (name, w, l), p, m, note)
 
@@ -87,8 +95,8 @@ def dac(path, ru_l):
     s = Sheet("Tuning DAC: string current from pbias, rppd string from vc2, tap tree onto vtap",
               ["vdd", "vss", "en", "enb", "pbias", "vc2"] + ["code%d" % i for i in range(6)] + ["vtap"], cols=16)
     s.section("string source")
-    s.mos("p", "M1", "3.2u", "2u", "t63", "pbias", "vdd", "vdd",
-          "0.8 times the reference, 4 uA,\\nthe return the bias expects in vc2")
+    s.array("p", "M1", "3.2u", "2u", "t63", "pbias", "vdd", "vdd",
+            "0.8 times the reference, 4 uA, the return\\nthe bias expects in vc2; a 2 x 2 array\\nhalves the string current's mismatch")
 
     s.section("string: 50 offset units, then taps t0 to t63")
     nodes = ["vc2"] + ["offset%d" % i for i in range(1, 50)] + ["t%d" % k for k in range(64)]
@@ -96,14 +104,22 @@ def dac(path, ru_l):
         note = ("w = 1u as Rb, so the steps track;\\nabout 980 ohm, 3.9 mV at 4 uA") if i == 0 else "matches R1"
         s.res("R%d" % (i + 1), "1u", ru_l, nodes[i + 1], nodes[i], note)
 
-    s.section("code inverters")
+    # With en low the string sits at vss, so a tree gate at vdd would hold the whole supply. Both lines of
+    # every bit are NORed with enb and go low when off.
+    s.section("code gates: selb = NOR(code, enb), sel = NOR(selb, enb)")
     index = 2
     for bit in range(6):
-        s.mos("p", "M%d" % index, "1u", "0.5u", "code%db" % bit, "code%d" % bit, "vdd", "vdd",
-              "rail gate, L = 0.5u" if bit == 0 else "matches M2")
-        s.mos("n", "M%d" % (index + 1), "0.5u", "0.6u", "code%db" % bit, "code%d" % bit, "vss", "vss",
-              "rail gate, L = 0.6u" if bit == 0 else "matches M3")
-        index += 2
+        for line, source in (("code%dselb" % bit, "code%d" % bit), ("code%dsel" % bit, "code%dselb" % bit)):
+            lead = index == 2
+            s.mos("p", "M%d" % index, "1u", "0.5u", "%s_mid" % line, source, "vdd", "vdd",
+                  "rail gate, L = 0.5u;\\ntwo in series" if lead else "matches M2")
+            s.mos("p", "M%d" % (index + 1), "1u", "0.5u", line, "enb", "%s_mid" % line, "vdd",
+                  "" if lead else "matches M2")
+            s.mos("n", "M%d" % (index + 2), "0.5u", "0.6u", line, source, "vss", "vss",
+                  "rail gate, L = 0.6u" if lead else "matches M4")
+            s.mos("n", "M%d" % (index + 3), "0.5u", "0.6u", line, "enb", "vss", "vss",
+                  "holds the line low when off" if lead else "matches M5")
+            index += 4
 
     inputs = ["t%d" % k for k in range(64)]
     first = index
@@ -112,8 +128,8 @@ def dac(path, ru_l):
         count = len(inputs) // 2
         outputs = ["vtap"] if count == 1 else ["sel%d_%d" % (bit + 1, j) for j in range(count)]
         for j in range(count):
-            for side, (ngate, pgate) in enumerate((("code%db" % bit, "code%d" % bit),
-                                                   ("code%d" % bit, "code%db" % bit))):
+            for side, (ngate, pgate) in enumerate((("code%dselb" % bit, "code%dsel" % bit),
+                                                   ("code%dsel" % bit, "code%dselb" % bit))):
                 lead = index == first
                 s.mos("n", "M%d" % index, "0.5u", "0.6u", outputs[j], ngate, inputs[2 * j + side], "vss",
                       "rail gate; small, vtap\\ndrives one gate" if lead else "matches M%d" % first)
@@ -132,10 +148,10 @@ def vbuf(path, p):
     s.mos("n", "M3", p["tail_w"], p["nb_l"], "tail", "nb", "vss", "vss", p["tail_note"])
 
     s.section("first stage")
-    s.mos("n", "M4", p["in_w"], p["in_l"], "d1", "vc1", "tail", "vss", p["in_note"], ng=p["in_ng"])
-    s.mos("n", "M5", p["in_w"], p["in_l"], "o1", "vtap", "tail", "vss", "matches M4", ng=p["in_ng"])
-    s.mos("p", "M6", p["ld_w"], p["ld_l"], "d1", "d1", "vdd", "vdd", p["ld_note"], ng=p["ld_ng"])
-    s.mos("p", "M7", p["ld_w"], p["ld_l"], "o1", "d1", "vdd", "vdd", "matches M6", ng=p["ld_ng"])
+    s.array("n", "M4", p["in_w"], p["in_l"], "d1", "vc1", "tail", "vss", p["in_note"], ng=p["in_ng"])
+    s.array("n", "M5", p["in_w"], p["in_l"], "o1", "vtap", "tail", "vss", "matches M4", ng=p["in_ng"])
+    s.array("p", "M6", p["ld_w"], p["ld_l"], "d1", "d1", "vdd", "vdd", p["ld_note"], ng=p["ld_ng"])
+    s.array("p", "M7", p["ld_w"], p["ld_l"], "o1", "d1", "vdd", "vdd", "matches M6", ng=p["ld_ng"])
 
     s.section("output stage and compensation")
     s.mos("p", "M8", p["out_w"], p["ld_l"], "vc1", "o1", "vdd", "vdd", p["out_note"], ng=p["out_ng"])

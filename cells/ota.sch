@@ -127,7 +127,7 @@ C {lab_pin.sym} 1020 500 0 0 {name=l62 lab=vcm}
 C {lab_pin.sym} 1060 530 0 1 {name=l63 lab=ar}
 C {lab_pin.sym} 1060 500 0 1 {name=l64 lab=tc}
 T {matches M13} 980 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=M15 l=10u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=M15 l=10u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 720 0 1 {name=l65 lab=as}
 C {lab_pin.sym} -20 750 0 0 {name=l66 lab=vcm}
 C {lab_pin.sym} 20 780 0 1 {name=l67 lab=ncm}
@@ -136,7 +136,7 @@ T {cascode gated by vcm sets tc;
 bulk on vdd lifts its VGS at low
 overdrive. Its Vt mismatch counts
 about four times at the output} -60 795 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 750 0 0 {name=M16 l=10u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 750 0 0 {name=M16 l=10u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 720 0 1 {name=l69 lab=ar}
 C {lab_pin.sym} 240 750 0 0 {name=l70 lab=vcm}
 C {lab_pin.sym} 280 780 0 1 {name=l71 lab=dr}

@@ -31,6 +31,14 @@ xwpb pbias vss cparasitic c=200f
 xwen enb vss cparasitic c=200f
 xwrst rstb vss cparasitic c=200f
 xwtap vtap vss cparasitic c=50f
+* The pins run about 200 um from their pads to the DAC and pdctl.
+xwenpin en vss cparasitic c=50f
+xwc0 code0 vss cparasitic c=50f
+xwc1 code1 vss cparasitic c=50f
+xwc2 code2 vss cparasitic c=50f
+xwc3 code3 vss cparasitic c=50f
+xwc4 code4 vss cparasitic c=50f
+xwc5 code5 vss cparasitic c=50f
 * Coupling wires between resonators are about 300 um each.
 xws1p sum1p vss cparasitic c=50f
 xws1n sum1n vss cparasitic c=50f
