@@ -58,7 +58,7 @@ crossings: netlist venv
 stress: netlist venv
 	signoff sim signoff/risbi.toml stress --corner ff_3v6_70 --samples 0 --out build/signoff/stress
 
-test: venv
+test: netlist venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist venv

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They
 worked concrete cases through it by hand and reported faults that they could show. A second review of the plan
-added R8 and R9. The table keeps each fault, its severity, the fix as built and the test or run that covers it.
-Where the covering run is still missing, the row says so and the item stands in ``signoff/pending``.
+added R8 and R9. The first landed schematic was then reviewed by reading its netlists and waveforms and by
+taking the operating point of every MOS at the corners and crossings, which added R10 to R15. The table keeps
+each fault, its severity, the fix as built and the test or run that covers it. Where the covering run is still
+missing, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -60,10 +62,11 @@ Where the covering run is still missing, the row says so and the item stands in 
      - Row ota_pm.
    * - R7
      - Rail-driven gates see 3.6 V at the fast corner, above the kit's 3.3 V VGS rating.
-     - low
-     - Those devices use L of at least 0.6 um (NMOS) and 0.5 um (PMOS). The overstress at 3.6 V, which the
-       supply range requires, is stated here and in the datasheet.
-     - This table. The datasheet is not written yet.
+     - high (raised by R13)
+     - Those devices use L of at least 0.6 um (NMOS) and 0.5 um (PMOS). The count of devices above the rating
+       is cut where a power-down state allows (R13), and what remains is stated in the README and listed in
+       ``signoff/pending`` as ``overstress``.
+     - Bench stress (``make stress``) and the pending list. The datasheet is not written yet.
    * - R8
      - With en low nothing set the OTA outputs' common mode, so leakage could take them near vdd, and on wake
        the PMOS input pair would be cut off and the filter could latch with its outputs high.
@@ -78,3 +81,56 @@ Where the covering run is still missing, the row says so and the item stands in 
      - The pin table allows at most 1 kohm per side (about 0.06 dB), the gain budget carries that loss, and the
        trim and wake benches drive the input through 1 kohm per side.
      - Rows gain and function.
+   * - R10
+     - The OTA's common-mode sense devices M11 to M14 were saturated (VSD - VDSAT of +0.04 to +0.13 V), not in
+       triode as the specification asks, so the output common mode moved 150 to 250 mV with the swing.
+     - medium
+     - The sense and reference pairs (0.64 um by 4 um, bulk on their tail node) run in triode, loaded by PMOS
+       cascodes into a current mirror whose high-gain node ncm drives the first-stage loads, compensated by
+       57 kohm and 16 pF. A first fix without the mirror met every row but left -398 to +124 mV of
+       common-mode offset in ten mismatch samples (doc/failures.rst).
+     - Own rows ota_cmfb_triode (VDSAT - VSD of the sense devices at zero and +/-0.5 V per side, at least
+       30 mV) and ota_cm_offset (ten mismatch samples, within +/-30 mV), with ota_pm and ota_cmfb_pm.
+   * - R11
+     - Devices outside the hv model's range (L of 0.45 or 0.40 to 10 um, W of 0.3 to 10 um a finger): the long
+       MOS resistors (15.6 and 31.2 um), the start-up device (100 um), the reset-delay source (12 um) and
+       wide single fingers in the bias and the buffer.
+     - medium
+     - Long MOS resistor devices are stacks of 7.8 um devices on one gate, with widths refitted so that 5, 10 and
+       20 R0 stay within 0.5% at every corner. The start-up device is one 0.3 um by 10 um PMOS, the reset
+       delay source two 6 um devices in series, and wide devices are split into fingers of at most 10 um.
+     - tests/test_cells.py reads every netlisted cell and fails on any MOS out of range. Bench mrc prints the
+       ratios.
+   * - R12
+     - Mismatch moved f0 at a fixed code by about 5% sigma, so at slow and 3.0 V code 63 reached only
+       108 to 122 kHz in five samples and about 4% of parts would miss the 102 kHz that the range needs.
+     - high
+     - The constant-gm core (M1 to M4), the DAC's string source and the buffer's input pair and loads are
+       2 x 2 arrays of their former devices, which keeps each unit's W and L (and so the mirror ratios and the
+       temperature tracking) and quarters the mismatch variance. The core was most of the spread.
+     - Own row range_top_mismatch: f0 at code 63 at slow, 3.0 V, 0 and 70 C, ten samples, mean less three sigma
+       at least 102 kHz. doc/error_budget.rst gives the sigma and its sources.
+   * - R13
+     - With en low 227 of 518 MOS saw more than 3.3 V across gate and source or drain at ff, 3.6 V, 70 C, and
+       36 with en high. The README called this accepted.
+     - high
+     - The DAC tree's gate lines are NORed with enb, so with en low every tree gate sits at vss with the
+       string, and the start-up device sits beside its switch so that it holds no voltage when off. What is
+       left is logic driven from the rails and switches that hold nodes at vss when off, which see the whole
+       supply by design. It is stated in the README and listed as ``overstress``.
+     - Bench stress at ff, 3.6 V, 70 C with codes 0 and 63, with en low and high.
+   * - R14
+     - Settling taken at the first entry into the 1% band and the gain at f0 replaced by the peak gain both
+       passed every test, and the bench code had no tests.
+     - medium
+     - Synthetic cases that ring through the band, a tilted bandpass whose gain at f0 is 0.29 dB under its peak,
+       and repeated time points. The command benches and the testbench are run on a stand-in ngspice that
+       writes raw files with known answers, and each printed figure is checked with its unit.
+     - tests/slips applies each slip to a copy of the package and checks that the named tests fail. The cases
+       that cannot see a slip are kept as listed expected misses.
+   * - R15
+     - With PDK_ROOT unset the netlists held "IS MISSING" for every transistor and make still passed.
+     - medium
+     - PDK_ROOT defaults to /opt/pdk in the Makefile, and the netlist rule deletes a netlist and fails when
+       xschem fails, writes nothing or leaves a missing symbol.
+     - make netlist.

@@ -118,10 +118,11 @@ so a 1 kohm source costs 0.06 dB.
 Channel RC
 ----------
 
-The longest devices (20 R0, W/L = 0.57/31.2) keep w0 L^2/(mu Vov) far below 0.5. The bench mrc drives
-one 20 R0 in AC: at 100 kHz its admittance differs from DC by 2e-5% in magnitude and by -0.034 to
--0.048 degrees in phase over every corner and temperature. This is below 0.001 dB in the passband and is
-left out of the sums below.
+The longest devices (20 R0, four 0.55 um by 7.8 um devices in series on one gate, 31.2 um in all) keep
+w0 L^2/(mu Vov) far below 0.5. The bench mrc drives one 20 R0 in AC: at 100 kHz its admittance differs from
+DC by 0.005 to 0.007% in magnitude and by -0.032 to -0.047 degrees in phase at the three corners. This is
+below 0.001 dB in the passband and is left out of the sums below. The same bench gives 5, 10 and 20 R0 at
+5.011, 10.022 and 19.964 times R0 at typical, and within 0.5% of their ratios at slow and fast.
 
 OTA gain-bandwidth and Rz
 -------------------------

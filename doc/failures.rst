@@ -11,7 +11,8 @@ ideal amplifiers the filter's bandwidth came out at 8.8 kHz instead of 10 kHz, a
 devices lose about 43 nm of effective width, so 10 R0 measured 10.8 R0 and 20 R0 measured 22.7 R0. The widths
 were raised to 1.085, 1.095 and 0.57 um and the length of R0 cut to 6.15 um, which puts every ratio within 0.7%
 and the bandwidth at 9.96 kHz (plain ngspice run of the filter with the MOS resistors and ideal amplifiers, at
-typical).
+typical). Once the long devices became stacks of 7.8 um devices (the model ends at 10 um), the widths were
+refitted to 1.065, 1.065 and 0.55 um, which keeps 5, 10 and 20 R0 within 0.5% at every corner (bench mrc).
 
 Gain at f0 1 dB low with Rz from the formula
 --------------------------------------------
@@ -75,3 +76,24 @@ the tail node rose 0.19 V from 0 to 70 C and the tail source kept only 0.06 V of
 0.25 V. The new high-gain node first gave 36 degrees of common-mode phase margin with 104 kohm and 5 pF,
 and a three-high mirror stack. A two-high stack and 57 kohm with 16 pF (rppd and cap_cmim) give 49 to
 59 degrees at every corner and crossing. These were runs of the ota bench by hand and were not kept.
+
+Block benches stopping on the operating point or the en edge
+------------------------------------------------------------
+
+After the bias core became 2 x 2 arrays and the DAC's code lines were gated, the bias bench stopped at 0 C
+(no operating point, even by ngspice's transient fallback) and at 70 C ("timestep too small" on pdctl's
+Schmitt trigger at the en edge), the dac bench stopped on a code edge, and the ota bench at slow fell back
+to a transient operating point that left some of its six bias cores off (an output common mode 550 mV
+under vcm). With en low most nodes are held only by leakage. The bias, dac and ota benches now carry the
+1 Tohm shunt of the whole-filter runs, every run uses trtol=1 (the timestep control then takes smaller
+steps through the regenerative edges), and the dac bench loads its pins with the top level's wire
+estimates. Runs by hand showed each of these alone clearing one failure, and none clearing all.
+
+Start-up device overstressed in power-down
+------------------------------------------
+
+To bring the 100 um start-up PMOS into the model's range it first became ten 10 um devices in series with
+the enable switch below them, so that the stack's inner nodes rest at vdd when off. With vc2 at vss every
+one of the ten then held the whole supply from gate to source (bench stress). It is now one 0.3 um by
+10 um device, still below its switch. It passes a few hundred nanoamperes once vc2 is up, which the
+active current does not notice, and only it and the switch see the supply when off.
