@@ -11,6 +11,15 @@ rc3 vdd code3 10k
 rc4 vdd code4 10k
 rc5 codes code5 10k
 
+* pad and ESD capacitance of every pin
+cen en 0 1p
+cc0 code0 0 1p
+cc1 code1 0 1p
+cc2 code2 0 1p
+cc3 code3 0 1p
+cc4 code4 0 1p
+cc5 code5 0 1p
+
 * input common mode follows vcm
 ecm incm 0 vcm 0 1
 rsp incm inp 1k

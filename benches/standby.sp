@@ -16,6 +16,15 @@ rc3 codes code3 10k
 rc4 codes code4 10k
 rc5 codes code5 10k
 
+* pad and ESD capacitance of every pin
+cen en 0 1p
+cc0 code0 0 1p
+cc1 code1 0 1p
+cc2 code2 0 1p
+cc3 code3 0 1p
+cc4 code4 0 1p
+cc5 code5 0 1p
+
 * the stage ahead stays powered, so the inputs sit at its common mode
 vin ins 0 0.85
 rsp ins inp 1k

@@ -11,6 +11,7 @@ TONE_HZ = 100e3
 TONE_VPP = 0.3
 SOURCE_OHM = 1e3
 CODE_OHM = 10e3
+PIN_F = 1e-12
 LOAD_F = 1e-12
 CM_OFFSET_V = 0.05
 EDGE_S = 100e-9
@@ -26,11 +27,13 @@ def harness(code, enable_at=None, tone=False, ac=False):
     """Supply, pins and loads around xdut. en is high from the start unless enable_at is given."""
     lines = [f".include \"{TOP}\"", "vsup vdd 0 {vdd}", f".param pin_v={pin_level()}"]
 
-    # tune code, static, through the pin's source resistance
+    # Tune code, static, through the pin's source resistance onto its pad and ESD capacitance. Without the
+    # capacitance a code pin fed through 10 kohm stopped runs at the en edge with "timestep too small".
     for bit, level in enumerate(code_bits(code)):
         lines.append(f".param code{bit}={level}")
         lines.append(f"vcode{bit} code{bit}s 0 {{code{bit}*pin_v}}")
         lines.append(f"rcode{bit} code{bit}s code{bit} {CODE_OHM:g}")
+        lines.append(f"ccode{bit} code{bit} 0 {PIN_F:g}")
 
     # enable with a real edge
     if enable_at is None:
@@ -38,6 +41,7 @@ def harness(code, enable_at=None, tone=False, ac=False):
     else:
         lines.append(f"ven ens 0 pwl(0 0 {enable_at:g} 0 {enable_at + EDGE_S:g} {{pin_v}})")
     lines.append("ren ens en 1k")
+    lines.append(f"cen en 0 {PIN_F:g}")
 
     # input at vcm + 50 mV, taken from the vcm pin, through the source resistance
     lines.append(f"ecm incm 0 vcm 0 1")
@@ -88,6 +92,10 @@ DEAD_BIAS_A = 50e-6
 # any conductance that matters here, keeps the matrix regular. ngspice's own fallback, a 10 us transient,
 # stops before pdctl releases the reset, so a run that needed it is refused.
 SHUNT = ".options rshunt=1e12"
+
+# The settling run is at one code, so the nodes that follow the code are left to Newton. Set to another code's
+# levels, the DAC's gate lines held Newton away from the operating point at slow.
+CODE_DEPENDENT = ("v(xdut.xdac.", "v(code", "v(xdut.vtap)", "v(xdut.vc1)")
 SETTLE_CODE = 31
 SETTLE_S = 150e-6
 _settled = {}
@@ -109,7 +117,7 @@ def settled_state(folder):
         check_operating_point(log, "the settling run")
         record = raw.read(path, "transient")
         values = {name: float(record[name][-1].real) for name in record.names()
-                  if name.lower().startswith("v(") and "#" not in name}
+                  if name.lower().startswith("v(") and "#" not in name and not name.lower().startswith(CODE_DEPENDENT)}
         if not values:
             raise RuntimeError("the settling run saved no node voltage")
         _settled[folder] = [f".nodeset {name}={value:.6g}" for name, value in sorted(values.items())]

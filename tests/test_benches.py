@@ -73,7 +73,8 @@ class Simulator:
         stop = number(re.search(r"^\.tran \S+ (\S+)$", deck, re.M)[1])
         t = np.linspace(0, stop, 301)
         state = {"v(vdd)": 3.3, "v(outp)": 0.81, "v(outn)": 0.79, "v(xdut.vc1)": 1.52, "v(xdut.rstb)": 3.3,
-                 "v(xdut.xbias.xm1#dbody)": 0.4, "i(vsup)": -0.39e-3}
+                 "v(xdut.xbias.xm1#dbody)": 0.4, "v(xdut.xdac.code0sel)": 3.3, "v(code0)": 3.3,
+                 "v(xdut.vtap)": 1.52, "v(xdut.xbias.pbias)": 2.1, "i(vsup)": -0.39e-3}
         variables = [("time", "time")] + [(name, "current" if name.startswith("i(") else "voltage") for name in state]
         return [("Transient Analysis", "real", variables, [t, *(np.full_like(t, value) for value in state.values())])]
 
@@ -254,9 +255,10 @@ def test_ac_response(simulated, tmp_path):
     testbench.ac_response(41, tmp_path / "run")
     assert [name for name, _ in simulator.runs] == ["settle", "ac_40", "ac_41"]
     for _, deck in simulator.runs[1:]:
+        # the code-dependent nodes (DAC, code pins, vtap and vc1) are left to Newton
         assert re.findall(r"^\.nodeset .*$", deck, re.M) == [
             ".nodeset v(outn)=0.79", ".nodeset v(outp)=0.81", ".nodeset v(vdd)=3.3", ".nodeset v(xdut.rstb)=3.3",
-            ".nodeset v(xdut.vc1)=1.52"]
+            ".nodeset v(xdut.xbias.pbias)=2.1"]
         assert testbench.SHUNT in deck and ".ac dec 200 35k 260k" in deck
 
 
