@@ -118,18 +118,52 @@ def _spiceinit():
     return text + "\nset num_threads=1\n"
 
 
+# The kit's MOS models stop some runs with "timestep too small" at a fast edge, and which run stops moves with
+# any small change of the netlist or the options. Such a run is repeated with these options, one set at a time,
+# and the deck and log that ngspice last ran are kept. Every other failure stops at once.
+RETRY_OPTIONS = ("method=trap", "reltol=1e-3")
+_STEP_FAILURE = re.compile(r"(?i)timestep too small|transient op failed")
+
+
+class StepFailure(RuntimeError):
+    """ngspice gave up on its time step or on the operating point."""
+
+
 def run(deck_text, folder, name, minutes=20):
     """Run ngspice -b on the deck in folder and return (log text, raw file path).
 
     Raises RuntimeError on a non-zero exit, a line starting with Error or error:, a "timestep too small", a timeout
-    or a missing raw file. ngspice writes every analysis of the deck into the raw file, so read its last plot or
+    or a missing raw file. A "timestep too small" or a failed transient operating point is first retried with each
+    of RETRY_OPTIONS in turn. ngspice writes every analysis of the deck into the raw file, so read its last plot or
     pick one by name. Keep run and analysis commands out of .control, since ngspice then simulates everything twice.
     """
+    text = deck_text if deck_text.endswith("\n") else deck_text + "\n"
+    for extra in (None, *RETRY_OPTIONS):
+        if extra is not None:
+            text = _with_options(deck_text, extra)
+        try:
+            return _run_once(text, folder, name, minutes)
+        except StepFailure as failure:
+            last = failure
+    raise last
+
+
+def _with_options(deck_text, options):
+    """The deck with one more .options line ahead of its .end."""
+    lines = deck_text.rstrip("\n").splitlines()
+    position = len(lines)
+    if lines and lines[-1].strip().lower() == ".end":
+        position -= 1
+    lines.insert(position, f".options {options}")
+    return "\n".join(lines) + "\n"
+
+
+def _run_once(deck_text, folder, name, minutes):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     raw = folder / f"{name}.raw"
-    deck.write_text(deck_text if deck_text.endswith("\n") else deck_text + "\n")
+    deck.write_text(deck_text)
     raw.unlink(missing_ok=True)
     environment = _environment(folder)
 
@@ -147,7 +181,8 @@ def run(deck_text, folder, name, minutes=20):
 
     problem = _first_error(log)
     if problem:
-        raise RuntimeError(f"ngspice failed on {name}.sp: {problem} (log in {folder / name}.log)")
+        kind = StepFailure if _STEP_FAILURE.search(problem) else RuntimeError
+        raise kind(f"ngspice failed on {name}.sp: {problem} (log in {folder / name}.log)")
     if process.returncode != 0:
         raise RuntimeError(f"ngspice exited with {process.returncode} on {name}.sp (log in {folder / name}.log)")
     if not raw.exists():

@@ -126,3 +126,39 @@ def test_under_signoff(tmp_path, monkeypatch):
 
 def test_corner_outside(outside):
     assert spice.corner() == spice.Corner("tt_3v3_27", 3.3, 27.0)
+
+
+def test_step_failure_is_retried(tmp_path, outside, monkeypatch):
+    decks = []
+
+    def once(text, folder, name, minutes):
+        decks.append(text)
+        if len(decks) < 3:
+            raise spice.StepFailure("ngspice failed on x.sp: doAnalyses: TRAN:  Timestep too small")
+        return "done", tmp_path / "x.raw"
+
+    monkeypatch.setattr(spice, "_run_once", once)
+    assert spice.run("retry\nr1 a 0 1k\n.op\n.end\n", tmp_path, "x") == ("done", tmp_path / "x.raw")
+    assert decks[0] == "retry\nr1 a 0 1k\n.op\n.end\n"
+    assert decks[1] == "retry\nr1 a 0 1k\n.op\n.options method=trap\n.end\n"
+    assert decks[2] == "retry\nr1 a 0 1k\n.op\n.options reltol=1e-3\n.end\n"
+
+
+def test_other_failures_are_not_retried(tmp_path, outside, monkeypatch):
+    calls = []
+
+    def once(text, folder, name, minutes):
+        calls.append(text)
+        raise RuntimeError("ngspice failed on x.sp: unknown subckt")
+
+    monkeypatch.setattr(spice, "_run_once", once)
+    with pytest.raises(RuntimeError, match="unknown subckt"):
+        spice.run("other\nx1 a nothere\n.op\n.end\n", tmp_path, "x")
+    assert len(calls) == 1
+
+
+def test_step_failure_on_every_try(tmp_path, outside):
+    deck = "broken\nb1 0 n i = 1m*v(n)*v(n)\nc1 n 0 1p\n.ic v(n)=1\n.tran 1n 1u uic\n.end\n"
+    with pytest.raises(spice.StepFailure, match="(?i)timestep too small"):
+        spice.run(deck, tmp_path, "broken")
+    assert ".options reltol=1e-3" in (tmp_path / "broken.sp").read_text()

@@ -77,12 +77,15 @@ reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is o
 
 ```
 make tt                      # netlist, then the whole filter at typical: f0, bandwidth, peak gain, wake-up
-make test                    # tests of the Python measurements
-make trim CORNER=ss_3v0_0    # best tune code at one corner
+make test                    # tests of the Python measurements, the benches and the netlisted cells
+make trim CORNER=ss_3v0_0    # best tune code at one corner, at that corner's own temperature
+make stress                  # devices above the kit's 3.3 V rating at fast, 3.6 V, 70 C
+make crossings               # each block's shortest bench at the crossings of the ranges (by hand, long)
 make signoff                 # the whole sign-off, as CI runs it
 ```
 
-`make tt` takes about four minutes and `make test` a few seconds. `.ci/run` installs what it needs, builds
+`make tt` takes about five minutes, `make trim` about two, `make stress` about three and `make test` a few
+seconds. `.ci/run` installs what it needs, builds
 everything from source in `build/`, runs `make test` and `signoff run signoff/risbi.toml`, and prints
 signoff/pending.
 
@@ -100,9 +103,26 @@ signoff/pending.
 The input resistor is about 140 kohm per side, so a 1 kohm source costs about 0.06 dB of gain, which the gain
 budget carries. A larger source costs more and is not covered.
 
-At 3.6 V the rail-driven gates (inverters, switches, the DAC tree) see more than the kit's 3.3 V VGS rating.
-Those devices use at least the rated lengths (0.6 um NMOS, 0.5 um PMOS), and the overstress at the top of the
-supply range is accepted.
+## Device rating
+
+The SG13G2 Process Specification (sections 2.4 and 2.5) rates the hv NMOS (L of 0.6 um or more) and hv PMOS
+(L of 0.5 um or more) for a VGS of at most 3.3 V at 27 C, and the model file's header gives 3.3 V
+drain-source. The specification's supply reaches 3.6 V, so RISBI does not meet that rating at the top of its
+supply range. The stress bench (`make stress`) counts the devices with more than 3.3 V between any two of
+gate, source and drain at fast, 3.6 V, 70 C, at codes 0 and 63:
+
+| State | Devices above 3.3 V | Worst |
+|---|---|---|
+| en low (power-down) | 136 of 670 | 3.60 V |
+| en high, settled | 71 of 670 | 3.60 V |
+
+In the first schematic these were 353 and 37 of 518. Power-down no longer puts the whole supply across the
+DAC's tap tree or the start-up device. What remains is logic driven from the rails (pdctl, the DAC's code
+gates and the resonators' reset drivers) and the switches and sources that hold nodes at vss or vdd when off
+(in the OTAs, the bias, the buffer and the reset switches). Each of these sees the whole supply by design, and
+only an internal rail at or below 3.3 V would remove it. The rail-driven devices use at least the rated
+lengths. This is an open item (`overstress` in signoff/pending), and the two stretch rows overstress_off
+and overstress_on print the counts at every sign-off run.
 
 ## Layout of the project
 
@@ -110,8 +130,8 @@ supply range is accepted.
 |---|---|
 | cells/ | xschem leaf cells: ota, mrc_r1 to mrc_r20, resonator, bias, dac, vbuf, pdctl (dac and vbuf are drawn by cells/draw.py) |
 | spice/ | risbi.spice, the hand-written top level with its estimated wire loads |
-| benches/ | ngspice decks and Python command benches, one per bench in signoff/risbi.toml |
-| risbi/ | raw-file reader, measurements, ngspice runner and the whole-filter testbench |
-| tests/ | tests of the measurements, with their synthetic cases in tests/cases/ |
+| benches/ | ngspice decks and Python command benches, one per bench in signoff/risbi.toml, and crossings.toml with the crossing corners for `make crossings` |
+| risbi/ | raw-file reader, measurements, ngspice runner, the whole-filter testbench and the stress count |
+| tests/ | tests of the measurements, benches and cells, their synthetic cases in tests/cases/, the measurement slips in tests/slips/ and the planted circuit faults in tests/faults/ |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
-| doc/ | error budget, design review and design failures |
+| doc/ | error budget, design review, crossings and design failures |
