@@ -121,7 +121,7 @@ def _spiceinit():
 # The kit's MOS models stop some runs with "timestep too small" at a fast edge, and which run stops moves with
 # any small change of the netlist or the options. Such a run is repeated with these options, one set at a time,
 # and the deck and log that ngspice last ran are kept. Every other failure stops at once.
-RETRY_OPTIONS = ("method=trap", "reltol=1e-3")
+RETRY_OPTIONS = ("method=trap", "reltol=1e-3", "gmin=1e-12 trtol=7", "method=trap reltol=1e-3")
 _STEP_FAILURE = re.compile(r"(?i)timestep too small|transient op failed")
 
 

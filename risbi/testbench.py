@@ -101,31 +101,39 @@ SETTLE_S = 150e-6
 _settled = {}
 
 
+class NoOperatingPoint(RuntimeError):
+    """Newton found no operating point and ngspice fell back to a transient one."""
+
+
 def check_operating_point(log, what):
     if "transient op" in log.lower():
-        raise RuntimeError(f"no operating point by Newton for {what}, only ngspice's transient fallback")
+        raise NoOperatingPoint(f"no operating point by Newton for {what}, only ngspice's transient fallback")
 
 
-def settled_state(folder):
-    """.nodeset lines from the end of a transient from enable, one run for each folder."""
+def settled_state(folder, code=SETTLE_CODE):
+    """.nodeset lines from the end of a transient from enable, one run for each folder and code.
+
+    At the shared code the nodes that follow the code are left out. A run at a code of its own keeps them all.
+    """
     from . import raw, spice
-    folder = Path(folder)
-    if folder not in _settled:
-        text = deck("RISBI settling from enable", [*harness(SETTLE_CODE, enable_at=1e-6), SHUNT,
-                                                   f".tran 0.5u {SETTLE_S:g}"])
-        log, path = spice.run(text, folder, "settle")
+    key = (Path(folder), code)
+    if key not in _settled:
+        text = deck(f"RISBI settling from enable at code {code}", [*harness(code, enable_at=1e-6), SHUNT,
+                                                                   f".tran 0.5u {SETTLE_S:g}"])
+        log, path = spice.run(text, folder, "settle" if code == SETTLE_CODE else f"settle_{code:02d}")
         check_operating_point(log, "the settling run")
         record = raw.read(path, "transient")
+        skipped = CODE_DEPENDENT if code == SETTLE_CODE else ()
         values = {name: float(record[name][-1].real) for name in record.names()
-                  if name.lower().startswith("v(") and "#" not in name and not name.lower().startswith(CODE_DEPENDENT)}
+                  if name.lower().startswith("v(") and "#" not in name and not name.lower().startswith(skipped)}
         if not values:
             raise RuntimeError("the settling run saved no node voltage")
-        _settled[folder] = [f".nodeset {name}={value:.6g}" for name, value in sorted(values.items())]
-    return _settled[folder]
+        _settled[key] = [f".nodeset {name}={value:.6g}" for name, value in sorted(values.items())]
+    return _settled[key]
 
 
-def operating_point(folder):
-    return [*settled_state(folder), SHUNT, ".op"]
+def operating_point(folder, code=SETTLE_CODE):
+    return [*settled_state(folder, code), SHUNT, ".op"]
 
 
 def netlists():
@@ -150,10 +158,19 @@ class Response:
 def ac_response(code, folder):
     """AC response of the filter at one code, with the operating point that it rests on."""
     from . import measure, raw, spice
-    text = deck(f"RISBI AC at code {code}", [*harness(code, ac=True), f".save {SAVED}", *operating_point(folder),
-                                                ".ac dec 200 35k 260k"])
-    log, path = spice.run(text, folder, f"ac_{code:02d}")
-    check_operating_point(log, f"code {code}")
+
+    # Newton starts from the shared settling run. Where it still finds no operating point, which happened in a
+    # few mismatch samples, the filter is settled once more at this code and Newton starts from there.
+    for start in (SETTLE_CODE, code):
+        text = deck(f"RISBI AC at code {code}", [*harness(code, ac=True), f".save {SAVED}",
+                                                    *operating_point(folder, start), ".ac dec 200 35k 260k"])
+        try:
+            log, path = spice.run(text, folder, f"ac_{code:02d}")
+            check_operating_point(log, f"code {code}")
+            break
+        except (spice.StepFailure, NoOperatingPoint):
+            if start == code:
+                raise
     point = raw.read(path, "operating")
     idd = -float(point["i(vsup)"][0])
     if idd < DEAD_BIAS_A:

@@ -44,7 +44,7 @@ class Simulator:
         spoiled = self.fault if name.startswith(self.faulty) else None
         path = folder / f"{name}.raw"
 
-        if name == "settle":
+        if name.startswith("settle"):
             plots = self.settle(deck)
         elif re.search(r"^\.ac ", deck, re.M):
             plots = self.ac(deck, spoiled)

@@ -161,4 +161,4 @@ def test_step_failure_on_every_try(tmp_path, outside):
     deck = "broken\nb1 0 n i = 1m*v(n)*v(n)\nc1 n 0 1p\n.ic v(n)=1\n.tran 1n 1u uic\n.end\n"
     with pytest.raises(spice.StepFailure, match="(?i)timestep too small"):
         spice.run(deck, tmp_path, "broken")
-    assert ".options reltol=1e-3" in (tmp_path / "broken.sp").read_text()
+    assert ".options method=trap reltol=1e-3" in (tmp_path / "broken.sp").read_text()
