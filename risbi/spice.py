@@ -129,16 +129,16 @@ class StepFailure(RuntimeError):
     """ngspice gave up on its time step or on the operating point."""
 
 
-def run(deck_text, folder, name, minutes=20):
+def run(deck_text, folder, name, minutes=20, retries=RETRY_OPTIONS):
     """Run ngspice -b on the deck in folder and return (log text, raw file path).
 
     Raises RuntimeError on a non-zero exit, a line starting with Error or error:, a "timestep too small", a timeout
     or a missing raw file. A "timestep too small" or a failed transient operating point is first retried with each
-    of RETRY_OPTIONS in turn. ngspice writes every analysis of the deck into the raw file, so read its last plot or
+    of retries in turn (RETRY_OPTIONS unless given). ngspice writes every analysis of the deck into the raw file, so read its last plot or
     pick one by name. Keep run and analysis commands out of .control, since ngspice then simulates everything twice.
     """
     text = deck_text if deck_text.endswith("\n") else deck_text + "\n"
-    for extra in (None, *RETRY_OPTIONS):
+    for extra in (None, *retries):
         if extra is not None:
             text = _with_options(deck_text, extra)
         try:

@@ -165,7 +165,8 @@ def ac_response(code, folder):
         text = deck(f"RISBI AC at code {code}", [*harness(code, ac=True), f".save {SAVED}",
                                                     *operating_point(folder, start), ".ac dec 200 35k 260k"])
         try:
-            log, path = spice.run(text, folder, f"ac_{code:02d}")
+            # A failed operating point takes minutes, so the shared start gets no retries of its own.
+            log, path = spice.run(text, folder, f"ac_{code:02d}", retries=() if start != code else spice.RETRY_OPTIONS)
             check_operating_point(log, f"code {code}")
             break
         except (spice.StepFailure, NoOperatingPoint):

@@ -37,7 +37,7 @@ class Simulator:
         self.faulty = faulty
         self.runs = []
 
-    def __call__(self, deck, folder, name, minutes=20):
+    def __call__(self, deck, folder, name, minutes=20, retries=()):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         self.runs.append((name, deck))
