@@ -8,7 +8,7 @@ left for the code to trim is the spread of Rb C and the part of the mobility tha
 The gain and bandwidth depend on ratios (MOS resistor W/L, equal capacitors) and on how well the lead of Rz
 cancels the OTAs' lag.
 
-Every number below is a transistor simulation of the schematics, run on 2026-12-23 with the sign-off
+Unless a section names another run, every number below is a transistor simulation of the schematics, run with the sign-off
 command, either as `signoff sim signoff/risbi.toml BENCH --corner CORNER --at temp=T` (benches passives, mrc,
 dac, ota and bias) or as part of the whole run `signoff run signoff/risbi.toml` (bench trim at every corner,
 at 0 and 70 C and in five mismatch samples). The corners are the specification's: typical (tt, 3.3 V,
@@ -130,7 +130,8 @@ OTA gain-bandwidth and Rz
 The ota bench loads the OTA as the output integrator of the third resonator (Rz, C, three MOS resistor
 channels on its summing node, 1 pF and wiring on its outputs) with the bias cell in place. It gives a loop crossover of 19.1 MHz at typical,
 15.3 MHz at slow and 24.7 MHz at fast, with 80, 82 and 77 degrees of phase margin and a DC gain of 84, 85 and
-82 dB.
+82 dB. With the triode-sensed common-mode feedback (sign-off run of commit 3ee8871) the crossover is 18.7,
+15.0 and 24.2 MHz, with 83, 85 and 82 degrees, and the DC gain is unchanged.
 The excess phase of each integrator is about w0/wt, 0.3 degrees, and the lead of Rz C w0 cancels it. Since
 wt goes as gm/Cc, which the constant-gm bias ties to 1/Rb, and Rz is rppd, the product Rz C wt depends only on
 rppd and MIM ratios and on how the input pair's gm follows the NMOS gm of the bias core. Rz was set in the
@@ -245,3 +246,54 @@ At fast the residue grows to about -0.3 dB. There the OTA's crossover is 24.7 MH
 typical, while Rz C falls by 19% with the bcs passives, so the lead is slightly larger than the lag. In
 mismatch the gain at f0 falls further where the resistor ratios tilt the passband (sample 2 has a peak of
 -0.51 dB and -0.75 dB at f0). The worst of all runs is -0.75 dB against the -1 dB limit.
+
+f0 over temperature at a fixed code
+-----------------------------------
+
+The sign-off run of commit 3ee8871 gives f0 at code 31 at both ends of the temperature range at every corner
+(bench trim, the range rows). A part trimmed once keeps its code, so this is how far f0 moves afterwards.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f0 at code 31, 0 C (kHz)
+     - f0 at code 31, 70 C (kHz)
+     - Change
+   * - typical, 3.3 V
+     - 98.46
+     - 100.50
+     - +2.1%
+   * - slow, 3.0 V
+     - 78.05
+     - 79.90
+     - +2.4%
+   * - fast, 3.6 V
+     - 127.05
+     - 129.08
+     - +1.6%
+
+At 27 C and typical the same code gives 99.89 kHz. The best code moves by at most two steps over the range
+(32 to 31 at typical, 52 to 51 at slow, 15 to 13 at fast), so a part trimmed at one temperature stays inside
+the +/-2% of the f0 row only if it is trimmed near the middle of the range. The residue is what the bias
+tracking leaves of the MOS resistors' 1.35 times change of resistance.
+
+Mismatch of f0
+--------------
+
+Mismatch moves f0 at a fixed code, and the trim takes it out as long as the code range still reaches
+100 kHz. In the first schematic five samples at typical gave f0 at code 31 from 97.96 to 109.47 kHz, about 5%
+sigma, and five at slow, 3.0 V, 0 C gave f0 at code 63 of 108.0 to 122.4 kHz (sigma about 5.5 kHz).
+
+Runs by hand of the bias, pdctl, DAC and buffer alone (the kit's mismatch libraries, 16 to 20 seeds at
+typical, VC1 - VC2 at code 63, not kept) found the sources. VC1 - VC2 spread 3.6% sigma, of which the bias
+cell gave 3.3% (its PMOS mirror M3 and M4 2.6%, its NMOS pair M1 and M2 2.0%, Rb 0.2%), the DAC's string
+source 0.8% and the buffer's offset 0.55%. The constant-gm loop amplifies the mismatch of its mirror and
+pair about twice. After those devices became 2 x 2 arrays the same runs gave 1.2 to 1.5% for the bias cell,
+0.2% for the DAC and 0.3% for the buffer.
+
+The sign-off run of commit 3ee8871 gives the whole filter. At typical, f0 at code 31 is 99.23 to 103.57 kHz
+in five samples (about 1.9% sigma). At slow, 3.0 V, f0 at code 63 has a mean of 111.7 kHz and a sigma of
+3.0 kHz (2.7%) in ten samples at 0 C, so the mean less three sigma is 102.6 kHz, and 105.8 kHz at 70 C. The
+own row range_top_mismatch holds this figure at 102 kHz or more. Its margin is small (0.6 kHz), and the
+remaining spread is the MOS resistors' own mismatch and what is left of the bias core.

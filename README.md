@@ -34,40 +34,49 @@ doc/design_review.rst the faults found in the plan and how each is covered.
 ## Results
 
 Every figure below is a transistor simulation of the schematics (no block is drawn yet), from the sign-off
-run `signoff run signoff/risbi.toml` of 2026-12-23 on this machine. Each bench finds its own best code.
-The wake and trim benches drive the input through 1 kohm per side with its common mode at vcm + 50 mV, and
-load each output with 1 pF. Typical is tt at 3.3 V and 27 C, slow is ss at 3.0 V and 0 C with the resistors
-and capacitors at wcs, and fast is ff at 3.6 V and 70 C with them at bcs. The range rows also run each corner
-at 0 and 70 C, and the mismatch samples run at typical with fixed seeds.
+run `signoff run signoff/risbi.toml` inside `.ci/run` on a clean clone of commit 3ee8871 on this machine. It
+ended in SIGNOFF OPEN. Each bench finds its own best code. The wake and trim benches drive the input through
+1 kohm per side with its common mode at vcm + 50 mV, and load each output with 1 pF. Typical is tt at 3.3 V
+and 27 C, slow is ss at 3.0 V and 0 C with the resistors and capacitors at wcs, and fast is ff at 3.6 V and
+70 C with them at bcs. The range rows also run each corner at 0 and 70 C, and the mismatch samples run at
+typical with fixed seeds (the range_top_mismatch row at slow).
 
 | Row | Limit | Worst | Where | Range of all runs |
 |---|---|---|---|---|
-| f0, best code | 98 to 102 kHz | 100.52 kHz | typical | 99.71 to 100.52 kHz |
-| -3 dB bandwidth, best code | 8.5 to 11.5 kHz | 9.88 kHz | slow | 9.88 to 10.01 kHz |
-| gain at f0, best code | -1 to +1 dB | -0.64 dB | fast | -0.64 to -0.13 dB |
-| THD, 300 mVpp at 100 kHz | at most -46 dBc | -68.1 dBc | slow | -75.3 to -68.1 dBc |
-| wake-up, enable to 1% envelope | at most 600 us (stretch 400 us) | 328 us | typical | 234 to 328 us |
-| active supply current | at most 500 uA at typical | 392 uA | typical | |
-| power-down current | at most 200 nA at fast, 3.6 V, 70 C | 3.2 nA | fast | |
-| f0 at code 0, at 0 and 70 C | at most 98 kHz | 80.1 kHz | fast, 70 C | 46.9 to 80.1 kHz |
-| f0 at code 63, at 0 and 70 C | at least 102 kHz | 111.6 kHz | slow, 0 C | 111.6 to 182.9 kHz |
-| tone gain after wake-up, typical | -1 to +1 dB | -0.39 dB | typical | |
-| tone gain after wake-up, every corner | -1 to +1 dB | -0.65 dB | fast | -0.65 to -0.16 dB |
-| OTA phase margin in its integrator | at least 55 deg | 77.4 deg | fast | 77.4 to 82.2 deg |
-| OTA common-mode loop phase margin | at least 45 deg | 71.4 deg | fast | 71.4 to 77.1 deg |
-| VC1 buffer phase margin | at least 55 deg | 78.4 deg | fast | 78.4 to 90.7 deg |
-| bias start-up from enable and from a supply ramp | at most 50 us | 16.3 us | slow | 12.6 to 16.3 us |
-| output noise 95 to 105 kHz (stretch) | at most 150 uVrms | 201 uVrms, missed | typical | |
-| f0, five mismatch samples | 98 to 102 kHz | 100.47 kHz | sample 3 | 99.69 to 100.47 kHz |
-| bandwidth, five mismatch samples | 8.5 to 11.5 kHz | 9.82 kHz | sample 1 | 9.82 to 10.02 kHz |
-| gain at f0, five mismatch samples | -1 to +1 dB | -0.75 dB | sample 2 | -0.75 to -0.37 dB |
-| THD, five mismatch samples | at most -46 dBc | -65.2 dBc | sample 3 | -71.7 to -65.2 dBc |
-| wake-up, five mismatch samples | at most 600 us | 327 us | sample 3 | 239 to 327 us |
-| OTA output common mode after a supply ramp (own row) | at most 20 mV from vcm | 5.9 mV | fast | 4.4 to 5.9 mV |
+| f0, best code | 98 to 102 kHz | 99.74 kHz | slow | 99.74 to 100.08 kHz |
+| -3 dB bandwidth, best code | 8.5 to 11.5 kHz | 9.91 kHz | fast | 9.91 to 9.97 kHz |
+| gain at f0, best code | -1 to +1 dB | -0.58 dB | fast | -0.58 to -0.12 dB |
+| THD, 300 mVpp at 100 kHz | at most -46 dBc | -77.3 dBc | slow | -80.8 to -77.3 dBc |
+| wake-up, enable to 1% envelope | at most 600 us (stretch 400 us) | 315 us | slow | 305 to 315 us |
+| active supply current | at most 500 uA at typical | 364 uA | typical | |
+| power-down current | at most 200 nA at fast, 3.6 V, 70 C | 3.4 nA | fast | |
+| f0 at code 0, at 0 and 70 C | at most 98 kHz | 79.1 kHz | fast, 70 C | 46.8 to 79.1 kHz |
+| f0 at code 63, at 0 and 70 C | at least 102 kHz | 111.2 kHz | slow, 0 C | 111.2 to 181.0 kHz |
+| f0 at code 63, slow, ten samples, mean less 3 sigma (own row) | at least 102 kHz | 102.6 kHz | slow, 0 C | 102.6 and 105.8 kHz at 0 and 70 C |
+| tone gain after wake-up, typical | -1 to +1 dB | -0.37 dB | typical | |
+| tone gain after wake-up, every corner | -1 to +1 dB | -0.61 dB | fast | -0.61 to -0.12 dB |
+| OTA phase margin in its integrator | at least 55 deg | 81.6 deg | fast | 81.6 to 85.0 deg |
+| OTA common-mode loop phase margin | at least 45 deg | 53.0 deg | fast | 53.0 to 58.6 deg |
+| OTA sense devices in triode, VDSAT - VSD (own row) | at least 30 mV | 94 mV | slow | 94 to 248 mV |
+| OTA output common-mode offset, ten samples (own row) | within +/-30 mV | 24.2 mV | sample 2 | 4.4 to 24.2 mV |
+| VC1 buffer phase margin | at least 55 deg | 70.4 deg | fast | 70.4 to 81.0 deg |
+| bias start-up from enable and from a supply ramp | at most 50 us | 11.1 us | slow | 8.9 to 11.1 us |
+| output noise 95 to 105 kHz (stretch) | at most 150 uVrms | 204 uVrms, missed | typical | |
+| devices above the 3.3 V rating (stretch, en low / high) | none | 136 / 71, missed | fast | |
+| f0, five mismatch samples | 98 to 102 kHz | 99.34 kHz | sample 2 | 99.34 to 100.54 kHz |
+| bandwidth, five mismatch samples | 8.5 to 11.5 kHz | 9.84 kHz | sample 1 | 9.84 to 10.17 kHz |
+| gain at f0, five mismatch samples | -1 to +1 dB | -0.85 dB | sample 3 | -0.85 to -0.42 dB |
+| THD, five mismatch samples | at most -46 dBc | -65.7 dBc | sample 5 | -74.3 to -65.7 dBc |
+| wake-up, five mismatch samples | at most 600 us | 335 us | sample 3 | 243 to 335 us |
+| OTA output common mode after a supply ramp (own row) | at most 20 mV from vcm | 3.8 mV | fast | 1.8 to 3.8 mV |
 | model f0 against transistors | -1 to +1% | not run | | |
 
-The model row (f0 of the Verilog-A model against the transistors) is not run yet, because the model is not
-built. signoff/pending lists it with every other open item, and CI prints that list.
+The wake-up figure jumps by up to about 70 us between runs that differ little (243 to 335 us in the five
+samples). The envelope undershoots by about 1.5% after its overshoot, and whether that undershoot leaves the
+1% band decides whether the last exit from the band is early or late. The smallest margin is the
+gain at f0 in mismatch sample 3, 0.15 dB. The model row (f0 of the Verilog-A model against the
+transistors) is not run yet, because the model is not built. signoff/pending lists it with every other open
+item, and CI prints that list. doc/crossings.rst gives each block at the crossings of the ranges.
 
 ## Use
 
@@ -84,7 +93,7 @@ make crossings               # each block's shortest bench at the crossings of t
 make signoff                 # the whole sign-off, as CI runs it
 ```
 
-`make tt` takes about five minutes, `make trim` about two, `make stress` about three and `make test` a few
+The sign-off takes about 23 minutes on 8 cores. `make tt` takes about five minutes, `make trim` about two, `make stress` about three and `make test` a few
 seconds. `.ci/run` installs what it needs, builds
 everything from source in `build/`, runs `make test` and `signoff run signoff/risbi.toml`, and prints
 signoff/pending.
