@@ -8,7 +8,8 @@ left for the code to trim is the spread of Rb C and the part of the mobility tha
 The gain and bandwidth depend on ratios (MOS resistor W/L, equal capacitors) and on how well the lead of Rz
 cancels the OTAs' lag.
 
-Unless a section names another run, every number below is a transistor simulation of the schematics, run with the sign-off
+Unless a section names another run, every number below is a transistor simulation of the schematics of commit e0119cb, before the
+repairs of the design review, run with the sign-off
 command, either as `signoff sim signoff/risbi.toml BENCH --corner CORNER --at temp=T` (benches passives, mrc,
 dac, ota and bias) or as part of the whole run `signoff run signoff/risbi.toml` (bench trim at every corner,
 at 0 and 70 C and in five mismatch samples). The corners are the specification's: typical (tt, 3.3 V,
