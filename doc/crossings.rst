@@ -69,7 +69,7 @@ CI.
      - 3.4 nA
 
 Every row that these benches measure is met at every crossing that ran. The MOS resistor ratios stay within
-0.9% of 5, 10 and 20 (20.07 at ff, 0 C), and the DAC is monotonic everywhere. Two figures that no row holds
+0.9% of 5, 10 and 20 (20 R0 is 19.83 R0 at ss, 70 C), and the DAC is monotonic everywhere. Two figures that no row holds
 are worth knowing. The supply current with the filter enabled reaches 512 uA at ff, 3.0 V, 70 C and 516 uA at
 ff, 3.6 V, 70 C (the trim bench's operating point); the specification bounds the active current at typical
 only, where it is 364 uA. The smallest common-mode phase margin is 49.1 degrees at ff, 3.0 V, 70 C.

@@ -115,7 +115,8 @@ missing, the row says so and the item stands in ``signoff/pending``.
        36 with en high. The README called this accepted.
      - high
      - The DAC tree's gate lines are NORed with enb, so with en low every tree gate sits at vss with the
-       string, and the start-up device sits beside its switch so that it holds no voltage when off. What is
+       string, and the start-up branch is one device instead of a stack of ten, each of which held the whole
+       supply when off. What is
        left is logic driven from the rails and switches that hold nodes at vss when off, which see the whole
        supply by design. It is stated in the README and listed as ``overstress``.
      - Bench stress at ff, 3.6 V, 70 C with codes 0 and 63, with en low and high.

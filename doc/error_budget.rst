@@ -275,9 +275,10 @@ The sign-off run of commit 3ee8871 gives f0 at code 31 at both ends of the tempe
      - +1.6%
 
 At 27 C and typical the same code gives 99.89 kHz. The best code moves by at most two steps over the range
-(32 to 31 at typical, 52 to 51 at slow, 15 to 13 at fast), so a part trimmed at one temperature stays inside
-the +/-2% of the f0 row only if it is trimmed near the middle of the range. The residue is what the bias
-tracking leaves of the MOS resistors' 1.35 times change of resistance.
+(32 to 31 at typical, 52 to 51 at slow, 15 to 13 at fast). Scaling the best code's f0 by the code-31 ratio
+above, which is an estimate and was not simulated, a part trimmed at 0 C at slow (99.74 kHz) would sit near
+102.1 kHz at 70 C, just past the +/-2% of the f0 row. The specification holds the trimmed f0 at each corner
+and does not ask for one trim across temperature, but a part trimmed cold at slow is the case to watch.
 
 Mismatch of f0
 --------------
@@ -289,12 +290,13 @@ sigma, and five at slow, 3.0 V, 0 C gave f0 at code 63 of 108.0 to 122.4 kHz (si
 Runs by hand of the bias, pdctl, DAC and buffer alone (the kit's mismatch libraries, 16 to 20 seeds at
 typical, VC1 - VC2 at code 63, not kept) found the sources. VC1 - VC2 spread 3.6% sigma, of which the bias
 cell gave 3.3% (its PMOS mirror M3 and M4 2.6%, its NMOS pair M1 and M2 2.0%, Rb 0.2%), the DAC's string
-source 0.8% and the buffer's offset 0.55%. The constant-gm loop amplifies the mismatch of its mirror and
-pair about twice. After those devices became 2 x 2 arrays the same runs gave 1.2 to 1.5% for the bias cell,
-0.2% for the DAC and 0.3% for the buffer.
+source 0.8% and the buffer's offset 0.55%. By hand analysis the constant-gm loop amplifies the mismatch of
+its mirror and pair about twice. After those devices became 2 x 2 arrays the same runs gave 1.2 to 1.5% for
+the bias cell, 0.2% for the DAC and 0.3% for the buffer. The whole chain gave 2.4% in 12 seeds, more than those
+parts add up to; four of its 16 runs stopped in the simulator, so that figure is the least certain.
 
 The sign-off run of commit 3ee8871 gives the whole filter. At typical, f0 at code 31 is 99.23 to 103.57 kHz
 in five samples (about 1.9% sigma). At slow, 3.0 V, f0 at code 63 has a mean of 111.7 kHz and a sigma of
 3.0 kHz (2.7%) in ten samples at 0 C, so the mean less three sigma is 102.6 kHz, and 105.8 kHz at 70 C. The
-own row range_top_mismatch holds this figure at 102 kHz or more. Its margin is small (0.6 kHz), and the
-remaining spread is the MOS resistors' own mismatch and what is left of the bias core.
+own row range_top_mismatch holds this figure at 102 kHz or more. Its margin is small (0.6 kHz). The MOS resistors'
+own share of the remaining spread was not measured.

@@ -97,3 +97,17 @@ the enable switch below them, so that the stack's inner nodes rest at vdd when o
 one of the ten then held the whole supply from gate to source (bench stress). It is now one 0.3 um by
 10 um device, still below its switch. It passes a few hundred nanoamperes once vc2 is up, which the
 active current does not notice, and only it and the switch see the supply when off.
+
+Whole-filter runs stopping at the en edge
+-----------------------------------------
+
+With the gated DAC, two whole sign-off runs on a clean clone each lost a few of their 80 whole-filter
+simulations: a settling or wake transient stopped with "timestep too small" about 50 ns into the en edge,
+always naming the code0 pin, or an AC run at a code far from the settling run's found no operating point. Which
+runs stopped moved with every small change, and no single option held all of them. The pad capacitance on the
+pins cleared the slow cases and caused one at typical, trtol=1 cleared the bias bench at 70 C and stopped a
+settling run that passed without it. A run by hand with the DAC's code gates rebuilt on a switched rail, so that
+no node floats between two off PMOS, cleared two of three stopped decks and not the third, so the floating
+nodes are not the whole cause. The runner now repeats a stopped run with trap integration, then reltol=1e-3,
+then gmin=1e-12 with trtol=7, then trap with reltol=1e-3, and an AC run with no operating point settles the
+filter again at its own code (risbi/spice.py, risbi/testbench.py). The cause itself is not found.

@@ -442,3 +442,22 @@ def test_stress_without_devices(simulated, monkeypatch, capsys):
     with pytest.raises(RuntimeError, match="no MOS"):
         bench("stress").main()
     assert figures(capsys.readouterr().out) == {}
+
+
+def test_ac_settles_again_at_its_own_code(simulated, monkeypatch, tmp_path):
+    simulator = simulated()
+    spoiled = []
+
+    def first_ac_falls_back(deck, folder, name, minutes=20, retries=()):
+        log, path = simulator(deck, folder, name, minutes, retries)
+        if name == "ac_40" and not spoiled:
+            spoiled.append(retries)
+            return "Transient op started\n", path
+        return log, path
+
+    monkeypatch.setattr(spice, "run", first_ac_falls_back)
+    response = testbench.ac_response(40, tmp_path / "run")
+    assert response.code == 40
+    assert [name for name, _ in simulator.runs] == ["settle", "ac_40", "settle_40", "ac_40"]
+    assert spoiled == [()]
+    assert "v(xdut.xdac.code0sel)" in simulator.runs[-1][1] and "v(xdut.xdac.code0sel)" not in simulator.runs[1][1]

@@ -126,7 +126,7 @@ gate, source and drain at fast, 3.6 V, 70 C, at codes 0 and 63:
 | en high, settled | 71 of 670 | 3.60 V |
 
 In the first schematic these were 353 and 37 of 518. Power-down no longer puts the whole supply across the
-DAC's tap tree or the start-up device. What remains is logic driven from the rails (pdctl, the DAC's code
+DAC's tap tree, and the start-up branch holds it across one device instead of ten. What remains is logic driven from the rails (pdctl, the DAC's code
 gates and the resonators' reset drivers) and the switches and sources that hold nodes at vss or vdd when off
 (in the OTAs, the bias, the buffer and the reset switches). Each of these sees the whole supply by design, and
 only an internal rail at or below 3.3 V would remove it. The rail-driven devices use at least the rated
