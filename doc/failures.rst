@@ -101,8 +101,8 @@ active current does not notice, and only it and the switch see the supply when o
 Whole-filter runs stopping at the en edge
 -----------------------------------------
 
-With the gated DAC, two whole sign-off runs on a clean clone each lost a few of their 80 whole-filter
-simulations: a settling or wake transient stopped with "timestep too small" about 50 ns into the en edge,
+With the gated DAC, two whole sign-off runs on a clean clone each lost one to five of their 43 whole-filter
+bench runs: a settling or wake transient stopped with "timestep too small" about 50 ns into the en edge,
 always naming the code0 pin, or an AC run at a code far from the settling run's found no operating point. Which
 runs stopped moved with every small change, and no single option held all of them. The pad capacitance on the
 pins cleared the slow cases and caused one at typical, trtol=1 cleared the bias bench at 70 C and stopped a
