@@ -8,7 +8,7 @@ CORNER ?= tt_3v3_27
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist venv tt trim crossings stress test signoff clean
+.PHONY: all netlist venv tt trim crossings stress test signoff core drc lvs pex picture clean
 
 all: netlist
 
@@ -58,10 +58,36 @@ crossings: netlist venv
 stress: netlist venv
 	signoff sim signoff/risbi.toml stress --corner ff_3v6_70 --samples 0 --out build/signoff/stress
 
+# Resonator layout: Magic draws it, then EXTBlock goes over each rppd body, which Magic does not write
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+core: build/layout/resonator.gds
+
+build/layout/resonator.gds: layout/resonator.tcl layout/extblock.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/resonator.tcl </dev/null >build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log >&2; exit 1; }
+	@test -s $@ || { echo "$@: Magic wrote no GDS (build/layout/magic.log)" >&2; exit 1; }
+	klayout -zz -r layout/extblock.py -rd gds=$@
+
+drc: core netlist
+	signoff run signoff/resonator.toml --only drc
+
+lvs: core netlist
+	signoff run signoff/resonator.toml --only lvs
+
+pex: core netlist
+	signoff extract signoff/resonator.toml resonator
+
+# the committed picture of the layout
+picture: core
+	klayout -zz -r layout/picture.py -rd gds=build/layout/resonator.gds -rd png=doc/resonator_layout.png
+
 test: netlist venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist venv
+signoff: netlist venv core
+	signoff run signoff/resonator.toml
 	signoff run signoff/risbi.toml
 
 clean:

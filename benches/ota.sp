@@ -15,9 +15,9 @@ x1 vdda 0 en enb pbias vcmota sump sumn oxp oxn ota
 
 * integrating capacitors with Rz
 xrzp yp czp 0 rppd w=4u l=4u b=0 m=1
-xcip sumn czp cap_cmim w=121u l=121u m=1
+xcip sumn czp cap_cmim w=30u l=30u m=16
 xrzn yn czn 0 rppd w=4u l=4u b=0 m=1
-xcin sump czn cap_cmim w=121u l=121u m=1
+xcin sump czn cap_cmim w=30u l=30u m=16
 
 * MRCs driven by this output
 xr1o yp yn vcmbuf vcmbuf vc1 vc2 0 mrc_r1

@@ -33,6 +33,11 @@ clp outp 0 1p
 cln outn 0 1p
 xdut vdd 0 en code0 code1 code2 code3 code4 code5 inp inn outp outn vcm risbi
 
+* The powered-down filter has high-impedance nodes, and with the drawn resonator Newton loses the
+* operating point. A 1 Pohm shunt at every node finds it, and its current (a few fA per node) is far
+* under the nanoamperes measured here; a 1 Tohm shunt would add about 3.5 nA.
+.options rshunt=1e15
+
 .tran 1u 700u
 .meas tran idd_cold_na avg par('-i(vsup)*1e9') from=100u to=200u
 .meas tran idd_on_ua avg par('-i(vsup)*1e6') from=350u to=400u

@@ -174,10 +174,12 @@ C {lab_pin.sym} 2080 720 0 1 {name=l89 lab=ncm}
 C {lab_pin.sym} 2080 780 0 1 {name=l90 lab=nz}
 T {57 kohm: sets the common-
 mode crossover near 0.8 MHz} 2020 795 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2210 750 0 0 {name=C3 model=cap_cmim w=103e-6 l=103e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2210 750 0 0 {name=C3[11:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2210 720 0 1 {name=l91 lab=nz}
 C {lab_pin.sym} 2210 780 0 1 {name=l92 lab=vss}
-T {16 pF: zero near 0.17 MHz} 2150 795 0 0 0.2 0.2 {}
+T {16 pF: zero near 0.17 MHz; twelve
+30 um units, the largest the MIM
+generator draws} 2150 795 0 0 0.2 0.2 {}
 T {power-down} -60 880 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=M21 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l93 lab=outp}

@@ -461,3 +461,32 @@ def test_ac_settles_again_at_its_own_code(simulated, monkeypatch, tmp_path):
     assert [name for name, _ in simulator.runs] == ["settle", "ac_40", "settle_40", "ac_40"]
     assert spoiled == [()]
     assert "v(xdut.xdac.code0sel)" in simulator.runs[-1][1] and "v(xdut.xdac.code0sel)" not in simulator.runs[1][1]
+
+
+FLAT_RESONATOR = """\
+.subckt resonator vdd vss en enb rstb pbias vcm vc1 vc2 sump sumn xp xn
+X3 x2_t1 ysumn x2_o1n x2_t1 sg13_hv_pmos w=10u l=1u
+X13 yn rst ysump vss sg13_hv_nmos w=1u l=0.6u
+X15 ysump vc2 xn vss sg13_hv_nmos w=2u l=6.15u
+X23 sump zxp vss rppd l=4u w=4u
+.ends
+.subckt mrc_r5 ap an bp bn vc1 vc2 vss
+XM1 ap vc1 bp vss sg13_hv_nmos w=1u l=6u
+.ends
+"""
+
+
+def test_noise_groups_of_a_flat_resonator():
+    module = bench("noise")
+    flat = module.flat_resonator_groups(FLAT_RESONATOR)
+    assert flat == {"x3": "ota", "x15": "mrc_thermal"}
+    assert module.in_group("onoise_n.xdut.xres2.x15.nsg13_hv_nmos_idid", "mrc_thermal", flat)
+    assert not module.in_group("onoise_n.xdut.xres2.x15.nsg13_hv_nmos", "mrc_thermal", flat)
+    assert module.in_group("onoise_n.xdut.xres1.x3.nsg13_hv_pmos", "ota", flat)
+    assert not module.in_group("onoise_n.xdut.xres1.x3.nsg13_hv_pmos_idid", "ota", flat)
+    assert not module.in_group("onoise_n.xdut.xres1.x13.nsg13_hv_nmos", "ota", flat)
+
+
+def test_noise_groups_of_the_schematic():
+    module = bench("noise")
+    assert module.flat_resonator_groups(".subckt resonator a b\nx1 a b c d e f g h i j ota\n.ends\n") == {}
