@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -11,9 +12,23 @@ from risbi import measure, raw, spice, testbench  # noqa: E402
 from risbi.testbench import TONE_HZ, TONE_VPP, figure  # noqa: E402
 
 ENABLE_S = 20e-6
-RECORD_S = 1e-3
 STEP_S = 100e-9
 WINDOW_PERIODS = 10
+
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "risbi.limits.toml"
+
+
+def record_s():
+    """Enable to the end of the record.
+
+    The settled window starts at the loosest wake-up limit (600 us), so every wake-up within the limits is
+    measured and a later one stops the bench. The envelope is flat to 0.01% from about 500 us at typical, and
+    each 100 us of record cost about 17 s of ngspice there.
+    """
+    with open(LIMITS, "rb") as file:
+        rows = tomllib.load(file).get("spec", [])
+    limit_us = max(row["max"] for row in rows if row.get("figure") == "wake.wake_us")
+    return limit_us * 1e-6 + WINDOW_PERIODS / TONE_HZ
 
 
 def main(arguments=None):
@@ -23,7 +38,7 @@ def main(arguments=None):
     folder = testbench.run_folder("wake")
 
     chosen = testbench.search(folder)
-    stop = ENABLE_S + RECORD_S
+    stop = ENABLE_S + record_s()
     text = testbench.deck(f"RISBI wake-up at code {chosen.code}", [
         *testbench.harness(chosen.code, enable_at=ENABLE_S, tone=True),
         ".save v(outp) v(outn) v(en) i(vsup)",

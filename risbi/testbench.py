@@ -1,6 +1,7 @@
 """Testbench around the whole filter, shared by the command benches."""
 
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -93,9 +94,16 @@ DEAD_BIAS_A = 50e-6
 # stops before pdctl releases the reset, so a run that needed it is refused.
 SHUNT = ".options rshunt=1e12"
 
-# The settling run is at one code, so the nodes that follow the code are left to Newton. Set to another code's
-# levels, the DAC's gate lines held Newton away from the operating point at slow.
+# The settling run is at one code. The nodes that follow the code are moved to each run's own code by the
+# DAC's structure. A code line takes the level of a line whose bit had the same value, a tree node and vtap
+# take the tap that the code selects, and vc1 keeps its offset from vtap. With them Newton needs about 30
+# iterations for an AC run at typical, and without them it took about 1000 with dynamic gmin stepping. Left at
+# the settling code's levels, the gate lines held Newton away from the operating point at slow, so a node that
+# no rule covers is left to Newton.
 CODE_DEPENDENT = ("v(xdut.xdac.", "v(code", "v(xdut.vtap)", "v(xdut.vc1)")
+STRING_NODE = re.compile(r"v\(xdut\.xdac\.(t\d+|offset\d+|m1[ac]|xr\d+\.dt)\)")
+CODE_LINE = re.compile(r"(v\((?:xdut\.xdac\.)?code)(\d)((?:s|sel|selb|sel_mid|selb_mid)?\))")
+TREE_NODE = re.compile(r"v\(xdut\.xdac\.sel(\d)_(\d+)\)")
 SETTLE_CODE = 31
 SETTLE_S = 150e-6
 _settled = {}
@@ -110,11 +118,22 @@ def check_operating_point(log, what):
         raise NoOperatingPoint(f"no operating point by Newton for {what}, only ngspice's transient fallback")
 
 
-def settled_state(folder, code=SETTLE_CODE):
+def settled_state(folder, code=SETTLE_CODE, target=None):
     """.nodeset lines from the end of a transient from enable, one run for each folder and code.
 
-    At the shared code the nodes that follow the code are left out. A run at a code of its own keeps them all.
+    A run at a code of its own keeps every node. From the shared run the nodes that follow the code are moved
+    to the target code, or left out without one.
     """
+    values = _settled_values(folder, code)
+    if code != SETTLE_CODE:
+        return _nodesets(values)
+    kept = {name: value for name, value in values.items() if not name.startswith(CODE_DEPENDENT)}
+    if target is not None:
+        kept.update(at_code(values, code, target))
+    return _nodesets(kept)
+
+
+def _settled_values(folder, code):
     from . import raw, spice
     key = (Path(folder), code)
     if key not in _settled:
@@ -123,17 +142,56 @@ def settled_state(folder, code=SETTLE_CODE):
         log, path = spice.run(text, folder, "settle" if code == SETTLE_CODE else f"settle_{code:02d}")
         check_operating_point(log, "the settling run")
         record = raw.read(path, "transient")
-        skipped = CODE_DEPENDENT if code == SETTLE_CODE else ()
-        values = {name: float(record[name][-1].real) for name in record.names()
-                  if name.lower().startswith("v(") and "#" not in name and not name.lower().startswith(skipped)}
+        values = {name.lower(): float(record[name][-1].real) for name in record.names()
+                  if name.lower().startswith("v(") and "#" not in name}
         if not values:
             raise RuntimeError("the settling run saved no node voltage")
-        _settled[key] = [f".nodeset {name}={value:.6g}" for name, value in sorted(values.items())]
+        _settled[key] = values
     return _settled[key]
 
 
-def operating_point(folder, code=SETTLE_CODE):
-    return [*settled_state(folder, code), SHUNT, ".op"]
+def _nodesets(values):
+    return [f".nodeset {name}={value:.6g}" for name, value in sorted(values.items())]
+
+
+def at_code(values, code, target):
+    """The code-dependent node voltages of a state settled at code, moved to the target code where a rule gives them."""
+    settled_bits, target_bits = code_bits(code), code_bits(target)
+    moved = {}
+    for name, value in values.items():
+        if not name.startswith(CODE_DEPENDENT):
+            continue
+        if STRING_NODE.fullmatch(name):
+            moved[name] = value
+            continue
+
+        line = CODE_LINE.fullmatch(name)
+        if line:
+            bit = int(line[2])
+            donors = [bit] + [other for other in range(6) if other != bit]
+            donor = next((other for other in donors if settled_bits[other] == target_bits[bit]), None)
+            source = None if donor is None else f"{line[1]}{donor}{line[3]}"
+            if source in values:
+                moved[name] = values[source]
+            continue
+
+        node = TREE_NODE.fullmatch(name)
+        if node:
+            level, index = int(node[1]), int(node[2])
+            tap = f"v(xdut.xdac.t{index * 2 ** level + target % 2 ** level})"
+            if tap in values:
+                moved[name] = values[tap]
+
+    tap = f"v(xdut.xdac.t{target})"
+    if tap in values and "v(xdut.vtap)" in values:
+        moved["v(xdut.vtap)"] = values[tap]
+        if "v(xdut.vc1)" in values:
+            moved["v(xdut.vc1)"] = values[tap] + values["v(xdut.vc1)"] - values["v(xdut.vtap)"]
+    return moved
+
+
+def operating_point(folder, code=SETTLE_CODE, target=None):
+    return [*settled_state(folder, code, target), SHUNT, ".op"]
 
 
 def netlists():
@@ -163,7 +221,7 @@ def ac_response(code, folder):
     # few mismatch samples, the filter is settled once more at this code and Newton starts from there.
     for start in (SETTLE_CODE, code):
         text = deck(f"RISBI AC at code {code}", [*harness(code, ac=True), f".save {SAVED}",
-                                                    *operating_point(folder, start), ".ac dec 200 35k 260k"])
+                                                    *operating_point(folder, start, code), ".ac dec 200 35k 260k"])
         try:
             # A failed operating point takes minutes, so the shared start gets no retries of its own.
             log, path = spice.run(text, folder, f"ac_{code:02d}", retries=() if start != code else spice.RETRY_OPTIONS)
