@@ -111,3 +111,46 @@ no node floats between two off PMOS, cleared two of three stopped decks and not 
 nodes are not the whole cause. The runner now repeats a stopped run with trap integration, then reltol=1e-3,
 then gmin=1e-12 with trtol=7, then trap with reltol=1e-3, and an AC run with no operating point settles the
 filter again at its own code (risbi/spice.py, risbi/testbench.py). The cause itself is not found.
+
+Capacitor tracks coupling the two integrators
+---------------------------------------------
+
+The first drawing of the capacitor array ran its metal4 tracks in the order zxp zxn zyp zyn xn xp yn yp.
+Extraction then gave about 250 fF from xn to zyn and from zxn to zyp, that is from one integrator's output
+or top plate to the other integrator's capacitor, and 28 fF from xp to the ysumn bus line. Against the 73 kohm
+of R0 at 100 kHz these act as a capacitive part of the coupling resistors, and the resonator's own row read
+-0.12, -0.08 and -0.19 deg of excess phase at typical, slow and fast (peak gain -0.37 to -0.51 dB at Q = 10),
+against +0.013, +0.047 and -0.034 deg on the schematic. The tracks now run xp zxn zxp xn yn zyp zyn yp, so
+each capacitor's two nets are neighbours and the coupling adds to that capacitor, and vss and vdd bus lines
+separate the summing lines from the output trunks. The couplings across integrators fell to 3.8 fF at most,
+and the excess phase to +0.010, +0.046 and -0.040 deg (bench resonator on the extracted netlist).
+
+Capacitors larger than the MIM generator draws
+----------------------------------------------
+
+The schematic had one 121.1 um square MIM per integrating capacitor and a 103 um square C3 in each OTA. The
+kit's cap_cmim generator stops at 30 um a side, and one MIM may not exceed 5,625 um2 (MIM.g). Every large
+capacitor is now an array of 30 um units in the schematic too (xschem instance arrays C1[15:0] and C3[11:0]),
+so that each unit keeps its own mismatch draw and LVS compares device for device. Sixteen units give
+21.68 pF against 22.02 pF (bench passives at typical), so f0 at a fixed code rises by about 1.5%, which the
+trim takes out, and twelve units make C3 2% larger.
+
+Drawing rules met on the way
+----------------------------
+
+Each of these was found by signoff's drc on the drawn cell and fixed in layout/resonator.tcl: a minimum-width
+(0.3 um) tap ring runs out of ThickGateOx width where it passes far from a device (TGO.f), so the rings are
+0.6 um wide; the reset inverter's NMOS was more than 20 um from any substrate tap (LU.b) and got a ring of
+its own; the gate contacts of the 0.5 and 0.6 um devices are under the minimum metal2 area (M2.d) and get
+metal2 patches away from the channel; on the 0.5 um wide NMOS a metal2 via pad on a source/drain strip came
+0.16 um from the gate contact (M2.b), so the narrow devices take bare via2 cuts on widened strips. The kit
+generator's option to join the gate fingers puts its bar 0.15 um from the strips on metal2, so the OTA joins
+its fingers on its metal4 tracks.
+
+Power-down operating point of the drawn resonator
+-------------------------------------------------
+
+With the extracted resonator in place the standby bench found no operating point at typical, even by
+ngspice's transient fallback. The 1 Tohm shunt of the other benches finds it but draws about 3.5 nA of the
+supply, against 0.08 nA measured without it. The standby deck now has a 1 Pohm shunt, which finds the
+operating point and adds a few femtoamperes per node (0.069 nA at typical, by hand from the bench's deck).

@@ -80,17 +80,20 @@ item, and CI prints that list. doc/crossings.rst gives each block at the crossin
 
 ## Use
 
-You need ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), python3 with venv, and
-the `signoff` command. signoff is the project's sign-off tool and is required: only a run whose last line
+You need ngspice, xschem, Magic, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
+python3 with venv, and the `signoff` command. signoff is the project's sign-off tool and is required: only a run whose last line
 reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is on the pending list.
 
 ```
+make core                    # draws the resonator into build/layout/resonator.gds
+make drc lvs pex             # signoff's DRC, LVS and extraction of the drawn resonator
 make tt                      # netlist, then the whole filter at typical: f0, bandwidth, peak gain, wake-up
 make test                    # tests of the Python measurements, the benches and the netlisted cells
 make trim CORNER=ss_3v0_0    # best tune code at one corner, at that corner's own temperature
 make stress                  # devices above the kit's 3.3 V rating at fast, 3.6 V, 70 C
 make crossings               # each block's shortest bench at the crossings of the ranges (by hand, long)
 make signoff                 # the whole sign-off, as CI runs it
+make picture                 # doc/resonator_layout.png from the drawn resonator
 ```
 
 The sign-off takes about 23 minutes on 8 cores. `make tt` takes about five minutes, `make trim` about two, `make stress` about three and `make test` a few
@@ -138,9 +141,10 @@ and overstress_on print the counts at every sign-off run.
 | Folder | Content |
 |---|---|
 | cells/ | xschem leaf cells: ota, mrc_r1 to mrc_r20, resonator, bias, dac, vbuf, pdctl (dac and vbuf are drawn by cells/draw.py) |
+| layout/ | resonator.tcl, the Magic script that draws the resonator, the EXTBlock step that follows it, and the script of the layout picture |
 | spice/ | risbi.spice, the hand-written top level with its estimated wire loads |
 | benches/ | ngspice decks and Python command benches, one per bench in signoff/risbi.toml, and crossings.toml with the crossing corners for `make crossings` |
 | risbi/ | raw-file reader, measurements, ngspice runner, the whole-filter testbench and the stress count |
-| tests/ | tests of the measurements, benches and cells, their synthetic cases in tests/cases/, the measurement slips in tests/slips/ and the planted circuit faults in tests/faults/ |
-| signoff/ | the locked limits, the sign-off configuration and the pending list |
-| doc/ | error budget, design review, crossings and design failures |
+| tests/ | tests of the measurements, benches and cells, their synthetic cases in tests/cases/, the measurement slips in tests/slips/ and the planted circuit and layout faults in tests/faults/ |
+| signoff/ | the locked limits, the sign-off configurations of the filter (risbi.toml) and of the drawn resonator (resonator.toml), and the pending list |
+| doc/ | error budget, design review, crossings, the resonator layout and design failures |
