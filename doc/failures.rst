@@ -112,6 +112,17 @@ nodes are not the whole cause. The runner now repeats a stopped run with trap in
 then gmin=1e-12 with trtol=7, then trap with reltol=1e-3, and an AC run with no operating point settles the
 filter again at its own code (risbi/spice.py, risbi/testbench.py). The cause itself is not found.
 
+With the drawn resonator the sign-off run of commit d6d0388 lost the wake transient of mismatch sample 1 at
+typical. It stopped 49 ns into the en edge under gear and again under each of the four option sets, which had
+been chosen before. Run by hand from the same deck and seed, it also stopped with trap alone, and passed with
+any of these: the code pins fed through 10 ohm instead of 10 kohm, no pad capacitance on them, a 1 us en edge,
+a 37 fF capacitor on the Schmitt trigger's node or on the delay output of pdctl, the edge moved by 0.1 ns, or a largest time step of
+50 or 70 ns instead of 100 ns. At the stop every node of the filter was at a plausible level, the code0 pin sat
+at 0 V, and pdctl's Schmitt trigger was switching. The saved internal nodes of the kit's OSDI MOS models carry
+values that can't be their voltages, so ngspice's "trouble with node code0" most likely names the wrong node. A
+stopped run is now first repeated with gear and 70% of its largest time step, which moves only the time grid,
+and then with the four option sets.
+
 Capacitor tracks coupling the two integrators
 ---------------------------------------------
 

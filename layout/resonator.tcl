@@ -657,6 +657,16 @@ proc small_mos {name type w l x y drain source gate} {
         $source [list [expr {$xs + 1.0}] [expr {$yc - 1.5}] metal3] $gate [list $xg [expr {$yc + 2.7}] metal3]] $bbox]
 }
 
+# Small MOS in a tap ring of its own, the ring tied to its source net from the right side
+proc ringed_mos {name type w l x y drain source gate ring} {
+    lassign [small_mos $name $type $w $l $x $y $drain $source $gate] pins bbox
+    lassign $bbox x1 y1 x2 y2
+    $ring [expr {$x1 - 1.6}] [expr {$y1 - 1.6}] [expr {$x2 + 1.6}] [expr {$y2 + 1.6}]
+    set yc [centre_y $bbox]
+    stack [expr {$x2 + 1.6}] $yc
+    return [list $pins [dict create $source [list [expr {$x2 + 1.6}] $yc metal4]]]
+}
+
 # Rz: an rppd whose top contact goes to the summing node and bottom contact to the capacitor's top plate
 proc lead {name x y sum plate} {
     set bbox [device $name rppd $x $y w 4.0 l 4.0 bar 0]
@@ -699,20 +709,8 @@ proc resonator {} {
     set xcol 0.0
 
     # band 0: rst inverter
-    lassign [small_mos M2 sg13_hv_nmos 0.5 0.6 $xcol [expr {$origin + 1.0}] rst vss rstb] pins bbox
-    lappend parts $pins
-    lassign $bbox x1 y1 x2 y2
-    ptap_ring [expr {$x1 - 1.6}] [expr {$y1 - 1.6}] [expr {$x2 + 1.6}] [expr {$y2 + 1.6}]
-    set yc [centre_y $bbox]
-    stack [expr {$x2 + 1.6}] $yc
-    lappend parts [dict create vss [list [expr {$x2 + 1.6}] $yc metal4]]
-    lassign [small_mos M1 sg13_hv_pmos 1.0 0.5 $xcol [expr {$origin + 12.0}] rst vdd rstb] pins bbox
-    lappend parts $pins
-    lassign $bbox x1 y1 x2 y2
-    well_ring [expr {$x1 - 1.6}] [expr {$y1 - 1.6}] [expr {$x2 + 1.6}] [expr {$y2 + 1.6}]
-    set yc [centre_y $bbox]
-    stack [expr {$x2 + 1.6}] $yc
-    lappend parts [dict create vdd [list [expr {$x2 + 1.6}] $yc metal4]]
+    lappend parts {*}[ringed_mos M2 sg13_hv_nmos 0.5 0.6 $xcol [expr {$origin + 1.0}] rst vss rstb ptap_ring]
+    lappend parts {*}[ringed_mos M1 sg13_hv_pmos 1.0 0.5 $xcol [expr {$origin + 12.0}] rst vdd rstb well_ring]
 
     # band 1: integrator 2's reset switches and leads
     set base [expr {$origin + 40.8}]

@@ -119,10 +119,14 @@ def _spiceinit():
 
 
 # The kit's MOS models stop some runs with "timestep too small" at a fast edge, and which run stops moves with
-# any small change of the netlist or the options. Such a run is repeated with these options, one set at a time,
-# and the deck and log that ngspice last ran are kept. Every other failure stops at once.
-RETRY_OPTIONS = ("method=trap", "reltol=1e-3", "gmin=1e-12 trtol=7", "method=trap reltol=1e-3")
+# any small change of the netlist, the options or the time grid. Such a run is repeated with each of these in
+# turn, and the deck and log that ngspice last ran are kept. Every other failure stops at once. SHORTER_STEP keeps
+# gear integration and the tolerances and only moves the time grid, by running the transient with 70% of its
+# largest step; it comes first, because a stop under gear was seen to repeat under trap.
+SHORTER_STEP = "shorter step"
+RETRY_OPTIONS = (SHORTER_STEP, "method=trap", "reltol=1e-3", "gmin=1e-12 trtol=7", "method=trap reltol=1e-3")
 _STEP_FAILURE = re.compile(r"(?i)timestep too small|transient op failed")
+_TRAN = re.compile(r"(?im)^(\.tran\s+)(\S+)\s+(\S+)(.*)$")
 
 
 class StepFailure(RuntimeError):
@@ -139,13 +143,38 @@ def run(deck_text, folder, name, minutes=20, retries=RETRY_OPTIONS):
     """
     text = deck_text if deck_text.endswith("\n") else deck_text + "\n"
     for extra in (None, *retries):
-        if extra is not None:
+        if extra == SHORTER_STEP:
+            text = _with_shorter_step(deck_text)
+        elif extra is not None:
             text = _with_options(deck_text, extra)
         try:
             return _run_once(text, folder, name, minutes)
         except StepFailure as failure:
             last = failure
     raise last
+
+
+def _with_shorter_step(deck_text, share=0.7):
+    """The deck with its .tran's largest step at share of what it was (of its print step where it gives none)."""
+    def shorter(match):
+        head, step, stop, rest = match.groups()
+        words = rest.split()
+        numbers = [word for word in words if word.lower() != "uic"]
+        largest = numbers[1] if len(numbers) > 1 else step
+        start = numbers[0] if numbers else "0"
+        uic = " uic" if any(word.lower() == "uic" for word in words) else ""
+        return f"{head}{step} {stop} {start} {_value(largest) * share:.6g}{uic}"
+    text = deck_text if deck_text.endswith("\n") else deck_text + "\n"
+    return _TRAN.sub(shorter, text)
+
+
+def _value(word):
+    """A SPICE number with its scale suffix (1e-07, 100n, 0.1u)."""
+    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", word.lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {word}")
+    return float(match[1]) * scales.get(match[2], 1.0)
 
 
 def _with_options(deck_text, options):

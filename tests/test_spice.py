@@ -140,8 +140,23 @@ def test_step_failure_is_retried(tmp_path, outside, monkeypatch):
     monkeypatch.setattr(spice, "_run_once", once)
     assert spice.run("retry\nr1 a 0 1k\n.op\n.end\n", tmp_path, "x") == ("done", tmp_path / "x.raw")
     assert decks[0] == "retry\nr1 a 0 1k\n.op\n.end\n"
-    assert decks[1] == "retry\nr1 a 0 1k\n.op\n.options method=trap\n.end\n"
-    assert decks[2] == "retry\nr1 a 0 1k\n.op\n.options reltol=1e-3\n.end\n"
+    assert decks[1] == "retry\nr1 a 0 1k\n.op\n.end\n"
+    assert decks[2] == "retry\nr1 a 0 1k\n.op\n.options method=trap\n.end\n"
+
+
+@pytest.mark.parametrize("line, shorter", [
+    (".tran 1e-07 0.00072 0 1e-07", ".tran 1e-07 0.00072 0 7e-08"),
+    (".tran 1u 700u", ".tran 1u 700u 0 7e-07"),
+    (".tran 10n 2u 1u 50n uic", ".tran 10n 2u 1u 3.5e-08 uic"),
+    (".TRAN 1n 1u UIC", ".TRAN 1n 1u 0 7e-10 uic"),
+])
+def test_shorter_step(line, shorter):
+    assert spice._with_shorter_step(f"t\nr1 a 0 1k\n{line}\n.end\n") == f"t\nr1 a 0 1k\n{shorter}\n.end\n"
+
+
+def test_shorter_step_comes_first_and_keeps_gear():
+    assert spice.RETRY_OPTIONS[0] == spice.SHORTER_STEP
+    assert "method=trap" in spice.RETRY_OPTIONS
 
 
 def test_other_failures_are_not_retried(tmp_path, outside, monkeypatch):

@@ -25,7 +25,7 @@ makes every MOS resistor track 1/Rb, so f0 holds over temperature after that tri
 ```
 
 The filter is the leapfrog simulation of the doubly terminated third-order Butterworth ladder, turned into
-three coupled resonators of two integrators each (R0 = 72.3 kohm, C = 22 pF). Every resistor is Czarnul's
+three coupled resonators of two integrators each (R0 = 73.4 kohm, C = 21.7 pF). Every resistor is Czarnul's
 cross-coupled four-transistor MOS resistor, whose conductance is set by VC1 - VC2. The DAC sets VC1 - VC2
 through the buffer, and the bias gives vc2 and the common mode vcm. An rppd resistor in series with each
 integrating capacitor cancels the OTAs' excess phase. doc/error_budget.rst explains the budgets and
