@@ -33,50 +33,79 @@ doc/design_review.rst the faults found in the plan and how each is covered.
 
 ## Results
 
-Every figure below is a transistor simulation of the schematics (no block is drawn yet), from the sign-off
-run `signoff run signoff/risbi.toml` inside `.ci/run` on a clean clone of commit 3ee8871 on this machine. It
-ended in SIGNOFF OPEN. Each bench finds its own best code. The wake and trim benches drive the input through
-1 kohm per side with its common mode at vcm + 50 mV, and load each output with 1 pF. Typical is tt at 3.3 V
-and 27 C, slow is ss at 3.0 V and 0 C with the resistors and capacitors at wcs, and fast is ff at 3.6 V and
-70 C with them at bcs. The range rows also run each corner at 0 and 70 C, and the mismatch samples run at
-typical with fixed seeds (the range_top_mismatch row at slow).
+The resonator is drawn in Magic (doc/layout.rst) and the filter uses it three times. Every whole-filter
+figure below (benches trim, wake, noise, standby, ramp and stress) simulates the resonator's extracted netlist,
+capacitance only, with the bias, DAC, buffer, control and the MOS resistors between the resonators as
+schematics. The ota, bias and vbuf rows are block benches on the schematics. signoff's own table marks every
+row "on the schematic", because the other blocks have no layout; each run's cell netlist shows the extracted
+resonator. The figures come from `.ci/run` on a clean clone of commit e938497 on this machine, which ended in
+SIGNOFF PASS for signoff/resonator.toml and SIGNOFF OPEN for signoff/risbi.toml (only model_f0 open) in
+24 minutes. Each bench finds its own best code. The wake and trim benches drive the input through 1 kohm per
+side with its common mode at vcm + 50 mV, and load each output with 1 pF. Typical is tt at 3.3 V and 27 C,
+slow is ss at 3.0 V and 0 C with the resistors and capacitors at wcs, and fast is ff at 3.6 V and 70 C with
+them at bcs. The range rows also run each corner at 0 and 70 C, and the mismatch samples run at typical with
+fixed seeds (the range_top_mismatch row at slow).
+
+![Resonator layout](doc/resonator_layout.png)
+
+The drawn resonator is 639.2 um by 370.4 um (236,700 um2) and carries 4.78 pF of extracted wiring capacitance.
+It passes signoff's DRC and LVS, and its own row, the integrators' excess phase at Q = 10, reads +0.010,
++0.046 and -0.040 deg at typical, slow and fast (limits -0.06 to +0.15 deg).
 
 | Row | Limit | Worst | Where | Range of all runs |
 |---|---|---|---|---|
-| f0, best code | 98 to 102 kHz | 99.74 kHz | slow | 99.74 to 100.08 kHz |
-| -3 dB bandwidth, best code | 8.5 to 11.5 kHz | 9.91 kHz | fast | 9.91 to 9.97 kHz |
-| gain at f0, best code | -1 to +1 dB | -0.58 dB | fast | -0.58 to -0.12 dB |
-| THD, 300 mVpp at 100 kHz | at most -46 dBc | -77.3 dBc | slow | -80.8 to -77.3 dBc |
-| wake-up, enable to 1% envelope | at most 600 us (stretch 400 us) | 315 us | slow | 305 to 315 us |
+| f0, best code | 98 to 102 kHz | 100.20 kHz | fast | 100.16 to 100.20 kHz |
+| -3 dB bandwidth, best code | 8.5 to 11.5 kHz | 9.92 kHz | fast | 9.92 to 10.01 kHz |
+| gain at f0, best code | -1 to +1 dB | -0.59 dB | fast | -0.59 to -0.08 dB |
+| THD, 300 mVpp at 100 kHz | at most -46 dBc | -74.8 dBc | slow | -78.5 to -74.8 dBc |
+| wake-up, enable to 1% envelope | at most 600 us (stretch 400 us) | 336 us | slow | 308 to 336 us |
 | active supply current | at most 500 uA at typical | 364 uA | typical | |
-| power-down current | at most 200 nA at fast, 3.6 V, 70 C | 3.4 nA | fast | |
-| f0 at code 0, at 0 and 70 C | at most 98 kHz | 79.1 kHz | fast, 70 C | 46.8 to 79.1 kHz |
-| f0 at code 63, at 0 and 70 C | at least 102 kHz | 111.2 kHz | slow, 0 C | 111.2 to 181.0 kHz |
-| f0 at code 63, slow, ten samples, mean less 3 sigma (own row) | at least 102 kHz | 102.6 kHz | slow, 0 C | 102.6 and 105.8 kHz at 0 and 70 C |
-| tone gain after wake-up, typical | -1 to +1 dB | -0.37 dB | typical | |
-| tone gain after wake-up, every corner | -1 to +1 dB | -0.61 dB | fast | -0.61 to -0.12 dB |
-| OTA phase margin in its integrator | at least 55 deg | 81.6 deg | fast | 81.6 to 85.0 deg |
-| OTA common-mode loop phase margin | at least 45 deg | 53.0 deg | fast | 53.0 to 58.6 deg |
-| OTA sense devices in triode, VDSAT - VSD (own row) | at least 30 mV | 94 mV | slow | 94 to 248 mV |
-| OTA output common-mode offset, ten samples (own row) | within +/-30 mV | 24.2 mV | sample 2 | 4.4 to 24.2 mV |
-| VC1 buffer phase margin | at least 55 deg | 70.4 deg | fast | 70.4 to 81.0 deg |
-| bias start-up from enable and from a supply ramp | at most 50 us | 11.1 us | slow | 8.9 to 11.1 us |
+| power-down current | at most 200 nA at fast, 3.6 V, 70 C | 2.0 nA | fast | |
+| f0 at code 0, at 0 and 70 C | at most 98 kHz | 79.2 kHz | fast, 70 C | 47.0 to 79.2 kHz |
+| f0 at code 63, at 0 and 70 C | at least 102 kHz | 111.7 kHz | slow, 0 C | 111.7 to 181.2 kHz |
+| f0 at code 63, slow, ten samples, mean less 3 sigma (own row) | at least 102 kHz | 103.3 kHz | slow, 0 C | 103.3 and 106.3 kHz at 0 and 70 C |
+| tone gain after wake-up, typical | -1 to +1 dB | -0.36 dB | typical | |
+| tone gain after wake-up, every corner | -1 to +1 dB | -0.62 dB | fast | -0.62 to -0.11 dB |
+| OTA phase margin in its integrator (schematic) | at least 55 deg | 81.6 deg | fast | 81.6 to 85.0 deg |
+| OTA common-mode loop phase margin (schematic) | at least 45 deg | 53.2 deg | fast | 53.2 to 58.8 deg |
+| OTA sense devices in triode, VDSAT - VSD (own row, schematic) | at least 30 mV | 94 mV | slow | 94 to 248 mV |
+| OTA output common-mode offset, ten samples (own row, schematic) | within +/-30 mV | 25.4 mV | sample 5 | -14.0 to 25.4 mV |
+| VC1 buffer phase margin (schematic) | at least 55 deg | 70.4 deg | fast | 70.4 to 81.0 deg |
+| bias start-up from enable and from a supply ramp (schematic) | at most 50 us | 11.1 us | slow | 8.9 to 11.1 us |
 | output noise 95 to 105 kHz (stretch) | at most 150 uVrms | 204 uVrms, missed | typical | |
-| devices above the 3.3 V rating (stretch, en low / high) | none | 136 / 71, missed | fast | |
-| f0, five mismatch samples | 98 to 102 kHz | 99.34 kHz | sample 2 | 99.34 to 100.54 kHz |
-| bandwidth, five mismatch samples | 8.5 to 11.5 kHz | 9.84 kHz | sample 1 | 9.84 to 10.17 kHz |
-| gain at f0, five mismatch samples | -1 to +1 dB | -0.85 dB | sample 3 | -0.85 to -0.42 dB |
-| THD, five mismatch samples | at most -46 dBc | -65.7 dBc | sample 5 | -74.3 to -65.7 dBc |
-| wake-up, five mismatch samples | at most 600 us | 335 us | sample 3 | 243 to 335 us |
+| devices above the 3.3 V rating (stretch, en low / high) | none | 148 / 71 of 748, missed | fast | |
+| f0, five mismatch samples | 98 to 102 kHz | 99.38 kHz | sample 1 | 99.38 to 100.47 kHz |
+| bandwidth, five mismatch samples | 8.5 to 11.5 kHz | 9.87 kHz | sample 2 | 9.87 to 10.06 kHz |
+| gain at f0, five mismatch samples | -1 to +1 dB | -0.53 dB | sample 5 | -0.53 to -0.25 dB |
+| THD, five mismatch samples | at most -46 dBc | -72.3 dBc | sample 5 | -78.0 to -72.3 dBc |
+| wake-up, five mismatch samples | at most 600 us | 329 us | sample 4 | 235 to 329 us |
 | OTA output common mode after a supply ramp (own row) | at most 20 mV from vcm | 3.8 mV | fast | 1.8 to 3.8 mV |
 | model f0 against transistors | -1 to +1% | not run | | |
 
-The wake-up figure jumps by up to about 70 us between runs that differ little (243 to 335 us in the five
-samples). The envelope undershoots by about 1.5% after its overshoot, and whether that undershoot leaves the
-1% band decides whether the last exit from the band is early or late. The smallest margin is the
-gain at f0 in mismatch sample 3, 0.15 dB. The model row (f0 of the Verilog-A model against the
-transistors) is not run yet, because the model is not built. signoff/pending lists it with every other open
-item, and CI prints that list. doc/crossings.rst gives each block at the crossings of the ranges.
+The schematic and the extracted resonator side by side, at each corner with its own best code. The extracted
+column is the CI run above. The schematic column is `signoff sim signoff/risbi.toml trim` and `... wake` with
+`--schematic --samples 0` at each corner (trim at the corner's own temperature), run by hand on the same circuit
+(commit d6d0388).
+
+| Corner | Code | f0 (kHz) | Bandwidth (kHz) | Gain at f0 (dB) | Wake-up (us) |
+|---|---|---|---|---|---|
+| typical, schematic | 30 | 100.13 | 9.967 | -0.323 | 324.7 |
+| typical, extracted | 31 | 100.17 | 9.969 | -0.323 | 324.4 |
+| slow, schematic | 51 | 100.26 | 10.019 | -0.098 | 337.8 |
+| slow, extracted | 52 | 100.16 | 10.012 | -0.081 | 335.8 |
+| fast, schematic | 12 | 99.97 | 9.906 | -0.572 | 298.8 |
+| fast, extracted | 13 | 100.20 | 9.923 | -0.587 | 307.9 |
+
+The wiring lowers f0 at a fixed code by about 1.2%, which one more code step takes back. Bandwidth and gain
+at f0 move by less than 0.02 dB and 0.02 kHz, since the track order in the capacitor array keeps each
+integrator's wiring on its own capacitor. The wake-up figure jumps by tens of microseconds between runs that
+differ little (235 to 329 us in the five samples). The envelope undershoots by about 1.5% after its overshoot,
+and whether that undershoot leaves the 1% band decides whether the last exit from the band is early or late.
+In this run the wake transient of mismatch sample 1 stopped at the en edge and passed on its first retry, with
+70% of the largest time step (doc/failures.rst). The smallest margins are the tone gain after wake-up at fast,
+0.38 dB, and f0 at code 63 in the slow mismatch samples, 1.3 kHz. The model row (f0 of the Verilog-A model against the transistors) is not run yet, because the model
+is not built. signoff/pending lists it with every other open item, and CI prints that list.
+doc/crossings.rst gives each block at the crossings of the ranges, on the schematic.
 
 ## Use
 
@@ -96,10 +125,11 @@ make signoff                 # the whole sign-off, as CI runs it
 make picture                 # doc/resonator_layout.png from the drawn resonator
 ```
 
-The sign-off takes about 23 minutes on 8 cores. `make tt` takes about five minutes, `make trim` about two, `make stress` about three and `make test` a few
-seconds. `.ci/run` installs what it needs, builds
-everything from source in `build/`, runs `make test` and `signoff run signoff/risbi.toml`, and prints
-signoff/pending.
+The sign-off of the filter takes about 24 minutes on 8 cores, and that of the resonator under a minute.
+`make core drc lvs pex` takes about half a minute, `make tt` about four minutes, `make trim` about two,
+`make stress` about three and `make test` a few seconds. `.ci/run` installs what it needs, builds everything
+from source in `build/` (netlists and the resonator's layout), runs `make test`, then `signoff run` on
+signoff/resonator.toml and signoff/risbi.toml, and prints signoff/pending.
 
 ## Pins
 
