@@ -38,9 +38,9 @@ figure below (benches trim, wake, noise, standby, ramp and stress) simulates the
 capacitance only, with the bias, DAC, buffer, control and the MOS resistors between the resonators as
 schematics. The ota, bias and vbuf rows are block benches on the schematics. signoff's own table marks every
 row "on the schematic", because the other blocks have no layout; each run's cell netlist shows the extracted
-resonator. The figures come from `.ci/run` on a clean clone of commit e938497 on this machine, which ended in
+resonator. The figures come from `.ci/run` on a clean clone of commit cc31c02 on this machine, which ended in
 SIGNOFF PASS for signoff/resonator.toml and SIGNOFF OPEN for signoff/risbi.toml (only model_f0 open) in
-24 minutes. Each bench finds its own best code. The wake and trim benches drive the input through 1 kohm per
+20 minutes, and match those of the run of e938497 figure for figure. Each bench finds its own best code. The wake and trim benches drive the input through 1 kohm per
 side with its common mode at vcm + 50 mV, and load each output with 1 pF. Typical is tt at 3.3 V and 27 C,
 slow is ss at 3.0 V and 0 C with the resistors and capacitors at wcs, and fast is ff at 3.6 V and 70 C with
 them at bcs. The range rows also run each corner at 0 and 70 C, and the mismatch samples run at typical with
@@ -101,7 +101,7 @@ at f0 move by less than 0.02 dB and 0.02 kHz, since the track order in the capac
 integrator's wiring on its own capacitor. The wake-up figure jumps by tens of microseconds between runs that
 differ little (235 to 329 us in the five samples). The envelope undershoots by about 1.5% after its overshoot,
 and whether that undershoot leaves the 1% band decides whether the last exit from the band is early or late.
-In this run the wake transient of mismatch sample 1 stopped at the en edge and passed on its first retry, with
+In both runs the wake transient of mismatch sample 1 stopped at the en edge and passed on its first retry, with
 70% of the largest time step (doc/failures.rst). The smallest margins are the tone gain after wake-up at fast,
 0.38 dB, and f0 at code 63 in the slow mismatch samples, 1.3 kHz. The model row (f0 of the Verilog-A model against the transistors) is not run yet, because the model
 is not built. signoff/pending lists it with every other open item, and CI prints that list.
@@ -125,7 +125,7 @@ make signoff                 # the whole sign-off, as CI runs it
 make picture                 # doc/resonator_layout.png from the drawn resonator
 ```
 
-The sign-off of the filter takes about 24 minutes on 8 cores, and that of the resonator under a minute.
+The sign-off of the filter takes about 20 minutes on 8 cores, and that of the resonator under a minute.
 `make core drc lvs pex` takes about half a minute, `make tt` about four minutes, `make trim` about two,
 `make stress` about three and `make test` a few seconds. `.ci/run` installs what it needs, builds everything
 from source in `build/` (netlists and the resonator's layout), runs `make test`, then `signoff run` on
