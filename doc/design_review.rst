@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They
 worked concrete cases through it by hand and reported faults that they could show. A second review of the plan
 added R8 and R9. The first landed schematic was then reviewed by reading its netlists and waveforms and by
-taking the operating point of every MOS at the corners and crossings, which added R10 to R15. The table keeps
+taking the operating point of every MOS at the corners and crossings, which added R10 to R15. Extracting the
+drawn resonator added R16. The table keeps
 each fault, its severity, the fix as built and the test or run that covers it. Where the covering run is still
 missing, the row says so and the item stands in ``signoff/pending``.
 
@@ -25,8 +26,9 @@ missing, the row says so and the item stands in ``signoff/pending``.
      - An rppd Rz in series with each integrating capacitor, so the lead tracks the lag through rppd and MIM
        ratios. Rz = (1 + Cn/C)/(wt C) over-corrected by 0.6 dB, so Rz was set in the whole filter at typical
        (277 ohm, rppd 4 um by 4 um). No GB predistortion and no middle damping.
-     - Rows gain, function and gain_mismatch at every corner, ota_pm with Rz in place. The worst gain at f0 is
-       -0.64 dB at fast and -0.75 dB in a mismatch sample.
+     - Rows gain, function and gain_mismatch at every corner with the resonator extracted, ota_pm with Rz in
+       place, and the drawn resonator's own row excess_phase (signoff/resonator.toml). The worst gain at f0 is
+       -0.59 dB at fast, -0.62 dB for the tone after wake-up at fast and -0.53 dB in a mismatch sample.
    * - R2
      - The MOS resistor devices gated at VC2 run at about 0.1 V overdrive and pinch off with a 300 mVpp tone at an
        input common mode of vcm + 0.1 V, losing about 1 dB of gain.
@@ -51,9 +53,10 @@ missing, the row says so and the item stands in ``signoff/pending``.
      - The noise estimate was three to five times low, because an MOS resistor is noisier than a resistor by
        (Vov1 + Vov2)/(VC1 - VC2).
      - medium
-     - C = 22 pF.
+     - C = 21.7 pF (sixteen 30 um MIM units, the largest that the kit's generator draws).
      - Stretch row noise, from .noise, which shows the MOS resistors' channel noise and the rppd noise apart.
-       The row is still missed at 201 uVrms (MOS resistors 152, OTAs 131) and stands on the pending list.
+       The row is still missed at 204 uVrms with the resonators extracted (MOS resistors 148, OTAs 134) and
+       stands on the pending list.
    * - R6
      - The output integrator's OTA could not hold 55 degrees with a 2 pF pin load.
      - medium
@@ -119,7 +122,8 @@ missing, the row says so and the item stands in ``signoff/pending``.
        supply when off. What is
        left is logic driven from the rails and switches that hold nodes at vss when off, which see the whole
        supply by design. It is stated in the README and listed as ``overstress``.
-     - Bench stress at ff, 3.6 V, 70 C with codes 0 and 63, with en low and high.
+     - Bench stress at ff, 3.6 V, 70 C with codes 0 and 63, with en low and high. With the resonators extracted
+       it counts 148 and 71 of 748 MOS, since the extraction lists every drawn finger.
    * - R14
      - Settling taken at the first entry into the 1% band and the gain at f0 replaced by the peak gain both
        passed every test, and the bench code had no tests.
@@ -135,3 +139,13 @@ missing, the row says so and the item stands in ``signoff/pending``.
      - PDK_ROOT defaults to /opt/pdk in the Makefile, and the netlist rule deletes a netlist and fails when
        xschem fails, writes nothing or leaves a missing symbol.
      - make netlist.
+   * - R16
+     - In the first drawing of the capacitor array the metal4 tracks of one integrator's output and top plates
+       ran beside the other integrator's, about 250 fF each, which made the resonator's integrators lead by
+       0.08 to 0.19 deg (peak gain 0.23 to 0.51 dB low at Q = 10).
+     - medium
+     - Each capacitor's two nets take neighbouring tracks, so the coupling adds to that capacitor, and vss and
+       vdd bus lines separate the summing lines from the output trunks. Couplings across integrators are at
+       most 3.8 fF (doc/layout.rst, doc/failures.rst).
+     - Own row excess_phase of the drawn resonator at every corner (signoff/resonator.toml), and every
+       whole-filter row on the extracted resonator.

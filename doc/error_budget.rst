@@ -43,7 +43,7 @@ and one integrating capacitor (cap_cmim 121.1 um square).
 
 The drawn resonator builds each capacitor from sixteen 30 um units, the largest that the kit's MIM
 generator draws, which the schematic now has too. They give 21.68 pF at typical (bench passives, at the commit
-that drew the resonator) against 22.02 pF above, so the untrimmed f0 is about 1.5% higher than the tables
+that drew the resonator) against 22.02 pF above, so the untrimmed f0 is about 1.6% higher than the tables
 below, which the code range covers.
 
 From 0 to 70 C the rppd rises 1.2% and the capacitor 0.03%. In the kit's corners the resistors and the

@@ -130,7 +130,7 @@ The first drawing of the capacitor array ran its metal4 tracks in the order zxp 
 Extraction then gave about 250 fF from xn to zyn and from zxn to zyp, that is from one integrator's output
 or top plate to the other integrator's capacitor, and 28 fF from xp to the ysumn bus line. Against the 73 kohm
 of R0 at 100 kHz these act as a capacitive part of the coupling resistors, and the resonator's own row read
--0.12, -0.08 and -0.19 deg of excess phase at typical, slow and fast (peak gain -0.37 to -0.51 dB at Q = 10),
+-0.12, -0.08 and -0.19 deg of excess phase at typical, slow and fast (peak gain -0.23 to -0.51 dB at Q = 10),
 against +0.013, +0.047 and -0.034 deg on the schematic. The tracks now run xp zxn zxp xn yn zyp zyn yp, so
 each capacitor's two nets are neighbours and the coupling adds to that capacitor, and vss and vdd bus lines
 separate the summing lines from the output trunks. The couplings across integrators fell to 3.8 fF at most,
@@ -143,7 +143,7 @@ The schematic had one 121.1 um square MIM per integrating capacitor and a 103 um
 kit's cap_cmim generator stops at 30 um a side, and one MIM may not exceed 5,625 um2 (MIM.g). Every large
 capacitor is now an array of 30 um units in the schematic too (xschem instance arrays C1[15:0] and C3[11:0]),
 so that each unit keeps its own mismatch draw and LVS compares device for device. Sixteen units give
-21.68 pF against 22.02 pF (bench passives at typical), so f0 at a fixed code rises by about 1.5%, which the
+21.68 pF against 22.02 pF (bench passives at typical), so f0 at a fixed code rises by about 1.6%, which the
 trim takes out, and twelve units make C3 2% larger.
 
 Drawing rules met on the way

@@ -78,7 +78,8 @@ integrators. Its limits of -0.06 to +0.15 deg come from the gain budget: the who
 about 6 dB per degree (from the schematic corners, -0.13, -0.37 and -0.64 dB against +0.047, +0.013 and
 -0.034 deg), and its other terms already take -0.35 to -0.39 dB. The bench feeds pbias, vcm and vc2 at the bias
 cell's own values at each corner, which are corner parameters in signoff/resonator.toml, because the bias cell
-is not drawn.
+is not drawn. tests/test_fixtures.py simulates the bias cell at the three corners and fails if any of them is
+more than 3 mV away.
 
 .. list-table:: Bench resonator, `signoff sim signoff/resonator.toml resonator --corner C` (extracted) and with
    `--schematic`, at the commit that drew the layout

@@ -256,10 +256,9 @@ proc well_ring {x1 y1 x2 y2} {
 
 # Top plate down to metal4: TopMetal1 from the plate edge at xe to a TopVia1 at xv, then via4 at xv + dir*0.7
 proc top_plate_drop {xe xv y dir} {
-    rect metal6 [expr {min($xe, $xv - 0.82)}] [expr {$y - 0.82}] [expr {max($xe, $xv + 0.82)}] [expr {$y + 0.82}]
-    rect via5 [expr {$xv - 0.31}] [expr {$y - 0.31}] [expr {$xv + 0.31}] [expr {$y + 0.31}]
+    rect metal6 [expr {min($xe, $xv - 1.0)}] [expr {$y - 1.0}] [expr {max($xe, $xv + 1.0)}] [expr {$y + 1.0}]
+    topvia $xv $y
     set x4 [expr {$xv + $dir * 0.7}]
-    rect metal5 [expr {min($xv - 0.31, $x4 - 0.2)}] [expr {$y - 0.31}] [expr {max($xv + 0.31, $x4 + 0.2)}] [expr {$y + 0.31}]
     via via4 $x4 $y
     return $x4
 }

@@ -163,18 +163,22 @@ def _with_shorter_step(deck_text, share=0.7):
         largest = numbers[1] if len(numbers) > 1 else step
         start = numbers[0] if numbers else "0"
         uic = " uic" if any(word.lower() == "uic" for word in words) else ""
-        return f"{head}{step} {stop} {start} {_value(largest) * share:.6g}{uic}"
+        return f"{head}{step} {stop} {start} {value(largest) * share:.6g}{uic}"
     text = deck_text if deck_text.endswith("\n") else deck_text + "\n"
     return _TRAN.sub(shorter, text)
 
 
-def _value(word):
-    """A SPICE number with its scale suffix (1e-07, 100n, 0.1u)."""
-    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", word.lower())
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
+
+
+def value(text):
+    """A SPICE number with its scale suffix (1e-07, 100n, 0.1u, 2.4meg)."""
+    match = _NUMBER.match(text)
     if not match:
-        raise ValueError(f"not a SPICE number: {word}")
-    return float(match[1]) * scales.get(match[2], 1.0)
+        raise ValueError(f"cannot read {text!r} as a number")
+    number, suffix = match.groups()
+    return float(number) * _SCALE.get((suffix or "").lower(), 1.0)
 
 
 def _with_options(deck_text, options):

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from risbi.spice import value
 from risbi.testbench import CELLS, ROOT
 
 NETLISTS = ROOT / "build" / "netlist"
@@ -13,18 +14,6 @@ L_MAX = 10e-6
 W_MIN = 0.3e-6
 W_MAX = 10e-6
 SLACK = 1e-12
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*$", re.IGNORECASE)
-
-
-def value(text):
-    match = NUMBER.match(text)
-    if not match:
-        raise ValueError(f"cannot read {text!r} as a number")
-    number, suffix = match.groups()
-    return float(number) * SCALE.get((suffix or "").lower(), 1.0)
-
 
 def cards(text):
     """Netlist lines with their continuations joined, comments dropped."""
