@@ -38,9 +38,9 @@ figure below (benches trim, wake, noise, standby, ramp and stress) simulates the
 capacitance only, with the bias, DAC, buffer, control and the MOS resistors between the resonators as
 schematics. The ota, bias and vbuf rows are block benches on the schematics. signoff's own table marks every
 row "on the schematic", because the other blocks have no layout; each run's cell netlist shows the extracted
-resonator. The figures come from `.ci/run` on a clean clone of commit cc31c02 on this machine, which ended in
+resonator. The figures come from `.ci/run` on a clean clone of commit c47d20a on this machine, which ended in
 SIGNOFF PASS for signoff/resonator.toml and SIGNOFF OPEN for signoff/risbi.toml (only model_f0 open) in
-20 minutes, and match those of the run of e938497 figure for figure. Each bench finds its own best code. The wake and trim benches drive the input through 1 kohm per
+20 minutes. The runs of e938497 and cc31c02 gave the same figures to the digits shown. Each bench finds its own best code. The wake and trim benches drive the input through 1 kohm per
 side with its common mode at vcm + 50 mV, and load each output with 1 pF. Typical is tt at 3.3 V and 27 C,
 slow is ss at 3.0 V and 0 C with the resistors and capacitors at wcs, and fast is ff at 3.6 V and 70 C with
 them at bcs. The range rows also run each corner at 0 and 70 C, and the mismatch samples run at typical with
