@@ -28,11 +28,13 @@ module risbi(inp, inn, outp, outn, vcm);
     parameter real vcm_v = 0.75;
 
     // MOS resistors: G = vd (g0 + g1 vd + g2 vd^2), odd terms a3 and a5 in the differential voltage,
-    // each a quadratic in vd
+    // each a quadratic in vd, and the feed capacitance cf = cf0 + cf1 vd of the channel under the gate
     parameter real r1_g0 = 40u, r1_g1 = 0, r1_g2 = 0, r1_a30 = 0, r1_a31 = 0, r1_a32 = 0, r1_a50 = 0, r1_a51 = 0, r1_a52 = 0;
     parameter real r5_g0 = 8u, r5_g1 = 0, r5_g2 = 0, r5_a30 = 0, r5_a31 = 0, r5_a32 = 0, r5_a50 = 0, r5_a51 = 0, r5_a52 = 0;
     parameter real r10_g0 = 4u, r10_g1 = 0, r10_g2 = 0, r10_a30 = 0, r10_a31 = 0, r10_a32 = 0, r10_a50 = 0, r10_a51 = 0, r10_a52 = 0;
     parameter real r20_g0 = 2u, r20_g1 = 0, r20_g2 = 0, r20_a30 = 0, r20_a31 = 0, r20_a32 = 0, r20_a50 = 0, r20_a51 = 0, r20_a52 = 0;
+    parameter real r5_kcm = 0;                   // input resistor's conductance per volt of the inputs' common mode above vcm
+    parameter real r1_cf0 = 0, r1_cf1 = 0, r5_cf0 = 0, r5_cf1 = 0, r10_cf0 = 0, r10_cf1 = 0, r20_cf0 = 0, r20_cf1 = 0;
 
     // integrator: capacitor with its lead resistor, summing-node capacitance
     parameter real c = 21.7p from (0:inf);
@@ -48,8 +50,8 @@ module risbi(inp, inn, outp, outn, vcm);
     parameter real ota_vlim = 0.6 from (0:inf);
     parameter real ota_sharp = 4 from (0:inf);
 
-    real vd, vin, i_in;
-    real g1, g5, g10, g20, k1, k5, k10, k20, m1, m5, m10, m20;
+    real vd, vin, vic, i_in;
+    real g1, g5, g10, g20, k1, k5, k10, k20, m1, m5, m10, m20, f1, f5, f10, f20;
 
     // per-side current of a MOS resistor for a per-side voltage u across it
     analog function real mrc;
@@ -82,26 +84,34 @@ module risbi(inp, inn, outp, outn, vcm);
         m5 = r5_a50 + r5_a51 * vd + r5_a52 * vd * vd;
         m10 = r10_a50 + r10_a51 * vd + r10_a52 * vd * vd;
         m20 = r20_a50 + r20_a51 * vd + r20_a52 * vd * vd;
+        f1 = r1_cf0 + r1_cf1 * vd;
+        f5 = r5_cf0 + r5_cf1 * vd;
+        f10 = r10_cf0 + r10_cf1 * vd;
+        f20 = r20_cf0 + r20_cf1 * vd;
 
         // input resistor, drawn from the pins
         vin = V(inp, inn) / 2;
-        i_in = mrc(vin - V(xs1), g5, k5, m5);
+        vic = (V(inp) + V(inn)) / 2 - V(vcm);
+        i_in = mrc(vin - V(xs1), g5 * (1 + r5_kcm * vic), k5, m5);
         I(inp) <+ i_in;
         I(inn) <+ -i_in;
-        I(xs1) <+ -i_in;
+        I(xs1) <+ -i_in + ddt(f5 * vin);
+
+        // Each resistor's channel lies under its gate, so the current that reaches the summing node lags.
+        // To first order it is G u less cf times the rate of the far side's voltage (cf = a sixth of the gate's).
 
         // damping and coupling resistors, a crossed pair taking the inverted x state as it is
-        I(xs1) <+ -mrc(V(xo1) - V(xs1), g10, k10, m10) - mrc(V(xo2) - V(xs1), g10, k10, m10);
-        I(xs2) <+ -mrc(-V(xo1) - V(xs2), g20, k20, m20) - mrc(V(xo3) - V(xs2), g20, k20, m20);
-        I(xs3) <+ -mrc(-V(xo2) - V(xs3), g10, k10, m10) - mrc(V(xo3) - V(xs3), g10, k10, m10);
+        I(xs1) <+ -mrc(V(xo1) - V(xs1), g10, k10, m10) - mrc(V(xo2) - V(xs1), g10, k10, m10) + ddt(f10 * (V(xo1) + V(xo2)));
+        I(xs2) <+ -mrc(-V(xo1) - V(xs2), g20, k20, m20) - mrc(V(xo3) - V(xs2), g20, k20, m20) + ddt(f20 * (V(xo3) - V(xo1)));
+        I(xs3) <+ -mrc(-V(xo2) - V(xs3), g10, k10, m10) - mrc(V(xo3) - V(xs3), g10, k10, m10) + ddt(f10 * (V(xo3) - V(xo2)));
 
         // each resonator's own loop, x into the second integrator and y back into the first
-        I(ys1) <+ -mrc(-V(xo1) - V(ys1), g1, k1, m1);
-        I(xs1) <+ -mrc(V(yo1) - V(xs1), g1, k1, m1);
-        I(ys2) <+ -mrc(-V(xo2) - V(ys2), g1, k1, m1);
-        I(xs2) <+ -mrc(V(yo2) - V(xs2), g1, k1, m1);
-        I(ys3) <+ -mrc(-V(xo3) - V(ys3), g1, k1, m1);
-        I(xs3) <+ -mrc(V(yo3) - V(xs3), g1, k1, m1);
+        I(ys1) <+ -mrc(-V(xo1) - V(ys1), g1, k1, m1) - ddt(f1 * V(xo1));
+        I(xs1) <+ -mrc(V(yo1) - V(xs1), g1, k1, m1) + ddt(f1 * V(yo1));
+        I(ys2) <+ -mrc(-V(xo2) - V(ys2), g1, k1, m1) - ddt(f1 * V(xo2));
+        I(xs2) <+ -mrc(V(yo2) - V(xs2), g1, k1, m1) + ddt(f1 * V(yo2));
+        I(ys3) <+ -mrc(-V(xo3) - V(ys3), g1, k1, m1) - ddt(f1 * V(xo3));
+        I(xs3) <+ -mrc(V(yo3) - V(xs3), g1, k1, m1) + ddt(f1 * V(yo3));
 
         `INTEGRATOR(xs1, xz1, xo1, xp1, xq1)
         `INTEGRATOR(ys1, yz1, yo1, yp1, yq1)
@@ -114,5 +124,48 @@ module risbi(inp, inn, outp, outn, vcm);
         V(vcm) <+ vcm_v;
         V(outp, vcm) <+ -V(xo3);
         V(outn, vcm) <+ V(xo3);
+    end
+endmodule
+
+// One resonator of the filter on its own, damped and driven through exact resistors rd as in the resonator's
+// bench, so that the integrating capacitance can be set from that bench through the model's own equations
+module risbi_resonator(inp, inn, outp, outn);
+    inout inp, inn, outp, outn;
+    electrical inp, inn, outp, outn;
+    electrical xs, xz, xo, xp, xq, ys, yz, yo, yp, yq;
+
+    parameter real g = 12u from (0:inf);         // loop MOS resistor's conductance at the code
+    parameter real cf = 0;                       // and its feed capacitance
+    parameter real rd = 800k from (0:inf);
+    parameter real c = 21.7p from (0:inf);
+    parameter real rz = 600 from [0:inf);
+    parameter real cn = 1p from [0:inf);
+    parameter real a0 = 1e4 from (0:inf);
+    parameter real ota_fp1 = 1.2k from (0:inf);
+    parameter real ota_tz = 0 from [0:inf);
+    parameter real ota_tp = 0 from [0:inf);
+    parameter real ota_vlim = 0.6 from (0:inf);
+    parameter real ota_sharp = 4 from (0:inf);
+
+    real vin;
+
+    analog function real clip;
+        input v, vlim, sharp;
+        real v, vlim, sharp;
+        clip = v / pow(1 + pow(abs(v / vlim), sharp), 1 / sharp);
+    endfunction
+
+    analog begin
+        vin = V(inp, inn) / 2;
+        I(inp) <+ (vin - V(xs)) / rd;
+        I(inn) <+ -(vin - V(xs)) / rd;
+        I(xs) <+ -(vin - V(xs)) / rd - (V(xo) - V(xs)) / rd - g * (V(yo) - V(xs)) + ddt(cf * V(yo));
+        I(ys) <+ -g * (-V(xo) - V(ys)) - ddt(cf * V(xo));
+
+        `INTEGRATOR(xs, xz, xo, xp, xq)
+        `INTEGRATOR(ys, yz, yo, yp, yq)
+
+        V(outp) <+ -V(xo);
+        V(outn) <+ V(xo);
     end
 endmodule

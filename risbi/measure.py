@@ -285,6 +285,22 @@ def search_code(evaluate, target=100e3, low=0, high=63):
     return code, seen[code], seen
 
 
+def walk_code(evaluate, start, target=100e3, low=0, high=63):
+    """From a code that is expected to be near, step towards the target until f0 crosses it. Returns (best code,
+    {code: f0} of every evaluation)."""
+    if not low <= start <= high:
+        raise ValueError(f"the starting code {start} is outside {low} to {high}")
+    seen = {start: float(evaluate(start))}
+    step = 1 if seen[start] < target else -1
+    code = start
+    while low <= code + step <= high:
+        code += step
+        seen[code] = float(evaluate(code))
+        if (seen[code] >= target) == (step == 1):
+            break
+    return best_code(seen, target), seen
+
+
 # Noise
 
 def integrate_noise(freq, density, f_low, f_high):

@@ -15,6 +15,9 @@ SOURCE = ROOT / "model" / "risbi.va"
 BLOCKS = ["ota", "mrc_r1", "mrc_r5", "mrc_r10", "mrc_r20", "bias", "dac", "vbuf", "resonator"]
 MRC_TYPES = ("r1", "r5", "r10", "r20")
 FIT_CODES = (0, 9, 18, 27, 36, 45, 54, 63)
+
+# The OTA and the resonator are fitted at mid-code
+FIT_CODE = 31
 SHUNT = ".options rshunt=1e12"
 
 # The MOS resistors' odd terms are fitted over the differential swing that the THD record reaches, about
@@ -50,7 +53,7 @@ class Fit:
 
 
 MODEL_PARAMETERS = {"vd0", "vd_step", "vcm_v", "c", "rz", "cn", "a0", "ota_fp1", "ota_tz", "ota_tp", "ota_vlim", "ota_sharp"} | {
-    f"{kind}_{term}" for kind in MRC_TYPES for term in ("g0", "g1", "g2", "a30", "a31", "a32", "a50", "a51", "a52")}
+    f"{kind}_{term}" for kind in MRC_TYPES for term in ("g0", "g1", "g2", "a30", "a31", "a32", "a50", "a51", "a52", "cf0", "cf1")} | {"r5_kcm"}
 
 
 def _deck(title, cells, body):
@@ -64,18 +67,26 @@ def _supply_and_enable():
 
 # Control voltages against the code: bias, DAC and buffer together
 
+CONTROL_CELLS = ["bias", "dac", "vbuf"]
+
+
+def _control(code):
+    """Bias, DAC and buffer at a code, as at the top level. The DAC loads pbias and vc2, so every block
+    bench that needs them takes them from here rather than from the bias cell alone."""
+    lines = ["xbias vdd 0 en enb pbias vcm vc2 bias",
+             "xdac vdd 0 en enb pbias vc2 code0 code1 code2 code3 code4 code5 vtap dac",
+             "xvbuf vdd 0 en enb pbias vtap vc1 vbuf",
+             "cvc1 vc1 0 400f", "cvc2 vc2 0 400f", "cvcm vcm 0 300f"]
+    for bit, level in enumerate(testbench.code_bits(code)):
+        lines.append(f"vcode{bit} code{bit} 0 {{{level}*vdd}}")
+    return lines
+
+
 def control(folder, fit):
     points = []
     for code in FIT_CODES:
-        lines = [*_supply_and_enable(),
-                 "xbias vdd 0 en enb pbias vcm vc2 bias",
-                 "xdac vdd 0 en enb pbias vc2 code0 code1 code2 code3 code4 code5 vtap dac",
-                 "xvbuf vdd 0 en enb pbias vtap vc1 vbuf",
-                 "cvc1 vc1 0 400f", "cvc2 vc2 0 400f", "cvcm vcm 0 300f"]
-        for bit, level in enumerate(testbench.code_bits(code)):
-            lines.append(f"vcode{bit} code{bit} 0 {{{level}*vdd}}")
-        lines += [SHUNT, ".op"]
-        log, path = spice.run(_deck(f"RISBI model fit: control voltages at code {code}", ["bias", "dac", "vbuf"], lines),
+        lines = [*_supply_and_enable(), *_control(code), SHUNT, ".op"]
+        log, path = spice.run(_deck(f"RISBI model fit: control voltages at code {code}", CONTROL_CELLS, lines),
                               folder, f"control_{code:02d}", retries=())
         testbench.check_operating_point(log, f"the control voltages at code {code}")
         point = raw.read(path, "operating")
@@ -137,7 +148,56 @@ def mrc(folder, fit):
                 fit.set(f"{kind}_{term}{order}", value, "")
         model = grid * np.polyval([g2, g1, g0], grid)
         fit.set(f"{kind}_g_residual_pct", float(np.max(np.abs(model / np.array(g) - 1)) * 100), "%")
+
+    feed(folder, fit, grid)
+    input_common_mode(folder, fit)
     return grid
+
+
+def input_common_mode(folder, fit):
+    """The input resistor's conductance against the common mode of its far side, which the testbench's inputs
+    hold 50 mV above vcm. Two copies see +-5 mV across them while that common mode is swept."""
+    vd = fit.values["vd0"] + FIT_CODE * fit.values["vd_step"]
+    lines = [f"vvc2 vc2 0 {fit.values['vc2_v']:.6g}", f"vvd vc1 vc2 {vd:.6g}", f"vcm vcm 0 {fit.values['vcm_v']:.6g}",
+             "voff off 0 0", "eoff mid vcm off 0 1"]
+    for copy, sign in (("a", 1), ("b", -1)):
+        lines += [f"vp{copy} p{copy} mid {sign * 5e-3:g}", f"vn{copy} n{copy} mid {-sign * 5e-3:g}",
+                  f"vbp{copy} bp{copy} vcm 0", f"vbn{copy} bn{copy} vcm 0",
+                  f"x{copy} p{copy} n{copy} bp{copy} bn{copy} vc1 vc2 0 mrc_r5"]
+    lines.append(".dc voff -0.1 0.1 0.01")
+    _, path = spice.run(_deck("RISBI model fit: the input resistor against its common mode", ["mrc_r5"], lines),
+                        folder, "mrc_common_mode", retries=())
+    sweep = raw.read(path, "dc")
+    offset = sweep["v(off)"].real
+    g = ((sweep["i(vbpa)"] - sweep["i(vbna)"]) - (sweep["i(vbpb)"] - sweep["i(vbnb)"])).real / 0.02
+    slope, level = np.polyfit(offset, g, 1)
+    fit.set("r5_kcm", slope / level, "1/V")
+
+
+def feed(folder, fit, grid):
+    """The lag of each MOS resistor's current at the tone: one copy of every resistor at each VC1 - VC2, driven
+    differentially on one side with the other side held at vcm, and the imaginary part of the current that arrives."""
+    lines = [f"vvc2 vc2 0 {fit.values['vc2_v']:.6g}", f"vcm vcm 0 {fit.values['vcm_v']:.6g}", "vu u 0 dc 0 ac 1",
+             "eap ap vcm u 0 0.5", "ean an vcm u 0 -0.5"]
+    for index, vd in enumerate(grid):
+        lines.append(f"vvd{index} vc1_{index} vc2 {vd:.6g}")
+        for kind in MRC_TYPES:
+            lines += [f"vb{kind}p{index} b{kind}p{index} vcm 0", f"vb{kind}n{index} b{kind}n{index} vcm 0",
+                      f"x{kind}{index} ap an b{kind}p{index} b{kind}n{index} vc1_{index} vc2 0 mrc_{kind}"]
+    lines.append(f".ac lin 1 {testbench.TONE_HZ:g} {testbench.TONE_HZ:g}")
+    _, path = spice.run(_deck("RISBI model fit: MOS resistors at the tone", [f"mrc_{kind}" for kind in MRC_TYPES], lines),
+                        folder, "mrc_feed", retries=())
+    sweep = raw.read(path, "ac")
+    omega = 2 * math.pi * testbench.TONE_HZ
+    for kind in MRC_TYPES:
+        admittance = np.array([complex(sweep[f"i(vb{kind}p{index})"][0] - sweep[f"i(vb{kind}n{index})"][0])
+                               for index in range(grid.size)])
+        cf = -admittance.imag / omega
+        first, zeroth = np.polyfit(grid, cf, 1)
+        fit.set(f"{kind}_cf0", zeroth, "F")
+        fit.set(f"{kind}_cf1", first, "F/V")
+        dc = conductance(fit, kind, grid)
+        fit.set(f"{kind}_g_tone_pct", float(np.max(np.abs(admittance.real / dc - 1)) * 100), "%")
 
 
 def conductance(fit, kind, vd):
@@ -148,8 +208,6 @@ def conductance(fit, kind, vd):
 # OTA in the output integrator of the third resonator, loaded as there
 
 INTEGRATOR = """\
-xbias vdd 0 en enb pbias vcm vc2 bias
-vtune vc1 vc2 {vd:.6g}
 evcm vcmbuf 0 vcm 0 1
 vinp sump suma 0
 vinn sumn sumb 0
@@ -172,13 +230,11 @@ cwsn sumn 0 50f"""
 
 
 def ota(folder, fit):
-    vd = fit.values["vd0"] + 31 * fit.values["vd_step"]
-
     # open loop, broken at the outputs by a voltage injection
-    lines = [*_supply_and_enable(), INTEGRATOR.format(vd=vd, rz=RZ_DEVICE, c=C_DEVICE),
+    lines = [*_supply_and_enable(), *_control(FIT_CODE), INTEGRATOR.format(rz=RZ_DEVICE, c=C_DEVICE),
              "vinjp yp oxp dc 0 ac 0.5", "vinjn yn oxn dc 0 ac 0.5 180", SHUNT,
              ".ac dec 20 1 100k"]
-    log, path = spice.run(_deck("RISBI model fit: OTA gain in its integrator", ["ota", "bias"] + [f"mrc_{k}" for k in MRC_TYPES], lines),
+    log, path = spice.run(_deck("RISBI model fit: OTA gain in its integrator", ["ota", *CONTROL_CELLS] + [f"mrc_{k}" for k in MRC_TYPES], lines),
                           folder, "ota_ac", retries=())
     testbench.check_operating_point(log, "the OTA's integrator")
     sweep = raw.read(path, "ac")
@@ -213,12 +269,12 @@ def ota(folder, fit):
     fit.set("cn", float(input_side.imag / omega) + SUM_WIRE_F, "F")
 
     # output limit: the OTA at a gain of -1 with resistors, driven far past its swing
-    lines = [*_supply_and_enable(), "xbias vdd 0 en enb pbias vcm vc2 bias",
+    lines = [*_supply_and_enable(), *_control(FIT_CODE),
              "x1 vdd 0 en enb pbias vcm sump sumn outp outn ota",
              "rinp dp sumn 72.3k", "rinn dn sump 72.3k", "rfbp outp sumn 72.3k", "rfbn outn sump 72.3k",
              "cpinp outp 0 1p", "cpinn outn 0 1p", "vdp dp vcm 0", "edn dn vcm vcm dp 1", SHUNT,
              f".dc vdp 0 {SWING_SWEEP_V:g} 0.02"]
-    _, path = spice.run(_deck("RISBI model fit: OTA output limit", ["ota", "bias"], lines), folder, "ota_swing", retries=())
+    _, path = spice.run(_deck("RISBI model fit: OTA output limit", ["ota", *CONTROL_CELLS], lines), folder, "ota_swing", retries=())
     sweep = raw.read(path, "dc")
     drive = sweep["v(dp)"].real - sweep["v(vcm)"].real
     side = np.abs((sweep["v(outp)"] - sweep["v(outn)"]).real) / 2
@@ -262,16 +318,15 @@ def passives(folder, fit):
 # gives the integrating capacitance with the wiring
 
 def resonator(folder, fit):
-    vd = fit.values["vd0"] + 31 * fit.values["vd_step"]
+    vd = fit.values["vd0"] + FIT_CODE * fit.values["vd_step"]
     damping = 10 / conductance(fit, "r1", vd)
-    lines = [*_supply_and_enable(), "rrst ens rstb 1k",
-             "xbias vdd 0 en enb pbias vcm vc2 bias", f"vtune vc1 vc2 {vd:.6g}", "evcm vcmbuf 0 vcm 0 1",
+    lines = [*_supply_and_enable(), "rrst ens rstb 1k", *_control(FIT_CODE), "evcm vcmbuf 0 vcm 0 1",
              "xres vdd 0 en enb rstb pbias vcm vc1 vc2 sump sumn xp xn resonator",
              "vinp inp vcmbuf dc 0 ac 0.5", "vinn vcmbuf inn dc 0 ac 0.5",
              f"rinp inp sump {damping:.6g}", f"rinn inn sumn {damping:.6g}",
              f"rdp xn sump {damping:.6g}", f"rdn xp sumn {damping:.6g}",
              "cloadp xp 0 200f", "cloadn xn 0 200f", SHUNT, ".ac lin 1801 60k 150k"]
-    log, path = spice.run(_deck("RISBI model fit: the resonator's natural frequency", ["resonator", "bias"], lines),
+    log, path = spice.run(_deck("RISBI model fit: the resonator's natural frequency", ["resonator", *CONTROL_CELLS], lines),
                           folder, "resonator", retries=())
     testbench.check_operating_point(log, "the resonator")
     sweep = raw.read(path, "ac")
@@ -292,6 +347,41 @@ def fit_all(folder):
     return fit
 
 
+# The resonator bench's f0 already holds the OTA's finite gain and the summing node's capacitance, which the
+# model adds again. So c is set where the model's own resonator, damped as on that bench, meets its f0.
+
+RESONATOR_PARAMETERS = ("c", "rz", "cn", "a0", "ota_fp1", "ota_tz", "ota_tp", "ota_vlim", "ota_sharp")
+
+
+def resonator_response(folder, osdi, fit, c):
+    vd = fit.values["vd0"] + FIT_CODE * fit.values["vd_step"]
+    g = conductance(fit, "r1", vd)
+    cf = fit.values["r1_cf0"] + fit.values["r1_cf1"] * vd
+    values = {**{name: fit.values[name] for name in RESONATOR_PARAMETERS}, "c": c, "g": g, "cf": cf, "rd": 10 / g}
+    text = "\n".join(["* RISBI model resonator, damped as on the resonator's bench", ".control", f"pre_osdi {osdi}", ".endc",
+                      ".model risbi_res risbi_resonator " + " ".join(f"{name}={value:.9g}" for name, value in values.items()),
+                      "nres inp inn outp outn risbi_res", "vinp inp 0 dc 0 ac 0.5", "vinn inn 0 dc 0 ac 0.5 180",
+                      ".ac lin 1801 60k 150k", ".end"])
+    _, path = spice.run(text, folder, "model_resonator", retries=())
+    sweep = raw.read(path, "ac")
+    return measure.bandpass(sweep.scale.real, (sweep["v(outp)"] - sweep["v(outn)"]) / (sweep["v(inp)"] - sweep["v(inn)"]))
+
+
+def calibrate_c(folder, osdi, fit, tolerance=1e-5):
+    target = fit.values["resonator_f0_khz"] * 1e3
+    c = fit.values["c"]
+    for _ in range(6):
+        f0 = resonator_response(folder, osdi, fit, c).f0_hz
+        if abs(f0 / target - 1) < tolerance:
+            break
+        c *= f0 / target
+    else:
+        raise RuntimeError(f"the model's resonator does not meet the bench's f0 of {target / 1e3:.4f} kHz")
+    fit.set("c_first_pf", fit.values["c"] * 1e12, "pF")
+    fit.set("c", c, "F")
+    fit.set("c_wiring_ff", (c - fit.values["c_kit"]) * 1e15, "fF")
+
+
 # Model runs
 
 def compile_model(folder):
@@ -310,14 +400,16 @@ def _model_deck(title, osdi, fit, code, lines):
 
 
 def _harness(tone_vpp=None, freq=testbench.TONE_HZ, ac=False):
-    """Source resistance and load as in the whole filter's testbench."""
-    lines = [f"rsp inps inp {testbench.SOURCE_OHM:g}", f"rsn inns inn {testbench.SOURCE_OHM:g}",
+    """Inputs 50 mV above vcm, source resistance and load as in the whole filter's testbench."""
+    lines = ["ecm incm 0 vcm 0 1", f"voff incmo incm {testbench.CM_OFFSET_V:g}",
+             f"rsp inps inp {testbench.SOURCE_OHM:g}", f"rsn inns inn {testbench.SOURCE_OHM:g}",
              f"clp outp 0 {testbench.LOAD_F:g}", f"cln outn 0 {testbench.LOAD_F:g}"]
     if ac:
-        lines += ["vinp inps 0 dc 0 ac 0.5", "vinn inns 0 dc 0 ac 0.5 180"]
+        lines += ["vinp inps incmo dc 0 ac 0.5", "vinn inns incmo dc 0 ac 0.5 180"]
     else:
         amplitude = tone_vpp / 4
-        lines += [f"vinp inps 0 dc 0 sin(0 {amplitude:g} {freq:g})", f"vinn inns 0 dc 0 sin(0 {-amplitude:g} {freq:g})"]
+        lines += [f"vinp inps incmo dc 0 sin(0 {amplitude:g} {freq:g})",
+                  f"vinn inns incmo dc 0 sin(0 {-amplitude:g} {freq:g})"]
     return lines
 
 

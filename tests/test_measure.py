@@ -350,6 +350,20 @@ def test_search_code_not_rising():
         measure.search_code(lambda code: 150e3 - 1e3 * code)
 
 
+@pytest.mark.parametrize("start", [0, 20, 27, 28, 35, 63])
+@pytest.mark.parametrize("target", [50e3, 100e3, 101.5e3, 200e3])
+def test_walk_code(start, target):
+    code, seen = measure.walk_code(f0_of, start, target)
+    assert code == measure.best_code({code: f0_of(code) for code in range(64)}, target)
+    assert seen == {each: f0_of(each) for each in seen}
+    assert len(seen) == abs(code - start) + 1 or len(seen) == abs(code - start) + 2
+
+
+def test_walk_code_outside():
+    with pytest.raises(ValueError):
+        measure.walk_code(f0_of, 64)
+
+
 # Noise
 
 def test_integrate_noise():
