@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Model bench: the Verilog-A model fitted from block runs at this corner, against the transistor filter's AC."""
 
-import json
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from risbi import measure, model, testbench  # noqa: E402
+from risbi import model, testbench  # noqa: E402
 from risbi.testbench import figure  # noqa: E402
 
 PRINTED = [("vd0", "vd0_v", 1), ("vd_step", "vd_step_mv", 1e3), ("vd_residual_mv", "vd_residual_mv", 1),
@@ -15,28 +14,15 @@ PRINTED = [("vd0", "vd0_v", 1), ("vd_step", "vd_step_mv", 1e3), ("vd_residual_mv
            ("r1_g_residual_pct", "r1_g_residual_pct", 1), ("rz", "rz_ohm", 1), ("c_kit", "c_kit_pf", 1e12),
            ("c", "c_pf", 1e12), ("c_wiring_ff", "c_wiring_ff", 1), ("cn", "cn_ff", 1e15), ("a0_db", "a0_db", 1),
            ("ota_fp1", "ota_fp1_hz", 1), ("ota_gb_mhz", "ota_gb_mhz", 1), ("ota_phase_lead_deg", "ota_lead_deg", 1),
-           ("ota_vlim", "ota_vlim_v", 1), ("ota_sharp", "ota_sharp", 1), ("resonator_f0_khz", "resonator_f0_khz", 1),
-           ("r5_kcm", "r5_kcm_per_v", 1)]
+           ("ota_vlim", "ota_vlim_v", 1), ("ota_sharp", "ota_sharp", 1), ("resonator_f0_khz", "resonator_f0_khz", 1)]
 
 
 def main():
     folder = testbench.run_folder("model")
 
-    fit = model.fit_all(folder)
-    osdi = model.compile_model(folder)
-    model.calibrate_c(folder, osdi, fit)
-    (folder / "fit.json").write_text(json.dumps({"values": fit.values, "units": fit.notes}, indent=1) + "\n")
-
-    # the model's own trim, then the transistor filter walked from there to its own trimmed code
-    model_code, _ = model.model_search(folder, osdi, fit)
-    responses = {}
-
-    def f0(code):
-        responses[code] = testbench.ac_response(code, folder)
-        return responses[code].shape.f0_hz
-
-    code, _ = measure.walk_code(f0, model_code)
-    transistor = responses[code]
+    fit, osdi = model.fitted(folder)
+    model_code, transistor = model.trimmed_code(folder, osdi, fit)
+    code = transistor.code
     shape = model.model_response(folder, osdi, fit, code)
 
     figure("f0_error_pct", (shape.f0_hz / transistor.shape.f0_hz - 1) * 100)
@@ -56,6 +42,7 @@ def main():
     for kind in model.MRC_TYPES:
         figure(f"{kind}_cf_ff", (fit.values[f"{kind}_cf0"] + fit.values[f"{kind}_cf1"] * vd) * 1e15)
         figure(f"{kind}_g_tone_pct", fit.values[f"{kind}_g_tone_pct"])
+    figure("r5_kcm_per_v", sum(fit.values[f"r5_kcm{order}"] * vd ** order for order in range(3)))
 
 
 if __name__ == "__main__":

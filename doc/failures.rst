@@ -165,3 +165,24 @@ With the extracted resonator in place the standby bench found no operating point
 ngspice's transient fallback. The 1 Tohm shunt of the other benches finds it but draws about 3.5 nA of the
 supply, against 0.08 nA measured without it. The standby deck now has a 1 Pohm shunt, which finds the
 operating point and adds a few femtoamperes per node (0.069 nA at typical, by hand from the bench's deck).
+
+Model f0 2% under the transistors
+---------------------------------
+
+The first model came out 2.0% under the transistor filter at typical (98.17 against 100.17 kHz at code 31,
+model bench). Two faults in the fit added up. The integrating capacitance was taken as G / (2 pi f0) from the
+resonator bench, whose f0 already holds the OTA's finite gain and the summing node's capacitance, and the model
+then added both again. And the OTA and resonator benches took pbias, vc2 and vcm from the bias cell alone,
+which without the DAC's load gives vc2 = 1.813 V and vcm = 0.755 V, against 1.912 V and 0.792 V in the filter.
+The capacitance is now set where the model's own resonator, damped as on the bench, meets the bench's f0, and
+every block bench of the fit takes its control voltages from the bias, DAC and buffer together at the code.
+The error is +0.06% at typical since.
+
+Model gain 0.3 dB off the transistors
+-------------------------------------
+
+With f0 right the model's gain at f0 was -0.02 dB against -0.32 dB from the transistors at typical. The
+testbench holds the inputs 50 mV above vcm, and the input MOS resistor's conductance falls by 0.58% per 10 mV
+of its far side's common mode (a run of the transistor filter with the inputs at vcm gave -0.05 dB). The model
+now takes that slope from a sweep of mrc_r5, as a quadratic in VC1 - VC2, and its harness holds the inputs where
+the testbench does.

@@ -33,7 +33,8 @@ module risbi(inp, inn, outp, outn, vcm);
     parameter real r5_g0 = 8u, r5_g1 = 0, r5_g2 = 0, r5_a30 = 0, r5_a31 = 0, r5_a32 = 0, r5_a50 = 0, r5_a51 = 0, r5_a52 = 0;
     parameter real r10_g0 = 4u, r10_g1 = 0, r10_g2 = 0, r10_a30 = 0, r10_a31 = 0, r10_a32 = 0, r10_a50 = 0, r10_a51 = 0, r10_a52 = 0;
     parameter real r20_g0 = 2u, r20_g1 = 0, r20_g2 = 0, r20_a30 = 0, r20_a31 = 0, r20_a32 = 0, r20_a50 = 0, r20_a51 = 0, r20_a52 = 0;
-    parameter real r5_kcm = 0;                   // input resistor's conductance per volt of the inputs' common mode above vcm
+    // input resistor's conductance per volt of the inputs' common mode above vcm, a quadratic in vd
+    parameter real r5_kcm0 = 0, r5_kcm1 = 0, r5_kcm2 = 0;
     parameter real r1_cf0 = 0, r1_cf1 = 0, r5_cf0 = 0, r5_cf1 = 0, r10_cf0 = 0, r10_cf1 = 0, r20_cf0 = 0, r20_cf1 = 0;
 
     // integrator: capacitor with its lead resistor, summing-node capacitance
@@ -92,7 +93,7 @@ module risbi(inp, inn, outp, outn, vcm);
         // input resistor, drawn from the pins
         vin = V(inp, inn) / 2;
         vic = (V(inp) + V(inn)) / 2 - V(vcm);
-        i_in = mrc(vin - V(xs1), g5 * (1 + r5_kcm * vic), k5, m5);
+        i_in = mrc(vin - V(xs1), g5 * (1 + (r5_kcm0 + r5_kcm1 * vd + r5_kcm2 * vd * vd) * vic), k5, m5);
         I(inp) <+ i_in;
         I(inn) <+ -i_in;
         I(xs1) <+ -i_in + ddt(f5 * vin);

@@ -53,7 +53,7 @@ class Fit:
 
 
 MODEL_PARAMETERS = {"vd0", "vd_step", "vcm_v", "c", "rz", "cn", "a0", "ota_fp1", "ota_tz", "ota_tp", "ota_vlim", "ota_sharp"} | {
-    f"{kind}_{term}" for kind in MRC_TYPES for term in ("g0", "g1", "g2", "a30", "a31", "a32", "a50", "a51", "a52", "cf0", "cf1")} | {"r5_kcm"}
+    f"{kind}_{term}" for kind in MRC_TYPES for term in ("g0", "g1", "g2", "a30", "a31", "a32", "a50", "a51", "a52", "cf0", "cf1")} | {"r5_kcm0", "r5_kcm1", "r5_kcm2"}
 
 
 def _deck(title, cells, body):
@@ -150,28 +150,36 @@ def mrc(folder, fit):
         fit.set(f"{kind}_g_residual_pct", float(np.max(np.abs(model / np.array(g) - 1)) * 100), "%")
 
     feed(folder, fit, grid)
-    input_common_mode(folder, fit)
+    input_common_mode(folder, fit, grid)
     return grid
 
 
-def input_common_mode(folder, fit):
+def input_common_mode(folder, fit, grid):
     """The input resistor's conductance against the common mode of its far side, which the testbench's inputs
-    hold 50 mV above vcm. Two copies see +-5 mV across them while that common mode is swept."""
-    vd = fit.values["vd0"] + FIT_CODE * fit.values["vd_step"]
-    lines = [f"vvc2 vc2 0 {fit.values['vc2_v']:.6g}", f"vvd vc1 vc2 {vd:.6g}", f"vcm vcm 0 {fit.values['vcm_v']:.6g}",
+    hold 50 mV above vcm. At each VC1 - VC2 two copies see +-5 mV across them while that common mode is swept."""
+    lines = [f"vvc2 vc2 0 {fit.values['vc2_v']:.6g}", f"vcm vcm 0 {fit.values['vcm_v']:.6g}",
              "voff off 0 0", "eoff mid vcm off 0 1"]
-    for copy, sign in (("a", 1), ("b", -1)):
-        lines += [f"vp{copy} p{copy} mid {sign * 5e-3:g}", f"vn{copy} n{copy} mid {-sign * 5e-3:g}",
-                  f"vbp{copy} bp{copy} vcm 0", f"vbn{copy} bn{copy} vcm 0",
-                  f"x{copy} p{copy} n{copy} bp{copy} bn{copy} vc1 vc2 0 mrc_r5"]
+    for index, vd in enumerate(grid):
+        lines.append(f"vvd{index} vc1_{index} vc2 {vd:.6g}")
+        for copy, sign in (("a", 1), ("b", -1)):
+            name = f"{copy}{index}"
+            lines += [f"vp{name} p{name} mid {sign * 5e-3:g}", f"vn{name} n{name} mid {-sign * 5e-3:g}",
+                      f"vbp{name} bp{name} vcm 0", f"vbn{name} bn{name} vcm 0",
+                      f"x{name} p{name} n{name} bp{name} bn{name} vc1_{index} vc2 0 mrc_r5"]
     lines.append(".dc voff -0.1 0.1 0.01")
     _, path = spice.run(_deck("RISBI model fit: the input resistor against its common mode", ["mrc_r5"], lines),
                         folder, "mrc_common_mode", retries=())
     sweep = raw.read(path, "dc")
     offset = sweep["v(off)"].real
-    g = ((sweep["i(vbpa)"] - sweep["i(vbna)"]) - (sweep["i(vbpb)"] - sweep["i(vbnb)"])).real / 0.02
-    slope, level = np.polyfit(offset, g, 1)
-    fit.set("r5_kcm", slope / level, "1/V")
+    relative = []
+    for index in range(grid.size):
+        g = ((sweep[f"i(vbpa{index})"] - sweep[f"i(vbna{index})"])
+             - (sweep[f"i(vbpb{index})"] - sweep[f"i(vbnb{index})"])).real / 0.02
+        slope, level = np.polyfit(offset, g, 1)
+        relative.append(slope / level)
+    second, first, zeroth = np.polyfit(grid, relative, 2)
+    for order, value in enumerate((zeroth, first, second)):
+        fit.set(f"r5_kcm{order}", value, "1/V")
 
 
 def feed(folder, fit, grid):
@@ -292,9 +300,16 @@ def _zero_time_constant(lead, omega):
 
 
 def _fit_limit(drive, side):
-    """vlim and the knee's sharpness n of side = x / (1 + |x/vlim|^n)^(1/n), by a grid search."""
+    """vlim and the knee's sharpness n of side = x / (1 + |x/vlim|^n)^(1/n), by a grid search.
+
+    Far past its limit the OTA's input pair leaves its range and the output falls back, which no limiter
+    describes, so the fit ends at the largest output."""
+    end = int(np.argmax(side)) + 1
+    drive, side = drive[:end], side[:end]
+    if end < 10:
+        raise RuntimeError(f"the OTA's output falls back after {end} points of the swing sweep")
     best = None
-    for sharpness in np.arange(2.0, 16.01, 0.5):
+    for sharpness in np.arange(2.0, 60.01, 1.0):
         for limit in np.linspace(0.9 * side.max(), 1.3 * side.max(), 81):
             model = drive / (1 + np.abs(drive / limit) ** sharpness) ** (1 / sharpness)
             error = float(np.max(np.abs(model - side)))
@@ -380,6 +395,30 @@ def calibrate_c(folder, osdi, fit, tolerance=1e-5):
     fit.set("c_first_pf", fit.values["c"] * 1e12, "pF")
     fit.set("c", c, "F")
     fit.set("c_wiring_ff", (c - fit.values["c_kit"]) * 1e15, "fF")
+
+
+def fitted(folder):
+    """Every parameter at this corner and the compiled model, with the fit kept in the run folder."""
+    import json
+    fit = fit_all(folder)
+    osdi = compile_model(folder)
+    calibrate_c(folder, osdi, fit)
+    (Path(folder) / "fit.json").write_text(json.dumps({"values": fit.values, "units": fit.notes}, indent=1) + "\n")
+    return fit, osdi
+
+
+def trimmed_code(folder, osdi, fit):
+    """The model's own trim, then the transistor filter walked from there to its trimmed code. Returns the
+    model's code and the transistor filter's response at its code."""
+    model_code, _ = model_search(folder, osdi, fit)
+    responses = {}
+
+    def f0(code):
+        responses[code] = testbench.ac_response(code, folder)
+        return responses[code].shape.f0_hz
+
+    code, _ = measure.walk_code(f0, model_code)
+    return model_code, responses[code]
 
 
 # Model runs

@@ -24,7 +24,7 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(6)]
 
 
-def harness(code, enable_at=None, tone=False, ac=False):
+def harness(code, enable_at=None, tone=False, ac=False, tone_vpp=TONE_VPP, tone_hz=TONE_HZ):
     """Supply, pins and loads around xdut. en is high from the start unless enable_at is given."""
     lines = [f".include \"{TOP}\"", "vsup vdd 0 {vdd}", f".param pin_v={pin_level()}"]
 
@@ -47,9 +47,9 @@ def harness(code, enable_at=None, tone=False, ac=False):
     # input at vcm + 50 mV, taken from the vcm pin, through the source resistance
     lines.append(f"ecm incm 0 vcm 0 1")
     lines.append(f"voff incmo incm {CM_OFFSET_V:g}")
-    amplitude = TONE_VPP / 4
-    sine = f" sin(0 {amplitude:g} {TONE_HZ:g})" if tone else ""
-    sine_n = f" sin(0 {-amplitude:g} {TONE_HZ:g})" if tone else ""
+    amplitude = tone_vpp / 4
+    sine = f" sin(0 {amplitude:g} {tone_hz:g})" if tone else ""
+    sine_n = f" sin(0 {-amplitude:g} {tone_hz:g})" if tone else ""
     ac_p = " ac 0.5" if ac else ""
     ac_n = " ac 0.5 180" if ac else ""
     lines.append(f"vinp inps incmo dc 0{ac_p}{sine}")
@@ -260,3 +260,18 @@ def search(folder, target=TONE_HZ, responses=None):
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+TONE_STEP_S = 100e-9
+
+
+def tone_run(code, folder, vin_vpp, settle_periods, window_periods, name):
+    """The filter from its settled state with a tone at TONE_HZ switched on at zero, for THD and phase."""
+    from . import raw, spice
+    stop = (settle_periods + window_periods) / TONE_HZ
+    text = deck(f"RISBI tone of {vin_vpp * 1e3:g} mVpp at code {code}", [
+        *harness(code, tone=True, tone_vpp=vin_vpp), ".save v(outp) v(outn) v(inps) v(inns)",
+        *settled_state(folder, target=code), SHUNT, f".tran {TONE_STEP_S:g} {stop:g} 0 {TONE_STEP_S:g}"])
+    log, path = spice.run(text, folder, name, minutes=20)
+    check_operating_point(log, f"the tone of {vin_vpp * 1e3:g} mVpp")
+    return raw.read(path, "transient"), stop
