@@ -41,7 +41,7 @@ def main(arguments=None):
     stop = ENABLE_S + record_s()
     text = testbench.deck(f"RISBI wake-up at code {chosen.code}", [
         *testbench.harness(chosen.code, enable_at=ENABLE_S, tone=True),
-        ".save v(outp) v(outn) v(en) i(vsup)",
+        ".save v(outp) v(outn) v(en) v(xdut.rstb) i(vsup)",
         testbench.SHUNT,
         f".tran {STEP_S:g} {stop:g} 0 {STEP_S:g}",
     ])
