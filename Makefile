@@ -8,7 +8,8 @@ CORNER ?= tt_3v3_27
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist venv tt trim crossings stress test signoff core drc lvs pex picture clean
+.PHONY: all netlist venv tt trim crossings stress test signoff core drc lvs pex picture clean \
+  datasheet records record-runs record-response record-f0 record-wake record-noise record-rows
 
 all: netlist
 
@@ -31,7 +32,7 @@ venv: $(VENV)/.done
 
 $(VENV)/.done: pyproject.toml
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet numpy scipy pytest
+	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest
 	touch $@
 
 tt: netlist venv
@@ -82,6 +83,54 @@ pex: core netlist
 # the committed picture of the layout
 picture: core
 	klayout -zz -r layout/picture.py -rd gds=build/layout/resonator.gds -rd png=doc/resonator_layout.png
+
+# Recorded runs. Each run folder gets a run.txt with its command and commit, and each record names its run.
+# A run is made only when its folder has no run.txt, so delete the folder to run it again.
+RECORD_CORNERS := tt_3v3_27 ss_3v0_0 ff_3v6_70
+RECORD_TEMPS := 0 27 70
+RUNS := build/signoff/record
+RECORDS := doc/records
+RECORD := $(PYTHON) -m risbi.records
+TRIM_RUNS := $(foreach corner,$(RECORD_CORNERS),$(foreach temp,$(RECORD_TEMPS),$(RUNS)-trim-$(corner)-$(temp)/run.txt))
+own_temp = $(lastword $(subst _, ,$(1)))
+
+# trim-CORNER-TEMP
+$(RUNS)-trim-%/run.txt: | netlist venv core
+	$(RECORD) run $(@D) -- signoff sim signoff/risbi.toml trim --corner $(firstword $(subst -, ,$*)) --samples 0 \
+	  --at temp=$(lastword $(subst -, ,$*)) --out $(@D)
+
+$(RUNS)-wake-%/run.txt: | netlist venv core
+	$(RECORD) run $(@D) -- signoff sim signoff/risbi.toml wake --corner $* --samples 0 --out $(@D)
+
+$(RUNS)-noise-%/run.txt: | netlist venv core
+	$(RECORD) run $(@D) -- signoff sim signoff/risbi.toml noise --corner $* --samples 0 --out $(@D)
+
+record-runs: $(TRIM_RUNS) $(RUNS)-wake-tt_3v3_27/run.txt $(RUNS)-noise-tt_3v3_27/run.txt
+
+# Each corner's response at its own temperature
+record-response: $(foreach corner,$(RECORD_CORNERS),$(RUNS)-trim-$(corner)-$(call own_temp,$(corner))/run.txt)
+	for corner in $(RECORD_CORNERS); do \
+	  $(RECORD) ac $(RUNS)-trim-$$corner-$${corner##*_} --to $(RECORDS)/ac_$$corner.csv || exit 1; done
+
+record-f0: $(TRIM_RUNS)
+	$(RECORD) f0 $(TRIM_RUNS:/run.txt=) --to $(RECORDS)/f0_code.csv
+
+record-wake: $(RUNS)-wake-tt_3v3_27/run.txt
+	$(RECORD) wake $(<D) --to $(RECORDS)/wake_tt_3v3_27.csv
+
+record-noise: $(RUNS)-noise-tt_3v3_27/run.txt
+	$(RECORD) noise $(<D) --to $(RECORDS)/noise_tt_3v3_27.csv
+
+# The rows of a whole sign-off run: make record-rows REPORT=build/signoff/risbi/report.json
+record-rows: venv
+	@test -n "$(REPORT)" || { echo "record-rows: give REPORT=path/to/report.json of a signoff run" >&2; exit 1; }
+	$(RECORD) rows $(REPORT) --to $(RECORDS)/rows.csv
+
+records: record-response record-f0 record-wake record-noise
+
+# Only from the records in doc/records; it runs no simulation
+datasheet: venv
+	$(PYTHON) -m risbi.datasheet
 
 test: netlist venv
 	$(PYTHON) -m pytest -q tests
