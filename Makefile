@@ -9,7 +9,8 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 .PHONY: all netlist venv tt trim crossings stress test signoff core drc lvs pex picture clean \
-  datasheet records record-runs record-response record-f0 record-wake record-noise record-rows
+  datasheet records record-runs record-response record-f0 record-wake record-noise record-stress \
+  record-rows
 
 all: netlist
 
@@ -105,7 +106,11 @@ $(RUNS)-wake-%/run.txt: | netlist venv core
 $(RUNS)-noise-%/run.txt: | netlist venv core
 	$(RECORD) run $(@D) -- signoff sim signoff/risbi.toml noise --corner $* --samples 0 --out $(@D)
 
-record-runs: $(TRIM_RUNS) $(RUNS)-wake-tt_3v3_27/run.txt $(RUNS)-noise-tt_3v3_27/run.txt
+$(RUNS)-stress-%/run.txt: | netlist venv core
+	$(RECORD) run $(@D) -- signoff sim signoff/risbi.toml stress --corner $* --samples 0 --out $(@D)
+
+record-runs: $(TRIM_RUNS) $(RUNS)-wake-tt_3v3_27/run.txt $(RUNS)-noise-tt_3v3_27/run.txt \
+  $(RUNS)-stress-ff_3v6_70/run.txt
 
 # Each corner's response at its own temperature
 record-response: $(foreach corner,$(RECORD_CORNERS),$(RUNS)-trim-$(corner)-$(call own_temp,$(corner))/run.txt)
@@ -121,12 +126,15 @@ record-wake: $(RUNS)-wake-tt_3v3_27/run.txt
 record-noise: $(RUNS)-noise-tt_3v3_27/run.txt
 	$(RECORD) noise $(<D) --to $(RECORDS)/noise_tt_3v3_27.csv
 
+record-stress: $(RUNS)-stress-ff_3v6_70/run.txt
+	$(RECORD) stress $(<D) --to $(RECORDS)/stress_ff_3v6_70.csv
+
 # The rows of a whole sign-off run: make record-rows REPORT=build/signoff/risbi/report.json
 record-rows: venv
 	@test -n "$(REPORT)" || { echo "record-rows: give REPORT=path/to/report.json of a signoff run" >&2; exit 1; }
 	$(RECORD) rows $(REPORT) --to $(RECORDS)/rows.csv
 
-records: record-response record-f0 record-wake record-noise
+records: record-response record-f0 record-wake record-noise record-stress
 
 # Only from the records in doc/records; it runs no simulation
 datasheet: venv
