@@ -15,32 +15,33 @@ from .records import RecordError
 ROOT = Path(__file__).resolve().parent.parent
 README = ROOT / "README.md"
 LAYOUT_PICTURE = ROOT / "doc" / "resonator_layout.png"
+TOP = ROOT / "spice" / "risbi.spice"
 
 CORNERS = ("tt_3v3_27", "ss_3v0_0", "ff_3v6_70")
 CORNER_NAMES = {"tt_3v3_27": "typical", "ss_3v0_0": "slow", "ff_3v6_70": "fast"}
 COLOURS = {"tt_3v3_27": "tab:blue", "ss_3v0_0": "tab:green", "ff_3v6_70": "tab:red"}
 MARKERS = {0.0: "o", 27.0: "D", 70.0: "s"}
+LINES = {0.0: "-", 27.0: "-.", 70.0: "--"}
 
-# The stress bench's counts at ff, 3.6 V, 70 C. The builder checks them against the sign-off rows.
-STRESS = {"off": 148, "on": 71, "devices": 748}
-
-MADE_BY_RUNS = "make records (from make record-runs)"
-MADE_BY_MODEL = "the model records (make thd-sweep)"
+MADE_BY_MODEL = "the model's records, make model and make thd-sweep"
 MADE_BY_REPORT = "make record-rows REPORT=build/signoff/risbi/report.json"
 
-
-def required():
-    """Every record the datasheet needs, with the command that makes it."""
-    needed = {"rows.csv": MADE_BY_REPORT, "f0_code.csv": MADE_BY_RUNS, "wake_tt_3v3_27.csv": MADE_BY_RUNS,
-              "noise_tt_3v3_27.csv": MADE_BY_RUNS, "thd_summary.csv": MADE_BY_MODEL}
-    for corner in CORNERS:
-        needed[f"ac_{corner}.csv"] = MADE_BY_RUNS
-        needed[f"thd_{corner}.csv"] = MADE_BY_MODEL
-        needed[f"thd_freq_{corner}.csv"] = MADE_BY_MODEL
-    return needed
-
-
-OPTIONAL = ("model_f0_code.csv", "model_fit.csv")
+# Columns that each record must hold. The model's records come from its own bench in exactly these forms.
+FORMATS = {
+    "rows.csv": (MADE_BY_REPORT, ["row", "corner", "figure", "value", "unit", "limit", "status", "source"]),
+    "f0_code.csv": ("make record-f0", ["corner", "temp_c", "code", "f0_khz"]),
+    "wake_tt_3v3_27.csv": ("make record-wake", ["time_us", "envelope_mv", "ideal_mv"]),
+    "noise_tt_3v3_27.csv": ("make record-noise", ["f_khz", "total_nv_rthz"]),
+    "stress_ff_3v6_70.csv": ("make record-stress", ["state", "cell", "devices_over", "worst_v"]),
+    **{f"ac_{corner}.csv": ("make record-response", ["frequency_hz", "gain_db", "phase_deg"]) for corner in CORNERS},
+    **{f"thd_{corner}.csv": (MADE_BY_MODEL, ["vin_mvpp", "thd_dbc", "phase_deg", "source"]) for corner in CORNERS},
+    **{f"thd_freq_{corner}.csv": (MADE_BY_MODEL, ["f_khz", "thd_dbc"]) for corner in CORNERS},
+    "thd_summary.csv": (MADE_BY_MODEL, ["corner", "vin_46dbc_mvpp", "noise_uvrms", "dynamic_range_db",
+                                        "phase_change_deg", "transistor_thd_dbc", "model_thd_dbc",
+                                        "transistor_phase_deg", "model_phase_deg"]),
+    "model_f0_code.csv": (MADE_BY_MODEL, ["corner", "temp_c", "code", "f0_khz"]),
+    "model_fit.csv": (MADE_BY_MODEL, ["corner", "parameter", "value", "unit"]),
+}
 
 
 class MissingRecords(RuntimeError):
@@ -48,15 +49,22 @@ class MissingRecords(RuntimeError):
 
 
 def load(folder):
+    """Every record, read and held to its columns. A missing one is named with the command that makes it."""
     folder = Path(folder)
-    missing = [(name, how) for name, how in required().items() if not (folder / name).exists()]
+    missing = [(name, how) for name, (how, _) in FORMATS.items() if not (folder / name).exists()]
     if missing:
-        lines = "\n".join(f"  {name} ({how})" for name, how in missing)
-        raise MissingRecords(f"{len(missing)} records missing in {folder}:\n{lines}")
-    found = {name: records.read(folder / name) for name in required()}
-    for name in OPTIONAL:
-        if (folder / name).exists():
-            found[name] = records.read(folder / name)
+        lines = "\n".join(f"  {folder / name} (made by {how})" for name, how in missing)
+        raise MissingRecords(f"{len(missing)} of {len(FORMATS)} records are missing, so no datasheet was "
+                             f"written:\n{lines}")
+    found = {}
+    for name, (_, columns) in FORMATS.items():
+        record = records.read(folder / name)
+        if lacking := [column for column in columns if column not in record.columns]:
+            raise RecordError(f"{record.path}: no column {', '.join(lacking)}; the record has "
+                              f"{', '.join(record.columns)}")
+        if not record.rows:
+            raise RecordError(f"{record.path}: the record has no data")
+        found[name] = record
     return found
 
 
@@ -87,31 +95,25 @@ def literal(text):
     return f"``{text}``"
 
 
-def provenance(record):
+def provenance(record, default_source="model"):
     """Source and run of a record, as a sentence."""
-    runs = record.all("run")
-    commits = record.all("run commit")
+    source = record.get("source", default_source)
+    runs, corners = record.all("run"), record.all("run commit")
     if runs:
-        made = "; ".join(f"{literal(run)} at commit {commits[index] if index < len(commits) else 'unknown'}"
+        made = "; ".join(f"{literal(run)} at commit {corners[index] if index < len(corners) else 'unknown'}"
                          for index, run in enumerate(runs))
-        text = f"Source: {record.get('source', 'unknown')}. Run: {made}."
-    else:
-        text = (f"Source: {record.get('source', 'unknown')}. Made by {literal(record.get('command', 'unknown'))} "
-                f"at commit {record.get('commit', 'unknown')}.")
-    return text
+        return f"Source: {source}. Run: {made}."
+    command = record.get("command")
+    made = f"made by {literal(command)}" if command else "which names no run"
+    return f"Source: {source}. Record {literal(record.path.name)}, {made}."
 
 
-def pins():
-    """The pin table of the README."""
-    text = README.read_text()
-    section = re.search(r"^## Pins\n(.*?)(?=^## )", text, re.M | re.S)
-    if not section:
-        raise RecordError(f"{README}: no Pins section")
-    rows = [line.strip().strip("|").split("|") for line in section[1].splitlines() if line.startswith("|")]
-    rows = [[cell.strip() for cell in row] for row in rows if not set("".join(row)) <= set("-: ")]
-    if len(rows) < 2:
-        raise RecordError(f"{README}: the Pins section has no table")
-    return rows[0], rows[1:]
+def number(record, key):
+    value = record.get(key)
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        raise RecordError(f"{record.path}: no number in its {key!r} line") from None
 
 
 # Plots
@@ -120,8 +122,8 @@ def _pyplot():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
-    pyplot.rcParams.update({"font.size": 8, "axes.grid": True, "grid.alpha": 0.3, "savefig.dpi": 110,
-                            "figure.figsize": (6.4, 3.4), "lines.linewidth": 1.2})
+    pyplot.rcParams.update({"font.size": 9, "axes.grid": True, "grid.alpha": 0.3, "savefig.dpi": 100,
+                            "figure.figsize": (8.0, 5.0), "lines.linewidth": 1.2})
     return pyplot
 
 
@@ -155,7 +157,7 @@ def plot_response(pyplot, ac, path):
 
 
 def plot_f0_code(pyplot, points, model, path):
-    figure_, axes = pyplot.subplots(figsize=(6.4, 4.0))
+    figure_, axes = pyplot.subplots()
     for corner in CORNERS:
         for temp in sorted({float(row["temp_c"]) for row in points.where(corner=corner)}):
             rows = [row for row in points.where(corner=corner) if float(row["temp_c"]) == temp]
@@ -168,7 +170,7 @@ def plot_f0_code(pyplot, points, model, path):
                 curve.sort(key=lambda row: int(row["code"]))
                 if curve:
                     axes.plot([int(row["code"]) for row in curve], [float(row["f0_khz"]) for row in curve],
-                              color=COLOURS[corner], linestyle="-" if temp == 0 else "--", linewidth=0.8)
+                              color=COLOURS[corner], linestyle=LINES.get(temp, ":"), linewidth=0.8)
     axes.axhspan(98, 102, color="grey", alpha=0.2)
     axes.set_xlabel("tune code")
     axes.set_ylabel("f0 (kHz)")
@@ -199,10 +201,10 @@ def plot_thd_amplitude(pyplot, thd, path):
     figure_, (distortion, phase) = pyplot.subplots(1, 2)
     for corner in CORNERS:
         record = thd[corner]
-        for source, style in (("model", "-"), ("transistor", "o")):
+        kinds = {row["source"] for row in record.rows}
+        for source in sorted(kinds, key=lambda kind: kind != "model"):
             rows = sorted(record.where(source=source), key=lambda row: float(row["vin_mvpp"]))
-            if not rows:
-                continue
+            style = "-" if source == "model" else "o"
             vin = [float(row["vin_mvpp"]) for row in rows]
             label = f"{CORNER_NAMES[corner]}, {source}"
             distortion.plot(vin, [float(row["thd_dbc"]) for row in rows], style, color=COLOURS[corner],
@@ -214,7 +216,7 @@ def plot_thd_amplitude(pyplot, thd, path):
     distortion.set_ylabel("THD (dBc)")
     phase.set_xlabel("input (mVpp differential)")
     phase.set_ylabel("output phase at 100 kHz (deg)")
-    distortion.legend(fontsize=6)
+    distortion.legend(fontsize=7)
     return save(pyplot, figure_, path)
 
 
@@ -248,105 +250,122 @@ def plot_noise(pyplot, noise, path):
 
 # Figures drawn from the records
 
-def response_shape(record):
-    freq = record.column("frequency_hz")
-    return measure.bandpass(freq, 10 ** (record.column("gain_db") / 20))
-
-
-def code_of(record):
-    match = re.search(r"code (\d+)", record.get("what", ""))
-    return int(match[1]) if match else None
-
-
-def number_in(text, pattern):
-    match = re.search(pattern, text or "")
-    return float(match[1]) if match else None
-
-
-def stress_counts(rows):
-    """The overstress counts of the sign-off rows, which must be those the statement gives."""
-    found = {}
+def stress_counts(stress, rows):
+    """Devices over the rating with en low and high. Where the sign-off rows hold the counts, they must agree."""
+    counts = {}
     for state in ("off", "on"):
-        values = {float(row["value"]) for row in rows.where(row=f"overstress_{state}") if row["value"]}
-        if len(values) > 1:
-            raise RecordError(f"{rows.path}: overstress_{state} has more than one value")
-        if values and int(values.pop()) != STRESS[state]:
-            raise RecordError(f"{rows.path}: overstress_{state} reads another count than the datasheet's "
-                              f"{STRESS[state]}; the device rating section must be brought up to date")
-        found[state] = STRESS[state]
-    return found
+        total = [row for row in stress.where(state=state, cell="all")]
+        if len(total) != 1:
+            raise RecordError(f"{stress.path}: no single 'all' line for en {state}")
+        counts[state] = int(total[0]["devices_over"])
+        signed = {float(row["value"]) for row in rows.where(row=f"overstress_{state}") if row["value"]}
+        if signed and signed != {counts[state]}:
+            raise RecordError(f"{rows.path}: overstress_{state} reads {', '.join(f'{value:g}' for value in signed)} "
+                              f"and {stress.path.name} {counts[state]}, so the two records come from different circuits")
+    return counts
 
 
 def value_text(row):
     value = row["value"]
     if not value:
-        return "not run"
+        return "not measured"
     try:
         return f"{float(value):.4g} {row['unit']}".strip()
     except ValueError:
         return value
 
 
+def names_in(cell):
+    """Pin names in a cell of the pin table: "vdd, vss" and "code0 to code5"."""
+    found = []
+    for part in cell.split(","):
+        words = part.split()
+        span = re.fullmatch(r"([a-z]+)(\d+) to \1(\d+)", part.strip())
+        if span:
+            found += [f"{span[1]}{index}" for index in range(int(span[2]), int(span[3]) + 1)]
+        elif words:
+            found.append(words[0])
+    return found
+
+
+def pins():
+    """The README's pin table, held to the ports of the top level."""
+    text = README.read_text()
+    section = re.search(r"^## Pins\n(.*?)(?=^## )", text, re.M | re.S)
+    if not section:
+        raise RecordError(f"{README}: no Pins section")
+    rows = [line.strip().strip("|").split("|") for line in section[1].splitlines() if line.startswith("|")]
+    rows = [[cell.strip() for cell in row] for row in rows if not set("".join(row)) <= set("-: ")]
+    if len(rows) < 2:
+        raise RecordError(f"{README}: the Pins section has no table")
+    ports = re.search(r"^\.subckt\s+risbi\s+(.*)$", TOP.read_text(), re.M | re.I)
+    listed = sorted(name for row in rows[1:] for name in names_in(row[0]))
+    if not ports or listed != sorted(ports[1].lower().split()):
+        raise RecordError(f"{README}: the pin table lists {' '.join(listed)}, and {TOP.name} has other ports")
+    return rows[0], rows[1:]
+
+
 # The document
 
 DESIGN = (
     "RISBI is a sixth-order Butterworth bandpass filter in MOSFET-C form on IHP SG13G2, centred on 100 kHz "
-    "with a 10 kHz bandwidth, for the carrier of a wearable bioimpedance channel. It is the leapfrog simulation "
-    "of a doubly terminated third-order Butterworth ladder, built as three coupled resonators of two "
-    "integrators each. Every resistor is a cross-coupled four-transistor MOS resistor whose conductance is set "
-    "by VC1 - VC2, which a 6-bit DAC sets from the tune code. The bias makes each conductance track 1/Rb, so f0 "
-    "holds over temperature once the code has trimmed it. The filter runs from 3.0 to 3.6 V over 0 to 70 C, "
-    "wakes from power-down in a few hundred microseconds and draws a few nanoamperes while it is off."
+    "with a 10 kHz bandwidth. It selects the carrier in the bioimpedance channel of a wearable patch. The "
+    "filter is the leapfrog simulation of a doubly terminated third-order Butterworth ladder, built as three "
+    "coupled resonators of two integrators each. Every resistor is a cross-coupled four-transistor MOS "
+    "resistor whose conductance is set by VC1 - VC2, and a 6-bit DAC sets that voltage from the tune code. "
+    "The bias makes each conductance track 1/Rb, so f0 holds over temperature once the code has trimmed it. "
+    "RISBI runs from one 3.0 to 3.6 V supply over 0 to 70 C, wakes from power-down in a few hundred "
+    "microseconds and draws a few nanoamperes while it is off."
 )
 
 
 def build(folder=records.RECORDS, out=ROOT / "doc"):
     folder, out = Path(folder), Path(out)
     found = load(folder)
-    pyplot = _pyplot()
-    plots = out / "plots"
-    rows = found["rows.csv"]
+    pin_header, pin_rows = pins()
+    rows, stress = found["rows.csv"], found["stress_ff_3v6_70.csv"]
+    counts = stress_counts(stress, rows)
     ac = {corner: found[f"ac_{corner}.csv"] for corner in CORNERS}
     thd = {corner: found[f"thd_{corner}.csv"] for corner in CORNERS}
     thd_freq = {corner: found[f"thd_freq_{corner}.csv"] for corner in CORNERS}
     wake, noise, points = found["wake_tt_3v3_27.csv"], found["noise_tt_3v3_27.csv"], found["f0_code.csv"]
-    model_f0 = found.get("model_f0_code.csv")
-    stress = stress_counts(rows)
+    model_f0, fit, summary = found["model_f0_code.csv"], found["model_fit.csv"], found["thd_summary.csv"]
+    pyplot = _pyplot()
+    plots = out / "plots"
 
     text = [*heading("RISBI datasheet", "="), DESIGN, ""]
-    text += ["Every figure below is built from the recorded runs by ``make datasheet``, which runs no simulation. "
-             "The whole-filter figures simulate the resonator's netlist extracted from its Magic layout "
-             "(capacitance only) with the bias, DAC, buffer, control and the MOS resistors between the "
-             "resonators as schematics. Typical is tt at 3.3 V and 27 C, slow is ss at 3.0 V and 0 C with the "
-             "resistors and capacitors at wcs, and fast is ff at 3.6 V and 70 C with them at bcs.", ""]
+    text += ["Everything below is drawn from the recorded runs in doc/records by ``make datasheet``, which runs "
+             "no simulation. Each record names the run that made it, and each caption gives the run and whether "
+             "its netlist is extracted, schematic or the Verilog-A model. The transistor runs of the whole filter "
+             "use the resonator's netlist extracted from its Magic layout (capacitance only), with the bias, DAC, "
+             "buffer, control and the MOS resistors between the resonators as schematics. Typical is tt at 3.3 V "
+             "and 27 C, slow is ss at 3.0 V and 0 C with the resistors and capacitors at wcs, and fast is ff at "
+             "3.6 V and 70 C with them at bcs.", ""]
 
     # pins
-    header, pin_rows = pins()
-    text += heading("Pins", "-") + table(header, pin_rows)
+    text += heading("Pins", "-") + table(pin_header, pin_rows)
 
     # performance
-    report = rows.get("report", "a sign-off report")
-    run = rows.get("run") or f"the sign-off run whose report is {literal(report)}"
     text += heading("Performance", "-")
-    text += [f"The table gives every row of the sign-off at every corner where it is run, from {run} "
-             f"(recorded at commit {rows.get('commit', 'unknown')}). Stretch rows gate nothing. The source "
-             "says whether a row simulates the extracted resonator with the rest as schematic, the schematic "
-             "alone (block benches) or the Verilog-A model.", ""]
-    perf = [[row["row"], row["corner"], value_text(row), row["limit"], row["status"], row["source"],
-             row.get("figure", "").split(".")[0]] for row in rows.rows]
-    text += table(["Row", "Corner", "Value", "Limit", "Status", "Source", "Bench"], perf)
+    made = provenance(rows, "sign-off")
+    text += [f"The table gives every row of the sign-off at every corner, temperature and mismatch sample where it "
+             f"ran, from the report {literal(rows.get('report', 'unknown'))} (verdict in the record's header). "
+             f"{made} Stretch rows gate nothing, and an open row is on the project's pending list.", ""]
+    perf = [[row["row"], row["corner"] or "none", value_text(row), row["limit"], row["status"], row["source"],
+             row["figure"]] for row in rows.rows]
+    text += table(["Row", "Corner", "Value", "Limit", "Status", "Source", "Figure"], perf)
 
     # response
     text += heading("Frequency response", "-")
-    shapes = {corner: response_shape(ac[corner]) for corner in CORNERS}
     plot_response(pyplot, ac, plots / "response.png")
-    text += ["Each corner is shown at the code that its own trim run chose. The right panel is the passband with "
-             "the gain limits at +/-1 dB.", ""]
+    text += ["Each corner is shown at its own temperature and at the code that its own trim run chose. The "
+             "right panel is the passband with the gain limits at +/-1 dB.", ""]
     text += figure(plots / "response.png", out, "Response of outp - outn at the trimmed code. "
                    + " ".join(provenance(ac[corner]) for corner in CORNERS))
     text += table(["Corner", "Code", "f0 (kHz)", "Bandwidth (kHz)", "Gain at f0 (dB)"],
-                  [[CORNER_NAMES[corner], code_of(ac[corner]), f"{shapes[corner].f0_hz / 1e3:.2f}",
-                    f"{shapes[corner].bw_hz / 1e3:.3f}", f"{shapes[corner].gain_db:.2f}"] for corner in CORNERS])
+                  [[CORNER_NAMES[corner], ac[corner].get("code"), f"{number(ac[corner], 'f0 khz'):.2f}",
+                    f"{number(ac[corner], 'bandwidth khz'):.3f}", f"{number(ac[corner], 'gain db'):.2f}"]
+                   for corner in CORNERS])
 
     # tuning
     text += heading("Tuning", "-")
@@ -354,27 +373,23 @@ def build(folder=records.RECORDS, out=ROOT / "doc"):
     tuning = []
     for corner in CORNERS:
         for temp in sorted({float(row["temp_c"]) for row in points.where(corner=corner)}):
-            chosen = {int(row["code"]): float(row["f0_khz"]) for row in points.where(corner=corner)
+            run_f0 = {int(row["code"]): float(row["f0_khz"]) for row in points.where(corner=corner)
                       if float(row["temp_c"]) == temp}
-            tuning.append([CORNER_NAMES[corner], f"{temp:g}", f"{chosen.get(0, math.nan):.1f}",
-                           f"{chosen.get(63, math.nan):.1f}",
-                           f"{measure.best_code({code: f0 * 1e3 for code, f0 in chosen.items()})}"])
-    model_words = ("The lines are the Verilog-A model at the same corners (solid at 0 C, dashed at 70 C)."
-                   if model_f0 is not None else "The model's curve is not recorded yet.")
-    text += [f"f0 rises with the code at every corner and temperature. The points are the codes that each trim "
-             f"run simulated (0, 31, 63 and those of its search). {model_words} The grey band is 98 to 102 kHz.", ""]
-    caption = "f0 against the tune code, transistor points. " + provenance(points)
-    if model_f0 is not None:
-        caption += " Model: " + provenance(model_f0)
-    text += figure(plots / "f0_code.png", out, caption)
+            tuning.append([CORNER_NAMES[corner], f"{temp:g}", f"{run_f0.get(0, math.nan):.1f}",
+                           f"{run_f0.get(63, math.nan):.1f}",
+                           measure.best_code({code: f0 * 1e3 for code, f0 in run_f0.items()})])
+    text += ["f0 rises with the code at every corner and temperature. The points are the codes that each trim "
+             "run simulated (0, 31, 63 and those of its search), and the lines are the Verilog-A model at the "
+             "same corner and temperature. The grey band is 98 to 102 kHz. Because the trim holds f0 only at "
+             "the temperature where it is made, the code chosen at one temperature can be read against the "
+             "others here.", ""]
+    text += figure(plots / "f0_code.png", out, "f0 against the tune code. Transistor points: "
+                   + provenance(points) + " Model lines: " + provenance(model_f0))
     text += table(["Corner", "Temperature (C)", "f0 at code 0 (kHz)", "f0 at code 63 (kHz)", "Nearest code run"],
                   tuning)
 
     # wake-up
-    what = wake.get("what", "")
-    enable_us = number_in(what, r"en rises at ([\d.]+) us")
-    release_us = number_in(what, r"rstb at ([\d.]+) us")
-    wake_us = number_in(what, r"wake-up ([\d.]+) us")
+    enable_us, release_us, wake_us = (number(wake, key) for key in ("en us", "rstb us", "wake us"))
     plot_wake(pyplot, wake, plots / "wake.png", enable_us, release_us)
     text += heading("Wake-up", "-")
     text += [f"The tone (300 mVpp at 100 kHz) is on before en rises at {enable_us:g} us. The bias starts, and "
@@ -382,9 +397,9 @@ def build(folder=records.RECORDS, out=ROOT / "doc"):
              f"the last time the envelope leaves 1% of its final value, {wake_us:.0f} us at typical.", "",
              "The ideal curve is a sixth-order Butterworth bandpass (third-order lowpass prototype, 100 kHz, "
              "10 kHz) with unity gain at f0, computed with scipy. It starts from rest and is fed the same tone "
-             "from the moment rstb crosses half its final level, which is when the filter's integrators are "
-             "released. Both envelopes are the tone's amplitude in a one-period window slid along the "
-             "record, so the ideal curve rises over the first period too.", ""]
+             "from the moment rstb crosses half its final level, which is when the integrators are released. "
+             "Both envelopes are the tone's amplitude in a one-period window slid along the record, so the "
+             "ideal curve also takes one period to rise.", ""]
     text += figure(plots / "wake.png", out, "Wake-up envelope at typical against the ideal. " + provenance(wake))
 
     # linearity
@@ -395,9 +410,8 @@ def build(folder=records.RECORDS, out=ROOT / "doc"):
              "model (lines) and from transistor runs (points). The limit is -46 dBc at 300 mVpp.", ""]
     text += figure(plots / "thd_amplitude.png", out, "THD and output phase against input amplitude. "
                    + " ".join(provenance(thd[corner]) for corner in CORNERS))
-    text += figure(plots / "thd_frequency.png", out, "THD at 300 mVpp against the tone frequency, model. "
+    text += figure(plots / "thd_frequency.png", out, "THD at 300 mVpp against the tone frequency. "
                    + " ".join(provenance(thd_freq[corner]) for corner in CORNERS))
-    summary = found["thd_summary.csv"]
     text += table(["Corner", "Input at -46 dBc (mVpp)", "Noise (uVrms)", "Dynamic range (dB)",
                    "Phase change (deg)", "THD, transistors (dBc)", "THD, model (dBc)",
                    "Phase, transistors (deg)", "Phase, model (deg)"],
@@ -406,37 +420,50 @@ def build(folder=records.RECORDS, out=ROOT / "doc"):
                     row["model_thd_dbc"], row["transistor_phase_deg"], row["model_phase_deg"]]
                    for row in summary.rows])
     text += [provenance(summary), ""]
-    if "model_fit.csv" in found:
-        fit = found["model_fit.csv"]
-        text += ["The model's parameters at each corner, fitted from block simulations:", ""]
-        text += table(["Corner", "Parameter", "Value", "Unit"],
-                      [[CORNER_NAMES.get(row["corner"], row["corner"]), row["parameter"], row["value"], row["unit"]]
-                       for row in fit.rows])
-        text += [provenance(fit), ""]
+    text += ["The model's parameters at each corner, fitted from block simulations:", ""]
+    text += table(["Corner", "Parameter", "Value", "Unit"],
+                  [[CORNER_NAMES.get(row["corner"], row["corner"]), row["parameter"], row["value"], row["unit"]]
+                   for row in fit.rows])
+    text += [provenance(fit), ""]
 
     # noise
     plot_noise(pyplot, noise, plots / "noise.png")
-    noise_uv = number_in(noise.get("what", ""), r"([\d.]+) uVrms")
+    noise_uv = number(noise, "noise uvrms")
     text += heading("Noise", "-")
-    text += [f"The output noise density of outp - outn at typical, from .noise, is given with the shares of the "
-             f"device groups. Integrated from 95 to 105 kHz (grey) it is {noise_uv:.0f} uVrms, which misses the "
-             "150 uVrms stretch row. The MOS resistors' channel noise and the OTAs set it.", ""]
+    text += [f"The output noise density of outp - outn at typical comes from .noise and is shown with the shares "
+             f"of the device groups. Integrated from 95 to 105 kHz (grey) it is {noise_uv:.0f} uVrms, against "
+             "the stretch row's 150 uVrms. The MOS resistors' channel noise and the OTAs set it.", ""]
     text += figure(plots / "noise.png", out, "Output noise density at typical. " + provenance(noise))
 
-    # layout and device rating
+    # layout
     text += heading("Layout", "-")
-    text += ["The resonator is the one drawn block. It is 639.2 um by 370.4 um and is used three times.", ""]
-    text += figure(LAYOUT_PICTURE, out, "The resonator drawn in Magic.")
+    text += ["The resonator is the one drawn block, and the filter places it three times. doc/layout.rst gives "
+             "its floorplan, and doc/resonator_layout.png is made by ``make picture``.", ""]
+    text += figure(LAYOUT_PICTURE, out, "The resonator drawn in Magic (layout/resonator.tcl).")
+
+    # device rating
+    total = int(number(stress, "devices"))
+    by_cell = {}
+    for row in stress.rows:
+        if row["cell"] != "all":
+            by_cell.setdefault(row["cell"], {"off": 0, "on": 0})[row["state"]] = int(row["devices_over"])
     text += heading("Device rating", "-")
-    text += ["The SG13G2 Process Specification (sections 2.4 and 2.5) rates the hv MOS devices for a VGS of at "
-             "most 3.3 V. The supply of RISBI reaches 3.6 V, so the filter does not meet that rating at the top "
-             "of its supply range. The stress bench counts the MOS with more than 3.3 V between any two of "
-             "gate, source and drain at fast, 3.6 V and 70 C, at codes 0 and 63. "
-             f"{stress['off']} of {STRESS['devices']} exceed it with en low and {stress['on']} with en high. "
-             "These are the rail-driven logic and the switches and sources that hold nodes at a rail while "
-             "off, which see the whole supply by design. Only an internal rail at or below 3.3 V would remove "
-             "the overstress. It is an open item, and the stretch rows overstress_off and overstress_on give "
-             "the counts at every sign-off run.", ""]
+    text += ["The SG13G2 Process Specification (sections 2.4 and 2.5) rates the hv MOS devices for at most "
+             "3.3 V between gate and source, and the model file's header gives the same between drain and "
+             "source. The supply of RISBI reaches 3.6 V, so the filter does not meet that rating at the top of "
+             f"its supply range. The stress bench counts the MOS with more than 3.3 V between any two of gate, "
+             f"source and drain at fast, 3.6 V and 70 C, at codes 0 and 63. {counts['off']} of {total} exceed "
+             f"it with en low and {counts['on']} with en high and settled. The drawn resonator is counted finger "
+             "by finger, as extracted.", "",
+             "The devices over the rating are the logic driven from the rails and the switches and sources that "
+             "hold nodes at a rail while off, which see the whole supply by design. Only an internal rail at or "
+             "below 3.3 V would remove them. The overstress is an open item, and the stretch rows "
+             "overstress_off and overstress_on print the counts at every sign-off run. doc/crossings.rst gives "
+             "the counts with the pins driven at 3.3 V.", ""]
+    text += table(["Cell", "Over 3.3 V, en low", "Over 3.3 V, en high"],
+                  [[cell, by_cell[cell]["off"], by_cell[cell]["on"]] for cell in sorted(by_cell)]
+                  + [["all", counts["off"], counts["on"]]])
+    text += [provenance(stress), ""]
 
     out.mkdir(parents=True, exist_ok=True)
     path = out / "datasheet.rst"
