@@ -96,11 +96,14 @@ def literal(text):
 
 
 def provenance(record, default_source="model"):
-    """Source and run of a record, as a sentence."""
+    """Source and run of a record, as a sentence. Many runs are given by the first and their commits."""
     source = record.get("source", default_source)
-    runs, corners = record.all("run"), record.all("run commit")
+    runs, commits = record.all("run"), record.all("run commit")
+    if len(runs) > 3:
+        return (f"Source: {source}. Runs: the {len(runs)} in the header of {literal(record.path.name)}, "
+                f"the first {literal(runs[0])}, at commit {', '.join(dict.fromkeys(commits)) or 'unknown'}.")
     if runs:
-        made = "; ".join(f"{literal(run)} at commit {corners[index] if index < len(corners) else 'unknown'}"
+        made = "; ".join(f"{literal(run)} at commit {commits[index] if index < len(commits) else 'unknown'}"
                          for index, run in enumerate(runs))
         return f"Source: {source}. Run: {made}."
     command = record.get("command")
@@ -187,10 +190,9 @@ def plot_wake(pyplot, wake, path, enable_us, release_us):
     axes.plot(time, simulated, color="tab:blue", label="filter, outp - outn")
     axes.plot(time, wake.column("ideal_mv"), color="black", linestyle="--", label="ideal Butterworth bandpass")
     axes.axhspan(0.99 * final, 1.01 * final, color="grey", alpha=0.3, label="1% of the final envelope")
-    for at, name in ((enable_us, "en"), (release_us, "rstb")):
-        if at is not None:
-            axes.axvline(at, color="grey", linestyle=":")
-            axes.annotate(name, (at, 0.05 * final), xytext=(3, 0), textcoords="offset points")
+    for at, name, height in ((enable_us, "en", 0.25), (release_us, "rstb", 0.15)):
+        axes.axvline(at, color="grey", linestyle=":")
+        axes.annotate(name, (at, height * final), xytext=(3, 0), textcoords="offset points")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("envelope (mV)")
     axes.legend(loc="lower right")
