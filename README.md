@@ -123,6 +123,8 @@ make stress                  # devices above the kit's 3.3 V rating at fast, 3.6
 make crossings               # each block's shortest bench at the crossings of the ranges (by hand, long)
 make signoff                 # the whole sign-off, as CI runs it
 make picture                 # doc/resonator_layout.png from the drawn resonator
+make records                 # the recorded transistor runs in doc/records (long)
+make datasheet               # doc/datasheet.rst and doc/plots from doc/records
 ```
 
 The sign-off of the filter takes about 20 minutes on 8 cores, and that of the resonator under a minute.
@@ -130,6 +132,31 @@ The sign-off of the filter takes about 20 minutes on 8 cores, and that of the re
 `make stress` about three and `make test` a few seconds. `.ci/run` installs what it needs, builds everything
 from source in `build/` (netlists and the resonator's layout), runs `make test`, then `signoff run` on
 signoff/resonator.toml and signoff/risbi.toml, and prints signoff/pending.
+
+## Datasheet and records
+
+`make datasheet` writes doc/datasheet.rst and its plots in doc/plots from the recorded runs in doc/records,
+and runs no simulation. When a record is missing it stops, names each missing file with the target that
+makes it, and writes nothing. A record is a small CSV file. Its header lines (`# key: value`) give what it
+holds, its source (extracted, schematic or model), the netlist of each cell, the run folder with the run's
+command, commit and date, and the command, commit and date of the record itself. Then come a header row and
+the data.
+
+| Record | Made by | From |
+|---|---|---|
+| ac_CORNER.csv | `make record-response` | trim at each corner's own temperature: the AC response at the chosen code |
+| f0_code.csv | `make record-f0` | trim at each corner at 0, 27 and 70 C: f0 at every code it simulated |
+| wake_tt_3v3_27.csv | `make record-wake` | wake at typical: the envelope, and the ideal filter's from the release of rstb |
+| noise_tt_3v3_27.csv | `make record-noise` | noise at typical: the output density and its device groups |
+| stress_ff_3v6_70.csv | `make record-stress` | stress at fast: the devices above 3.3 V by cell |
+| rows.csv | `make record-rows REPORT=build/signoff/risbi/report.json` | a whole sign-off run: every row at every corner |
+| thd_CORNER.csv, thd_freq_CORNER.csv, thd_summary.csv, model_f0_code.csv, model_fit.csv | the model's targets | the Verilog-A model and its bench |
+
+Each `record-` target makes its runs first, in build/signoff/record-BENCH-CORNER (with -TEMP for trim),
+unless the folder already holds a run.txt. Delete the folder to run it again. `make records` makes every
+transistor record and takes about half an hour. The run's commit carries `+dirty` when a tracked file
+differed from it as the run started, so commit before a run that is to be recorded. rows.csv reads the
+report.json of a whole sign-off run and the spec/values.csv beside it.
 
 ## Pins
 
@@ -177,4 +204,4 @@ and overstress_on print the counts at every sign-off run.
 | risbi/ | raw-file reader, measurements, ngspice runner, the whole-filter testbench and the stress count |
 | tests/ | tests of the measurements, benches and cells, their synthetic cases in tests/cases/, the measurement slips in tests/slips/ and the planted circuit and layout faults in tests/faults/ |
 | signoff/ | the locked limits, the sign-off configurations of the filter (risbi.toml) and of the drawn resonator (resonator.toml), and the pending list |
-| doc/ | error budget, design review, crossings, the resonator layout and design failures |
+| doc/ | error budget, design review, crossings, the resonator layout, design failures, the datasheet and its records |
