@@ -578,7 +578,7 @@ def rows_record(report_path, destination, arguments):
     meta = [("what", f"every row of the sign-off of {report.get('name', 'unknown')} at every corner and sample "
                      f"where it ran, verdict {report.get('verdict', 'unknown')}"),
             ("source", "per row: extracted (whole-filter benches), schematic (block benches) or model"),
-            ("report", shown(report_path)), ("signoff version", str(report.get("version", "unknown"))),
+            ("report", shown(report_path)), ("verdict", str(report.get("verdict", "unknown"))), ("signoff version", str(report.get("version", "unknown"))),
             *(run_meta(report_path.parent) if stamp_.exists() else []), *own_meta(arguments)]
     return write(destination, meta, ["row", "corner", "figure", "value", "unit", "limit", "status", "source"],
                  report_rows(report, report_values(report_path), spec_rows()))
