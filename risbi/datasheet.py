@@ -24,7 +24,7 @@ COLOURS = {"tt_3v3_27": "tab:blue", "ss_3v0_0": "tab:green", "ff_3v6_70": "tab:r
 MARKERS = {0.0: "o", 27.0: "D", 70.0: "s"}
 LINES = {0.0: "-", 27.0: "-.", 70.0: "--"}
 
-MADE_BY_MODEL = "the model's records, make model and make thd-sweep"
+MADE_BY_MODEL = "the model's targets, make model and make thd-sweep"
 MADE_BY_REPORT = "make record-rows REPORT=build/signoff/risbi/report.json"
 
 # Columns that each record must hold. The model's records come from its own bench in exactly these forms.
@@ -54,7 +54,7 @@ def load(folder):
     folder = Path(folder)
     missing = [(name, how) for name, (how, _) in FORMATS.items() if not (folder / name).exists()]
     if missing:
-        lines = "\n".join(f"  {folder / name} (made by {how})" for name, how in missing)
+        lines = "\n".join(f"  {records.shown(folder / name)} (made by {how})" for name, how in missing)
         raise MissingRecords(f"{len(missing)} of {len(FORMATS)} records are missing, so no datasheet was "
                              f"written:\n{lines}")
     found = {}
@@ -247,7 +247,7 @@ def plot_noise(pyplot, noise, path):
     axes.set_xlabel("frequency (kHz)")
     axes.set_ylabel("output noise (nV/rtHz)")
     axes.set_ylim(bottom=0)
-    axes.legend()
+    axes.legend(loc="lower center")
     return save(pyplot, figure_, path)
 
 
