@@ -178,12 +178,13 @@ The SG13G2 Process Specification (sections 2.4 and 2.5) rates the hv NMOS (L of 
 (L of 0.5 um or more) for a VGS of at most 3.3 V at 27 C, and the model file's header gives 3.3 V
 drain-source. The specification's supply reaches 3.6 V, so RISBI does not meet that rating at the top of its
 supply range. The stress bench (`make stress`) counts the devices with more than 3.3 V between any two of
-gate, source and drain at fast, 3.6 V, 70 C, at codes 0 and 63:
+gate, source and drain at fast, 3.6 V, 70 C, at codes 0 and 63. The drawn resonators are extracted, so each
+of their fingers counts as a device (doc/records/stress_ff_3v6_70.csv gives the counts by cell):
 
 | State | Devices above 3.3 V | Worst |
 |---|---|---|
-| en low (power-down) | 136 of 670 | 3.60 V |
-| en high, settled | 71 of 670 | 3.60 V |
+| en low (power-down) | 148 of 748 | 3.60 V |
+| en high, settled | 71 of 748 | 3.60 V |
 
 In the first schematic these were 353 and 37 of 518. Power-down no longer puts the whole supply across the
 DAC's tap tree, and the start-up branch holds it across one device instead of ten. What remains is logic driven from the rails (pdctl, the DAC's code
