@@ -1,0 +1,641 @@
+"""Recorded runs: small CSV files in doc/records, written from bench run folders, and their reader."""
+
+import argparse
+import csv
+import datetime
+import importlib.util
+import io
+import json
+import math
+import re
+import shlex
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, raw
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORDS = ROOT / "doc" / "records"
+GENERATED = "by risbi/records.py from the run folder in this header; make it again rather than edit it"
+OUTPUTS = ("doc/records", "doc/plots", "doc/datasheet.rst")
+CONFIG = ROOT / "signoff" / "risbi.toml"
+
+TONE_HZ = 100e3
+TONE_VPP = 0.3
+MAX_POINTS = 300
+
+# Benches that simulate the whole filter, and with it the drawn resonator
+WHOLE_FILTER = ("trim", "wake", "noise", "standby", "ramp", "stress")
+
+
+class RecordError(ValueError):
+    """A record or a run folder can't give what is asked of it."""
+
+
+# Reading and writing
+
+@dataclass
+class Record:
+    path: Path
+    meta: list
+    columns: list
+    rows: list = field(repr=False)
+
+    def get(self, key, default=None):
+        values = self.all(key)
+        return values[0] if values else default
+
+    def all(self, key):
+        return [value for name, value in self.meta if name == key]
+
+    def column(self, name, kind=float):
+        if name not in self.columns:
+            raise RecordError(f"{self.path}: no column {name!r}; it has {', '.join(self.columns)}")
+        if kind is str:
+            return [row[name] for row in self.rows]
+        try:
+            return np.array([kind(row[name]) for row in self.rows])
+        except ValueError as error:
+            raise RecordError(f"{self.path}: column {name!r}: {error}") from None
+
+    def where(self, **match):
+        return [row for row in self.rows if all(row.get(key) == str(value) for key, value in match.items())]
+
+
+def read(path):
+    path = Path(path)
+    if not path.exists():
+        raise RecordError(f"{path}: no such record")
+    meta, body = [], []
+    for line in path.read_text().splitlines():
+        if line.startswith("#"):
+            key, colon, value = line[1:].partition(":")
+            if colon and re.fullmatch(r"[a-z][a-z0-9 ]*", key.strip()):
+                meta.append((key.strip(), value.strip()))
+            else:
+                meta.append(("note", line[1:].strip()))
+        elif line.strip():
+            body.append(line)
+    if not body:
+        raise RecordError(f"{path}: the record has no header row")
+    table = list(csv.reader(body))
+    columns = [name.strip() for name in table[0]]
+    rows = []
+    for number, values in enumerate(table[1:], start=2):
+        if len(values) != len(columns):
+            raise RecordError(f"{path}: data line {number} has {len(values)} fields for {len(columns)} columns")
+        rows.append(dict(zip(columns, (value.strip() for value in values))))
+    return Record(path, meta, columns, rows)
+
+
+def write(path, meta, columns, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = io.StringIO()
+    for key, value in meta:
+        text.write(f"# {key}: {value}\n")
+    text.write(f"# generated: {GENERATED}\n")
+    writer = csv.writer(text, lineterminator="\n")
+    writer.writerow(columns)
+    for row in rows:
+        writer.writerow([_cell(value) for value in row])
+    path.write_text(text.getvalue())
+    return path
+
+
+def _cell(value):
+    if isinstance(value, (float, np.floating)):
+        return f"{float(value):.6g}"
+    return str(value)
+
+
+# Provenance
+
+def commit():
+    """Short commit of the tree, with +dirty when a tracked file differs from it. The records' own outputs don't count."""
+    def git(*arguments):
+        return subprocess.run(["git", "-C", str(ROOT), *arguments], capture_output=True, text=True, check=True).stdout
+
+    try:
+        head = git("rev-parse", "--short", "HEAD").strip()
+        changed = git("status", "--porcelain", "--untracked-files=no", "--", ".", *(f":!{path}" for path in OUTPUTS))
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + ("+dirty" if changed.strip() else "")
+
+
+def today():
+    return datetime.date.today().isoformat()
+
+
+def stamp(folder, command, tree=None):
+    """run.txt in an output folder: the command that filled it, the commit it ran on and the date."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = f"command: {command}\ncommit: {tree or commit()}\ndate: {today()}\n"
+    (folder / "run.txt").write_text(text)
+
+
+def run_stamp(folder):
+    path = Path(folder) / "run.txt"
+    if not path.exists():
+        raise RecordError(f"{folder}: no run.txt, so the run's command and commit are unknown; "
+                          "make the run with 'python -m risbi.records run FOLDER -- COMMAND'")
+    fields = {}
+    for line in path.read_text().splitlines():
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    return fields
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def run_meta(folder):
+    fields = run_stamp(folder)
+    return [("run folder", shown(folder)), ("run", fields.get("command", "")),
+            ("run commit", fields.get("commit", "")), ("run date", fields.get("date", ""))]
+
+
+PARASITICS = {"c": "capacitance only", "rc": "resistance and capacitance", "r": "resistance only"}
+
+
+def netlists(leaf):
+    """How each cell of a run was netlisted, from the comment above its subcircuit in the run's cells.spice."""
+    path = Path(leaf) / "cells.spice"
+    if not path.exists():
+        raise RecordError(f"{leaf}: no cells.spice, so the run's netlists are unknown")
+    found, before = {}, ""
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            name = words[1].lower()
+            comment = before.lstrip("* ").strip()
+            found[name] = comment.split(", ", 1)[1] if comment.lower().startswith(name + ", ") else "schematic"
+        if line.strip():
+            before = line
+    if not found:
+        raise RecordError(f"{path}: no subcircuit")
+    return found
+
+
+def source_meta(run_):
+    """source (extracted when any cell of the run comes from a layout, else schematic) and the netlist of each cell."""
+    cells = netlists(run_.folder)
+    try:
+        configured = tomllib.loads(CONFIG.read_text()).get("cell", [])
+    except (OSError, tomllib.TOMLDecodeError):
+        configured = []
+    parasitics = {entry.get("name"): PARASITICS.get(entry.get("parasitics", ""), "") for entry in configured}
+    drawn = [name for name, how in cells.items() if how != "schematic"]
+    plain = [name for name, how in cells.items() if how == "schematic"]
+    words = [f"{name} {cells[name]}" + (f" ({parasitics[name]})" if parasitics.get(name) else "") for name in drawn]
+    if plain:
+        words.append(", ".join(plain) + " schematic")
+    return [("source", "extracted" if drawn else "schematic"), ("netlist", "; ".join(words))]
+
+
+def own_meta(arguments):
+    command = "python -m risbi.records " + " ".join(shlex.quote(str(word)) for word in arguments)
+    return [("command", command), ("commit", commit()), ("date", today())]
+
+
+# Run folders
+
+@dataclass(frozen=True)
+class Run:
+    out: Path
+    folder: Path
+    bench: str
+    corner: str
+    temp_c: float
+    figures: dict
+
+
+LEAF = re.compile(r"(?P<corner>[a-z]{2}(?:_[a-z0-9]+)*?_\d+v\d+_-?\d+)(?:_temp_(?P<temp>-?[\d.]+))?")
+
+
+def run(out, bench):
+    """The one run of a bench under a signoff sim output folder (OUT/spec/BENCH/CORNER...)."""
+    out = Path(out)
+    base = out / "spec" / bench
+    if not base.is_dir():
+        raise RecordError(f"{out}: no run of bench {bench} (no {base})")
+    leaves = sorted(path for path in base.iterdir() if path.is_dir())
+    if len(leaves) != 1:
+        names = ", ".join(path.name for path in leaves) or "none"
+        raise RecordError(f"{base}: a record takes exactly one run, and it holds {names}")
+    leaf = leaves[0]
+    name = LEAF.fullmatch(leaf.name)
+    if not name:
+        raise RecordError(f"{leaf}: the folder's name gives no corner")
+    temp = name["temp"] if name["temp"] is not None else name["corner"].rsplit("_", 1)[1]
+    return Run(out, leaf, bench, name["corner"], float(temp), figures(leaf / "command.log"))
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+def figures(path):
+    """The "name = number" lines that a command bench printed, the last of each name."""
+    path = Path(path)
+    if not path.exists():
+        raise RecordError(f"{path}: no bench log")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+def corner_label(run_):
+    return f"{run_.corner} at {run_.temp_c:g} C"
+
+
+# Decimation
+
+def decimate(count, limit=MAX_POINTS):
+    """Indices of at most limit points, evenly spread, with both ends kept."""
+    if count <= limit:
+        return np.arange(count)
+    return np.unique(np.round(np.linspace(0, count - 1, limit)).astype(int))
+
+
+# AC response and f0 against code
+
+def ac_sweep(path):
+    sweep = raw.read(path, "ac")
+    freq = sweep.scale.real
+    gain = (sweep["v(outp)"] - sweep["v(outn)"]) / (sweep["v(inps)"] - sweep["v(inns)"])
+    return freq, gain
+
+
+def ac_files(folder):
+    found = {}
+    for path in sorted(Path(folder).glob("ac_*.raw")):
+        match = re.fullmatch(r"ac_(\d+)\.raw", path.name)
+        if match:
+            found[int(match[1])] = path
+    return found
+
+
+def ac_record(out, destination, arguments):
+    trim = run(out, "trim")
+    if "code" not in trim.figures:
+        raise RecordError(f"{trim.folder}: the bench printed no code, so the run did not finish")
+    code = int(trim.figures["code"])
+    path = trim.folder / f"ac_{code:02d}.raw"
+    if not path.exists():
+        raise RecordError(f"{trim.folder}: no {path.name} for the chosen code {code}")
+    freq, gain = ac_sweep(path)
+    magnitude = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    shape = measure.bandpass(freq, gain)
+    keep = decimate(freq.size)
+    meta = [("what", f"AC response of outp - outn over the input at the trimmed code, {corner_label(trim)}"),
+            *source_meta(trim), ("corner", trim.corner), ("temp c", f"{trim.temp_c:g}"), ("code", str(code)),
+            ("f0 khz", f"{shape.f0_hz / 1e3:.3f}"), ("bandwidth khz", f"{shape.bw_hz / 1e3:.4f}"),
+            ("gain db", f"{shape.gain_db:.4f}"), *run_meta(out), *own_meta(arguments)]
+    rows = [(freq[index], magnitude[index], phase[index]) for index in keep]
+    return write(destination, meta, ["frequency_hz", "gain_db", "phase_deg"], rows)
+
+
+def f0_code_record(outs, destination, arguments):
+    meta_runs, rows, sources = [], [], []
+    for out in outs:
+        trim = run(out, "trim")
+        sources.append(source_meta(trim))
+        files = ac_files(trim.folder)
+        if not files:
+            raise RecordError(f"{trim.folder}: no ac_NN.raw files")
+        chosen = trim.figures.get("code")
+        for code, path in files.items():
+            shape = measure.bandpass(*ac_sweep(path))
+            role = "trimmed" if chosen is not None and code == int(chosen) else ""
+            rows.append((trim.corner, f"{trim.temp_c:g}", code, shape.f0_hz / 1e3, role))
+        meta_runs += run_meta(out)
+    rows.sort(key=lambda row: (row[0], float(row[1]), row[2]))
+    if any(source != sources[0] for source in sources):
+        raise RecordError("the trim runs were netlisted differently, so one record can't hold them: "
+                          + ", ".join(dict(source)["netlist"] for source in sources))
+    meta = [("what", "f0 of the whole filter against the tune code, every code that each trim run simulated"),
+            *sources[0], *meta_runs, *own_meta(arguments)]
+    return write(destination, meta, ["corner", "temp_c", "code", "f0_khz", "role"], rows)
+
+
+# Wake-up envelope and the ideal one
+
+def envelope(t, v, freq=TONE_HZ, step=2e-6, per_period=100):
+    """Amplitude of the tone in a one-period window slid along the record, at the window's centre."""
+    grid = np.arange(t[0], t[-1], 1 / (freq * per_period))
+    values = np.interp(grid, t, v)
+    angle = 2 * np.pi * freq * grid
+    kernel = np.ones(per_period) / per_period
+    sine = np.convolve(values * np.sin(angle), kernel, "valid")
+    cosine = np.convolve(values * np.cos(angle), kernel, "valid")
+    amplitude = 2 * np.hypot(sine, cosine)
+    centres = grid[:amplitude.size] + (per_period - 1) / (2 * freq * per_period)
+    keep = np.arange(0, amplitude.size, max(int(round(step * freq * per_period)), 1))
+    return centres[keep], amplitude[keep]
+
+
+def butterworth_bandpass(f0=TONE_HZ, bandwidth=10e3, order=3):
+    """The ideal filter, a Butterworth lowpass prototype of the given order turned into a bandpass, in rad/us."""
+    from scipy import signal
+    half = bandwidth / 2
+    low = math.sqrt(half ** 2 + f0 ** 2) - half
+    edges = [2 * math.pi * low * 1e-6, 2 * math.pi * (low + bandwidth) * 1e-6]
+    return signal.butter(order, edges, btype="bandpass", analog=True, output="zpk")
+
+
+def ideal_output(t, release, amplitude=TONE_VPP / 2, freq=TONE_HZ):
+    """The ideal filter's output for the tone A sin(2 pi f t), switched on at release, on the grid t."""
+    from scipy import signal
+    system = signal.ZerosPolesGain(*butterworth_bandpass()).to_ss()
+    after = t >= release
+    output = np.zeros_like(t)
+    if np.count_nonzero(after) < 2:
+        return output
+    times = t[after]
+    source = amplitude * np.sin(2 * np.pi * freq * times)
+    _, response, _ = signal.lsim(system, source, (times - release) * 1e6)
+    output[after] = response
+    return output
+
+
+def rising_edge(t, v, fraction=0.5):
+    """First time v rises through fraction of its final value."""
+    level = fraction * float(v[-1])
+    above = np.nonzero(v >= level)[0]
+    if above.size == 0 or above[0] == 0:
+        raise RecordError("the signal never rises through its threshold after the start")
+    index = above[0]
+    return float(t[index - 1] + (t[index] - t[index - 1]) * (level - v[index - 1]) / (v[index] - v[index - 1]))
+
+
+def wake_record(out, destination, arguments):
+    wake = run(out, "wake")
+    path = wake.folder / "wake.raw"
+    if not path.exists():
+        raise RecordError(f"{wake.folder}: no wake.raw")
+    record = raw.read(path, "transient")
+    t = record.scale.real
+    if "v(xdut.rstb)" not in record:
+        raise RecordError(f"{path}: rstb was not saved, so the reset's release is unknown")
+    output = (record["v(outp)"] - record["v(outn)"]).real
+    enable = rising_edge(t, record["v(en)"].real)
+    release = rising_edge(t, record["v(xdut.rstb)"].real)
+
+    grid = np.arange(t[0], t[-1], 1e-8)
+    centres, simulated = envelope(t, output)
+    _, ideal = envelope(grid, ideal_output(grid, release))
+    keep = decimate(centres.size)
+    if "wake_us" not in wake.figures or "code" not in wake.figures:
+        raise RecordError(f"{wake.folder}: the bench printed no wake_us or code, so the run did not finish")
+    meta = [("what", f"wake-up envelope of outp - outn with a 300 mVpp 100 kHz tone at the input, {corner_label(wake)}, "
+                     "against the ideal filter's"),
+            *source_meta(wake), ("corner", wake.corner), ("temp c", f"{wake.temp_c:g}"),
+            ("code", str(int(wake.figures["code"]))), ("en us", f"{enable * 1e6:.2f}"),
+            ("rstb us", f"{release * 1e6:.2f}"), ("wake us", f"{wake.figures['wake_us']:.1f}"),
+            ("ideal", "sixth-order Butterworth bandpass (third-order lowpass prototype) at 100 kHz and 10 kHz with "
+                      "unity gain at f0, at rest until rstb crosses half its final level and fed the same tone from then"),
+            ("envelope", "tone amplitude in a one-period window slid in 2 us steps, placed at the window's centre"),
+            *run_meta(out), *own_meta(arguments)]
+    rows = [(centres[index] * 1e6, simulated[index] * 1e3, ideal[index] * 1e3) for index in keep]
+    return write(destination, meta, ["time_us", "envelope_mv", "ideal_mv"], rows)
+
+
+# Output noise
+
+def _noise_bench():
+    spec = importlib.util.spec_from_file_location("risbi_noise_bench", ROOT / "benches" / "noise.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def noise_record(out, destination, arguments):
+    noise = run(out, "noise")
+    path = noise.folder / "noise.raw"
+    if not path.exists():
+        raise RecordError(f"{noise.folder}: no noise.raw")
+    density = raw.read(path, "noise spectral")
+    freq = density.scale.real
+    total = np.abs(density["onoise_spectrum"].real)
+
+    # shares by device group, as the bench sums them
+    bench = _noise_bench()
+    cells = noise.folder / "cells.spice"
+    flat = bench.flat_resonator_groups(cells.read_text()) if cells.exists() else {}
+    shares = {}
+    for name in bench.GROUPS:
+        members = [vector for vector in density.names() if bench.in_group(vector.lower(), name, flat)]
+        shares[name] = np.sqrt(sum(np.abs(density[vector].real) ** 2 for vector in members)) if members else None
+    named = [name for name, value in shares.items() if value is not None]
+
+    if "vn_uvrms" not in noise.figures or "code" not in noise.figures:
+        raise RecordError(f"{noise.folder}: the bench printed no vn_uvrms or code, so the run did not finish")
+    meta = [("what", f"output noise density of outp - outn, {corner_label(noise)}, total and the bench's device groups"),
+            *source_meta(noise), ("corner", noise.corner), ("temp c", f"{noise.temp_c:g}"),
+            ("code", str(int(noise.figures["code"]))), ("noise uvrms", f"{noise.figures['vn_uvrms']:.1f}"),
+            ("band khz", "95 to 105"), *run_meta(out), *own_meta(arguments)]
+    keep = decimate(freq.size)
+    rows = [(freq[index] / 1e3, total[index] * 1e9, *(shares[name][index] * 1e9 for name in named)) for index in keep]
+    columns = ["f_khz", "total_nv_rthz", *(f"{name}_nv_rthz" for name in named)]
+    return write(destination, meta, columns, rows)
+
+
+# Device stress
+
+def top_instances(path=ROOT / "spice" / "risbi.spice"):
+    """Cell of each instance of the top level, by instance name."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0][0].lower() == "x":
+            cell = [word for word in words[1:] if "=" not in word]
+            if cell:
+                found[words[0].lower()] = cell[-1].lower()
+    return found
+
+
+def cell_of(device, instances):
+    for part in device.lower().split("."):
+        if part in instances:
+            return instances[part]
+    return "top"
+
+
+def stress_record(out, destination, arguments):
+    stress = run(out, "stress")
+    path = stress.folder / "stress.csv"
+    needed = ("mos_count", "off_over_count", "on_over_count", "off_worst_v", "on_worst_v")
+    if not path.exists() or any(name not in stress.figures for name in needed):
+        raise RecordError(f"{stress.folder}: no stress.csv or no counts in the log, so the run did not finish")
+    instances = top_instances()
+    counts, worst = {}, {}
+    with open(path, newline="") as file:
+        for line in csv.DictReader(file):
+            key = (line["state"], cell_of(line["device"], instances))
+            counts[key] = counts.get(key, 0) + 1
+            largest = max(abs(float(line[name])) for name in ("vgs_v", "vgd_v", "vds_v"))
+            worst[key] = max(worst.get(key, 0.0), largest)
+    for state in ("off", "on"):
+        listed = sum(count for (each, _), count in counts.items() if each == state)
+        if listed != int(stress.figures[f"{state}_over_count"]):
+            raise RecordError(f"{path}: {listed} devices listed with en {state}, and the log counts "
+                              f"{int(stress.figures[f'{state}_over_count'])}")
+    rows = [(state, "all", int(stress.figures[f"{state}_over_count"]), stress.figures[f"{state}_worst_v"])
+            for state in ("off", "on")]
+    rows += [(state, cell, count, worst[(state, cell)]) for (state, cell), count in sorted(counts.items())]
+    meta = [("what", f"MOS with more than the kit's 3.3 V between any two of gate, source and drain, {corner_label(stress)}, "
+                     "codes 0 and 63, en low (off) and en high and settled (on), by the cell that holds them"),
+            *source_meta(stress), ("corner", stress.corner), ("temp c", f"{stress.temp_c:g}"),
+            ("rating v", "3.3"), ("devices", str(int(stress.figures["mos_count"]))), *run_meta(out), *own_meta(arguments)]
+    return write(destination, meta, ["state", "cell", "devices_over", "worst_v"], rows)
+
+
+# Sign-off rows
+
+def spec_rows(config=CONFIG):
+    """The [[spec]] rows of a sign-off configuration and of the files that it includes, in signoff's order."""
+    def load(path):
+        data = tomllib.loads(Path(path).read_text())
+        includes = data.get("include", [])
+        found = []
+        for include in [includes] if isinstance(includes, str) else includes:
+            found += load(ROOT / include)
+        return found + list(data.get("spec", []))
+
+    return load(config)
+
+
+def row_source(figure):
+    bench = figure.split(".", 1)[0]
+    if bench == "model":
+        return "model"
+    return "extracted" if bench in WHOLE_FILTER else "schematic"
+
+
+def limit_text(row):
+    parts = [f"at {word} {row[key]:g}" for word, key in (("least", "min"), ("most", "max")) if row.get(key) is not None]
+    text = ", ".join(parts) or "none"
+    if row.get("statistic"):
+        text += f", {row['statistic']} of {row.get('samples')} samples"
+    return text
+
+
+def within(row, value):
+    return ((row.get("min") is None or value >= row["min"]) and (row.get("max") is None or value <= row["max"]))
+
+
+def report_values(report_path):
+    """(row, where, value) of every run of a sign-off, from spec/values.csv beside its report.json."""
+    path = Path(report_path).parent / "spec" / "values.csv"
+    if not path.exists():
+        raise RecordError(f"{path}: no values.csv beside the report, so only the worst of each row is known")
+    with open(path, newline="") as file:
+        return [(line["row"], line["where"], float(line["value"])) for line in csv.DictReader(file)]
+
+
+def report_rows(report, values, rows):
+    """(row, corner, figure, value, unit, limit, status, source) for every value of every row, and a line for a row without one."""
+    spec = report.get("checks", {}).get("spec")
+    if not isinstance(spec, dict):
+        raise RecordError("the report holds no spec check, so it is not the report of a whole sign-off run")
+    items = {item["name"]: item for item in spec.get("items", [])}
+    found = []
+    for row in rows:
+        name, figure = row["name"], row.get("figure", "")
+        flags = [word for word, holds in (("stretch", row.get("stretch")), ("open", "pending" in items.get(name, {})))
+                 if holds]
+        suffix = f" ({', '.join(flags)})" if flags else ""
+        mine = [(where, value) for each, where, value in values if each == name]
+        for where, value in mine:
+            word = "met" if within(row, value) else "missed"
+            found.append((name, where, figure, value, row.get("unit", ""), limit_text(row), word + suffix,
+                          row_source(figure)))
+        if not mine:
+            found.append((name, "", figure, "", row.get("unit", ""), limit_text(row), "not measured" + suffix,
+                          row_source(figure)))
+    return found
+
+
+def rows_record(report_path, destination, arguments):
+    report_path = Path(report_path)
+    if not report_path.exists():
+        raise RecordError(f"{report_path}: no report; give the report.json of a signoff run")
+    report = json.loads(report_path.read_text())
+    stamp_ = report_path.parent / "run.txt"
+    meta = [("what", f"every row of the sign-off of {report.get('name', 'unknown')} at every corner and sample "
+                     f"where it ran, verdict {report.get('verdict', 'unknown')}"),
+            ("source", "per row: extracted (whole-filter benches), schematic (block benches) or model"),
+            ("report", shown(report_path)), ("verdict", str(report.get("verdict", "unknown"))), ("signoff version", str(report.get("version", "unknown"))),
+            *(run_meta(report_path.parent) if stamp_.exists() else []), *own_meta(arguments)]
+    return write(destination, meta, ["row", "corner", "figure", "value", "unit", "limit", "status", "source"],
+                 report_rows(report, report_values(report_path), spec_rows()))
+
+
+# Command line
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else list(arguments)
+    parser = argparse.ArgumentParser(prog="python -m risbi.records", description=__doc__.splitlines()[0])
+    commands = parser.add_subparsers(dest="what", required=True)
+
+    runner = commands.add_parser("run", help="run a command that fills a folder, then stamp the folder")
+    runner.add_argument("folder")
+    runner.add_argument("command", nargs=argparse.REMAINDER)
+
+    for name in ("ac", "wake", "noise", "stress"):
+        each = commands.add_parser(name, help=f"{name} record from one bench output folder")
+        each.add_argument("out")
+        each.add_argument("--to", required=True)
+    f0 = commands.add_parser("f0", help="f0 against code from several trim output folders")
+    f0.add_argument("outs", nargs="+")
+    f0.add_argument("--to", required=True)
+    rows = commands.add_parser("rows", help="every spec row of a signoff report.json")
+    rows.add_argument("report")
+    rows.add_argument("--to", required=True)
+
+    options = parser.parse_args(arguments)
+    try:
+        if options.what == "run":
+            command = options.command[1:] if options.command[:1] == ["--"] else options.command
+            if not command:
+                parser.error("run needs a command after the folder")
+            # The commit is taken before the run, since the tree may change while it goes on.
+            tree = commit()
+            status = subprocess.call(command, cwd=ROOT)
+            if status == 0:
+                stamp(options.folder, " ".join(shlex.quote(word) for word in command), tree)
+            return status
+        if options.what == "ac":
+            path = ac_record(options.out, options.to, arguments)
+        elif options.what == "wake":
+            path = wake_record(options.out, options.to, arguments)
+        elif options.what == "noise":
+            path = noise_record(options.out, options.to, arguments)
+        elif options.what == "stress":
+            path = stress_record(options.out, options.to, arguments)
+        elif options.what == "f0":
+            path = f0_code_record(options.outs, options.to, arguments)
+        else:
+            path = rows_record(options.report, options.to, arguments)
+    except (RecordError, raw.RawError, ValueError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
