@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 
 .PHONY: all netlist venv tt trim crossings stress test signoff core drc lvs pex picture clean \
   datasheet records record-runs record-response record-f0 record-wake record-noise record-stress \
-  record-rows
+  record-rows model record-model thd-sweep
 
 all: netlist
 
@@ -134,7 +134,29 @@ record-rows: venv
 	@test -n "$(REPORT)" || { echo "record-rows: give REPORT=path/to/report.json of a signoff run" >&2; exit 1; }
 	$(RECORD) rows $(REPORT) --to $(RECORDS)/rows.csv
 
-records: record-response record-f0 record-wake record-noise record-stress
+# The model against the transistors at typical, printed. make record-model runs it at every corner.
+model: netlist venv core
+	signoff sim signoff/risbi.toml model --corner tt_3v3_27 --samples 0 --out build/signoff/model-tt_3v3_27
+	$(PYTHON) -m risbi.model build/signoff/model-tt_3v3_27
+
+MODEL_RUNS := $(foreach corner,$(RECORD_CORNERS),$(RUNS)-model-$(corner)/run.txt)
+THD_RUNS := $(foreach corner,$(RECORD_CORNERS),$(RUNS)-thd-$(corner)/run.txt)
+
+$(RUNS)-model-%/run.txt: | netlist venv core
+	$(RECORD) run $(@D) -- signoff sim signoff/risbi.toml model --corner $* --samples 0 --out $(@D)
+
+$(RUNS)-thd-%/run.txt: | netlist venv core
+	$(RECORD) run $(@D) -- signoff sim signoff/risbi.toml thd --corner $* --samples 0 --out $(@D)
+
+record-model: $(MODEL_RUNS)
+	$(RECORD) model $(MODEL_RUNS:/run.txt=) --to $(RECORDS)
+
+# THD and phase on the model at every corner, with the transistor tones that check it (about 15 minutes a
+# corner; make -j3 runs the corners at once)
+thd-sweep: $(THD_RUNS)
+	$(RECORD) thd $(THD_RUNS:/run.txt=) --to $(RECORDS)
+
+records: record-response record-f0 record-wake record-noise record-stress record-model thd-sweep
 
 # Only from the records in doc/records; it runs no simulation
 datasheet: venv

@@ -16,6 +16,8 @@ PRINTED = [("vd0", "vd0_v", 1), ("vd_step", "vd_step_mv", 1e3), ("vd_residual_mv
            ("ota_fp1", "ota_fp1_hz", 1), ("ota_gb_mhz", "ota_gb_mhz", 1), ("ota_phase_lead_deg", "ota_lead_deg", 1),
            ("ota_vlim", "ota_vlim_v", 1), ("ota_sharp", "ota_sharp", 1), ("resonator_f0_khz", "resonator_f0_khz", 1)]
 
+F0_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+
 
 def main():
     folder = testbench.run_folder("model")
@@ -24,6 +26,12 @@ def main():
     model_code, transistor = model.trimmed_code(folder, osdi, fit)
     code = transistor.code
     shape = model.model_response(folder, osdi, fit, code)
+
+    # the model's tuning curve, for the datasheet
+    with open(folder / "model_f0_code.csv", "w") as file:
+        file.write("code,f0_khz\n")
+        for each in F0_CODES:
+            file.write(f"{each},{model.model_response(folder, osdi, fit, each).f0_hz / 1e3:.4f}\n")
 
     figure("f0_error_pct", (shape.f0_hz / transistor.shape.f0_hz - 1) * 100)
     figure("code", code)

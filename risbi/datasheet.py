@@ -37,9 +37,9 @@ FORMATS = {
     **{f"ac_{corner}.csv": ("make record-response", ["frequency_hz", "gain_db", "phase_deg"]) for corner in CORNERS},
     **{f"thd_{corner}.csv": (MADE_BY_MODEL, ["vin_mvpp", "thd_dbc", "phase_deg", "source"]) for corner in CORNERS},
     **{f"thd_freq_{corner}.csv": (MADE_BY_MODEL, ["f_khz", "thd_dbc"]) for corner in CORNERS},
-    "thd_summary.csv": (MADE_BY_MODEL, ["corner", "vin_46dbc_mvpp", "noise_uvrms", "dynamic_range_db",
-                                        "phase_change_deg", "transistor_thd_dbc", "model_thd_dbc",
-                                        "transistor_phase_deg", "model_phase_deg"]),
+    "thd_summary.csv": (MADE_BY_MODEL, ["corner", "vin_46dbc_mvpp", "vin_1db_mvpp", "noise_uvrms", "dynamic_range_db",
+                                        "phase_change_deg", "transistor_phase_change_deg", "transistor_thd_dbc",
+                                        "model_thd_dbc", "transistor_phase_deg", "model_phase_deg"]),
     "model_f0_code.csv": (MADE_BY_MODEL, ["corner", "temp_c", "code", "f0_khz"]),
     "model_fit.csv": (MADE_BY_MODEL, ["corner", "parameter", "value", "unit"]),
 }
@@ -415,12 +415,13 @@ def build(folder=records.RECORDS, out=ROOT / "doc"):
                    + " ".join(provenance(thd[corner]) for corner in CORNERS))
     text += figure(plots / "thd_frequency.png", out, "THD at 300 mVpp against the tone frequency. "
                    + " ".join(provenance(thd_freq[corner]) for corner in CORNERS))
-    text += table(["Corner", "Input at -46 dBc (mVpp)", "Noise (uVrms)", "Dynamic range (dB)",
-                   "Phase change (deg)", "THD, transistors (dBc)", "THD, model (dBc)",
-                   "Phase, transistors (deg)", "Phase, model (deg)"],
-                  [[CORNER_NAMES.get(row["corner"], row["corner"]), row["vin_46dbc_mvpp"], row["noise_uvrms"],
-                    row["dynamic_range_db"], row["phase_change_deg"], row["transistor_thd_dbc"],
-                    row["model_thd_dbc"], row["transistor_phase_deg"], row["model_phase_deg"]]
+    text += table(["Corner", "Input at -46 dBc (mVpp)", "Input at 1 dB compression (mVpp)", "Noise (uVrms)",
+                   "Dynamic range (dB)", "Phase change, model (deg)", "Phase change, transistors (deg)",
+                   "THD, transistors (dBc)", "THD, model (dBc)", "Phase, transistors (deg)", "Phase, model (deg)"],
+                  [[CORNER_NAMES.get(row["corner"], row["corner"]), row["vin_46dbc_mvpp"], row["vin_1db_mvpp"],
+                    row["noise_uvrms"], row["dynamic_range_db"], row["phase_change_deg"],
+                    row["transistor_phase_change_deg"], row["transistor_thd_dbc"], row["model_thd_dbc"],
+                    row["transistor_phase_deg"], row["model_phase_deg"]]
                    for row in summary.rows])
     text += [provenance(summary), ""]
     text += ["The model's parameters at each corner, fitted from block simulations:", ""]

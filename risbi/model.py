@@ -505,3 +505,39 @@ def tone_figures(record, vin_vpp, freq, stop):
     phase = (out.phase_deg - into.phase_deg + 180) % 360 - 180
     return ToneResult(vin_vpp, freq, measure.thd_dbc(time, output, freq, start, stop),
                       measure.gain_db(out.amplitude, into.amplitude), phase)
+
+
+# Comparison of a model bench run, for make model
+
+COMPARED = [("f0 (kHz)", "f0_khz", "model_f0_khz"), ("bandwidth (kHz)", "bw_khz", "model_bw_khz"),
+            ("gain at f0 (dB)", "gain_db", "model_gain_db"), ("VC1 - VC2 (V)", "vd_v", "model_vd_v")]
+
+
+def report(out):
+    from . import records
+    bench = records.run(out, "model")
+    figures = bench.figures
+    needed = ["f0_error_pct", "code", "model_code"] + [name for _, *pair in COMPARED for name in pair]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise records.RecordError(f"{bench.folder}: the bench printed no {', '.join(missing)}")
+    lines = [f"model against transistors, {bench.corner} at {bench.temp_c:g} C, code {figures['code']:.0f} "
+             f"(the model alone trims to {figures['model_code']:.0f})",
+             f"{'':18}{'transistors':>14}{'model':>14}"]
+    for label, transistor, modelled in COMPARED:
+        lines.append(f"{label:18}{figures[transistor]:14.4f}{figures[modelled]:14.4f}")
+    lines.append(f"f0 error {figures['f0_error_pct']:+.3f}% (row model_f0: within 1%)")
+    lines.append("fitted: " + ", ".join(f"{name} {figures[name]:.4g}" for name in
+                                         ("ota_gb_mhz", "a0_db", "c_pf", "c_wiring_ff", "cn_ff", "rz_ohm", "r1_g0_us_per_v")
+                                         if name in figures))
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    import sys
+    if len(sys.argv) != 2:
+        sys.exit("usage: python -m risbi.model OUT (a signoff sim output folder of the model bench)")
+    try:
+        print(report(sys.argv[1]))
+    except (RuntimeError, ValueError) as error:
+        sys.exit(f"model: {error}")

@@ -584,6 +584,89 @@ def rows_record(report_path, destination, arguments):
                  report_rows(report, report_values(report_path), spec_rows()))
 
 
+# The model's runs: make model-records after make thd-sweep
+
+def _csv(path):
+    path = Path(path)
+    if not path.exists():
+        raise RecordError(f"{path}: missing; the bench did not finish")
+    with open(path, newline="") as file:
+        return list(csv.DictReader(file))
+
+
+def _finished(run_, names):
+    missing = [name for name in names if name not in run_.figures]
+    if missing:
+        raise RecordError(f"{run_.folder}: the bench printed no {', '.join(missing)}, so the run did not finish")
+
+
+def model_records(outs, destination, arguments):
+    """model_fit.csv and model_f0_code.csv in the destination folder, from model bench runs at several corners."""
+    fit_rows, f0_rows, meta_runs = [], [], []
+    for out in outs:
+        bench = run(out, "model")
+        _finished(bench, ("f0_error_pct", "code"))
+        fit = json.loads((bench.folder / "fit.json").read_text())
+        for name, value in fit["values"].items():
+            fit_rows.append((bench.corner, name, value, fit["units"].get(name, "")))
+        for row in _csv(bench.folder / "model_f0_code.csv"):
+            f0_rows.append((bench.corner, f"{bench.temp_c:g}", int(row["code"]), float(row["f0_khz"])))
+        meta_runs += run_meta(out)
+    source = [("source", "model"), ("netlist", "the Verilog-A model model/risbi.va, its parameters fitted from block "
+                                               "runs at the same corner")]
+    destination = Path(destination)
+    write(destination / "model_fit.csv", [("what", "the model's parameters at each corner, as the model bench fitted them"),
+                                          *source, *meta_runs, *own_meta(arguments)],
+          ["corner", "parameter", "value", "unit"], fit_rows)
+    return write(destination / "model_f0_code.csv", [("what", "f0 of the model against the tune code"), *source,
+                                                     *meta_runs, *own_meta(arguments)],
+                 ["corner", "temp_c", "code", "f0_khz"], f0_rows)
+
+
+THD_FIGURES = ("code", "vin_1db_mvpp", "vin_top_mvpp", "noise_uvrms", "dynamic_range_db", "phase_change_deg",
+               "transistor_phase_change_deg", "transistor_thd_dbc", "model_thd_dbc", "transistor_phase_deg",
+               "model_phase_deg")
+
+
+def thd_records(outs, destination, arguments):
+    """thd_CORNER.csv and thd_freq_CORNER.csv of each THD bench run, and thd_summary.csv over them all."""
+    destination = Path(destination)
+    summary, meta_runs = [], []
+    for out in outs:
+        bench = run(out, "thd")
+        _finished(bench, THD_FIGURES)
+        figures_ = bench.figures
+        meta = [("source", "model, with the transistor filter's tones (extracted resonator) marked extracted"),
+                ("corner", bench.corner), ("temp c", f"{bench.temp_c:g}"), ("code", str(int(figures_["code"]))),
+                *run_meta(out), *own_meta(arguments)]
+        rows = _csv(bench.folder / "thd.csv")
+        write(destination / f"thd_{bench.corner}.csv",
+              [("what", f"THD and output phase at 100 kHz against the input, {corner_label(bench)}"), *meta],
+              ["vin_mvpp", "thd_dbc", "phase_deg", "source"],
+              [(row["vin_mvpp"], row["thd_dbc"], row["phase_deg"], row["source"]) for row in rows])
+        rows = _csv(bench.folder / "thd_freq.csv")
+        write(destination / f"thd_freq_{bench.corner}.csv",
+              [("what", f"THD of the model at 300 mVpp against the tone frequency, {corner_label(bench)}"), *meta],
+              ["f_khz", "thd_dbc"], [(row["f_khz"], row["thd_dbc"]) for row in rows])
+        reached = figures_.get("vin_46dbc_mvpp")
+        summary.append((bench.corner, "not reached" if reached is None else f"{reached:.0f}",
+                        f"{figures_['vin_1db_mvpp']:.0f}", f"{figures_['noise_uvrms']:.1f}",
+                        f"{figures_['dynamic_range_db']:.1f}", f"{figures_['phase_change_deg']:.2f}",
+                        f"{figures_['transistor_phase_change_deg']:.2f}", f"{figures_['transistor_thd_dbc']:.1f}",
+                        f"{figures_['model_thd_dbc']:.1f}", f"{figures_['transistor_phase_deg']:.2f}",
+                        f"{figures_['model_phase_deg']:.2f}"))
+        meta_runs += run_meta(out)
+    return write(destination / "thd_summary.csv",
+                 [("what", "input at -46 dBc and at 1 dB compression on the model, the dynamic range from the lower "
+                           "of the two over the output noise from 95 to 105 kHz (transistor .noise at the corner), "
+                           "and THD and phase at 300 mVpp from the model and the transistor filter"),
+                  ("source", "model, with the transistor filter (extracted resonator) for the noise and the "
+                             "transistor columns"), *meta_runs, *own_meta(arguments)],
+                 ["corner", "vin_46dbc_mvpp", "vin_1db_mvpp", "noise_uvrms", "dynamic_range_db", "phase_change_deg",
+                  "transistor_phase_change_deg", "transistor_thd_dbc", "model_thd_dbc", "transistor_phase_deg",
+                  "model_phase_deg"], summary)
+
+
 # Command line
 
 def main(arguments=None):
@@ -602,6 +685,10 @@ def main(arguments=None):
     f0 = commands.add_parser("f0", help="f0 against code from several trim output folders")
     f0.add_argument("outs", nargs="+")
     f0.add_argument("--to", required=True)
+    for name in ("model", "thd"):
+        each = commands.add_parser(name, help=f"the {name} records from {name} bench output folders")
+        each.add_argument("outs", nargs="+")
+        each.add_argument("--to", required=True, help="folder of the records")
     rows = commands.add_parser("rows", help="every spec row of a signoff report.json")
     rows.add_argument("report")
     rows.add_argument("--to", required=True)
@@ -626,6 +713,10 @@ def main(arguments=None):
             path = noise_record(options.out, options.to, arguments)
         elif options.what == "stress":
             path = stress_record(options.out, options.to, arguments)
+        elif options.what == "model":
+            path = model_records(options.outs, options.to, arguments)
+        elif options.what == "thd":
+            path = thd_records(options.outs, options.to, arguments)
         elif options.what == "f0":
             path = f0_code_record(options.outs, options.to, arguments)
         else:

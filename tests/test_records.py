@@ -46,9 +46,10 @@ def synthetic(folder, leave_out=()):
     files["model_fit.csv"] = ([], ["corner", "parameter", "value", "unit"],
                               [(corner, "gm", 1.0, "uS") for corner in CORNERS])
     files["thd_summary.csv"] = (
-        [], ["corner", "vin_46dbc_mvpp", "noise_uvrms", "dynamic_range_db", "phase_change_deg", "transistor_thd_dbc",
-             "model_thd_dbc", "transistor_phase_deg", "model_phase_deg"],
-        [(corner, 900, 204, 55, 0.5, -75, -76, 1.0, 1.1) for corner in CORNERS])
+        [], ["corner", "vin_46dbc_mvpp", "vin_1db_mvpp", "noise_uvrms", "dynamic_range_db", "phase_change_deg",
+             "transistor_phase_change_deg", "transistor_thd_dbc", "model_thd_dbc", "transistor_phase_deg",
+             "model_phase_deg"],
+        [(corner, "not reached", 1100, 204, 55, 0.5, 0.7, -75, -76, 1.0, 1.1) for corner in CORNERS])
     time = np.arange(0, 640, 2.0)
     files["wake_tt_3v3_27.csv"] = (
         [("source", "extracted"), ("en us", "20"), ("rstb us", "30"), ("wake us", "320"), *run],
