@@ -39,7 +39,7 @@ module risbi(inp, inn, outp, outn, vcm);
 
     // integrator: capacitor with its lead resistor, summing-node capacitance
     parameter real c = 21.7p from (0:inf);
-    parameter real rz = 600 from [0:inf);
+    parameter real rz = 600;                     // lead resistance, kit rppd plus the drawn integrator's own loss
     parameter real cn = 1p from [0:inf);
 
     // OTA: DC gain, dominant pole, the time constants of a zero and a second pole that give its phase at
@@ -139,7 +139,7 @@ module risbi_resonator(inp, inn, outp, outn);
     parameter real cf = 0;                       // and its feed capacitance
     parameter real rd = 800k from (0:inf);
     parameter real c = 21.7p from (0:inf);
-    parameter real rz = 600 from [0:inf);
+    parameter real rz = 600;                     // lead resistance, kit rppd plus the drawn integrator's own loss
     parameter real cn = 1p from [0:inf);
     parameter real a0 = 1e4 from (0:inf);
     parameter real ota_fp1 = 1.2k from (0:inf);

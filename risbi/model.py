@@ -16,7 +16,7 @@ BLOCKS = ["ota", "mrc_r1", "mrc_r5", "mrc_r10", "mrc_r20", "bias", "dac", "vbuf"
 MRC_TYPES = ("r1", "r5", "r10", "r20")
 FIT_CODES = (0, 9, 18, 27, 36, 45, 54, 63)
 
-# The OTA and the resonator are fitted at mid-code
+# The OTA and the resonator are fitted first at mid-code, then again at the code that the model trims to
 FIT_CODE = 31
 SHUNT = ".options rshunt=1e12"
 
@@ -132,8 +132,13 @@ def mrc(folder, fit):
         for index in range(grid.size):
             part = slice(index * points, (index + 1) * points)
             x, y = u[part], current[part]
-            basis = np.vstack([x, x ** 3, x ** 5]).T
-            (linear, cubic, fifth), *_ = np.linalg.lstsq(basis, y, rcond=None)
+
+            # The small-signal conductance is the slope at zero, and the odd terms are fitted over the swing on
+            # top of it. A free linear term would take up some of the cubic's share and miss the slope by 1%.
+            middle = int(np.argmin(np.abs(x)))
+            linear = (y[middle + 1] - y[middle - 1]) / (x[middle + 1] - x[middle - 1])
+            basis = np.vstack([x ** 3, x ** 5]).T
+            (cubic, fifth), *_ = np.linalg.lstsq(basis, y - linear * x, rcond=None)
             g.append(linear)
             a3.append(cubic / linear)
             a5.append(fifth / linear)
@@ -237,9 +242,9 @@ cwsp sump 0 50f
 cwsn sumn 0 50f"""
 
 
-def ota(folder, fit):
+def ota(folder, fit, code=FIT_CODE):
     # open loop, broken at the outputs by a voltage injection
-    lines = [*_supply_and_enable(), *_control(FIT_CODE), INTEGRATOR.format(rz=RZ_DEVICE, c=C_DEVICE),
+    lines = [*_supply_and_enable(), *_control(code), INTEGRATOR.format(rz=RZ_DEVICE, c=C_DEVICE),
              "vinjp yp oxp dc 0 ac 0.5", "vinjn yn oxn dc 0 ac 0.5 180", SHUNT,
              ".ac dec 20 1 100k"]
     log, path = spice.run(_deck("RISBI model fit: OTA gain in its integrator", ["ota", *CONTROL_CELLS] + [f"mrc_{k}" for k in MRC_TYPES], lines),
@@ -277,7 +282,7 @@ def ota(folder, fit):
     fit.set("cn", float(input_side.imag / omega) + SUM_WIRE_F, "F")
 
     # output limit: the OTA at a gain of -1 with resistors, driven far past its swing
-    lines = [*_supply_and_enable(), *_control(FIT_CODE),
+    lines = [*_supply_and_enable(), *_control(code),
              "x1 vdd 0 en enb pbias vcm sump sumn outp outn ota",
              "rinp dp sumn 72.3k", "rinn dn sump 72.3k", "rfbp outp sumn 72.3k", "rfbn outn sump 72.3k",
              "cpinp outp 0 1p", "cpinn outn 0 1p", "vdp dp vcm 0", "edn dn vcm vcm dp 1", SHUNT,
@@ -325,17 +330,18 @@ def passives(folder, fit):
              f".ac lin 1 {testbench.TONE_HZ:g} {testbench.TONE_HZ:g}"]
     _, path = spice.run(_deck("RISBI model fit: Rz and C", [], lines), folder, "passives", retries=())
     sweep = raw.read(path, "ac")
-    fit.set("rz", float(-1 / sweep["i(vrz)"][0].real), "ohm")
+    fit.set("rz_kit", float(-1 / sweep["i(vrz)"][0].real), "ohm")
+    fit.set("rz", fit.values["rz_kit"], "ohm")
     fit.set("c_kit", float(-sweep["i(vc)"][0].imag / (2 * math.pi * testbench.TONE_HZ)), "F")
 
 
 # The drawn resonator, damped by exact resistors: its natural frequency with the MOS resistor's conductance
 # gives the integrating capacitance with the wiring
 
-def resonator(folder, fit):
-    vd = fit.values["vd0"] + FIT_CODE * fit.values["vd_step"]
+def resonator(folder, fit, code=FIT_CODE):
+    vd = fit.values["vd0"] + code * fit.values["vd_step"]
     damping = 10 / conductance(fit, "r1", vd)
-    lines = [*_supply_and_enable(), "rrst ens rstb 1k", *_control(FIT_CODE), "evcm vcmbuf 0 vcm 0 1",
+    lines = [*_supply_and_enable(), "rrst ens rstb 1k", *_control(code), "evcm vcmbuf 0 vcm 0 1",
              "xres vdd 0 en enb rstb pbias vcm vc1 vc2 sump sumn xp xn resonator",
              "vinp inp vcmbuf dc 0 ac 0.5", "vinn vcmbuf inn dc 0 ac 0.5",
              f"rinp inp sump {damping:.6g}", f"rinn inn sumn {damping:.6g}",
@@ -348,6 +354,7 @@ def resonator(folder, fit):
     shape = measure.bandpass(sweep.scale.real, (sweep["v(xp)"] - sweep["v(xn)"]) / (sweep["v(inp)"] - sweep["v(inn)"]))
     c = conductance(fit, "r1", vd) / (2 * math.pi * shape.f0_hz)
     fit.set("resonator_f0_khz", shape.f0_hz / 1e3, "kHz")
+    fit.set("resonator_bw_khz", shape.bw_hz / 1e3, "kHz")
     fit.set("c", c, "F")
     fit.set("c_wiring_ff", (c - fit.values["c_kit"]) * 1e15, "fF")
 
@@ -357,22 +364,30 @@ def fit_all(folder):
     control(folder, fit)
     mrc(folder, fit)
     passives(folder, fit)
-    ota(folder, fit)
-    resonator(folder, fit)
+    fit_at_code(folder, fit, FIT_CODE)
     return fit
 
 
+def fit_at_code(folder, fit, code):
+    """The parts of the fit that depend on the code: the OTA loaded by the MOS resistors, and the resonator."""
+    fit.set("fit_code", code, "")
+    ota(folder, fit, code)
+    resonator(folder, fit, code)
+
+
 # The resonator bench's f0 already holds the OTA's finite gain and the summing node's capacitance, which the
-# model adds again. So c is set where the model's own resonator, damped as on that bench, meets its f0.
+# model adds again, and its bandwidth holds every loss and excess phase of the drawn integrators. So c and the
+# lead resistance are set where the model's own resonator, damped as on that bench, meets its f0 and bandwidth.
 
 RESONATOR_PARAMETERS = ("c", "rz", "cn", "a0", "ota_fp1", "ota_tz", "ota_tp", "ota_vlim", "ota_sharp")
 
 
-def resonator_response(folder, osdi, fit, c):
-    vd = fit.values["vd0"] + FIT_CODE * fit.values["vd_step"]
+def resonator_response(folder, osdi, fit, c, rz):
+    vd = fit.values["vd0"] + fit.values["fit_code"] * fit.values["vd_step"]
     g = conductance(fit, "r1", vd)
     cf = fit.values["r1_cf0"] + fit.values["r1_cf1"] * vd
-    values = {**{name: fit.values[name] for name in RESONATOR_PARAMETERS}, "c": c, "g": g, "cf": cf, "rd": 10 / g}
+    values = {**{name: fit.values[name] for name in RESONATOR_PARAMETERS}, "c": c, "rz": rz, "g": g, "cf": cf,
+              "rd": 10 / g}
     text = "\n".join(["* RISBI model resonator, damped as on the resonator's bench", ".control", f"pre_osdi {osdi}", ".endc",
                       ".model risbi_res risbi_resonator " + " ".join(f"{name}={value:.9g}" for name, value in values.items()),
                       "nres inp inn outp outn risbi_res", "vinp inp 0 dc 0 ac 0.5", "vinn inn 0 dc 0 ac 0.5 180",
@@ -382,19 +397,27 @@ def resonator_response(folder, osdi, fit, c):
     return measure.bandpass(sweep.scale.real, (sweep["v(outp)"] - sweep["v(outn)"]) / (sweep["v(inp)"] - sweep["v(inn)"]))
 
 
-def calibrate_c(folder, osdi, fit, tolerance=1e-5):
-    target = fit.values["resonator_f0_khz"] * 1e3
-    c = fit.values["c"]
-    for _ in range(6):
-        f0 = resonator_response(folder, osdi, fit, c).f0_hz
-        if abs(f0 / target - 1) < tolerance:
-            break
-        c *= f0 / target
-    else:
-        raise RuntimeError(f"the model's resonator does not meet the bench's f0 of {target / 1e3:.4f} kHz")
-    fit.set("c_first_pf", fit.values["c"] * 1e12, "pF")
+def calibrate(folder, osdi, fit, tolerance=1e-5):
+    from scipy.optimize import root
+    f0 = fit.values["resonator_f0_khz"] * 1e3
+    bw = fit.values["resonator_bw_khz"] * 1e3
+    c0, rz0 = fit.values["c"], fit.values["rz_kit"]
+
+    # c in units of its first value and rz in 100 ohm, so that both unknowns move alike
+    def error(x):
+        shape = resonator_response(folder, osdi, fit, c0 * x[0], rz0 + 100 * x[1])
+        return [shape.f0_hz / f0 - 1, shape.bw_hz / bw - 1]
+
+    found = root(error, [1.0, 0.0], method="hybr", options={"xtol": 1e-9})
+    if not found.success or max(abs(value) for value in error(found.x)) > tolerance:
+        raise RuntimeError(f"the model's resonator does not meet the bench's f0 of {f0 / 1e3:.4f} kHz and bandwidth "
+                           f"of {bw / 1e3:.4f} kHz: {found.message}")
+    c, rz = c0 * found.x[0], rz0 + 100 * found.x[1]
+    fit.set("c_first_pf", c0 * 1e12, "pF")
     fit.set("c", c, "F")
     fit.set("c_wiring_ff", (c - fit.values["c_kit"]) * 1e15, "fF")
+    fit.set("rz", rz, "ohm")
+    fit.set("rz_extra_ohm", rz - rz0, "ohm")
 
 
 def fitted(folder):
@@ -402,7 +425,13 @@ def fitted(folder):
     import json
     fit = fit_all(folder)
     osdi = compile_model(folder)
-    calibrate_c(folder, osdi, fit)
+    calibrate(folder, osdi, fit)
+
+    # again at the code where the model trims, since the OTA's load and the resonator's f0 follow it
+    code, _ = model_search(folder, osdi, fit)
+    if code != FIT_CODE:
+        fit_at_code(folder, fit, code)
+        calibrate(folder, osdi, fit)
     (Path(folder) / "fit.json").write_text(json.dumps({"values": fit.values, "units": fit.notes}, indent=1) + "\n")
     return fit, osdi
 
@@ -497,6 +526,8 @@ def model_tone(folder, osdi, fit, code, vin_vpp, freq=testbench.TONE_HZ, name=No
 
 def tone_figures(record, vin_vpp, freq, stop):
     time = record.scale.real
+    # ngspice may end the record a rounding short of the stop time
+    stop = min(stop, float(time[-1]))
     output = (record["v(outp)"] - record["v(outn)"]).real
     source = (record["v(inps)"] - record["v(inns)"]).real
     start = stop - WINDOW_PERIODS / freq
