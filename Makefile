@@ -1,6 +1,6 @@
 # RISBI build and simulation targets
 
-CELLS := ota mrc_r1 mrc_r5 mrc_r10 mrc_r20 resonator bias dac vbuf pdctl
+CELLS := ota mrc_r1 mrc_r5 mrc_r10 mrc_r20 resonator bias dac_mux dac_nor dac_unit dac vbuf pdctl
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -23,6 +23,9 @@ build/netlist/%.spice: cells/%.sch xschemrc | build/netlist
 	  rm -f $@; echo "$@: symbols are missing, so the netlist was removed (PDK_ROOT is $(PDK_ROOT))" >&2; exit 1; fi
 
 build/netlist/resonator.spice: cells/ota.sch cells/ota.sym cells/mrc_r1.sch cells/mrc_r1.sym
+build/netlist/dac_unit.spice: cells/dac_mux.sch cells/dac_mux.sym
+build/netlist/dac.spice: cells/dac_unit.sch cells/dac_unit.sym cells/dac_mux.sch cells/dac_mux.sym \
+  cells/dac_nor.sch cells/dac_nor.sym
 
 build/netlist:
 	mkdir -p $@ $(HOME)/.xschem

@@ -82,7 +82,7 @@ def run_folder(name):
 
 # Runs of the whole filter
 
-CELLS = ["ota", "mrc_r1", "mrc_r5", "mrc_r10", "mrc_r20", "resonator", "bias", "dac", "vbuf", "pdctl"]
+CELLS = ["ota", "mrc_r1", "mrc_r5", "mrc_r10", "mrc_r20", "resonator", "bias", "dac_mux", "dac_nor", "dac_unit", "dac", "vbuf", "pdctl"]
 SAVED = "v(vdd) v(outp) v(outn) v(inps) v(inns) v(vcm) v(xdut.vc1) v(xdut.vc2) v(xdut.rstb) i(vsup)"
 DEAD_BIAS_A = 50e-6
 
@@ -101,9 +101,9 @@ SHUNT = ".options rshunt=1e12"
 # the settling code's levels, the gate lines held Newton away from the operating point at slow, so a node that
 # no rule covers is left to Newton.
 CODE_DEPENDENT = ("v(xdut.xdac.", "v(code", "v(xdut.vtap)", "v(xdut.vc1)")
-STRING_NODE = re.compile(r"v\(xdut\.xdac\.(t\d+|offset\d+|m1[ac]|xr\d+\.dt)\)")
-CODE_LINE = re.compile(r"(v\((?:xdut\.xdac\.)?code)(\d)((?:s|sel|selb|sel_mid|selb_mid)?\))")
-TREE_NODE = re.compile(r"v\(xdut\.xdac\.sel(\d)_(\d+)\)")
+STRING_NODE = re.compile(r"v\(xdut\.xdac\.(tap\[\d+\]|offset\[\d+\]|m1[ac]|(?:xunit\[\d+\]\.)?xr(?:\[\d+\]|\d)\.dt)\)")
+CODE_LINE = re.compile(r"(v\((?:code|xdut\.xdac\.x?selb?\[))(\d)((?<=code\d)s?\)|(?<=\[\d)\](?:\.mid)?\))")
+TREE_NODE = re.compile(r"v\(xdut\.xdac\.tree(\d)\[(\d+)\]\)")
 SETTLE_CODE = 31
 SETTLE_S = 150e-6
 _settled = {}
@@ -178,11 +178,11 @@ def at_code(values, code, target):
         node = TREE_NODE.fullmatch(name)
         if node:
             level, index = int(node[1]), int(node[2])
-            tap = f"v(xdut.xdac.t{index * 2 ** level + target % 2 ** level})"
+            tap = f"v(xdut.xdac.tap[{index * 2 ** level + target % 2 ** level}])"
             if tap in values:
                 moved[name] = values[tap]
 
-    tap = f"v(xdut.xdac.t{target})"
+    tap = f"v(xdut.xdac.tap[{target}])"
     if tap in values and "v(xdut.vtap)" in values:
         moved["v(xdut.vtap)"] = values[tap]
         if "v(xdut.vc1)" in values:

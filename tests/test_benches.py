@@ -73,9 +73,9 @@ class Simulator:
         stop = number(re.search(r"^\.tran \S+ (\S+)$", deck, re.M)[1])
         t = np.linspace(0, stop, 301)
         state = {"v(vdd)": 3.3, "v(outp)": 0.81, "v(outn)": 0.79, "v(xdut.vc1)": 1.52, "v(xdut.rstb)": 3.3,
-                 "v(xdut.xbias.xm1#dbody)": 0.4, "v(xdut.xdac.code0sel)": 3.3, "v(code0)": 3.3,
-                 "v(xdut.xdac.code5sel)": 0.0, "v(code5)": 0.0, "v(xdut.xdac.t40)": 2.27, "v(xdut.xdac.t41)": 2.28,
-                 "v(xdut.xdac.sel3_5)": 2.25, "v(xdut.xdac.spare)": 1.0, "v(xdut.vtap)": 1.53,
+                 "v(xdut.xbias.xm1#dbody)": 0.4, "v(xdut.xdac.sel[0])": 3.3, "v(code0)": 3.3,
+                 "v(xdut.xdac.sel[5])": 0.0, "v(code5)": 0.0, "v(xdut.xdac.tap[40])": 2.27, "v(xdut.xdac.tap[41])": 2.28,
+                 "v(xdut.xdac.tree3[5])": 2.25, "v(xdut.xdac.spare)": 1.0, "v(xdut.vtap)": 1.53,
                  "v(xdut.xbias.pbias)": 2.1, "i(vsup)": -0.39e-3}
         variables = [("time", "time")] + [(name, "current" if name.startswith("i(") else "voltage") for name in state]
         return [("Transient Analysis", "real", variables, [t, *(np.full_like(t, value) for value in state.values())])]
@@ -260,13 +260,13 @@ def test_ac_response(simulated, tmp_path):
     common = [".nodeset v(outn)=0.79", ".nodeset v(outp)=0.81", ".nodeset v(vdd)=3.3", ".nodeset v(xdut.rstb)=3.3"]
     moved = {
         40: [".nodeset v(code0)=0", ".nodeset v(code5)=3.3", ".nodeset v(xdut.vc1)=2.26", ".nodeset v(xdut.vtap)=2.27",
-             ".nodeset v(xdut.xbias.pbias)=2.1", ".nodeset v(xdut.xdac.code0sel)=0", ".nodeset v(xdut.xdac.code5sel)=3.3",
-             ".nodeset v(xdut.xdac.sel3_5)=2.27"],
+             ".nodeset v(xdut.xbias.pbias)=2.1", ".nodeset v(xdut.xdac.sel[0])=0", ".nodeset v(xdut.xdac.sel[5])=3.3",
+             ".nodeset v(xdut.xdac.tree3[5])=2.27"],
         41: [".nodeset v(code0)=3.3", ".nodeset v(code5)=3.3", ".nodeset v(xdut.vc1)=2.27", ".nodeset v(xdut.vtap)=2.28",
-             ".nodeset v(xdut.xbias.pbias)=2.1", ".nodeset v(xdut.xdac.code0sel)=3.3", ".nodeset v(xdut.xdac.code5sel)=3.3",
-             ".nodeset v(xdut.xdac.sel3_5)=2.28"],
+             ".nodeset v(xdut.xbias.pbias)=2.1", ".nodeset v(xdut.xdac.sel[0])=3.3", ".nodeset v(xdut.xdac.sel[5])=3.3",
+             ".nodeset v(xdut.xdac.tree3[5])=2.28"],
     }
-    string = [".nodeset v(xdut.xdac.t40)=2.27", ".nodeset v(xdut.xdac.t41)=2.28"]
+    string = [".nodeset v(xdut.xdac.tap[40])=2.27", ".nodeset v(xdut.xdac.tap[41])=2.28"]
     for code, (_, deck) in zip((40, 41), simulator.runs[1:]):
         assert re.findall(r"^\.nodeset .*$", deck, re.M) == sorted(common + moved[code] + string)
         assert testbench.SHUNT in deck and ".ac dec 200 35k 260k" in deck
@@ -274,17 +274,17 @@ def test_ac_response(simulated, tmp_path):
 
 def dac_state(code, pin_v=3.3):
     """Node voltages of a DAC settled at code: taps, string, tree, code lines, vtap and vc1."""
-    state = {f"v(xdut.xdac.t{tap})": 2.0 + 0.004 * tap for tap in range(64)}
-    state.update({f"v(xdut.xdac.offset{unit})": 1.9 + 0.002 * unit for unit in range(1, 50)})
-    state.update({"v(xdut.xdac.m1a)": 3.1, "v(xdut.xdac.xr7.dt)": 1e-3})
+    state = {f"v(xdut.xdac.tap[{tap}])": 2.0 + 0.004 * tap for tap in range(64)}
+    state.update({f"v(xdut.xdac.offset[{unit}])": 1.9 + 0.002 * unit for unit in range(1, 50)})
+    state.update({"v(xdut.xdac.m1a)": 3.1, "v(xdut.xdac.xr[7].dt)": 1e-3, "v(xdut.xdac.xunit[3].xr2.dt)": 2e-3})
     for level in range(1, 6):
         for index in range(64 >> level):
-            state[f"v(xdut.xdac.sel{level}_{index})"] = state[f"v(xdut.xdac.t{index * 2 ** level + code % 2 ** level})"]
+            state[f"v(xdut.xdac.tree{level}[{index}])"] = state[f"v(xdut.xdac.tap[{index * 2 ** level + code % 2 ** level}])"]
     for bit, level in enumerate(testbench.code_bits(code)):
         state.update({f"v(code{bit}s)": level * pin_v, f"v(code{bit})": level * pin_v,
-                      f"v(xdut.xdac.code{bit}sel)": level * pin_v, f"v(xdut.xdac.code{bit}selb)": (1 - level) * pin_v,
-                      f"v(xdut.xdac.code{bit}sel_mid)": 0.7 + 2 * level, f"v(xdut.xdac.code{bit}selb_mid)": -0.3 + 3 * level})
-    state["v(xdut.vtap)"] = state[f"v(xdut.xdac.t{code})"]
+                      f"v(xdut.xdac.sel[{bit}])": level * pin_v, f"v(xdut.xdac.selb[{bit}])": (1 - level) * pin_v,
+                      f"v(xdut.xdac.xsel[{bit}].mid)": 0.7 + 2 * level, f"v(xdut.xdac.xselb[{bit}].mid)": -0.3 + 3 * level})
+    state["v(xdut.vtap)"] = state[f"v(xdut.xdac.tap[{code}])"]
     state["v(xdut.vc1)"] = state["v(xdut.vtap)"] - 1e-5
     return state
 
@@ -301,8 +301,8 @@ def test_dac_state_moved_to_code(target):
 def test_dac_state_without_a_donor():
     # code 63 has no bit at zero, so the lines of a bit that is low at the target stay with Newton
     moved = testbench.at_code(dac_state(63), 63, 62)
-    assert "v(xdut.xdac.code0sel)" not in moved and "v(code0)" not in moved
-    assert moved["v(xdut.xdac.code1sel)"] == 3.3 and moved["v(xdut.vtap)"] == dac_state(62)["v(xdut.vtap)"]
+    assert "v(xdut.xdac.sel[0])" not in moved and "v(code0)" not in moved
+    assert moved["v(xdut.xdac.sel[1])"] == 3.3 and moved["v(xdut.vtap)"] == dac_state(62)["v(xdut.vtap)"]
 
 
 def test_search_caches_runs(simulated, tmp_path):
@@ -519,8 +519,8 @@ def test_ac_settles_again_at_its_own_code(simulated, monkeypatch, tmp_path):
     assert [name for name, _ in simulator.runs] == ["settle", "ac_40", "settle_40", "ac_40"]
     assert spoiled == [()]
     # the shared start has the levels of code 40, and the run at code 40 keeps its own
-    assert ".nodeset v(xdut.xdac.code0sel)=0\n" in simulator.runs[1][1]
-    assert ".nodeset v(xdut.xdac.code0sel)=3.3\n" in simulator.runs[-1][1]
+    assert ".nodeset v(xdut.xdac.sel[0])=0\n" in simulator.runs[1][1]
+    assert ".nodeset v(xdut.xdac.sel[0])=3.3\n" in simulator.runs[-1][1]
     assert ".nodeset v(xdut.xdac.spare)=1\n" in simulator.runs[-1][1] and "spare" not in simulator.runs[1][1]
 
 

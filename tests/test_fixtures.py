@@ -12,24 +12,46 @@ NETLISTS = ROOT / "build" / "netlist"
 
 
 def nets(cell):
-    """Every net that the cell's devices name, as the whole-filter runs save them."""
-    found = set()
+    """Every net that the cell's devices name, its sub-cells' included, as the whole-filter runs save them."""
+    subcircuits, body = {}, None
     for line in (NETLISTS / f"{cell}.spice").read_text().splitlines():
-        words = line.split()
-        if words and words[0][0] in "xXrRcCmM":
-            found.update(word.lower() for word in words[1:5] if "=" not in word)
+        words = re.sub(r"^\*\*(\.subckt|\.ends)\b", r"\1", line).lower().split()
+        if words and words[0] == ".subckt":
+            body = []
+            subcircuits[words[1]] = ([word for word in words[2:] if "=" not in word], body)
+        elif words and words[0] == ".ends":
+            body = None
+        elif words and body is not None and words[0][0] in "xrcm":
+            body.append(words)
+
+    found = set()
+
+    def expand(name, prefix, mapping):
+        ports, lines = subcircuits[name]
+        for words in lines:
+            plain = [word for word in words[1:] if "=" not in word]
+            named = [mapping.get(node, prefix + node) for node in plain[:-1]]
+            if plain[-1] in subcircuits:
+                expand(plain[-1], f"{prefix}{words[0]}.", dict(zip(subcircuits[plain[-1]][0], named)))
+            else:
+                found.update(named[:4])
+
+    expand(cell, "", {})
     return {f"v(xdut.x{cell}.{net})" for net in found}
 
 
 def test_code_rules_name_the_dacs_nodes():
     """The starting values moved to another code follow the DAC's node names, so a renamed node shows here."""
     dac = nets("dac")
-    assert {f"v(xdut.xdac.t{tap})" for tap in range(64)} <= dac
+    assert {f"v(xdut.xdac.tap[{tap}])" for tap in range(64)} <= dac
+    assert {f"v(xdut.xdac.offset[{unit}])" for unit in range(1, 50)} <= dac
+    assert all(testbench.STRING_NODE.fullmatch(name) for name in dac if "tap[" in name or "offset[" in name)
     trees = {name for name in dac if testbench.TREE_NODE.fullmatch(name)}
     assert {int(testbench.TREE_NODE.fullmatch(name)[1]) for name in trees} == {1, 2, 3, 4, 5}
     assert len(trees) == 32 + 16 + 8 + 4 + 2
     lines = {name for name in dac if testbench.CODE_LINE.fullmatch(name)}
-    assert len(lines) == 6 * 5
+    assert lines == {f"v(xdut.xdac.{line})" for bit in range(6)
+                     for line in (f"sel[{bit}]", f"selb[{bit}]", f"xsel[{bit}].mid", f"xselb[{bit}].mid")}
     assert all(name.startswith(testbench.CODE_DEPENDENT) for name in trees | lines)
 
 

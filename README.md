@@ -170,7 +170,7 @@ and overstress_on print the counts at every sign-off run.
 
 | Folder | Content |
 |---|---|
-| cells/ | xschem leaf cells: ota, mrc_r1 to mrc_r20, resonator, bias, dac, vbuf, pdctl (dac and vbuf are drawn by cells/draw.py) |
+| cells/ | xschem cells: ota, mrc_r1 to mrc_r20, resonator, bias, vbuf, pdctl, and dac with its string unit (dac_unit), tree switch (dac_mux) and code gate (dac_nor) |
 | layout/ | resonator.tcl, the Magic script that draws the resonator, the EXTBlock step that follows it, and the script of the layout picture |
 | spice/ | risbi.spice, the hand-written top level with its estimated wire loads |
 | benches/ | ngspice decks and Python command benches, one per bench in signoff/risbi.toml, and crossings.toml with the crossing corners for `make crossings` |
