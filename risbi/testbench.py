@@ -82,7 +82,8 @@ def run_folder(name):
 
 # Runs of the whole filter
 
-CELLS = ["ota", "mrc_r1", "mrc_r5", "mrc_r10", "mrc_r20", "resonator", "bias", "dac_mux", "dac_nor", "dac_unit", "dac", "vbuf", "pdctl"]
+CELLS = ["ota", "mrc_r1", "mrc_r5", "mrc_r10", "mrc_r20", "resonator", "bias", "dac_mux", "dac_nor", "dac_unit", "dac",
+         "vbuf", "pdctl"]
 SAVED = "v(vdd) v(outp) v(outn) v(inps) v(inns) v(vcm) v(xdut.vc1) v(xdut.vc2) v(xdut.rstb) i(vsup)"
 DEAD_BIAS_A = 50e-6
 
