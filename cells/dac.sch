@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Tuning DAC: string current from pbias, rppd string from vc2, tap tree onto vtap} -620 -560 0 0 0.4 0.4 {}
+T {Tuning DAC with its string current from pbias, rppd string from vc2 and tap tree onto vtap} -620 -560 0 0 0.4 0.4 {}
 C {iopin.sym} -600 -460 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -430 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -400 0 0 {name=p3 lab=en}
@@ -127,4 +127,4 @@ C {lab_pin.sym} 2140 140 0 0 {name=l62 lab=selb[5]}
 C {lab_pin.sym} 2300 100 0 1 {name=l63 lab=vtap}
 C {lab_pin.sym} 2220 20 0 1 {name=l64 lab=vdd}
 C {lab_pin.sym} 2220 180 0 1 {name=l65 lab=vss}
-T {level k takes code bit k - 1: in0 with the bit low, in1 with it high} 760 240 0 0 0.2 0.2 {}
+T {level k switches on code bit k - 1, to in0 with the bit low and to in1 with it high} 760 240 0 0 0.2 0.2 {}

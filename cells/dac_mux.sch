@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Tap tree switch: in0 with sel low, in1 with sel high} -220 -260 0 0 0.4 0.4 {}
+T {Tap tree switch, in0 with sel low and in1 with sel high} -220 -260 0 0 0.4 0.4 {}
 C {iopin.sym} -200 -180 0 0 {name=p1 lab=in0}
 C {iopin.sym} -200 -150 0 0 {name=p2 lab=in1}
 C {iopin.sym} -200 -120 0 0 {name=p3 lab=sel}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {String unit: two taps above lo and their first tree switch} -220 -340 0 0 0.4 0.4 {}
+T {String unit, two taps above lo and their first tree switch} -220 -340 0 0 0.4 0.4 {}
 C {iopin.sym} -200 -240 0 0 {name=p1 lab=lo}
 C {iopin.sym} -200 -210 0 0 {name=p2 lab=even}
 C {iopin.sym} -200 -180 0 0 {name=p3 lab=odd}
