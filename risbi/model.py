@@ -12,7 +12,6 @@ from . import measure, raw, spice, testbench
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "risbi.va"
-BLOCKS = ["ota", "mrc_r1", "mrc_r5", "mrc_r10", "mrc_r20", "bias", "dac", "vbuf", "resonator"]
 MRC_TYPES = ("r1", "r5", "r10", "r20")
 FIT_CODES = (0, 9, 18, 27, 36, 45, 54, 63)
 
@@ -67,7 +66,7 @@ def _supply_and_enable():
 
 # Control voltages against the code: bias, DAC and buffer together
 
-CONTROL_CELLS = ["bias", "dac", "vbuf"]
+CONTROL_CELLS = ["bias", "dac_mux", "dac_nor", "dac_unit", "dac", "vbuf"]
 
 
 def _control(code):
