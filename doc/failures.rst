@@ -185,4 +185,25 @@ With f0 right the model's gain at f0 was -0.02 dB against -0.32 dB from the tran
 testbench holds the inputs 50 mV above vcm, and the input MOS resistor's conductance falls by 0.58% per 10 mV
 of its far side's common mode (a run of the transistor filter with the inputs at vcm gave -0.05 dB). The model
 now takes that slope from a sweep of mrc_r5, as a quadratic in VC1 - VC2, and its harness holds the inputs where
-the testbench does.
+the testbench does. That closed typical to 0.04 dB but left fast 0.36 dB short of the transistors (-0.23 against
+-0.59 dB at code 13) and slow 0.22 dB over. The drawn resonator on its bench, at the code where the filter trims,
+came out 1.7% wider than Q = 10 at fast, while the model's resonator was 0.1% wider. The OTA and resonator are
+now fitted again at the model's trimmed code, and the lead resistance in series with C is set together with C,
+so that the model's resonator meets both the f0 and the bandwidth of the bench (63 ohm over the kit's rppd at
+fast). The gain at f0 is within 0.08 dB of the transistors at every corner since (model bench).
+
+MOS resistor conductance 1.7% off its slope
+-------------------------------------------
+
+The MOS resistors' conductance was first the linear term of a least-squares fit of u, u^3 and u^5 to the
+current over +-1 V. Against the real part of the admittance at 100 kHz with a small signal it read up to 1.7%
+off (mrc_r1), because the free linear term takes up part of the cubic's share. The conductance is now the
+slope at zero of the same sweep, and the odd terms are fitted on top of it. The two agree within 0.03% since.
+
+OTA output limit fitted past the fall-back
+------------------------------------------
+
+The first fit of the OTA's output limit gave a knee sharpness of 2, the lowest of its grid, and a limit of
+0.62 V per side. Past about 1.8 V of drive the OTA's input pair leaves its range and the output falls back
+towards zero, which no limiter describes, and the fit took that part of the sweep in. The fit now ends at the
+largest output, which gives 0.72 V and a knee as sharp as the grid allows.

@@ -515,7 +515,7 @@ WINDOW_PERIODS = 10
 def model_tone(folder, osdi, fit, code, vin_vpp, freq=testbench.TONE_HZ, name=None):
     """THD, gain and output phase against the input of a tone, from rest, over the last whole periods."""
     stop = (SETTLE_PERIODS + WINDOW_PERIODS) / freq
-    step = 1 / (freq * 200)
+    step = 1 / (freq * 400)
     text = _model_deck(f"RISBI model tone of {vin_vpp * 1e3:g} mVpp at {freq / 1e3:g} kHz", osdi, fit, code,
                        [*_harness(tone_vpp=vin_vpp, freq=freq), ".options reltol=1e-6 abstol=1e-15 vntol=1e-9",
                         f".tran {step:.6g} {stop:.6g} 0 {step:.6g}"])

@@ -263,7 +263,9 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-TONE_STEP_S = 100e-9
+# Gear's frequency error grows with the square of the step, and the phase of so narrow a filter follows f0 at
+# about 0.023 deg/Hz. At 100 ns the tone's phase came out 3 deg behind the AC; at 25 ns it is about 0.2 deg.
+TONE_STEP_S = 25e-9
 
 
 def tone_run(code, folder, vin_vpp, settle_periods, window_periods, name):

@@ -1,0 +1,215 @@
+Behavioural model
+=================
+
+model/risbi.va is a Verilog-A model of the whole filter for system simulation. It is compiled by OpenVAF and
+loaded into ngspice with ``pre_osdi``. It is built as half-circuits: every node is the deviation of one side
+from its common mode, so a differential signal is twice it. Its pins are inp, inn, outp, outn and vcm, and the
+tune code is a parameter (``code``). It has no supply, enable or code pins, and it holds no power-down or
+wake-up behaviour.
+
+Every parameter comes from block simulations at the corner being modelled, made by the model bench
+(benches/model.py). The bench runs under signoff at each corner, fits the parameters, compiles the model,
+finds the model's own trimmed code, then walks the transistor filter from that code to its own trimmed code
+and compares the two there. Row model_f0 holds the model's f0 within 1% of the transistor filter's at that
+code at every corner. ``make model`` runs it at typical and prints the comparison.
+
+Equations
+---------
+
+Each resonator is two integrators in a loop through the MOS resistor R0, as in the transistor filter, and the
+input, damping and coupling resistors join them as in spice/risbi.spice. A crossed pair of wires there is a
+sign change here.
+
+An integrator inverts. Its summing node s holds the capacitance cn to ground, and its output o reaches s
+through the lead resistance rz in series with c. The OTA is a dominant pole and a zero-pole pair,
+
+    A(s) = a0 / (1 + s / (2 pi fp1)) * (1 + s tz) / (1 + s tp),
+
+followed by a smooth limit of its output per side,
+
+    o = q / (1 + |q / vlim|^n)^(1/n).
+
+The integrator is built from ``ddt`` only, since OpenVAF simulates continuous time and takes no event
+functions.
+
+A MOS resistor carries the per-side current
+
+    i = G u (1 + a3 (2u)^2 + a5 (2u)^4) - cf du_far/dt,
+
+where u is the per-side voltage across it, so 2u is the differential voltage. G = vd (g0 + g1 vd + g2 vd^2)
+with vd = VC1 - VC2, and a3 and a5 are quadratics in vd. The odd terms make f0 fall as the amplitude grows.
+cf is the feed capacitance of the channel under the gate, a sixth of the gate's capacitance to first order, and
+is linear in vd. The input resistor's conductance also follows the common mode of the inputs above vcm by the
+slope kcm (a quadratic in vd), because the testbench and the application hold the inputs 50 mV above vcm.
+
+The DAC, buffer and bias give vd = vd0 + vd_step * code, and vcm.
+
+Fit
+---
+
+The bench fits the parameters in this order, every block with the corner's models, temperature and supply
+from signoff's header.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Block run
+   * - vd0, vd_step, vc2, vcm
+     - bias, DAC and buffer together, operating point at eight codes, straight line through VC1 - VC2
+   * - g0, g1, g2, a3, a5 of each MOS resistor
+     - each MOS resistor cell, DC sweep of +-1 V differential at nine values of vd; G is the slope at zero,
+       and the odd terms are fitted over the swing on top of it
+   * - cf of each MOS resistor
+     - the same cells, AC at 100 kHz, imaginary part of the current that arrives at the far side
+   * - kcm
+     - mrc_r5, DC sweep of its far side's common mode from -100 to +100 mV at each vd
+   * - rz (first value), c_kit
+     - the kit's rppd and MIM devices as drawn, AC at 100 kHz
+   * - a0, fp1, tz, tp, cn
+     - the OTA in the output integrator of the third resonator, loaded by its MOS resistors and wires, open
+       loop at the code, from 1 Hz to 100 kHz
+   * - vlim, n
+     - the OTA at a gain of -1, driven past its output range up to its largest output
+   * - c, rz
+     - the drawn resonator (extracted) with exact damping to Q = 10 at the code. c and rz are set so that the
+       model's own resonator, damped alike (module risbi_resonator), meets the bench's f0 and bandwidth
+
+Every block bench takes pbias, vc2 and vcm from the bias, DAC and buffer together at the code, as in the
+filter. The OTA and the resonator are fitted first at code 31 and then again at the code where the model
+trims. c so holds the wiring and the MOS resistors' gate capacitance that the blocks' own runs leave out, and
+rz the drawn integrators' losses. doc/failures.rst gives the faults that each of these steps removed.
+
+Agreement with the transistors
+------------------------------
+
+Model bench at each corner (``make record-model``, commit 670f312, doc/records/model_fit.csv). The transistor
+filter uses the extracted resonator with the other blocks as schematics, and the model is fitted from the same
+netlists. Both are at the transistor filter's trimmed code, which the model's own trim also picks at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - f0, transistors / model (kHz)
+     - f0 error
+     - Bandwidth, transistors / model (kHz)
+     - Gain at f0, transistors / model (dB)
+   * - typical
+     - 31
+     - 100.173 / 100.233
+     - +0.059%
+     - 9.969 / 9.990
+     - -0.323 / -0.285
+   * - slow
+     - 52
+     - 100.163 / 100.223
+     - +0.060%
+     - 10.012 / 10.031
+     - -0.081 / -0.066
+   * - fast
+     - 13
+     - 100.201 / 100.259
+     - +0.058%
+     - 9.923 / 9.945
+     - -0.587 / -0.506
+
+Some fitted values, same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OTA a0 (dB)
+     - OTA GB (MHz)
+     - c (pF)
+     - c over the kit's MIM (fF)
+     - rz (ohm)
+     - rz over the kit's rppd (ohm)
+     - OTA limit per side (V)
+   * - typical
+     - 84.2
+     - 25.7
+     - 22.17
+     - 492
+     - 278.0
+     - +1.3
+     - 0.724
+   * - slow
+     - 85.3
+     - 20.6
+     - 24.35
+     - 519
+     - 260.0
+     - -41.8
+     - 0.916
+   * - fast
+     - 82.1
+     - 33.2
+     - 19.98
+     - 458
+     - 314.6
+     - +62.7
+     - 0.696
+
+The model's f0 sits 0.06% above the transistors' at every corner. The phase of the output at 100 kHz moves by
+about 0.07 deg per hertz of f0 near the centre, so this offset alone puts the model's phase about 4 deg ahead
+of the transistors' (doc/records/thd_summary.csv).
+
+Distortion and phase
+--------------------
+
+THD_PLACEHOLDER
+
+Miller capacitor fault
+----------------------
+
+The planted fault ota_miller (tests/faults/ota_miller.patch) shrinks both Miller capacitors of the OTA to a
+tenth of their area. It was applied to a clone of commit 670f312, which was then built with
+``make netlist venv core``, and the model bench was run at typical
+(``signoff sim signoff/risbi.toml model --corner tt_3v3_27 --samples 0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Without the fault
+     - With the fault
+   * - OTA gain-bandwidth (MHz)
+     - 25.7
+     - 229.9
+   * - OTA dominant pole (Hz)
+     - 1590
+     - 14211
+   * - OTA DC gain (dB)
+     - 84.2
+     - 84.2
+   * - OTA phase lead at 100 kHz (deg)
+     - 0.139
+     - 0.034
+   * - summing node capacitance cn (fF)
+     - 168
+     - 211
+   * - fitted rz (ohm)
+     - 278.0
+     - 27.7
+   * - model gain at f0 (dB)
+     - -0.285
+     - -0.278
+   * - model f0 error
+     - +0.059%
+     - +0.053%
+
+The fault moves the model's gain-bandwidth by a factor of 8.9, and the row ota_pm catches it in the sign-off.
+The model's gain at f0 hardly moves, because the patch changes the OTA's schematic but not the drawn
+resonator, whose extracted netlist keeps its own OTAs. The calibration against that resonator's bandwidth
+takes the OTA's changed phase into rz, which falls by 250 ohm.
+
+What the model leaves out
+-------------------------
+
+The model has no noise, supply dependence or power-down. Temperature, supply and process enter only through
+the fit at each corner, so it holds at the corner that it was fitted at. Only the input resistor follows the
+common mode, and the OTA's common-mode loop is ideal.

@@ -109,7 +109,7 @@ doc/crossings.rst gives each block at the crossings of the ranges, on the schema
 
 ## Use
 
-You need ngspice, xschem, Magic, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
+You need ngspice, xschem, OpenVAF, Magic, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
 python3 with venv, and the `signoff` command. signoff is the project's sign-off tool and is required: only a run whose last line
 reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is on the pending list.
 
@@ -123,7 +123,9 @@ make stress                  # devices above the kit's 3.3 V rating at fast, 3.6
 make crossings               # each block's shortest bench at the crossings of the ranges (by hand, long)
 make signoff                 # the whole sign-off, as CI runs it
 make picture                 # doc/resonator_layout.png from the drawn resonator
-make records                 # the recorded transistor runs in doc/records (long)
+make model                   # the Verilog-A model fitted at typical, against the transistor filter
+make thd-sweep               # THD and phase on the model at every corner, into doc/records (make -j3 for speed)
+make records                 # every recorded run in doc/records (long)
 make datasheet               # doc/datasheet.rst and doc/plots from doc/records
 ```
 
