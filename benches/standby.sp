@@ -4,11 +4,11 @@
 * Pins come from 3.3 V logic or from vdd. The code is held at 63, since its high pins leak the most.
 .param pin_v={vdd}
 
-* en low from power-up, a 200 us burst, then low again
-vsup vdd 0 {vdd}
+* Supply and pins rise from zero in 10 us. en is low from power-up, high for a 200 us burst, then low again.
+vsup vdd 0 pwl(0 0 10u {vdd})
 ven ens 0 pwl(0 0 200u 0 200.1u {pin_v} 400u {pin_v} 400.1u 0)
 ren ens en 1k
-vcode codes 0 {pin_v}
+vcode codes 0 pwl(0 0 10u {pin_v})
 rc0 codes code0 10k
 rc1 codes code1 10k
 rc2 codes code2 10k
@@ -33,12 +33,13 @@ clp outp 0 1p
 cln outn 0 1p
 xdut vdd 0 en code0 code1 code2 code3 code4 code5 inp inn outp outn vcm risbi
 
-* The powered-down filter has high-impedance nodes, and with the drawn resonator Newton loses the
-* operating point. A 1 Pohm shunt at every node finds it, and its current (a few fA per node) is far
-* under the nanoamperes measured here; a 1 Tohm shunt would add about 3.5 nA.
+* With everything off most nodes are held only by leakage of femtoamperes, and at ss transistors with bcs
+* passives at 0 C Newton finds no operating point, even at zero supply. The run therefore starts every node
+* at zero (uic) and powers up as the chip does. A 1 Pohm shunt at every node keeps the leakage-held nodes
+* defined, and its current (a few fA per node) is far under the nanoamperes measured here.
 .options rshunt=1e15
 
-.tran 1u 700u
+.tran 1u 700u uic
 .meas tran idd_cold_na avg par('-i(vsup)*1e9') from=100u to=200u
 .meas tran idd_on_ua avg par('-i(vsup)*1e6') from=350u to=400u
 .meas tran idd_after_na avg par('-i(vsup)*1e9') from=600u to=700u

@@ -165,3 +165,24 @@ With the extracted resonator in place the standby bench found no operating point
 ngspice's transient fallback. The 1 Tohm shunt of the other benches finds it but draws about 3.5 nA of the
 supply, against 0.08 nA measured without it. The standby deck now has a 1 Pohm shunt, which finds the
 operating point and adds a few femtoamperes per node (0.069 nA at typical, by hand from the bench's deck).
+
+Power-down operating point at slow transistors with bcs passives
+----------------------------------------------------------------
+
+At ss transistors with bcs passives, 3.0 V and 0 C the standby bench found no operating point, also with its
+1 Pohm shunt. Dynamic and true gmin stepping, source stepping and ngspice's transient operating point all
+failed, and the transient fallback ended with every node at NaN. Runs by hand of the bench's deck at that
+corner, cut down to parts of the filter, showed that the control blocks alone converge, as do the control
+blocks with any one resonator, while any two resonators fail, with the schematic resonator as with the drawn
+one. With en low each OTA holds two clusters of nodes (t1 with o1p, o1n and the lead nodes, and tc with the
+sense and cascode nodes) that only off transistors and the shunt connect to anything. At this corner their
+leakage is under a femtoampere, so most of the Jacobian is set by 1e-15 S, and Newton loses them. With a
+1 Tohm shunt the same deck converges on dynamic gmin stepping, but that shunt adds 3.6 nA. These ngspice
+settings did not help: gmin=1e-12, pivtol=1e-21, the KLU solver (it reports the summing node sum2n and the
+internal node of an Rz resistor as singular) and nodesets of every control net at its power-down level.
+Even with the supply at zero, Newton needed the transient operating point.
+
+No node is truly undefined in the circuit, since the clusters settle through leakage on silicon and
+nothing draws current through them, so the deck was changed instead. The bench now ramps the supply and
+the code pins from zero in 10 us and starts the transient from zero on every node (uic), that is from an
+unpowered chip. The operating point is not needed, and the run takes about 2 minutes instead of 10.
