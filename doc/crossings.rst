@@ -5,8 +5,11 @@ The sign-off corners pair slow with 3.0 V and 0 C and fast with 3.6 V and 70 C, 
 capacitors with the transistors. The crossings below are the other ends that the specification's ranges
 allow. Each block's shortest bench was run once at each of them on the schematic, with `make crossings` at
 commit 0fc27aa (benches/crossings.toml adds the corners, and each runs at its own temperature). The pin
-crossing drives en and the code pins at 3.3 V with vdd at 3.6 V (`--at pin_v=3.3`). These runs are not part of
-CI.
+crossing drives en and the code pins at 3.3 V with vdd at 3.6 V (`--at pin_v=3.3`). The power-down column comes
+from a later run of the standby bench alone at commit 164a5e9, which simulates the extracted resonator, with
+`signoff sim benches/crossings.toml standby --corner C --samples 0 --at temp=T` at each crossing and
+`signoff sim signoff/risbi.toml standby --corner ff_3v6_70 --samples 0 --at temp=70 --at pin_v=3.3` for the pins.
+These runs are not part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -24,49 +27,49 @@ CI.
      - 86.5, 56.8 deg, 0.120 V
      - 81.4 deg
      - 10.8 us, 8.3 us
-     - 0.09 nA
+     - 0.106 nA
    * - ff, 3.0 V, 70 C
      - 14, 100.80 kHz, 9.99 kHz, -0.57 dB
      - 78.4, 178.3
      - 81.5, 49.1 deg, 0.144 V
      - 70.4 deg
      - 9.7 us, 4.2 us
-     - 1.4 nA
+     - 0.913 nA
    * - ff, 3.0 V, 0 C
      - 15, 99.73 kHz, 9.87 kHz, -0.63 dB
      - 75.5, 179.6
      - 79.9, 52.7 deg, 0.118 V
      - 70.2 deg
      - 10.0 us, 6.5 us
-     - 0.34 nA
+     - 0.212 nA
    * - ff, 3.6 V, 0 C
      - 15, 100.51 kHz, 9.94 kHz, -0.62 dB
      - 76.1, 181.0
      - 80.0, 54.5 deg, 0.217 V
      - 70.2 deg
      - 9.0 us, 8.0 us
-     - 1.1 nA
+     - 0.643 nA
    * - ss transistors, bcs passives, 3.0 V, 0 C
      - 18, 100.31 kHz, 9.96 kHz, -0.50 dB
      - 72.7, 170.0
      - 80.9, 51.9 deg, 0.090 V
      - 73.4 deg
      - 10.8 us, 5.7 us
-     - not measured (see below)
+     - 0.029 nA
    * - ff transistors, wcs passives, 3.6 V, 70 C
      - 46, 99.88 kHz, 9.98 kHz, -0.14 dB
      - 50.9, 118.0
      - 85.2, 58.8 deg, 0.245 V
      - 78.4 deg
      - 9.2 us, 11.5 us
-     - 3.4 nA
+     - 2.03 nA
    * - ff, 3.6 V, 70 C, pins at 3.3 V
      - 13, 99.95 kHz, 9.90 kHz, -0.58 dB
      - 79.0, 179.6
      - not run
      - not run
      - not run
-     - 3.4 nA
+     - 2.05 nA
 
 Every row that these benches measure is met at every crossing that ran. The MOS resistor ratios stay within
 0.9% of 5, 10 and 20 (20 R0 is 19.83 R0 at ss, 70 C), and the DAC is monotonic everywhere. Two figures that no row holds
@@ -74,8 +77,7 @@ are worth knowing. The supply current with the filter enabled reaches 512 uA at 
 ff, 3.6 V, 70 C (the trim bench's operating point); the specification bounds the active current at typical
 only, where it is 364 uA. The smallest common-mode phase margin is 49.1 degrees at ff, 3.0 V, 70 C.
 
-The standby bench did not run at ss transistors with bcs passives: ngspice found no operating point with en
-low, since that deck carries no shunt (a shunt would add nanoamperes to the figure it measures). This is a
-failure of the simulation rather than of the circuit, and it stays open in signoff/pending as
-``crossing-standby``. With the pins at 3.3 V the stress bench counts 130 and 68 devices above the rating
-instead of 136 and 71.
+At ss transistors with bcs passives the standby bench first found no operating point with en low
+(doc/failures.rst). It now powers the filter up from zero, so it needs none, and the power-down current is
+met at every crossing. The largest is 2.05 nA, at ff, 3.6 V, 70 C with the pins at 3.3 V. With the pins at
+3.3 V the stress bench counts 130 and 68 devices above the rating instead of 136 and 71.

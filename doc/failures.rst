@@ -176,13 +176,18 @@ corner, cut down to parts of the filter, showed that the control blocks alone co
 blocks with any one resonator, while any two resonators fail, with the schematic resonator as with the drawn
 one. With en low each OTA holds two clusters of nodes (t1 with o1p, o1n and the lead nodes, and tc with the
 sense and cascode nodes) that only off transistors and the shunt connect to anything. At this corner their
-leakage is under a femtoampere, so most of the Jacobian is set by 1e-15 S, and Newton loses them. With a
-1 Tohm shunt the same deck converges on dynamic gmin stepping, but that shunt adds 3.6 nA. These ngspice
+leakage is under a femtoampere, so their rows of the Jacobian hold little more than the shunt's 1e-15 S,
+which most likely is why Newton loses them. With a 1 Tohm shunt the same deck converges on dynamic gmin
+stepping, but the supply current then reads 3.6 nA. These ngspice
 settings did not help: gmin=1e-12, pivtol=1e-21, the KLU solver (it reports the summing node sum2n and the
 internal node of an Rz resistor as singular) and nodesets of every control net at its power-down level.
-Even with the supply at zero, Newton needed the transient operating point.
+With the supply at zero, Newton still needed ngspice's transient operating point.
 
 No node is truly undefined in the circuit, since the clusters settle through leakage on silicon and
 nothing draws current through them, so the deck was changed instead. The bench now ramps the supply and
 the code pins from zero in 10 us and starts the transient from zero on every node (uic), that is from an
-unpowered chip. The operating point is not needed, and the run takes about 2 minutes instead of 10.
+unpowered chip. No operating point is needed, and the corner now gives 0.029 nA. At typical the bench reads
+0.0688 nA, as the old deck did (0.069 nA, in the note above). At fast, 3.6 V, 70 C it reads 2.029 nA against 2.014 nA from the
+old deck (run by hand from the sign-off deck of that corner). The difference is in the first window, which
+now sits 90 us after power-up instead of at the operating point, and the current after the burst is
+2.014 nA in both. Held low for 1 ms, the current falls to 2.008 nA.
