@@ -24,7 +24,7 @@ COLOURS = {"tt_3v3_27": "tab:blue", "ss_3v0_0": "tab:green", "ff_3v6_70": "tab:r
 MARKERS = {0.0: "o", 27.0: "D", 70.0: "s"}
 LINES = {0.0: "-", 27.0: "-.", 70.0: "--"}
 
-MADE_BY_MODEL = "the model's targets, make model and make thd-sweep"
+MADE_BY_MODEL = "make record-model and make thd-sweep"
 MADE_BY_REPORT = "make record-rows REPORT=build/signoff/risbi/report.json"
 
 # Columns that each record must hold. The model's records come from its own bench in exactly these forms.
@@ -383,8 +383,8 @@ def build(folder=records.RECORDS, out=ROOT / "doc"):
                            f"{run_f0.get(63, math.nan):.1f}",
                            measure.best_code({code: f0 * 1e3 for code, f0 in run_f0.items()})])
     text += ["f0 rises with the code at every corner and temperature. The points are the codes that each trim "
-             "run simulated (0, 31, 63 and those of its search), and the lines are the Verilog-A model at the "
-             "same corner and temperature. The grey band is 98 to 102 kHz. The code is trimmed once, so the "
+             "run simulated (0, 31, 63 and those of its search), and the lines are the Verilog-A model fitted at each "
+             "corner at its own temperature. The grey band is 98 to 102 kHz. The code is trimmed once, so the "
              "points at 0 and 70 C show how far f0 moves over temperature at a fixed code.", ""]
     text += figure(plots / "f0_code.png", out, "f0 against the tune code. Transistor points: "
                    + provenance(points) + " Model lines: " + provenance(model_f0))
@@ -410,7 +410,13 @@ def build(folder=records.RECORDS, out=ROOT / "doc"):
     plot_thd_amplitude(pyplot, thd, plots / "thd_amplitude.png")
     plot_thd_frequency(pyplot, thd_freq, plots / "thd_frequency.png")
     text += ["THD and the phase of the output tone are given against the input amplitude at 100 kHz, from the "
-             "model (lines) and from transistor runs (points). The limit is -46 dBc at 300 mVpp.", ""]
+             "model (lines) and from transistor runs (points). The limit is -46 dBc at 300 mVpp.", "",
+             "The dynamic range runs from the output noise from 95 to 105 kHz (transistor .noise at the corner) up "
+             "to the lower of two input levels on the model: the one where THD reaches -46 dBc, and the one where "
+             "the gain at f0 has fallen by 1 dB. Past about 1 Vpp an inner integrator meets its output limit, and "
+             "the resonators after it filter the harmonics that this makes, so THD at the output levels off "
+             "while the gain falls. Where THD stays under -46 dBc up to the sweep's end at 4 Vpp, the table "
+             "reads not reached.", ""]
     text += figure(plots / "thd_amplitude.png", out, "THD and output phase against input amplitude. "
                    + " ".join(provenance(thd[corner]) for corner in CORNERS))
     text += figure(plots / "thd_frequency.png", out, "THD at 300 mVpp against the tone frequency. "

@@ -107,6 +107,35 @@ In both runs the wake transient of mismatch sample 1 stopped at the en edge and 
 is not built. signoff/pending lists it with every other open item, and CI prints that list.
 doc/crossings.rst gives each block at the crossings of the ranges, on the schematic.
 
+## Behavioural model
+
+model/risbi.va is a Verilog-A model of the filter for system simulation, compiled by OpenVAF and loaded into
+ngspice with `pre_osdi`. It holds the three resonators of two integrators each, every integrator with its
+OTA's DC gain, poles and output limit and the Rz lead, and the MOS resistors' conductance against VC1 - VC2
+and against the signal across them, whose odd terms make f0 fall as the amplitude grows. The code is a
+parameter, and the DAC's line and the bias's vcm set the control voltage and common mode. It has no supply,
+enable or power-down. doc/model.rst gives its equations and how each parameter is fitted.
+
+The model bench (benches/model.py) fits every parameter from block runs at the corner being signed off (the
+OTA, the MOS resistor cells, the bias with the DAC and buffer, the kit's passives and the drawn resonator),
+runs the model at its trimmed code and the transistor filter at the same code, and prints
+`model.f0_error_pct` with the fitted parameters. MODEL_RESULTS
+
+```
+make model
+```
+
+prints the comparison at typical, and `make thd-sweep` records THD and output phase against amplitude and
+frequency on the model at every corner, checked against transistor tones at 30, 300 and 1000 mVpp.
+THD_RESULTS
+
+## Logic
+
+RISBI has no synthesised logic. Its only control logic, the enable and reset sequencing in pdctl and the
+DAC's code gates, is drawn at transistor level in xschem and simulated with the filter in every whole-filter
+bench. There is so no RTL, no OpenROAD flow, no logic bench and no logic fault, and the specification's
+requirements on synthesised logic have nothing to apply to.
+
 ## Use
 
 You need ngspice, xschem, OpenVAF, Magic, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
@@ -152,11 +181,12 @@ the data.
 | noise_tt_3v3_27.csv | `make record-noise` | noise at typical: the output density and its device groups |
 | stress_ff_3v6_70.csv | `make record-stress` | stress at fast: the devices above 3.3 V by cell |
 | rows.csv | `make record-rows REPORT=build/signoff/risbi/report.json` | a whole sign-off run: every row at every corner |
-| thd_CORNER.csv, thd_freq_CORNER.csv, thd_summary.csv, model_f0_code.csv, model_fit.csv | the model's targets | the Verilog-A model and its bench |
+| model_fit.csv, model_f0_code.csv | `make record-model` | model at each corner: the fitted parameters and the model's f0 against code |
+| thd_CORNER.csv, thd_freq_CORNER.csv, thd_summary.csv | `make thd-sweep` | thd at each corner: THD and phase on the model against amplitude and frequency, the transistor tones, the dynamic range |
 
 Each `record-` target makes its runs first, in build/signoff/record-BENCH-CORNER (with -TEMP for trim),
 unless the folder already holds a run.txt. Delete the folder to run it again. `make records` makes every
-transistor record and takes about half an hour. The run's commit carries `+dirty` when a tracked file
+record and takes about an hour. The run's commit carries `+dirty` when a tracked file
 differed from it as the run started, so commit before a run that is to be recorded. rows.csv reads the
 report.json of a whole sign-off run and the spec/values.csv beside it.
 
@@ -203,8 +233,9 @@ and overstress_on print the counts at every sign-off run.
 | cells/ | xschem cells: ota, mrc_r1 to mrc_r20, resonator, bias, vbuf, pdctl, and dac with its string unit (dac_unit), tree switch (dac_mux) and code gate (dac_nor) |
 | layout/ | resonator.tcl, the Magic script that draws the resonator, the EXTBlock step that follows it, and the script of the layout picture |
 | spice/ | risbi.spice, the hand-written top level with its estimated wire loads |
+| model/ | risbi.va, the Verilog-A model, with the single resonator that its fit calibrates against |
 | benches/ | ngspice decks and Python command benches, one per bench in signoff/risbi.toml, and crossings.toml with the crossing corners for `make crossings` |
-| risbi/ | raw-file reader, measurements, ngspice runner, the whole-filter testbench and the stress count |
+| risbi/ | raw-file reader, measurements, ngspice runner, the whole-filter testbench, the stress count, the model's fit and runs, the records and the datasheet builder |
 | tests/ | tests of the measurements, benches and cells, their synthetic cases in tests/cases/, the measurement slips in tests/slips/ and the planted circuit and layout faults in tests/faults/ |
 | signoff/ | the locked limits, the sign-off configurations of the filter (risbi.toml) and of the drawn resonator (resonator.toml), and the pending list |
-| doc/ | error budget, design review, crossings, the resonator layout, design failures, the datasheet and its records |
+| doc/ | error budget, design review, crossings, the resonator layout, the model, design failures, the datasheet with its plots and records |
