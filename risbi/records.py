@@ -705,22 +705,11 @@ def main(arguments=None):
             if status == 0:
                 stamp(options.folder, " ".join(shlex.quote(word) for word in command), tree)
             return status
-        if options.what == "ac":
-            path = ac_record(options.out, options.to, arguments)
-        elif options.what == "wake":
-            path = wake_record(options.out, options.to, arguments)
-        elif options.what == "noise":
-            path = noise_record(options.out, options.to, arguments)
-        elif options.what == "stress":
-            path = stress_record(options.out, options.to, arguments)
-        elif options.what == "model":
-            path = model_records(options.outs, options.to, arguments)
-        elif options.what == "thd":
-            path = thd_records(options.outs, options.to, arguments)
-        elif options.what == "f0":
-            path = f0_code_record(options.outs, options.to, arguments)
-        else:
-            path = rows_record(options.report, options.to, arguments)
+        makers = {"ac": (ac_record, "out"), "wake": (wake_record, "out"), "noise": (noise_record, "out"),
+                  "stress": (stress_record, "out"), "model": (model_records, "outs"), "thd": (thd_records, "outs"),
+                  "f0": (f0_code_record, "outs"), "rows": (rows_record, "report")}
+        maker, source = makers[options.what]
+        path = maker(getattr(options, source), options.to, arguments)
     except (RecordError, raw.RawError, ValueError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
