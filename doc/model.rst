@@ -83,7 +83,7 @@ rz the drawn integrators' losses. doc/failures.rst gives the faults that each of
 Agreement with the transistors
 ------------------------------
 
-Model bench at each corner (``make record-model``, commit 670f312, doc/records/model_fit.csv). The transistor
+Model bench at each corner (``make record-model``, commit c6259c9, doc/records/model_fit.csv). The transistor
 filter uses the extracted resonator with the other blocks as schematics, and the model is fitted from the same
 netlists. Both are at the transistor filter's trimmed code, which the model's own trim also picks at every
 corner.
@@ -154,14 +154,100 @@ Some fitted values, same runs:
      - +62.7
      - 0.696
 
-The model's f0 sits 0.06% above the transistors' at every corner. The phase of the output at 100 kHz moves by
-about 0.07 deg per hertz of f0 near the centre, so this offset alone puts the model's phase about 4 deg ahead
-of the transistors' (doc/records/thd_summary.csv).
+The model's f0 sits 0.06% above the transistors' at every corner. Near the centre the output phase at 100 kHz
+moves by 0.023 deg per hertz of f0 (doc/records/ac_tt_3v3_27.csv), so this offset alone puts the model's phase
+1.4 deg ahead of the transistors'. The AC runs of the THD bench at typical give 5.13 deg for the model and
+2.93 deg for the transistors.
 
 Distortion and phase
 --------------------
 
-THD_PLACEHOLDER
+The THD bench (benches/thd.py) fits the model as the model bench does and takes the same trimmed code. It
+sweeps the model's input from 30 mVpp to 4 Vpp at 100 kHz, and the tone from 90 to 110 kHz at 300 mVpp. It
+then runs the transistor filter (extracted resonator) with tones of 30, 300 and 1000 mVpp from its settled
+state, 60 periods to settle and 10 to measure, and the output noise by .noise at the same code. The figures
+below come from ``make thd-sweep`` at commit c6259c9 (doc/records/thd_summary.csv and thd_CORNER.csv).
+Phases are those of the output tone against the input, and inputs are differential.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - THD at 300 mVpp, transistors / model (dBc)
+     - Phase at 30 mVpp, transistors / model (deg)
+     - Phase at 300 mVpp, transistors / model (deg)
+     - Phase change 30 to 300 mVpp, transistors / model (deg)
+     - THD at 1 Vpp, transistors / model (dBc)
+     - Phase at 1 Vpp, transistors / model (deg)
+   * - typical
+     - -75.8 / -75.0
+     - 2.68 / 5.02
+     - -1.61 / 0.24
+     - -4.29 / -4.78
+     - -59.2 / -56.1
+     - -43.6 / -62.6
+   * - slow
+     - -74.3 / -72.9
+     - 2.30 / 4.60
+     - -2.35 / -1.35
+     - -4.65 / -5.95
+     - -57.1 / -55.0
+     - -58.8 / -84.5
+   * - fast
+     - -78.4 / -79.6
+     - 3.37 / 5.83
+     - -0.09 / 2.92
+     - -3.46 / -2.91
+     - -61.5 / -59.0
+     - -30.1 / -31.8
+
+Up to 300 mVpp the model holds THD within 1.4 dB of the transistors and the phase change with amplitude within
+1.3 deg. Its phase leads by 2.3 to 2.5 deg at small signal, from the f0 and bandwidth offsets above. At 1 Vpp it
+is pessimistic: THD 2.4 to 3.1 dB higher, and at typical and slow 19 and 26 deg more phase shift. At slow it
+also loses 0.44 dB of gain against 0.09 dB. The model so serves the application's 300 mVpp with margin and
+overstates the filter's overload.
+
+The transistor filter's phase falls by 3.5 to 4.7 deg from 30 to 300 mVpp. In the model the MOS resistors'
+odd terms do this, since they lower f0 as the amplitude grows. A receiver that reads the carrier's phase must either hold the input
+amplitude or correct for it.
+
+The model's THD never reaches -46 dBc. Past about 1 Vpp an integrator ahead of the output meets its OTA's
+limit, while the output itself stays under that limit (1.2 Vpp differential at 4 Vpp in), and the resonators
+after it filter the harmonics that the limit makes. THD at the output then levels off near -54 dBc while the
+gain falls. The top of the dynamic range is so the input at 1 dB of compression.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input at -46 dBc
+     - Input at 1 dB compression (mVpp)
+     - Output noise, 95 to 105 kHz (uVrms)
+     - Dynamic range (dB)
+     - Worst THD from 90 to 110 kHz at 300 mVpp (dBc)
+   * - typical
+     - not reached
+     - 1206
+     - 204.1
+     - 65.1
+     - -73.3
+   * - slow
+     - not reached
+     - 1108
+     - 182.4
+     - 65.6
+     - -71.1
+   * - fast
+     - not reached
+     - 1440
+     - 237.6
+     - 65.1
+     - -77.7
+
+The dynamic range is the output's rms at the compression point over the output noise in the band. The
+transistor tones run at 25 ns steps. At 100 ns, Gear integration moved the filter's f0 enough that the tone's
+phase came out 3 deg behind the AC, while at 25 ns the 30 mVpp tone is within 0.25 deg of it (2.68 against
+2.93 deg at typical).
 
 Miller capacitor fault
 ----------------------
@@ -175,7 +261,7 @@ tenth of their area. It was applied to a clone of commit 670f312, which was then
    :header-rows: 1
 
    * - Figure
-     - Without the fault
+     - Without the fault (make record-model)
      - With the fault
    * - OTA gain-bandwidth (MHz)
      - 25.7
