@@ -11,10 +11,12 @@ from risbi.testbench import figure  # noqa: E402
 
 PRINTED = [("vd0", "vd0_v", 1), ("vd_step", "vd_step_mv", 1e3), ("vd_residual_mv", "vd_residual_mv", 1),
            ("vc2_v", "vc2_v", 1), ("vcm_v", "vcm_v", 1), ("r1_g0", "r1_g0_us_per_v", 1e6),
-           ("r1_g_residual_pct", "r1_g_residual_pct", 1), ("rz_kit", "rz_kit_ohm", 1), ("rz", "rz_ohm", 1), ("rz_extra_ohm", "rz_extra_ohm", 1), ("c_kit", "c_kit_pf", 1e12),
-           ("c", "c_pf", 1e12), ("c_wiring_ff", "c_wiring_ff", 1), ("cn", "cn_ff", 1e15), ("a0_db", "a0_db", 1),
+           ("r1_g_residual_pct", "r1_g_residual_pct", 1), ("rz_kit", "rz_kit_ohm", 1), ("rz", "rz_ohm", 1),
+           ("rz_extra_ohm", "rz_extra_ohm", 1), ("c_kit", "c_kit_pf", 1e12), ("c", "c_pf", 1e12),
+           ("c_wiring_ff", "c_wiring_ff", 1), ("cn", "cn_ff", 1e15), ("a0_db", "a0_db", 1),
            ("ota_fp1", "ota_fp1_hz", 1), ("ota_gb_mhz", "ota_gb_mhz", 1), ("ota_phase_lead_deg", "ota_lead_deg", 1),
-           ("ota_vlim", "ota_vlim_v", 1), ("ota_sharp", "ota_sharp", 1), ("resonator_f0_khz", "resonator_f0_khz", 1), ("resonator_bw_khz", "resonator_bw_khz", 1)]
+           ("ota_vlim", "ota_vlim_v", 1), ("ota_sharp", "ota_sharp", 1), ("resonator_f0_khz", "resonator_f0_khz", 1),
+           ("resonator_bw_khz", "resonator_bw_khz", 1)]
 
 F0_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 
