@@ -54,11 +54,12 @@ the bias expects in vc2; a 2 x 2 array
 halves the string current's mismatch} 240 -300 0 0 0.2 0.2 {}
 
 T {string: 50 offset units from vc2, then the taps in pairs} -20 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R[49:1] w=1u l=3.55u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R[49:1] w=1u l=3.75u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 0 70 0 1 {name=l11 lab=offset[49:1]}
 C {lab_pin.sym} 0 130 0 1 {name=l12 lab=offset[48:1],vc2}
 T {w = 1u as Rb, so the steps track;
-about 980 ohm, 3.9 mV at 4 uA} -20 160 0 0 0.2 0.2 {}
+about 1030 ohm, 4.1 mV at 4 uA; 5% over 3.55 um to
+keep code 63 above 102 kHz in slow mismatch} -20 160 0 0 0.2 0.2 {}
 C {dac_unit.sym} 440 100 0 0 {name=xunit[31:0]}
 C {lab_pin.sym} 360 40 0 0 {name=l13 lab=tap[63:1:2]}
 C {lab_pin.sym} 360 70 0 0 {name=l14 lab=tap[62:0:2]}

@@ -13,8 +13,8 @@ C {iopin.sym} -200 -120 0 0 {name=p5 lab=selb}
 C {iopin.sym} -200 -90 0 0 {name=p6 lab=out}
 C {iopin.sym} -200 -60 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -200 -30 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R2 w=1u l=3.55u b=0 m=1 model=rppd body=vss spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 0 20 0 0 {name=R1 w=1u l=3.55u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R2 w=1u l=3.75u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 20 0 0 {name=R1 w=1u l=3.75u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {dac_mux.sym} 240 -60 0 0 {name=x1}
 N 0 -130 0 -160 {lab=odd}
 N 0 -160 120 -160 {lab=odd}

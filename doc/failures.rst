@@ -233,3 +233,13 @@ unpowered chip. No operating point is needed, and the corner now gives 0.029 nA.
 old deck (run by hand from the sign-off deck of that corner). The difference is in the first window, which
 now sits 90 us after power-up instead of at the operating point, and the current after the burst is
 2.014 nA in both. Held low for 1 ms, the current falls to 2.008 nA.
+
+Code 63 under 102 kHz in slow mismatch after the DAC was redrawn
+----------------------------------------------------------------
+
+Drawing the DAC as a hierarchy changed the order of its devices in the netlist, so the fixed seeds gave every
+device another mismatch draw. The row range_top_mismatch then read 101.17 kHz at slow, 0 C (mean 111.9 kHz,
+sigma 3.6 kHz in ten samples), against 103.3 kHz before, and failed. Across the samples f0 at code 63 follows
+VC1 - VC2 (0.353 to 0.389 V), so the row had lived on the draw rather than on margin. Every string resistor of
+the DAC is now 3.75 um long instead of 3.55 um, which raises VC1 - VC2 at every code by about 5%. The trimmed
+codes move down by about five steps and the step stays the same share of f0.
