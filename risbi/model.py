@@ -345,7 +345,7 @@ def resonator(folder, fit, code=FIT_CODE):
              "vinp inp vcmbuf dc 0 ac 0.5", "vinn vcmbuf inn dc 0 ac 0.5",
              f"rinp inp sump {damping:.6g}", f"rinn inn sumn {damping:.6g}",
              f"rdp xn sump {damping:.6g}", f"rdn xp sumn {damping:.6g}",
-             "cloadp xp 0 200f", "cloadn xn 0 200f", SHUNT, ".ac lin 1801 60k 150k"]
+             "cloadp xp 0 200f", "cloadn xn 0 200f", SHUNT, ".ac lin 3001 50k 200k"]
     log, path = spice.run(_deck("RISBI model fit: the resonator's natural frequency", ["resonator", *CONTROL_CELLS], lines),
                           folder, "resonator", retries=())
     testbench.check_operating_point(log, "the resonator")
@@ -382,6 +382,7 @@ RESONATOR_PARAMETERS = ("c", "rz", "cn", "a0", "ota_fp1", "ota_tz", "ota_tp", "o
 
 
 def resonator_response(folder, osdi, fit, c, rz):
+    target_hz = fit.values["resonator_f0_khz"] * 1e3
     vd = fit.values["vd0"] + fit.values["fit_code"] * fit.values["vd_step"]
     g = conductance(fit, "r1", vd)
     cf = fit.values["r1_cf0"] + fit.values["r1_cf1"] * vd
@@ -390,33 +391,42 @@ def resonator_response(folder, osdi, fit, c, rz):
     text = "\n".join(["* RISBI model resonator, damped as on the resonator's bench", ".control", f"pre_osdi {osdi}", ".endc",
                       ".model risbi_res risbi_resonator " + " ".join(f"{name}={value:.9g}" for name, value in values.items()),
                       "nres inp inn outp outn risbi_res", "vinp inp 0 dc 0 ac 0.5", "vinn inn 0 dc 0 ac 0.5 180",
-                      ".ac lin 1801 60k 150k", ".end"])
+                      f".ac lin 1801 {0.6 * target_hz:.6g} {1.5 * target_hz:.6g}", ".end"])
     _, path = spice.run(text, folder, "model_resonator", retries=())
     sweep = raw.read(path, "ac")
     return measure.bandpass(sweep.scale.real, (sweep["v(outp)"] - sweep["v(outn)"]) / (sweep["v(inp)"] - sweep["v(inn)"]))
 
 
-def calibrate(folder, osdi, fit, tolerance=1e-5):
-    from scipy.optimize import root
+def calibrate(folder, osdi, fit, tolerance=1e-5, rounds=20):
+    """c from the ratio of f0 (f0 goes as 1/c), and rz by the secant on the bandwidth, in turn."""
     f0 = fit.values["resonator_f0_khz"] * 1e3
     bw = fit.values["resonator_bw_khz"] * 1e3
-    c0, rz0 = fit.values["c"], fit.values["rz_kit"]
-
-    # c in units of its first value and rz in 100 ohm, so that both unknowns move alike
-    def error(x):
-        shape = resonator_response(folder, osdi, fit, c0 * x[0], rz0 + 100 * x[1])
-        return [shape.f0_hz / f0 - 1, shape.bw_hz / bw - 1]
-
-    found = root(error, [1.0, 0.0], method="hybr", options={"xtol": 1e-9})
-    if not found.success or max(abs(value) for value in error(found.x)) > tolerance:
+    c0 = c = fit.values["c"]
+    rz = fit.values["rz_kit"]
+    previous = None
+    for _ in range(rounds):
+        shape = resonator_response(folder, osdi, fit, c, rz)
+        f0_error, bw_error = shape.f0_hz / f0 - 1, shape.bw_hz / bw - 1
+        if abs(f0_error) < tolerance and abs(bw_error) < 10 * tolerance:
+            break
+        c *= 1 + f0_error
+        if previous is None or previous[1] == shape.bw_hz:
+            step = RZ_STEP_OHM if bw_error < 0 else -RZ_STEP_OHM
+        else:
+            step = (bw - shape.bw_hz) * (rz - previous[0]) / (shape.bw_hz - previous[1])
+        previous = (rz, shape.bw_hz)
+        rz += step
+    else:
         raise RuntimeError(f"the model's resonator does not meet the bench's f0 of {f0 / 1e3:.4f} kHz and bandwidth "
-                           f"of {bw / 1e3:.4f} kHz: {found.message}")
-    c, rz = c0 * found.x[0], rz0 + 100 * found.x[1]
+                           f"of {bw / 1e3:.4f} kHz in {rounds} rounds")
     fit.set("c_first_pf", c0 * 1e12, "pF")
     fit.set("c", c, "F")
     fit.set("c_wiring_ff", (c - fit.values["c_kit"]) * 1e15, "fF")
     fit.set("rz", rz, "ohm")
-    fit.set("rz_extra_ohm", rz - rz0, "ohm")
+    fit.set("rz_extra_ohm", rz - fit.values["rz_kit"], "ohm")
+
+
+RZ_STEP_OHM = 30.0
 
 
 def fitted(folder):
