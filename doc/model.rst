@@ -83,10 +83,11 @@ rz the drawn integrators' losses. doc/failures.rst gives the faults that each of
 Agreement with the transistors
 ------------------------------
 
-Model bench at each corner (``make record-model``, commit c6259c9, doc/records/model_fit.csv). The transistor
-filter uses the extracted resonator with the other blocks as schematics, and the model is fitted from the same
-netlists. Both are at the transistor filter's trimmed code, which the model's own trim also picks at every
-corner.
+Model bench at each corner (``make record-model``, doc/records/model_fit.csv), at commit 8ad9d4e for typical
+and slow and 623603a for fast. 623603a changed only how c and rz are solved for, after the joint solve of
+8ad9d4e stalled at fast. The transistor filter uses the extracted resonator with the other blocks as
+schematics, and the model is fitted from the same netlists. Both are at the transistor filter's trimmed code,
+which the model's own trim also picks at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -98,23 +99,23 @@ corner.
      - Bandwidth, transistors / model (kHz)
      - Gain at f0, transistors / model (dB)
    * - typical
-     - 31
-     - 100.173 / 100.233
+     - 27
+     - 100.201 / 100.261
      - +0.059%
-     - 9.969 / 9.990
-     - -0.323 / -0.285
+     - 9.971 / 9.993
+     - -0.322 / -0.284
    * - slow
-     - 52
-     - 100.163 / 100.223
-     - +0.060%
-     - 10.012 / 10.031
-     - -0.081 / -0.066
+     - 47
+     - 100.253 / 100.314
+     - +0.061%
+     - 10.021 / 10.040
+     - -0.080 / -0.065
    * - fast
-     - 13
-     - 100.201 / 100.259
+     - 10
+     - 100.398 / 100.456
      - +0.058%
-     - 9.923 / 9.945
-     - -0.587 / -0.506
+     - 9.942 / 9.965
+     - -0.586 / -0.504
 
 Some fitted values, same runs:
 
@@ -133,25 +134,25 @@ Some fitted values, same runs:
      - 84.2
      - 25.7
      - 22.17
-     - 492
-     - 278.0
-     - +1.3
+     - 491
+     - 277.7
+     - +1.0
      - 0.724
    * - slow
      - 85.3
      - 20.6
      - 24.35
      - 519
-     - 260.0
-     - -41.8
+     - 259.9
+     - -42.0
      - 0.916
    * - fast
      - 82.1
      - 33.2
      - 19.98
      - 458
-     - 314.6
-     - +62.7
+     - 314.1
+     - +62.2
      - 0.696
 
 The model's f0 sits 0.06% above the transistors' at every corner. Near the centre the output phase at 100 kHz
@@ -253,7 +254,7 @@ Miller capacitor fault
 ----------------------
 
 The planted fault ota_miller (tests/faults/ota_miller.patch) shrinks both Miller capacitors of the OTA to a
-tenth of their area. It was applied to a clone of commit 670f312, which was then built with
+tenth of their area. It was applied to a clone of commit 8ad9d4e, which was then built with
 ``make netlist venv core``, and the model bench was run at typical
 (``signoff sim signoff/risbi.toml model --corner tt_3v3_27 --samples 0``).
 
@@ -279,11 +280,11 @@ tenth of their area. It was applied to a clone of commit 670f312, which was then
      - 168
      - 211
    * - fitted rz (ohm)
-     - 278.0
-     - 27.7
+     - 277.7
+     - 27.4
    * - model gain at f0 (dB)
-     - -0.285
-     - -0.278
+     - -0.284
+     - -0.277
    * - model f0 error
      - +0.059%
      - +0.053%
