@@ -569,6 +569,13 @@ def report_rows(report, values, rows):
     return found
 
 
+def checkout_meta(report_path):
+    """The commit of the checkout that a report was made in, such as a clean clone of CI."""
+    result = subprocess.run(["git", "-C", str(Path(report_path).resolve().parent), "log", "-1", "--format=%h"],
+                            capture_output=True, text=True)
+    return [("report commit", result.stdout.strip())] if result.returncode == 0 and result.stdout.strip() else []
+
+
 def rows_record(report_path, destination, arguments):
     report_path = Path(report_path)
     if not report_path.exists():
@@ -579,7 +586,8 @@ def rows_record(report_path, destination, arguments):
                      f"where it ran, verdict {report.get('verdict', 'unknown')}"),
             ("source", "per row: extracted (whole-filter benches), schematic (block benches) or model"),
             ("report", shown(report_path)), ("verdict", str(report.get("verdict", "unknown"))), ("signoff version", str(report.get("version", "unknown"))),
-            *(run_meta(report_path.parent) if stamp_.exists() else []), *own_meta(arguments)]
+            *(run_meta(report_path.parent) if stamp_.exists() else []), *checkout_meta(report_path),
+            *own_meta(arguments)]
     return write(destination, meta, ["row", "corner", "figure", "value", "unit", "limit", "status", "source"],
                  report_rows(report, report_values(report_path), spec_rows()))
 
