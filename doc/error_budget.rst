@@ -305,3 +305,8 @@ in five samples (about 1.9% sigma). At slow, 3.0 V, f0 at code 63 has a mean of 
 3.0 kHz (2.7%) in ten samples at 0 C, so the mean less three sigma is 102.6 kHz, and 105.8 kHz at 70 C. The
 own row range_top_mismatch holds this figure at 102 kHz or more. Its margin is small (0.6 kHz). The MOS resistors'
 own share of the remaining spread was not measured.
+
+Redrawing the DAC as a hierarchy gave every device another mismatch draw, and the row fell to 101.2 kHz
+(sigma 3.6 kHz). Across those samples f0 at code 63 followed VC1 - VC2, so the DAC's string units were made 5%
+longer, which raises VC1 - VC2 at every code. The CI run of commit 623603a gives a mean of 118.1 kHz at slow,
+0 C with a sigma of 3.7 kHz, so the mean less three sigma is 106.9 kHz, and 110.4 kHz at 70 C.

@@ -38,9 +38,10 @@ figure below (benches trim, wake, noise, standby, ramp and stress) simulates the
 capacitance only, with the bias, DAC, buffer, control and the MOS resistors between the resonators as
 schematics. The ota, bias and vbuf rows are block benches on the schematics. signoff's own table marks every
 row "on the schematic", because the other blocks have no layout; each run's cell netlist shows the extracted
-resonator. The figures come from `.ci/run` on a clean clone of commit c47d20a on this machine, which ended in
-SIGNOFF PASS for signoff/resonator.toml and SIGNOFF OPEN for signoff/risbi.toml (only model_f0 open) in
-20 minutes. The runs of e938497 and cc31c02 gave the same figures to the digits shown. Each bench finds its own best code. The wake and trim benches drive the input through 1 kohm per
+resonator. The model_f0 row compares the Verilog-A model with the same transistor filter. The figures come
+from `.ci/run` on a clean clone of commit 623603a on this machine with an empty HOME, which ended in
+SIGNOFF PASS for both signoff/resonator.toml and signoff/risbi.toml in 20 min 27 s (three THD runs shared the
+machine). doc/records/rows.csv holds every row at every corner and sample of that run. Each bench finds its own best code. The wake and trim benches drive the input through 1 kohm per
 side with its common mode at vcm + 50 mV, and load each output with 1 pF. Typical is tt at 3.3 V and 27 C,
 slow is ss at 3.0 V and 0 C with the resistors and capacitors at wcs, and fast is ff at 3.6 V and 70 C with
 them at bcs. The range rows also run each corner at 0 and 70 C, and the mismatch samples run at typical with
@@ -54,16 +55,16 @@ It passes signoff's DRC and LVS, and its own row, the integrators' excess phase 
 
 | Row | Limit | Worst | Where | Range of all runs |
 |---|---|---|---|---|
-| f0, best code | 98 to 102 kHz | 100.20 kHz | fast | 100.16 to 100.20 kHz |
-| -3 dB bandwidth, best code | 8.5 to 11.5 kHz | 9.92 kHz | fast | 9.92 to 10.01 kHz |
+| f0, best code | 98 to 102 kHz | 100.40 kHz | fast | 100.20 to 100.40 kHz |
+| -3 dB bandwidth, best code | 8.5 to 11.5 kHz | 9.94 kHz | fast | 9.94 to 10.02 kHz |
 | gain at f0, best code | -1 to +1 dB | -0.59 dB | fast | -0.59 to -0.08 dB |
-| THD, 300 mVpp at 100 kHz | at most -46 dBc | -74.8 dBc | slow | -78.5 to -74.8 dBc |
-| wake-up, enable to 1% envelope | at most 600 us (stretch 400 us) | 336 us | slow | 308 to 336 us |
+| THD, 300 mVpp at 100 kHz | at most -46 dBc | -74.8 dBc | slow | -78.4 to -74.8 dBc |
+| wake-up, enable to 1% envelope | at most 600 us (stretch 400 us) | 338 us | slow | 309 to 338 us |
 | active supply current | at most 500 uA at typical | 364 uA | typical | |
 | power-down current | at most 200 nA at fast, 3.6 V, 70 C | 2.0 nA | fast | |
-| f0 at code 0, at 0 and 70 C | at most 98 kHz | 79.2 kHz | fast, 70 C | 47.0 to 79.2 kHz |
-| f0 at code 63, at 0 and 70 C | at least 102 kHz | 111.7 kHz | slow, 0 C | 111.7 to 181.2 kHz |
-| f0 at code 63, slow, ten samples, mean less 3 sigma (own row) | at least 102 kHz | 103.3 kHz | slow, 0 C | 103.3 and 106.3 kHz at 0 and 70 C |
+| f0 at code 0, at 0 and 70 C | at most 98 kHz | 83.4 kHz | fast, 70 C | 49.6 to 83.4 kHz |
+| f0 at code 63, at 0 and 70 C | at least 102 kHz | 117.7 kHz | slow, 70 C | 117.7 to 191.1 kHz |
+| f0 at code 63, slow, ten samples, mean less 3 sigma (own row) | at least 102 kHz | 106.9 kHz | slow, 0 C | 106.9 and 110.4 kHz at 0 and 70 C |
 | tone gain after wake-up, typical | -1 to +1 dB | -0.36 dB | typical | |
 | tone gain after wake-up, every corner | -1 to +1 dB | -0.62 dB | fast | -0.62 to -0.11 dB |
 | OTA phase margin in its integrator (schematic) | at least 55 deg | 81.6 deg | fast | 81.6 to 85.0 deg |
@@ -74,18 +75,19 @@ It passes signoff's DRC and LVS, and its own row, the integrators' excess phase 
 | bias start-up from enable and from a supply ramp (schematic) | at most 50 us | 11.1 us | slow | 8.9 to 11.1 us |
 | output noise 95 to 105 kHz (stretch) | at most 150 uVrms | 204 uVrms, missed | typical | |
 | devices above the 3.3 V rating (stretch, en low / high) | none | 148 / 71 of 748, missed | fast | |
-| f0, five mismatch samples | 98 to 102 kHz | 99.38 kHz | sample 1 | 99.38 to 100.47 kHz |
-| bandwidth, five mismatch samples | 8.5 to 11.5 kHz | 9.87 kHz | sample 2 | 9.87 to 10.06 kHz |
-| gain at f0, five mismatch samples | -1 to +1 dB | -0.53 dB | sample 5 | -0.53 to -0.25 dB |
-| THD, five mismatch samples | at most -46 dBc | -72.3 dBc | sample 5 | -78.0 to -72.3 dBc |
-| wake-up, five mismatch samples | at most 600 us | 329 us | sample 4 | 235 to 329 us |
+| f0, five mismatch samples | 98 to 102 kHz | 99.44 kHz | sample 5 | 99.44 to 100.3 kHz |
+| bandwidth, five mismatch samples | 8.5 to 11.5 kHz | 9.82 kHz | sample 4 | 9.82 to 10.02 kHz |
+| gain at f0, five mismatch samples | -1 to +1 dB | -0.54 dB | sample 5 | -0.54 to -0.25 dB |
+| THD, five mismatch samples | at most -46 dBc | -72.4 dBc | sample 5 | -77.6 to -72.4 dBc |
+| wake-up, five mismatch samples | at most 600 us | 327 us | sample 2 | 240 to 327 us |
 | OTA output common mode after a supply ramp (own row) | at most 20 mV from vcm | 3.8 mV | fast | 1.8 to 3.8 mV |
-| model f0 against transistors | -1 to +1% | not run | | |
+| model f0 against transistors | -1 to +1% | +0.060% | typical | +0.058 to +0.060% |
 
-The schematic and the extracted resonator side by side, at each corner with its own best code. The extracted
-column is the CI run above. The schematic column is `signoff sim signoff/risbi.toml trim` and `... wake` with
-`--schematic --samples 0` at each corner (trim at the corner's own temperature), run by hand on the same circuit
-(commit d6d0388).
+The schematic and the extracted resonator side by side, at each corner with its own best code, from before the
+DAC's string units were lengthened by 5% (doc/failures.rst), which moved every best code down by three to five
+steps. The extracted column is the CI run of commit c47d20a. The schematic column is
+`signoff sim signoff/risbi.toml trim` and `... wake` with `--schematic --samples 0` at each corner (trim at the
+corner's own temperature), run by hand on the same circuit (commit d6d0388).
 
 | Corner | Code | f0 (kHz) | Bandwidth (kHz) | Gain at f0 (dB) | Wake-up (us) |
 |---|---|---|---|---|---|
@@ -99,12 +101,11 @@ column is the CI run above. The schematic column is `signoff sim signoff/risbi.t
 The wiring lowers f0 at a fixed code by about 1.2%, which one more code step takes back. Bandwidth and gain
 at f0 move by less than 0.02 dB and 0.02 kHz, since the track order in the capacitor array keeps each
 integrator's wiring on its own capacitor. The wake-up figure jumps by tens of microseconds between runs that
-differ little (235 to 329 us in the five samples). The envelope undershoots by about 1.5% after its overshoot,
+differ little (240 to 327 us in the five samples). The envelope undershoots by about 1.5% after its overshoot,
 and whether that undershoot leaves the 1% band decides whether the last exit from the band is early or late.
-In both runs the wake transient of mismatch sample 1 stopped at the en edge and passed on its first retry, with
-70% of the largest time step (doc/failures.rst). The smallest margins are the tone gain after wake-up at fast,
-0.38 dB, and f0 at code 63 in the slow mismatch samples, 1.3 kHz. The model row (f0 of the Verilog-A model against the transistors) is not run yet, because the model
-is not built. signoff/pending lists it with every other open item, and CI prints that list.
+The smallest margins are the tone gain after wake-up at fast, 0.38 dB, the OTA's output common-mode offset in
+the samples, 4.6 mV, and f0 at code 63 in the slow mismatch samples, 4.9 kHz. signoff/pending lists every open
+item, and CI prints that list.
 doc/crossings.rst gives each block at the crossings of the ranges, on the schematic.
 
 ## Behavioural model
