@@ -157,8 +157,8 @@ Some fitted values, same runs:
 
 The model's f0 sits 0.06% above the transistors' at every corner. Near the centre the output phase at 100 kHz
 moves by 0.023 deg per hertz of f0 (doc/records/ac_tt_3v3_27.csv), so this offset alone puts the model's phase
-1.4 deg ahead of the transistors'. The AC runs of the THD bench at typical give 5.13 deg for the model and
-2.93 deg for the transistors.
+1.4 deg ahead of the transistors'. The AC runs of the THD bench at typical give 5.78 deg for the model and
+3.57 deg for the transistors.
 
 Distortion and phase
 --------------------
@@ -167,7 +167,8 @@ The THD bench (benches/thd.py) fits the model as the model bench does and takes 
 sweeps the model's input from 30 mVpp to 4 Vpp at 100 kHz, and the tone from 90 to 110 kHz at 300 mVpp. It
 then runs the transistor filter (extracted resonator) with tones of 30, 300 and 1000 mVpp from its settled
 state, 60 periods to settle and 10 to measure, and the output noise by .noise at the same code. The figures
-below come from ``make thd-sweep`` at commit c6259c9 (doc/records/thd_summary.csv and thd_CORNER.csv).
+below come from ``make thd-sweep`` at commit 8ad9d4e for typical and slow and 623603a for fast
+(doc/records/thd_summary.csv and thd_CORNER.csv).
 Phases are those of the output tone against the input, and inputs are differential.
 
 .. list-table::
@@ -182,30 +183,30 @@ Phases are those of the output tone against the input, and inputs are differenti
      - Phase at 1 Vpp, transistors / model (deg)
    * - typical
      - -75.8 / -75.0
-     - 2.68 / 5.02
-     - -1.61 / 0.24
-     - -4.29 / -4.78
-     - -59.2 / -56.1
-     - -43.6 / -62.6
+     - 3.32 / 5.66
+     - -0.97 / 0.86
+     - -4.29 / -4.80
+     - -59.1 / -56.1
+     - -42.8 / -61.8
    * - slow
-     - -74.3 / -72.9
-     - 2.30 / 4.60
-     - -2.35 / -1.35
-     - -4.65 / -5.95
-     - -57.1 / -55.0
-     - -58.8 / -84.5
+     - -74.3 / -72.8
+     - 4.37 / 6.67
+     - -0.29 / 0.71
+     - -4.66 / -5.95
+     - -57.0 / -54.8
+     - -55.3 / -81.8
    * - fast
-     - -78.4 / -79.6
-     - 3.37 / 5.83
-     - -0.09 / 2.92
-     - -3.46 / -2.91
-     - -61.5 / -59.0
-     - -30.1 / -31.8
+     - -78.3 / -79.4
+     - 7.85 / 10.30
+     - 4.37 / 7.37
+     - -3.47 / -2.93
+     - -61.2 / -58.8
+     - -25.2 / -26.7
 
-Up to 300 mVpp the model holds THD within 1.4 dB of the transistors and the phase change with amplitude within
+Up to 300 mVpp the model holds THD within 1.5 dB of the transistors and the phase change with amplitude within
 1.3 deg. Its phase leads by 2.3 to 2.5 deg at small signal, from the f0 and bandwidth offsets above. At 1 Vpp it
-is pessimistic: THD 2.4 to 3.1 dB higher, and at typical and slow 19 and 26 deg more phase shift. At slow it
-also loses 0.44 dB of gain against 0.09 dB. The model so serves the application's 300 mVpp with margin and
+is pessimistic: THD 2.2 to 3.0 dB higher, and at typical and slow 19 and 27 deg more phase shift. At slow it
+also loses 0.38 dB of gain against 0.07 dB. The model so serves the application's 300 mVpp with margin and
 overstates the filter's overload.
 
 The transistor filter's phase falls by 3.5 to 4.7 deg from 30 to 300 mVpp. In the model the MOS resistors'
@@ -228,27 +229,27 @@ gain falls. The top of the dynamic range is so the input at 1 dB of compression.
      - Worst THD from 90 to 110 kHz at 300 mVpp (dBc)
    * - typical
      - not reached
-     - 1206
-     - 204.1
+     - 1210
+     - 204.0
      - 65.1
-     - -73.3
+     - -73.2
    * - slow
      - not reached
-     - 1108
-     - 182.4
-     - 65.6
+     - 1121
+     - 182.2
+     - 65.7
      - -71.1
    * - fast
      - not reached
-     - 1440
-     - 237.6
-     - 65.1
-     - -77.7
+     - 1472
+     - 237.0
+     - 65.3
+     - -77.6
 
 The dynamic range is the output's rms at the compression point over the output noise in the band. The
 transistor tones run at 25 ns steps. At 100 ns, Gear integration moved the filter's f0 enough that the tone's
-phase came out 3 deg behind the AC, while at 25 ns the 30 mVpp tone is within 0.25 deg of it (2.68 against
-2.93 deg at typical).
+phase came out 3 deg behind the AC, while at 25 ns the 30 mVpp tone is within 0.25 deg of it (3.32 against
+3.57 deg at typical).
 
 Miller capacitor fault
 ----------------------

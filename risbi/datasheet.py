@@ -352,7 +352,8 @@ def build(folder=records.RECORDS, out=ROOT / "doc"):
     text += heading("Performance", "-")
     made = provenance(rows, "sign-off")
     text += [f"The table gives every row of the sign-off at every corner, temperature and mismatch sample where it "
-             f"ran, from the report {literal(rows.get('report', 'unknown'))}, whose verdict is "
+             f"ran, from the report {literal(rows.get('report', 'unknown'))} (a checkout of commit "
+             f"{rows.get('report commit', 'unknown')}), whose verdict is "
              f"{rows.get('verdict', 'not recorded')}. {made} Stretch rows gate nothing, and an open row is on the "
              "project's pending list.", ""]
     perf = [[row["row"], row["corner"] or "none", value_text(row), row["limit"], row["status"], row["source"],

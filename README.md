@@ -120,8 +120,8 @@ enable or power-down. doc/model.rst gives its equations and how each parameter i
 The model bench (benches/model.py) fits every parameter from block runs at the corner being signed off (the
 OTA, the MOS resistor cells, the bias with the DAC and buffer, the kit's passives and the drawn resonator),
 runs the model at its trimmed code and the transistor filter at the same code, and prints
-`model.f0_error_pct` with the fitted parameters. From `make record-model` at commit c6259c9 the model's f0
-is +0.059%, +0.060% and +0.058% off the transistors' at typical, slow and fast (row model_f0: within 1%), its
+`model.f0_error_pct` with the fitted parameters. From `make record-model` (commits 8ad9d4e and 623603a) the model's
+f0 is +0.059%, +0.061% and +0.058% off the transistors' at typical, slow and fast (row model_f0: within 1%), its
 bandwidth within 0.2% and its gain at f0 within 0.08 dB.
 
 ```
@@ -131,10 +131,10 @@ make model
 prints the comparison at typical, and `make thd-sweep` records THD and output phase against amplitude and
 frequency on the model at every corner, checked against transistor tones at 30, 300 and 1000 mVpp.
 From 30 to 300 mVpp the transistor filter's output phase falls by 4.3, 4.7 and 3.5 deg at typical, slow and
-fast (the model's by 4.8, 5.9 and 2.9 deg). In the model this comes from the MOS resistors' odd terms, which
+fast (the model's by 4.8, 6.0 and 2.9 deg). In the model this comes from the MOS resistors' odd terms, which
 lower f0 as the amplitude grows. The model's THD levels off near -54 dBc and never reaches -46 dBc up to 4 Vpp, so the top of the
-dynamic range is 1 dB of gain compression, at 1.1 to 1.4 Vpp. That gives 65.1 to 65.6 dB over the output noise
-from 95 to 105 kHz (commit c6259c9, doc/records/thd_summary.csv).
+dynamic range is 1 dB of gain compression, at 1.1 to 1.5 Vpp. That gives 65.1 to 65.7 dB over the output noise
+from 95 to 105 kHz (doc/records/thd_summary.csv).
 
 ## Logic
 
