@@ -10,10 +10,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from risbi import measure, raw, spice, testbench  # noqa: E402
+from risbi import measure, testbench  # noqa: E402
 from risbi.testbench import figure  # noqa: E402
 
-BAND_HZ = (95e3, 105e3)
+BAND_HZ = testbench.NOISE_BAND_HZ
 
 # Shares of the noise summary: every rppd's total, the channel thermal noise (idid) of every MOS
 # resistor device, and every OTA device's total. ngspice names some flicker terms twice, so the rppd's
@@ -79,15 +79,8 @@ def main():
     folder = testbench.run_folder("noise")
     chosen = testbench.search(folder)
 
-    # The default solver: KLU breaks .noise. The summary point gives every device's share.
-    text = testbench.deck(f"RISBI output noise at code {chosen.code}", [
-        *testbench.harness(chosen.code, ac=True),
-        *testbench.operating_point(folder, target=chosen.code),
-        ".noise v(outp,outn) vinp lin 121 94k 106k 1",
-    ])
-    log, path = spice.run(text, folder, "noise")
-    testbench.check_operating_point(log, "the noise run")
-    density = raw.read(path, "noise spectral")
+    # The summary point gives every device's share.
+    density = testbench.noise_run(chosen.code, folder)
     total = measure.integrate_noise(density.scale.real, density["onoise_spectrum"].real, *BAND_HZ)
     parts = {}
     flat = flat_resonator_groups(netlist_text())

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from risbi import measure, model, raw, spice, testbench  # noqa: E402
+from risbi import measure, model, testbench  # noqa: E402
 from risbi.testbench import figure  # noqa: E402
 
 LIMIT_DBC = -46.0
@@ -20,7 +20,6 @@ CHECK_VPP = (0.03, 0.3, 1.0)
 SWEEP_VPP = 0.3
 SWEEP_HZ = np.arange(90e3, 110.1e3, 2e3)
 BISECTIONS = 4
-NOISE_BAND_HZ = (95e3, 105e3)
 
 
 def amplitude_sweep(folder, osdi, fit, code):
@@ -60,13 +59,8 @@ def transistor_tone(folder, code, level):
 
 
 def output_noise(folder, code):
-    text = testbench.deck(f"RISBI output noise at code {code}", [
-        *testbench.harness(code, ac=True), *testbench.operating_point(folder, target=code),
-        f".noise v(outp,outn) vinp lin 121 {NOISE_BAND_HZ[0] - 1e3:g} {NOISE_BAND_HZ[1] + 1e3:g} 1"])
-    log, path = spice.run(text, folder, "noise")
-    testbench.check_operating_point(log, "the noise run")
-    density = raw.read(path, "noise spectral")
-    return measure.integrate_noise(density.scale.real, density["onoise_spectrum"].real, *NOISE_BAND_HZ)
+    density = testbench.noise_run(code, folder)
+    return measure.integrate_noise(density.scale.real, density["onoise_spectrum"].real, *testbench.NOISE_BAND_HZ)
 
 
 def write(path, header, rows):

@@ -381,12 +381,17 @@ def rising_edge(t, v, fraction=0.5):
     return float(t[index - 1] + (t[index] - t[index - 1]) * (level - v[index - 1]) / (v[index] - v[index - 1]))
 
 
-def wake_record(out, destination, arguments):
-    wake = run(out, "wake")
-    path = wake.folder / "wake.raw"
+def bench_plot(out, bench, plot):
+    """The run of a bench, the path of its BENCH.raw and the plot read from it."""
+    found = run(out, bench)
+    path = found.folder / f"{bench}.raw"
     if not path.exists():
-        raise RecordError(f"{wake.folder}: no wake.raw")
-    record = raw.read(path, "transient")
+        raise RecordError(f"{found.folder}: no {path.name}")
+    return found, path, raw.read(path, plot)
+
+
+def wake_record(out, destination, arguments):
+    wake, path, record = bench_plot(out, "wake", "transient")
     t = record.scale.real
     if "v(xdut.rstb)" not in record:
         raise RecordError(f"{path}: rstb was not saved, so the reset's release is unknown")
@@ -423,11 +428,7 @@ def _noise_bench():
 
 
 def noise_record(out, destination, arguments):
-    noise = run(out, "noise")
-    path = noise.folder / "noise.raw"
-    if not path.exists():
-        raise RecordError(f"{noise.folder}: no noise.raw")
-    density = raw.read(path, "noise spectral")
+    noise, _, density = bench_plot(out, "noise", "noise spectral")
     freq = density.scale.real
     total = np.abs(density["onoise_spectrum"].real)
 

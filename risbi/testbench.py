@@ -278,3 +278,19 @@ def tone_run(code, folder, vin_vpp, settle_periods, window_periods, name):
     log, path = spice.run(text, folder, name, minutes=20)
     check_operating_point(log, f"the tone of {vin_vpp * 1e3:g} mVpp")
     return raw.read(path, "transient"), stop
+
+
+NOISE_BAND_HZ = (95e3, 105e3)
+
+
+def noise_run(code, folder):
+    """Output noise of outp - outn at a code by .noise, with every device's share. Returns the noise plot.
+
+    The default solver: KLU breaks .noise."""
+    from . import raw, spice
+    text = deck(f"RISBI output noise at code {code}", [
+        *harness(code, ac=True), *operating_point(folder, target=code),
+        f".noise v(outp,outn) vinp lin 121 {NOISE_BAND_HZ[0] - 1e3:g} {NOISE_BAND_HZ[1] + 1e3:g} 1"])
+    log, path = spice.run(text, folder, "noise")
+    check_operating_point(log, "the noise run")
+    return raw.read(path, "noise spectral")
