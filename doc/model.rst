@@ -213,10 +213,13 @@ The transistor filter's phase falls by 3.5 to 4.7 deg from 30 to 300 mVpp. In th
 odd terms do this, since they lower f0 as the amplitude grows. A receiver that reads the carrier's phase must either hold the input
 amplitude or correct for it.
 
-The model's THD never reaches -46 dBc. Past about 1 Vpp an integrator ahead of the output meets its OTA's
-limit, while the output itself stays under that limit (1.2 Vpp differential at 4 Vpp in), and the resonators
-after it filter the harmonics that the limit makes. THD at the output then levels off near -54 dBc while the
-gain falls. The top of the dynamic range is so the input at 1 dB of compression.
+The model's THD levels off near -54 dBc past about 1 Vpp while the gain falls, and does not reach -46 dBc. The
+OTAs stay under their limit: in a model tone of 2 Vpp at typical, run by hand from the THD bench's deck with the
+model's internal nodes saved, the largest integrator output is 0.49 V per side (x1) against a limit of 0.72 V.
+The compression comes from the MOS resistors' odd terms, above all in the input resistor, which carries the
+whole input. The odd terms are fitted over +-1 V across a resistor, which the input resistor reaches at 2 Vpp,
+so above 2 Vpp the sweep extrapolates the fit and only shows the trend. "Not reached" below holds up to 2 Vpp.
+The 1 dB compression points lie inside the fitted range, and the top of the dynamic range is the input there.
 
 .. list-table::
    :header-rows: 1

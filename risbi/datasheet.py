@@ -414,10 +414,10 @@ def build(folder=records.RECORDS, out=ROOT / "doc"):
              "model (lines) and from transistor runs (points). The limit is -46 dBc at 300 mVpp.", "",
              "The dynamic range runs from the output noise from 95 to 105 kHz (transistor .noise at the corner) up "
              "to the lower of two input levels on the model: the one where THD reaches -46 dBc, and the one where "
-             "the gain at f0 has fallen by 1 dB. Past about 1 Vpp an inner integrator meets its output limit, and "
-             "the resonators after it filter the harmonics that this makes, so THD at the output levels off "
-             "while the gain falls. Where THD stays under -46 dBc up to the sweep's end at 4 Vpp, the table "
-             "reads not reached.", ""]
+             "the gain at f0 has fallen by 1 dB. Past about 1 Vpp THD levels off while the gain falls, from the "
+             "MOS resistors' odd terms (doc/model.rst). Their fit covers inputs up to 2 Vpp, and the model points "
+             "above that extrapolate it. Where THD stays under -46 dBc up to 2 Vpp, the table reads not reached.",
+             ""]
     text += figure(plots / "thd_amplitude.png", out, "THD and output phase against input amplitude. "
                    + " ".join(provenance(thd[corner]) for corner in CORNERS))
     text += figure(plots / "thd_frequency.png", out, "THD at 300 mVpp against the tone frequency. "

@@ -133,8 +133,8 @@ prints the comparison at typical, and `make thd-sweep` records THD and output ph
 frequency on the model at every corner, checked against transistor tones at 30, 300 and 1000 mVpp.
 From 30 to 300 mVpp the transistor filter's output phase falls by 4.3, 4.7 and 3.5 deg at typical, slow and
 fast (the model's by 4.8, 6.0 and 2.9 deg). In the model this comes from the MOS resistors' odd terms, which
-lower f0 as the amplitude grows. The model's THD levels off near -54 dBc and never reaches -46 dBc up to 4 Vpp, so the top of the
-dynamic range is 1 dB of gain compression, at 1.1 to 1.5 Vpp. That gives 65.1 to 65.7 dB over the output noise
+lower f0 as the amplitude grows. The model's THD levels off near -54 dBc and does not reach -46 dBc up to
+the 2 Vpp that its fit covers, so the top of the dynamic range is 1 dB of gain compression, at 1.1 to 1.5 Vpp. That gives 65.1 to 65.7 dB over the output noise
 from 95 to 105 kHz (doc/records/thd_summary.csv).
 
 ## Logic
