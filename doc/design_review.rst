@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
 worked concrete cases through it by hand and reported faults that they could show. A second review of the plan
 added R8 and R9. The first landed schematic was then reviewed by reading its netlists and waveforms and by
 taking the operating point of every MOS at the corners and crossings, which added R10 to R15. Extracting the
-drawn resonator added R16. The table keeps
+drawn resonator added R16, and building the Verilog-A model and redrawing the DAC added R17 to R20. The table keeps
 each fault, its severity, the fix as built and the test or run that covers it. Where the covering run is still
 missing, the row says so and the item stands in ``signoff/pending``.
 
@@ -149,3 +149,36 @@ missing, the row says so and the item stands in ``signoff/pending``.
        most 3.8 fF (doc/layout.rst, doc/failures.rst).
      - Own row excess_phase of the drawn resonator at every corner (signoff/resonator.toml), and every
        whole-filter row on the extracted resonator.
+   * - R17
+     - Redrawing the DAC as a hierarchy changed the order of its devices, so the fixed seeds gave each device
+       another mismatch draw, and range_top_mismatch fell from 103.3 to 101.2 kHz (sigma 3.6 kHz). The row had
+       lived on the draw, not on margin.
+     - high
+     - Every DAC string unit is 3.75 um long instead of 3.55 um, which raises VC1 - VC2 by about 5% at every
+       code. The best codes move down by three to five steps. At code 63 at slow, 0 C and at code 0 at fast,
+       70 C the string source and the buffer's devices stay in saturation, by at least 0.36 V (operating
+       points by hand from the model bench's control decks).
+     - Own row range_top_mismatch: 106.9 kHz in the CI run of 623603a. Bench dac at slow: the steps are 4.54 mV
+       and monotonic.
+   * - R18
+     - The model's first fit missed the transistor filter's f0 by 2%. Its OTA and resonator benches took pbias,
+       vc2 and vcm from the bias cell without the DAC's load, and it counted the OTA's effect on f0 twice.
+     - high
+     - Every block bench of the fit takes the control voltages from bias, DAC and buffer together. c and the
+       lead resistance are set so that the model's own resonator meets the drawn resonator's f0 and bandwidth
+       on the same bench (doc/model.rst, doc/failures.rst).
+     - Row model_f0 at every corner (+0.058 to +0.060%).
+   * - R19
+     - The standby bench found no power-down operating point at slow transistors with bcs passives, 3.0 V,
+       0 C, so idd_off was not measured at that crossing.
+     - medium
+     - The bench powers the chip up from zero (uic) and needs no operating point. No node is undefined in the
+       circuit; Newton loses the OTAs' off clusters, which only femtoamperes of leakage tie down.
+     - make crossings, standby at every crossing (doc/crossings.rst).
+   * - R20
+     - A transistor tone at 100 ns steps put the output phase 3 deg behind the AC response, because Gear's
+       frequency error moves f0 and the phase of so narrow a filter follows f0 at 0.023 deg/Hz.
+     - medium
+     - The THD bench's transistor tones run at 25 ns steps, where the 30 mVpp tone is within 0.25 deg of the
+       AC. The wake bench keeps 100 ns, since it reads the envelope and THD, not the phase.
+     - Bench thd at every corner (make thd-sweep).
