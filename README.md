@@ -42,7 +42,7 @@ resonator. The model_f0 row compares the Verilog-A model with the same transisto
 from `.ci/run` on a clean clone of commit 623603a on this machine with an empty HOME, which ended in
 SIGNOFF PASS for both signoff/resonator.toml and signoff/risbi.toml in 20 min 27 s (three THD runs shared the
 machine). The same run on commit 6960919, which adds the datasheet and records, gave the same figures in
-21 min 15 s. doc/records/rows.csv holds every row at every corner and sample of the run of 623603a. Each bench finds its own best code. The wake and trim benches drive the input through 1 kohm per
+21 min 15 s, and on 9d8ee80 in 15 min 17 s with the machine to itself. doc/records/rows.csv holds every row at every corner and sample of the run of 623603a. Each bench finds its own best code. The wake and trim benches drive the input through 1 kohm per
 side with its common mode at vcm + 50 mV, and load each output with 1 pF. Typical is tt at 3.3 V and 27 C,
 slow is ss at 3.0 V and 0 C with the resistors and capacitors at wcs, and fast is ff at 3.6 V and 70 C with
 them at bcs. The range rows also run each corner at 0 and 70 C, and the mismatch samples run at typical with
