@@ -20,7 +20,7 @@ BAND_HZ = testbench.NOISE_BAND_HZ
 # thermal and flicker parts can't be told apart, but flicker is negligible at 100 kHz.
 GROUPS = {
     "rppd": re.compile(r"^onoise_n\.xdut\..*\.nr1$"),
-    "mrc_thermal": re.compile(r"^onoise_n\.xdut\.(xres\d\.x[34]|xrin|xrd1|xr21|xr12|xr32|xr23|xrd3)\.xm\d"
+    "mrc_thermal": re.compile(r"^onoise_n\.xdut\.(xres\d\.x[34]|xrin|xrd1|xr21|xr12|xr32|xr23|xrd3)\.xm\d[a-d]?"
                               r"\.nsg13_hv_nmos_idid$"),
     "ota": re.compile(r"^onoise_n\.xdut\.xres\d\.x[12]\.xm\d+\.nsg13_hv_[np]mos$"),
 }

@@ -16,34 +16,34 @@ C {iopin.sym} -400 -30 0 0 {name=p8 lab=inn}
 C {iopin.sym} -400 0 0 0 {name=p9 lab=outp}
 C {iopin.sym} -400 30 0 0 {name=p10 lab=outn}
 T {first stage} -60 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M5 l=2u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M5 l=2u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=t1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {three times the pbias
 reference, 15 uA} -60 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=M1 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=M1 l=1u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=t1}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=o1p}
 C {lab_pin.sym} 280 0 0 1 {name=l8 lab=t1}
 T {gm/Id near 13: moderate inversion,
 gm tracks the bias current} 200 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=M2 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=M2 l=1u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=t1}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=o1n}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=t1}
 T {matches M1} 460 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=M3 l=4u w=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=M3 l=6u w=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=o1p}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=ncm}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vss}
 T {half the tail each, gate driven
 by the CMFB at ncm; long L for gain} 720 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=M4 l=4u w=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=M4 l=6u w=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 lab=o1n}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=ncm}
 C {lab_pin.sym} 1060 30 0 1 {name=l19 lab=vss}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 1040 220 0 1 {name=l37 lab=o1p}
 C {lab_pin.sym} 1040 280 0 1 {name=l38 lab=ncp}
 T {about 10 kohm: its zero
 meets the output pole} 980 295 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1170 250 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1170 250 0 0 {name=C1 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1170 220 0 1 {name=l39 lab=ncp}
 C {lab_pin.sym} 1170 280 0 1 {name=l40 lab=outp}
 T {0.6 pF Miller capacitor,
@@ -90,7 +90,7 @@ C {sg13g2_pr/rppd.sym} 1360 250 0 0 {name=R2 w=1e-6 l=40e-6 model=rppd body=vss 
 C {lab_pin.sym} 1360 220 0 1 {name=l41 lab=o1n}
 C {lab_pin.sym} 1360 280 0 1 {name=l42 lab=ncn}
 T {matches R1} 1300 295 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1490 250 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1490 250 0 0 {name=C2 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1490 220 0 1 {name=l43 lab=ncn}
 C {lab_pin.sym} 1490 280 0 1 {name=l44 lab=outn}
 T {matches C1} 1430 295 0 0 0.2 0.2 {}

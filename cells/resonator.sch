@@ -60,14 +60,14 @@ C {lab_pin.sym} 920 630 0 0 {name=l32 lab=vc1}
 C {lab_pin.sym} 920 660 0 0 {name=l33 lab=vc2}
 C {lab_pin.sym} 920 690 0 0 {name=l34 lab=vss}
 T {integrating capacitors with their lead resistors} 1400 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1500 -100 0 0 {name=R1 w=4e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 -100 0 0 {name=R1 w=9e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -130 0 1 {name=l35 lab=sump}
 C {lab_pin.sym} 1500 -70 0 1 {name=l36 lab=zxp}
 T {Rz, 277 ohm at typical, set in the whole filter for
 the gain at f0 with C and the OTA in place; the
 lead follows the lag because wt and 1/Rz
 both go as 1/rppd} 1440 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 100 0 0 {name=C1[15:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 100 0 0 {name=C1[35:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 70 0 1 {name=l37 lab=zxp}
 C {lab_pin.sym} 1500 130 0 1 {name=l38 lab=xn}
 T {C = 21.7 pF: R0 C = 1/(2 pi 100 kHz) with
@@ -75,27 +75,27 @@ R0 = 73.4 kohm; sixteen 30 um units, the
 largest the kit's MIM generator draws, in a
 common-centroid array; bottom plate on the
 OTA output, away from the summing node} 1440 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 -100 0 0 {name=R2 w=4e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -100 0 0 {name=R2 w=9e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -130 0 1 {name=l39 lab=sumn}
 C {lab_pin.sym} 1800 -70 0 1 {name=l40 lab=zxn}
 T {matches R1} 1740 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 100 0 0 {name=C2[15:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 100 0 0 {name=C2[35:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 70 0 1 {name=l41 lab=zxn}
 C {lab_pin.sym} 1800 130 0 1 {name=l42 lab=xp}
 T {matches C1} 1740 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=R3 w=4e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=R3 w=9e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 470 0 1 {name=l43 lab=ysump}
 C {lab_pin.sym} 1500 530 0 1 {name=l44 lab=zyp}
 T {matches R1} 1440 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 700 0 0 {name=C3[15:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 700 0 0 {name=C3[35:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 670 0 1 {name=l45 lab=zyp}
 C {lab_pin.sym} 1500 730 0 1 {name=l46 lab=yn}
 T {matches C1} 1440 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=R4 w=4e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=R4 w=9e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 470 0 1 {name=l47 lab=ysumn}
 C {lab_pin.sym} 1800 530 0 1 {name=l48 lab=zyn}
 T {matches R1} 1740 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 700 0 0 {name=C4[15:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 700 0 0 {name=C4[35:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 670 0 1 {name=l49 lab=zyn}
 C {lab_pin.sym} 1800 730 0 1 {name=l50 lab=yp}
 T {matches C1} 1740 750 0 0 0.2 0.2 {}

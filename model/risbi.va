@@ -38,7 +38,7 @@ module risbi(inp, inn, outp, outn, vcm);
     parameter real r1_cf0 = 0, r1_cf1 = 0, r5_cf0 = 0, r5_cf1 = 0, r10_cf0 = 0, r10_cf1 = 0, r20_cf0 = 0, r20_cf1 = 0;
 
     // integrator: capacitor with its lead resistor, summing-node capacitance
-    parameter real c = 21.7p from (0:inf);
+    parameter real c = 48.8p from (0:inf);
     parameter real rz = 600;                     // lead resistance, kit rppd plus the drawn integrator's own loss
     parameter real cn = 1p from [0:inf);
 
@@ -138,7 +138,7 @@ module risbi_resonator(inp, inn, outp, outn);
     parameter real g = 12u from (0:inf);         // loop MOS resistor's conductance at the code
     parameter real cf = 0;                       // and its feed capacitance
     parameter real rd = 800k from (0:inf);
-    parameter real c = 21.7p from (0:inf);
+    parameter real c = 48.8p from (0:inf);
     parameter real rz = 600;                     // lead resistance, kit rppd plus the drawn integrator's own loss
     parameter real cn = 1p from [0:inf);
     parameter real a0 = 1e4 from (0:inf);

@@ -24,9 +24,11 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(6)]
 
 
-def harness(code, enable_at=None, tone=False, ac=False, tone_vpp=TONE_VPP, tone_hz=TONE_HZ):
+def harness(code, enable_at=None, tone=False, ac=False, tone_vpp=TONE_VPP, tone_hz=TONE_HZ, supply_ac=False,
+            top=TOP):
     """Supply, pins and loads around xdut. en is high from the start unless enable_at is given."""
-    lines = [f".include \"{TOP}\"", "vsup vdd 0 {vdd}", f".param pin_v={pin_level()}"]
+    supply = " ac 1" if supply_ac else ""
+    lines = [f".include \"{top}\"", f"vsup vdd 0 dc {{vdd}}{supply}", f".param pin_v={pin_level()}"]
 
     # Tune code, static, through the pin's source resistance onto its pad and ESD capacitance. Without the
     # capacitance a code pin fed through 10 kohm stopped runs at the en edge with "timestep too small".
