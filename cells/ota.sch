@@ -33,7 +33,7 @@ T {triode to +/-0.5 V per side with
 about 0.2 V across. Bulk on tc
 drops the body effect} -20 480 0 0 0.2 0.2 {}
 T {matches M11} 1100 480 0 0 0.2 0.2 {}
-T {reference side, gated by vcm} 470 345 0 0 0.2 0.2 {}
+T {reference side, gated by vcm} 500 372 0 0 0.2 0.2 {}
 T {matches M13} 720 495 0 0 0.2 0.2 {}
 T {cascode gated by vcm sets tc;
 bulk on vdd lifts its VGS at low
