@@ -144,6 +144,66 @@ rppd and MIM ratios and on how the input pair's gm follows the NMOS gm of the bi
 whole filter at typical (doc/failures.rst has the sweep). The DC gain of 82 to 85 dB adds 2/A0 = 1.3e-4 to
 each resonator's damping, below 0.01 dB.
 
+Output noise
+------------
+
+The output noise from 95 to 105 kHz comes from three groups: the channel noise of the MOS resistors, the
+OTAs' input-referred noise, and what is left (the rppd leads and Rb, the bias and the control lines). The
+noise bench prints each group's share from the .noise summary at the trimmed code.
+
+Scaling every capacitor by k and every MOS resistor's conductance by k leaves f0, Q and the wake-up envelope
+as they were. A conductance G in front of an integrator of C gives an output density that goes as kT/G at a
+fixed normalised frequency, so the resistors' share falls by the square root of k. The OTAs' share does not
+move with k, since their noise gain is set by ratios of G to C. It falls only with their input-referred
+noise, which the first stage sets: the input pair's channel noise, the NMOS loads' channel and flicker noise
+referred through gm3/gm1, and the pair's flicker noise at 100 kHz.
+
+The budget was written from the CI run of commit 623603a (resonators extracted) before the sizes changed.
+In that run the bench counted only the resonators' own MOS resistors in its resistor group. The 42 uVrms
+that belonged to no group are the seven MOS resistors between the resonators, whose series devices (XM1A
+to XM4D) its pattern missed; the bench now counts them with the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Before (uVrms)
+     - Lever
+     - Target (uVrms)
+   * - MOS resistors in the resonators
+     - 148.3
+     - k = 2.25
+     - 99
+   * - MOS resistors between the resonators
+     - 41.7
+     - k = 2.25
+     - 28
+   * - OTAs
+     - 133.6
+     - input-referred noise to 0.67
+     - 90
+   * - rppd
+     - 5.9
+     - Rz falls with 1/k
+     - 4
+   * - total
+     - 204.0
+     -
+     - 137, at most 150
+
+k = 2.25 is 36 capacitor units of 30 um in place of 16, which fills a 12 by 12 common-centroid array. The
+MOS resistors keep their lengths and become 2.25 times wider in conductance. The narrow-channel loss of each
+width shrinks with it, so the widths were set on bench mrc to R0 = 32.66 kohm against 73.43 kohm before, and
+5, 10 and 20 R0 at 4.996, 9.992 and 19.90 times R0. Rz first became 123.2 ohm (rppd 9 by 4 um), 16/36 of its
+value, and then 14% less (105.6 ohm, rppd 10.5 by 4 um, bench passives at typical), which centres the gain at f0 between slow and fast (section Gain at f0).
+
+In the OTA the first stage carries 22 uA in place of 15 uA, and the input pair is three times wider
+(120 um by 1 um a side), which takes it from gm/Id near 13 to near 17 and gm from about 110 to 184 uS. The
+loads M3 and M4 are 6 um long in place of 4 um, so their gm stays near 51 uS at the larger current and
+their flicker noise, referred through gm3/gm1, falls. The Miller capacitors grow from 20 to 27 um square with
+the input pair's gm, which keeps the crossover near its old value (bench ota at typical: 17.0 MHz, 94.9 deg,
+common-mode loop 52.2 deg). The OTAs' extra 7 uA each adds 42 uA to the supply.
+
 Untrimmed f0 and the code range
 -------------------------------
 

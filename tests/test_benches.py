@@ -92,6 +92,11 @@ class Simulator:
                      "v(xdut.vc2)": point["vc2"], "v(xdut.rstb)": point["rstb"], "i(vsup)": -point["idd"]}
         kinds = [(name, "current" if name.startswith("i(") else "voltage") for name in operating]
 
+        single = re.search(r"^\.ac lin 1 (\S+) (\S+)$", deck, re.M)
+        if single:
+            return [("Operating Point", "real", kinds, [np.array([value]) for value in operating.values()]),
+                    *self.rejection(deck, number(single[1]))]
+
         points, low, high = re.search(r"^\.ac dec (\d+) (\S+) (\S+)$", deck, re.M).groups()
         low, high = number(low), number(high)
         freq = np.logspace(math.log10(low), math.log10(high), int(int(points) * math.log10(high / low) + 1e-9) + 1)
@@ -102,6 +107,17 @@ class Simulator:
                  "v(xdut.rstb)": np.zeros(freq.size, complex), "i(vsup)": np.zeros(freq.size, complex)}
         return [("Operating Point", "real", kinds, [np.array([value]) for value in operating.values()]),
                 ("AC Analysis", "complex", [("frequency", "frequency"), *kinds], [freq + 0j, *sweep.values()])]
+
+    @staticmethod
+    def rejection(deck, freq):
+        """One point with the differential output that a 1 V signal on the supply, or on vcm and vc2, leaves."""
+        supply = bool(re.search(r"^vsup vdd 0 dc \{vdd\} ac 1$", deck, re.M))
+        injected = re.search(r'^\.include "(.*risbi_injected\.spice)"$', deck, re.M)
+        assert supply != bool(injected), "a rejection run drives either the supply or the bias lines"
+        output = known.REJECTION["supply" if supply else "vcm_vc2"]
+        variables = [("frequency", "frequency"), ("v(outp)", "voltage"), ("v(outn)", "voltage"), ("i(vsup)", "current")]
+        return [("AC Analysis", "complex", variables, [np.array([freq + 0j]), np.array([output / 2 + 0j]),
+                                                        np.array([-output / 2 + 0j]), np.array([0j])])]
 
     @staticmethod
     def wake(deck):
@@ -397,9 +413,35 @@ def test_noise(simulated, capsys):
     check(figures(capsys.readouterr().out), expected)
 
 
+def test_reject(simulated, capsys):
+    simulator = simulated()
+    bench("reject").main()
+    code = best_code()
+    expected = {"code": (code, 0), "idd_op_ua": (known.trim_operating_point(code)["idd"] * 1e6, 1e-3),
+                "supply_db": (-20 * math.log10(known.REJECTION["supply"]), 1e-3),
+                "vcm_vc2_db": (-20 * math.log10(known.REJECTION["vcm_vc2"]), 1e-3)}
+    check(figures(capsys.readouterr().out), expected)
+
+    injected = next(deck for name, deck in simulator.runs if name == "vcm_vc2")
+    top = Path(re.search(r'^\.include "(.*risbi_injected\.spice)"$', injected, re.M)[1]).read_text()
+    assert re.search(r"^xbias vdd vss en enb pbias vcm_bias vc2_bias bias$", top, re.M)
+    assert re.search(r"^vjcm vcm vcm_bias dc 0 ac 1$", top, re.M)
+    assert re.search(r"^vjvc2 vc2 vc2_bias dc 0 ac 1$", top, re.M)
+
+
+def test_reject_needs_the_bias_lines(simulated, capsys, monkeypatch, tmp_path):
+    simulated()
+    top = tmp_path / "top.spice"
+    top.write_text(testbench.TOP.read_text().replace("pbias vcm vc2 bias", "pbias vcmx vc2 bias"))
+    monkeypatch.setattr(testbench, "TOP", top)
+    with pytest.raises(RuntimeError, match="no single bias instance"):
+        bench("reject").main()
+    assert figures(capsys.readouterr().out) == {}
+
+
 # Failures raise before any figure is printed
 
-BENCHES = {"trim": [], "wake": ["wake"], "noise": ["noise"]}
+BENCHES = {"trim": [], "wake": ["wake"], "noise": ["noise"], "reject": ["supply", "vcm_vc2"]}
 
 
 def run_bench(name):
@@ -425,7 +467,8 @@ def test_bad_operating_point(simulated, capsys, name, fault, error, message):
     assert figures(capsys.readouterr().out) == {}
 
 
-@pytest.mark.parametrize("name, run", [("wake", "wake"), ("noise", "noise")])
+@pytest.mark.parametrize("name, run", [("wake", "wake"), ("noise", "noise"), ("reject", "supply"),
+                                       ("reject", "vcm_vc2")])
 @pytest.mark.parametrize("fault, error", [("missing", FileNotFoundError), ("garbled", raw.RawError),
                                           ("fallback", RuntimeError)])
 def test_bad_last_run(simulated, capsys, name, run, fault, error):
@@ -550,4 +593,7 @@ def test_noise_groups_of_a_flat_resonator():
 
 def test_noise_groups_of_the_schematic():
     module = bench("noise")
+    assert module.in_group("onoise_n.xdut.xr12.xm3c.nsg13_hv_nmos_idid", "mrc_thermal", {})
+    assert module.in_group("onoise_n.xdut.xrin.xm1b.nsg13_hv_nmos_idid", "mrc_thermal", {})
+    assert not module.in_group("onoise_n.xdut.xr12.xm3c.nsg13_hv_nmos_flicker", "mrc_thermal", {})
     assert module.flat_resonator_groups(".subckt resonator a b\nx1 a b c d e f g h i j ota\n.ends\n") == {}

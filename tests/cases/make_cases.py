@@ -44,6 +44,8 @@ TRIM = {"f0_code0": 70e3, "ratio": 1.0135, "q": 10.0, "gain": 0.96, "tilt": 2}
 WAKE = {"tau": 60e-6, "ring": 240e-6, "gain_db": -0.39, "h2": 2e-4, "h3": 4e-4, "idd": 392e-6, "off": 3e-9}
 SOURCE_VPP = 0.3
 NOISE_BENCH = {"band": (95e3, 105e3), "total": 201e-6, "rppd": 120e-6, "mrc_thermal": 95e-6, "ota": 110e-6}
+# differential output for 1 V at 100 kHz on the supply, and on vcm and vc2 together
+REJECTION = {"supply": 2e-4, "vcm_vc2": 3e-5}
 
 
 def bandpass2(freq):
