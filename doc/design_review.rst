@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
 worked concrete cases through it by hand and reported faults that they could show. A second review of the plan
 added R8 and R9. The first landed schematic was then reviewed by reading its netlists and waveforms and by
 taking the operating point of every MOS at the corners and crossings, which added R10 to R15. Extracting the
-drawn resonator added R16, and building the Verilog-A model and redrawing the DAC added R17 to R20. The table keeps
+drawn resonator added R16, and building the Verilog-A model and redrawing the DAC added R17 to R20. The review of the
+landing that met the specification added R21 to R30, and the review of the plan's next steps P1 to P5. The table keeps
 each fault, its severity, the fix as built and the test or run that covers it. Where the covering run is still
 missing, the row says so and the item stands in ``signoff/pending``.
 
@@ -182,3 +183,91 @@ missing, the row says so and the item stands in ``signoff/pending``.
      - The THD bench's transistor tones run at 25 ns steps, where the 30 mVpp tone is within 0.25 deg of the
        AC. The wake bench keeps 100 ns, since it reads the envelope and THD, not the phase.
      - Bench thd at every corner (make thd-sweep).
+   * - R21
+     - The drawn resonator's summing nodes were wired unevenly. sump and ysump carried 13 fF to vdd against 0.2
+       to 1.3 fF on the other side, and sump 19 fF to vcm and 12 fF to vc2 against none, so 1 V at 100 kHz on
+       vdd reached the differential output at -34.7 dB (slow, code 47).
+     - high
+     - The resonator is redrawn mirror-symmetric about one P/N axis. The capacitor array lies between the two
+       integrators, every P part and route is the mirror image of its N partner, and the supply, bias and
+       control lines run on both sides alike (doc/layout.rst). layout/symmetry.py (make symmetry) prints the
+       P/N balance of every differential node of the extraction.
+     - Own rows reject_supply and reject_bias (a 100 kHz signal on the supply, and on vcm and vc2, at least
+       60 dB below at the output) at every corner on the extracted filter, and the layout fault
+       layout_sum_mirror, which runs sump beside vdd on one side and must fail reject_supply.
+   * - R22
+     - The DAC's code gates race on the enable edge, and a NOR's series node floats in power-down.
+     - medium
+     - Open. The control-logic step of the plan (architecture, "Control logic, trim across temperature and
+       verification") takes it.
+     - Open.
+   * - R23
+     - Simulator retries are silent and change figures.
+     - medium
+     - Open, with R22.
+     - Open.
+   * - R24
+     - f0 after one trim at 27 C is not held over temperature.
+     - high
+     - Open, with R22.
+     - Open.
+   * - R25
+     - The model is checked only where it was fitted.
+     - medium
+     - Open, with R22.
+     - Open.
+   * - R26
+     - The stress count misses gate to bulk and the enable edges.
+     - medium
+     - Open, with R22.
+     - Open. The overstress stretch rows stay in signoff/pending.
+   * - R27
+     - A new user's set-up fails without a word.
+     - medium
+     - Open, with R22.
+     - Open.
+   * - R28
+     - The datasheet has no min/typ/max summary, and some figures and plots name no run.
+     - low
+     - Open, with R22. The records that the datasheet reads were made again for the low-noise resonator.
+     - Open.
+   * - R29
+     - Schematics with no wires.
+     - low
+     - ota, mrc_r1, mrc_r5, mrc_r10, mrc_r20 and resonator are drawn with wires, the size comments beside the
+       devices. bias and pdctl are open, with R22.
+     - tests/test_schematics.py holds each redrawn cell's netlisted devices and connections to a committed
+       list (tests/cases/cells), so that a redraw cannot change the circuit unseen.
+   * - R30
+     - The output phase at 100 kHz falls 4.3 / 4.7 / 3.5 deg from 30 to 300 mVpp at typical / slow / fast,
+       because the MOS resistors' odd terms lower f0 as the swing grows.
+     - medium
+     - See P5 and doc/error_budget.rst, section "Phase against amplitude".
+     - Own stretch row phase_amplitude (bench phase, transistor tones at the trimmed code, every corner).
+   * - P1
+     - The internal rail rejects little and has no loop to measure near dropout.
+     - medium
+     - Open. The internal-rail step of the plan takes it. The filter's own rejection rows (R21) hold without
+       the rail.
+     - Open.
+   * - P2
+     - vddi overshoots at every wake-up at 3.6 V.
+     - medium
+     - Open, with P1.
+     - Open.
+   * - P3
+     - The rail's own gates see 3.6 V.
+     - medium
+     - Open, with P1.
+     - Open.
+   * - P4
+     - The area budget left no room for the rail's decoupling, and the OTA's common-mode capacitor C3 is not
+       spare.
+     - medium
+     - The integrating capacitors are 36 units of 30 um (k = 2.25). C3 and R3 are unchanged.
+     - The cap_cmim area of the whole filter, counted from the netlists, and row ota_cmfb_pm at every corner.
+   * - P5
+     - More VC2 overdrive hardly cuts the phase change and breaks the code range.
+     - medium
+     - See doc/error_budget.rst, section "Phase against amplitude".
+     - Own stretch row phase_amplitude.

@@ -243,3 +243,45 @@ sigma 3.6 kHz in ten samples), against 103.3 kHz before, and failed. Across the 
 VC1 - VC2 (0.353 to 0.389 V), so the row had lived on the draw rather than on margin. Every string resistor of
 the DAC is now 3.75 um long instead of 3.55 um, which raises VC1 - VC2 at every code by about 5%. The trimmed
 codes move down by about five steps and the step stays the same share of f0.
+
+Noise bench missing the resistors between the resonators
+--------------------------------------------------------
+
+The noise bench printed 148.3 uVrms for the MOS resistors and 133.6 uVrms for the OTAs at typical, which left
+42 uVrms of the 204.0 uVrms total in no group. Summing the .noise summary by instance showed that the 42 uVrms
+were the seven MOS resistors between the resonators (xr12 and xr32 19.2 uVrms each, xrin 16.1, xrd3 and xr23
+15.2, xrd1 and xr21 11.8). The group's pattern took only device names of one digit (XM1 to XM4), so it missed
+the series devices XM1A to XM4D of mrc_r5, mrc_r10 and mrc_r20. The pattern now takes the letter, and a test
+holds a series device in the group. The remainder after the three groups is under 2 uVrms since.
+
+OTA load in triode at the larger first-stage current
+----------------------------------------------------
+
+With the first stage at 22 uA the loads M3 and M4 were first lengthened from 4 to 8 um, to cut their gm and
+their flicker noise. Their overdrive then reached about 0.5 V while their drain sits at the second stage's
+VGS (0.69 V), so they left saturation and the OTA settled with both outputs at vss in a plain operating
+point run of one OTA at typical. At 6 um the saturation voltage is 0.35 V against 0.69 V across the device,
+and the loads' noise referred to the input still falls, because the input pair's gm rises more than theirs.
+
+OTA bench settling with both outputs at vss
+-------------------------------------------
+
+The ota bench's swing copies close the OTA at gain -1 with plain resistors. When those resistors were scaled
+to the new R0 (32.1 kohm) the bench's operating point failed by Newton, and ngspice's transient fallback left
+every OTA in the deck with both outputs near vss, the first-stage outputs at vdd and the common-mode loop
+open. In that state the sense pair pulls tc down to about 1 V, so the cascode M15, whose gate sits at vcm,
+turns off and ncm cannot rise. The state is a second equilibrium of the common-mode loop, not a deck error.
+The swing copies only set the gain, so they are back at 72.3 kohm, where Newton finds the working point at
+every corner. The filter itself leaves power-down with its outputs held at vss, so the same state is the one to
+watch at the enable edge. Rows wakeup and function (every corner and the samples) and ramp_cm (a supply ramp
+with en high) start the OTAs from that state and pass.
+
+Gain at f0 spreading wider with the low-noise input pair
+--------------------------------------------------------
+
+With Rz scaled to 16/36 of its value along with C (123.2 ohm) the trim bench on the schematic gave the gain at
+f0 as +0.33, -0.13 and -0.78 dB at slow, typical and fast, against -0.10, -0.32 and -0.57 dB before. The
+input pair now runs near weak inversion, where its gm follows the bias current rather than the bias's own
+NMOS gm, so the OTA's crossover moves more with mobility than Rz does. The ota bench gives 13.2 MHz at slow and
+23.0 MHz at fast (1.74 to 1), against 15.0 and 24.2 MHz before (1.61 to 1). Rz became 10.5 um wide
+(105.6 ohm), which takes about 0.15 dB of lead away at every corner and centres the spread between the limits.
