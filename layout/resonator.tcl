@@ -133,7 +133,7 @@ proc caparray {cell} {
     set channel 9.6
     set px [expr {$size + $gap}]
     set py [expr {$size + $channel}]
-    set pattern {{0 1 2 3} {2 3 0 1} {1 0 3 2} {3 2 1 0}}
+    set pattern {{0 1 2 3 0 1} {2 3 0 1 2 3} {1 0 3 2 1 0} {3 2 1 0 3 2} {0 1 2 3 0 1} {2 3 0 1 2 3}}
     # Each capacitor's two nets share a pair of neighbouring tracks, so that a track couples only to its own
     # integrator: a capacitance from one integrator's output to the other's summing side damps the resonator.
     set nets {xp zxn zxp xn yn zyp zyn yp}
@@ -144,13 +144,13 @@ proc caparray {cell} {
     for {set k 0} {$k < 8} {incr k} { set track([lindex $nets $k]) [expr {-3.2 - 0.8 * $k}] }
     set trunk_x0 [expr {-4.0 - $size * 0.0 - 12.0}]
     for {set k 0} {$k < 8} {incr k} { set trunk([lindex $nets $k]) [expr {$trunk_x0 - 1.0 * $k}] }
-    set width [expr {8 * $px - $gap}]
+    set width [expr {12 * $px - $gap}]
 
-    for {set r 0} {$r < 8} {incr r} {
+    for {set r 0} {$r < 12} {incr r} {
         set y0 [expr {$r * $py}]
-        for {set c 0} {$c < 8} {incr c} {
-            set pr [expr {$r < 4 ? $r : 7 - $r}]
-            set pc [expr {$c < 4 ? $c : 7 - $c}]
+        for {set c 0} {$c < 12} {incr c} {
+            set pr [expr {$r < 6 ? $r : 11 - $r}]
+            set pc [expr {$c < 6 ? $c : 11 - $c}]
             set cap [lindex [lindex $pattern $pr] $pc]
             set x0 [expr {$c * $px}]
             device C${cap}_${r}_${c} cap_cmim $x0 $y0 w $unit l $unit
@@ -177,7 +177,7 @@ proc caparray {cell} {
         }
     }
     set ybottom [expr {$track([lindex $nets end]) - 2.0}]
-    set ytop [expr {7 * $py + $track([lindex $nets 0])}]
+    set ytop [expr {11 * $py + $track([lindex $nets 0])}]
     foreach net $nets { vwire metal3 $trunk($net) $ybottom $ytop }
 
     # dummy ring, both plates on vss through a metal5 frame
@@ -186,8 +186,8 @@ proc caparray {cell} {
     set xl [expr {-$gap - $dsize}]
     set xr [expr {$width + $gap}]
     set yl [expr {-$channel - $dsize}]
-    set yh [expr {8 * $py - $channel + $channel}]
-    for {set i 0} {$i < 8} {incr i} {
+    set yh [expr {12 * $py}]
+    for {set i 0} {$i < 12} {incr i} {
         set x0 [expr {$i * $px}]
         device DB$i cap_cmim $x0 $yl w $unit l $thin
         device DT$i cap_cmim $x0 $yh w $unit l $thin
@@ -203,7 +203,7 @@ proc caparray {cell} {
     rect metal5 [expr {$frame_l - 2.0}] $frame_t [expr {$frame_r + 2.0}] [expr {$frame_t + 2.0}]
     rect metal5 [expr {$frame_l - 2.0}] $frame_b $frame_l $frame_t
     rect metal5 $frame_r $frame_b [expr {$frame_r + 2.0}] $frame_t
-    for {set i 0} {$i < 8} {incr i} {
+    for {set i 0} {$i < 12} {incr i} {
         set xc [expr {$i * $px + $size / 2.0}]
         rect metal5 [expr {$xc - 1.0}] $frame_b [expr {$xc + 1.0}] $yl
         rect metal6 [expr {$xc + 4.0}] [expr {$frame_b - 1.0}] [expr {$xc + 6.0}] [expr {$yl + 3.0}]
@@ -306,20 +306,20 @@ proc ota {cell} {
              {M24 sg13_hv_nmos 1 0.6 1 {dr vss} enb} {M22 sg13_hv_nmos 1 0.6 1 {outn vss} enb}}
             {{M18 sg13_hv_nmos 2.4 10 1 {vss d1} dr} {M17 sg13_hv_nmos 2.4 10 1 {d1 dr} dr}
              {M19 sg13_hv_nmos 2.4 10 1 {m1 ncm} dr} {M20 sg13_hv_nmos 2.4 10 1 {vss m1} dr}}
-            {{M6 sg13_hv_nmos 10 0.5 2 {vss outp vss} o1p} {M3 sg13_hv_nmos 7.5 4 1 {vss o1p} ncm}
-             {M4 sg13_hv_nmos 7.5 4 1 {o1n vss} ncm} {M7 sg13_hv_nmos 10 0.5 2 {vss outn vss} o1n}}
+            {{M6 sg13_hv_nmos 10 0.5 2 {vss outp vss} o1p} {M3 sg13_hv_nmos 7.5 6 1 {vss o1p} ncm}
+             {M4 sg13_hv_nmos 7.5 6 1 {o1n vss} ncm} {M7 sg13_hv_nmos 10 0.5 2 {vss outn vss} o1n}}
         }}
         {ntap tc {
             {{M11 sg13_hv_pmos 0.64 4 1 {as tc} outp} {M13 sg13_hv_pmos 0.64 4 1 {ar tc} vcm}
              {M14 sg13_hv_pmos 0.64 4 1 {tc ar} vcm} {M12 sg13_hv_pmos 0.64 4 1 {tc as} outn}}
         }}
         {ntap t1 {
-            {{M1a sg13_hv_pmos 10 1 2 {o1p t1 o1p} inp} {M2a sg13_hv_pmos 10 1 2 {o1n t1 o1n} inn}
-             {M2b sg13_hv_pmos 10 1 2 {o1n t1 o1n} inn} {M1b sg13_hv_pmos 10 1 2 {o1p t1 o1p} inp}}
+            {{M1a sg13_hv_pmos 10 1 6 {o1p t1 o1p t1 o1p t1 o1p} inp} {M2a sg13_hv_pmos 10 1 6 {o1n t1 o1n t1 o1n t1 o1n} inn}
+             {M2b sg13_hv_pmos 10 1 6 {o1n t1 o1n t1 o1n t1 o1n} inn} {M1b sg13_hv_pmos 10 1 6 {o1p t1 o1p t1 o1p t1 o1p} inp}}
         }}
         {ntap vdd {
-            {{M8 sg13_hv_pmos 7 2 2 {outp vdd outp} pbias} {M5a sg13_hv_pmos 6 2 1 {t1 vdd} pbias}
-             {M10 sg13_hv_pmos 3.2 2 1 {tc vdd} pbias} {M5b sg13_hv_pmos 6 2 1 {vdd t1} pbias}
+            {{M8 sg13_hv_pmos 7 2 2 {outp vdd outp} pbias} {M5a sg13_hv_pmos 9 2 1 {t1 vdd} pbias}
+             {M10 sg13_hv_pmos 3.2 2 1 {tc vdd} pbias} {M5b sg13_hv_pmos 9 2 1 {vdd t1} pbias}
              {M9 sg13_hv_pmos 7 2 2 {outn vdd outn} pbias}}
             {{M15 sg13_hv_pmos 6 10 2 {ncm as ncm} vcm} {M16 sg13_hv_pmos 6 10 2 {dr ar dr} vcm}}
         }}
@@ -482,7 +482,8 @@ proc ota {cell} {
     set yo [ota_slot $bodies used [expr {$yb + 2.0}] [expr {$yb + 17.0}]]
     set ycap [expr {$yb + 8.0}]
     set xr [expr {$outer + 2.5}]
-    set xc [expr {$xr + 2.7 + 0.7 + 1.31 + 10.6}]
+    set half [expr {27.0 / 2.0 + 0.6}]
+    set xc [expr {$xr + 2.7 + 0.7 + 1.31 + $half}]
     foreach side {-1 1} rname {R1 R2} cname {C1 C2} a {o1p o1n} out {outp outn} {
         set xres [expr {$side * $xr}]
         centred $rname rppd $xres [expr {$ya - 20.28}] w 1 l 40 bar 0
@@ -494,14 +495,14 @@ proc ota {cell} {
         dict lappend spine_y $a $ya
 
         # top plate level with the resistor's lower end, bottom plate out to the output spine
-        centred $cname cap_cmim [expr {$side * $xc}] $ycap w 20 l 20
-        set xv [expr {$side * ($xc - 10.6 - 1.31)}]
-        set x4 [top_plate_drop [expr {$side * ($xc - 9.8)}] $xv $yb [expr {-$side}]]
+        centred $cname cap_cmim [expr {$side * $xc}] $ycap w 27 l 27
+        set xv [expr {$side * ($xc - $half - 1.31)}]
+        set x4 [top_plate_drop [expr {$side * ($xc - $half + 0.8)}] $xv $yb [expr {-$side}]]
         via via2 $xres $yb
         via via3 $xres $yb
         hwire metal4 $x4 $xres $yb
-        set xt [expr {$side * ($xc - 10.6 - 1.0)}]
-        bottom_plate_tab [expr {$side * ($xc - 10.6)}] $xt $yo
+        set xt [expr {$side * ($xc - $half - 1.0)}]
+        bottom_plate_tab [expr {$side * ($xc - $half)}] $xt $yo
         set xsp [dict get $spine_x $out]
         hwire metal4 $xt $xsp $yo
         via via3 $xsp $yo
@@ -668,7 +669,7 @@ proc ringed_mos {name type w l x y drain source gate ring} {
 
 # Rz: an rppd whose top contact goes to the summing node and bottom contact to the capacitor's top plate
 proc lead {name x y sum plate} {
-    set bbox [device $name rppd $x $y w 4.0 l 4.0 bar 0]
+    set bbox [device $name rppd $x $y w 9.0 l 4.0 bar 0]
     lassign $bbox x1 y1 x2 y2
     set xc [expr {($x1 + $x2) / 2.0}]
     set yc [expr {($y1 + $y2) / 2.0}]
@@ -687,7 +688,7 @@ proc resonator {} {
     global mrc_pins cap_pins ota_pins
     ota ota
     set ota_local $ota_pins
-    mrc mrc_r1 2.0 6.15
+    mrc mrc_r1 4.31 6.15
     set mrc_local $mrc_pins
     caparray caps
     set cap_local $cap_pins
@@ -751,8 +752,8 @@ proc resonator {} {
     }
 
     # OTAs side by side, pins in a channel of metal4 lines above them (band 5)
-    set o1 [instance ota x1 -140.0 0.0]
-    set o2 [instance ota x2 -275.0 0.0]
+    set o1 [instance ota x1 -150.0 0.0]
+    set o2 [instance ota x2 -300.0 0.0]
     set ota1 [moved $ota_local $o1]
     set ota2 [moved $ota_local $o2]
     set pin_map1 {inp sump inn sumn outp xp outn xn}
