@@ -6,9 +6,22 @@ file mkdir $out
 units microns
 snap internal
 
+# Drawing frame. The N half is drawn by the code of the P half with x negated and the P and N names
+# swapped, and the lower integrator by the code of the upper one with y reflected about ymirror.
+set xsign 1
+set ymirror {}
+set swap 0
+
+proc fx {x} { return [expr {$::xsign * $x}] }
+proc fy {y} { return [expr {$::ymirror eq {} ? $y : 2.0 * $::ymirror - $y}] }
+
 # Drawing primitives, in microns
 proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    set xa [fx $x1]
+    set xb [fx $x2]
+    set ya [fy $y1]
+    set yb [fy $y2]
+    box [expr {min($xa, $xb)}]um [expr {min($ya, $yb)}]um [expr {max($xa, $xb)}]um [expr {max($ya, $yb)}]um
     paint $layer
 }
 
@@ -34,12 +47,23 @@ proc vwire {layer x y1 y2 {w 0.3}} {
     rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
 }
 
-# A kit device with its lower left corner at (x, y); returns its bounding box
+# A kit device with its lower left corner at (x, y) in the drawing frame, flipped with the frame; returns its
+# bounding box in the frame
 proc device {name type x y args} {
     box ${x}um ${y}um ${x}um ${y}um
+    if {$::xsign < 0 || $::ymirror ne {}} {
+        # drawn aside first: Magic refuses a second copy of a cell exactly over the first
+        box [expr {$x + 5000.0}]um ${y}um [expr {$x + 5000.0}]um ${y}um
+    }
     magic::gencell sg13g2::$type $name {*}$args
     select cell $name
-    set bbox [box values]
+    lassign [box values] x1 y1 x2 y2
+    set x2 [expr {$x2 - $x1 + $x}]
+    set x1 $x
+    set bbox [list $x1 $y1 $x2 $y2]
+    if {$::xsign < 0} { sideways }
+    if {$::ymirror ne {}} { upsidedown }
+    move to [expr {min([fx $x1], [fx $x2])}]um [expr {min([fy $y1], [fy $y2])}]um
     select clear
     return $bbox
 }
@@ -58,61 +82,6 @@ proc mos_gate_y {bbox w side} {
 }
 proc centre_y {bbox} { lassign $bbox x1 y1 x2 y2; return [expr {($y1 + $y2) / 2.0}] }
 
-
-# MOS resistor: M1..M4 in one column, ordered M2 M4 M3 M1 from the bottom, so that the VC1 pair (M1, M2)
-# and the VC2 pair (M3, M4) share a centroid. Rails: an, ap on the left (metal3), bn on the right (metal3),
-# bp on the right (metal4), vc1 and vc2 over the channels (metal3).
-proc mrc {cell w l} {
-    global mrc_pins
-    load $cell
-    set pitch [expr {$w + 0.74 + 1.0}]
-    set rows {{M2 an vc1 bn} {M4 an vc2 bp} {M3 ap vc2 bn} {M1 ap vc1 bp}}
-    set y 0.0
-    set boxes {}
-    foreach row $rows {
-        lassign $row name left gate right
-        lappend boxes [device $name sg13_hv_nmos 0 $y w $w l $l nf 1]
-        set y [expr {$y + $pitch}]
-    }
-    lassign [lindex $boxes 0] x1 y1 x2 y2
-    set cx [expr {($x1 + $x2) / 2.0}]
-    set xl [mos_strip [lindex $boxes 0] $l 1 0]
-    set xr [mos_strip [lindex $boxes 0] $l 1 1]
-    set xvc1 [expr {$cx - 1.0}]
-    set xvc2 [expr {$cx + 1.0}]
-    set xbn [expr {$xr + 1.0}]
-    set xbp [expr {$xr + 1.8}]
-    foreach row $rows bbox $boxes {
-        lassign $row name left gate right
-        set yc [centre_y $bbox]
-        via via2 $xl $yc
-        via via2 $xr $yc
-        set yg [mos_gate_y $bbox $w top]
-        via via2 [expr {$gate eq "vc1" ? $xvc1 : $xvc2}] $yg
-        if {$right eq "bn"} {
-            hwire metal3 $xr $xbn $yc
-        } else {
-            via via3 $xr $yc
-            hwire metal4 $xr $xbp $yc
-        }
-        lappend ys($left) $yc
-        lappend ys($right) $yc
-    }
-    set bottom [expr {$y1 - 2.0}]
-    set top [lindex [lindex $boxes end] 3]
-    vwire metal3 $xl $bottom [lindex $ys(an) end]
-    vwire metal3 $xl [lindex $ys(ap) 0] [expr {$top + 2.0}]
-    vwire metal3 $xbn [expr {$bottom - 1.0}] [lindex $ys(bn) end]
-    vwire metal4 $xbp [lindex $ys(bp) 0] [expr {$top + 1.0}]
-    vwire metal3 $xvc1 [expr {$y1 - 0.5}] [expr {$top + 3.0}]
-    vwire metal3 $xvc2 [expr {$y1 - 0.5}] [expr {$top + 4.0}]
-    ptap_ring [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$top + 1.0}]
-    set mrc_pins [dict create an [list $xl $bottom metal3] ap [list $xl [expr {$top + 2.0}] metal3] \
-        bn [list $xbn [expr {$bottom - 1.0}] metal3] bp [list $xbp [expr {$top + 1.0}] metal4] \
-        vc1 [list $xvc1 [expr {$top + 3.0}] metal3] vc2 [list $xvc2 [expr {$top + 4.0}] metal3] \
-        vss [list $cx [expr {$y1 - 1.0}] metal1]]
-}
-
 # TopVia1 from a TopMetal1 pad down to a metal5 pad
 proc topvia {x y} {
     rect metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
@@ -120,12 +89,16 @@ proc topvia {x y} {
     rect via5 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
 }
 
-# Integrating capacitors: 16 units of 30 um per capacitor in an 8 by 8 common-centroid array (a Latin 4 by 4
-# pattern, mirrored into the four quadrants) with a ring of thin dummies. Below each row a channel carries one
-# metal4 track per net; metal3 trunks on the left join the channels. Top plates (TopMetal1) drop through
-# TopVia1 and metal5; bottom plates are metal5 already.
+# Integrating capacitors: 36 units of 30 um per capacitor in a 12 by 12 array centred on x = 0, with a ring of
+# thin dummies. The left half runs the cycle C1 C3 C2 C4 along every diagonal, and the right half is its
+# mirror image with P and N swapped (C1 with C2, C3 with C4), so each capacitor has its centroid at the
+# centre and every row and column holds three units of each.
+#
+# Below each row a channel carries one metal4 track per net in each half, the right half's order being the
+# mirror of the left's. Metal3 trunks on both sides join the channels. The lowest channel alone runs across
+# the axis and joins the two halves, each P/N pair of tracks changing places there.
 proc caparray {cell} {
-    global cap_pins
+    global cap_trunk cap_edges
     load $cell
     set unit 30.0
     set size [expr {$unit + 1.2}]
@@ -133,62 +106,97 @@ proc caparray {cell} {
     set channel 9.6
     set px [expr {$size + $gap}]
     set py [expr {$size + $channel}]
-    set pattern {{0 1 2 3 0 1} {2 3 0 1 2 3} {1 0 3 2 1 0} {3 2 1 0 3 2} {0 1 2 3 0 1} {2 3 0 1 2 3}}
-    # Each capacitor's two nets share a pair of neighbouring tracks, so that a track couples only to its own
-    # integrator: a capacitance from one integrator's output to the other's summing side damps the resonator.
-    set nets {xp zxn zxp xn yn zyp zyn yp}
+    set cycle {0 2 1 3}
+    set mirrored {1 0 3 2}
     set top_net {zxp zxn zyp zyn}
     set bottom_net {xn xp yn yp}
+    set swapped {xp xn xn xp zxp zxn zxn zxp zyp zyn zyn zyp yp yn yn yp}
 
-    # tracks of one channel, counted from the top
-    for {set k 0} {$k < 8} {incr k} { set track([lindex $nets $k]) [expr {-3.2 - 0.8 * $k}] }
-    set trunk_x0 [expr {-4.0 - $size * 0.0 - 12.0}]
-    for {set k 0} {$k < 8} {incr k} { set trunk([lindex $nets $k]) [expr {$trunk_x0 - 1.0 * $k}] }
-    set width [expr {12 * $px - $gap}]
+    # tracks of the left half, counted from the top; the right half has the swapped net in each place
+    set order {xp xn zxp zxn zyp zyn yp yn}
+    for {set k 0} {$k < 8} {incr k} {
+        set net [lindex $order $k]
+        set track($net) [expr {-3.2 - 0.8 * $k}]
+    }
+
+    # trunks, counted outwards from the left dummy frame
+    set edge [expr {6 * $px - $gap / 2.0}]
+    set trunk_order {xn xp zxn zxp zyn zyp yn yp}
+    for {set k 0} {$k < 8} {incr k} {
+        set trunk([lindex $trunk_order $k]) [expr {-$edge - 16.0 - 1.0 * $k}]
+    }
+    set inner 10.0
 
     for {set r 0} {$r < 12} {incr r} {
         set y0 [expr {$r * $py}]
         for {set c 0} {$c < 12} {incr c} {
-            set pr [expr {$r < 6 ? $r : 11 - $r}]
-            set pc [expr {$c < 6 ? $c : 11 - $c}]
-            set cap [lindex [lindex $pattern $pr] $pc]
-            set x0 [expr {$c * $px}]
+            set side [expr {$c < 6 ? 1 : -1}]
+            set cl [expr {$c < 6 ? $c : 11 - $c}]
+            set cap [lindex $cycle [expr {($r + $cl) % 4}]]
+            if {$side < 0} { set cap [lindex $mirrored $cap] }
+            set x0 [expr {($c - 6) * $px + $gap / 2.0}]
             device C${cap}_${r}_${c} cap_cmim $x0 $y0 w $unit l $unit
             set xc [expr {$x0 + $size / 2.0}]
 
-            # top plate
-            set xt [expr {$xc - 6.0}]
+            # top plate on the outer side of each unit, bottom plate on the inner side
+            set xt [expr {$xc - 6.0 * $side}]
             rect metal6 [expr {$xt - 1.0}] [expr {$y0 - 1.6}] [expr {$xt + 1.0}] [expr {$y0 + 4.0}]
             topvia $xt [expr {$y0 - 1.6}]
-            set yt [expr {$y0 + $track([lindex $top_net $cap])}]
+            set net [lindex $top_net $cap]
+            if {$side < 0} { set net [dict get $swapped $net] }
+            set yt [expr {$y0 + $track($net)}]
             vwire metal5 $xt [expr {$y0 - 1.6}] $yt 0.5
             via via4 $xt $yt
 
-            # bottom plate
-            set xb [expr {$xc + 6.0}]
-            set yb [expr {$y0 + $track([lindex $bottom_net $cap])}]
+            set xb [expr {$xc + 6.0 * $side}]
+            set net [lindex $bottom_net $cap]
+            if {$side < 0} { set net [dict get $swapped $net] }
+            set yb [expr {$y0 + $track($net)}]
             vwire metal5 $xb $y0 $yb 0.5
             via via4 $xb $yb
         }
-        foreach net $nets {
+        # the right half's track in the place of net belongs to its partner, whose trunk is there too
+        foreach net $order {
             set y [expr {$y0 + $track($net)}]
-            hwire metal4 $trunk($net) [expr {$width - 0.5}] $y
-            via via3 $trunk($net) $y
+            if {$r > 0} {
+                hwire metal4 $trunk($net) -$inner $y
+                via via3 $trunk($net) $y
+                hwire metal4 [expr {-$trunk($net)}] $inner $y
+                via via3 [expr {-$trunk($net)}] $y
+            }
         }
     }
-    set ybottom [expr {$track([lindex $nets end]) - 2.0}]
-    set ytop [expr {11 * $py + $track([lindex $nets 0])}]
-    foreach net $nets { vwire metal3 $trunk($net) $ybottom $ytop }
+
+    # The joining channel. Each P/N pair holds two neighbouring tracks, P above on the left and below on the
+    # right. The P track steps down on metal3 and the N track on metal4, so that they cross once.
+    foreach {p n} {xp xn zxp zxn zyp zyn yp yn} {
+        set ya $track($p)
+        set yb $track($n)
+        set w 1.2
+        hwire metal4 $trunk($p) -$w $ya
+        via via3 $trunk($p) $ya
+        via via3 -$w $ya
+        vwire metal3 -$w $ya $yb
+        hwire metal3 -$w $w $yb
+        via via3 $w $yb
+        hwire metal4 $w [expr {-$trunk($n)}] $yb
+        via via3 [expr {-$trunk($n)}] $yb
+        hwire metal4 [expr {-$trunk($p)}] 0 $ya
+        via via3 [expr {-$trunk($p)}] $ya
+        vwire metal4 0 $ya $yb
+        hwire metal4 0 $trunk($n) $yb
+        via via3 $trunk($n) $yb
+    }
 
     # dummy ring, both plates on vss through a metal5 frame
     set thin 6.0
     set dsize [expr {$thin + 1.2}]
-    set xl [expr {-$gap - $dsize}]
-    set xr [expr {$width + $gap}]
+    set xl [expr {-$edge - $gap - $dsize}]
+    set xr [expr {$edge + $gap}]
     set yl [expr {-$channel - $dsize}]
     set yh [expr {12 * $py}]
     for {set i 0} {$i < 12} {incr i} {
-        set x0 [expr {$i * $px}]
+        set x0 [expr {($i - 6) * $px + $gap / 2.0}]
         device DB$i cap_cmim $x0 $yl w $unit l $thin
         device DT$i cap_cmim $x0 $yh w $unit l $thin
         set y0 [expr {$i * $py}]
@@ -204,13 +212,14 @@ proc caparray {cell} {
     rect metal5 [expr {$frame_l - 2.0}] $frame_b $frame_l $frame_t
     rect metal5 $frame_r $frame_b [expr {$frame_r + 2.0}] $frame_t
     for {set i 0} {$i < 12} {incr i} {
-        set xc [expr {$i * $px + $size / 2.0}]
+        set xc [expr {($i - 6) * $px + $gap / 2.0 + $size / 2.0}]
+        set o [expr {$i < 6 ? 5.0 : -5.0}]
         rect metal5 [expr {$xc - 1.0}] $frame_b [expr {$xc + 1.0}] $yl
-        rect metal6 [expr {$xc + 4.0}] [expr {$frame_b - 1.0}] [expr {$xc + 6.0}] [expr {$yl + 3.0}]
-        topvia [expr {$xc + 5.0}] [expr {$frame_b - 1.0}]
+        rect metal6 [expr {$xc + $o - 1.0}] [expr {$frame_b - 1.0}] [expr {$xc + $o + 1.0}] [expr {$yl + 3.0}]
+        topvia [expr {$xc + $o}] [expr {$frame_b - 1.0}]
         rect metal5 [expr {$xc - 1.0}] [expr {$yh + $dsize}] [expr {$xc + 1.0}] $frame_t
-        rect metal6 [expr {$xc + 4.0}] [expr {$yh + $dsize - 3.0}] [expr {$xc + 6.0}] [expr {$frame_t + 1.0}]
-        topvia [expr {$xc + 5.0}] [expr {$frame_t + 1.0}]
+        rect metal6 [expr {$xc + $o - 1.0}] [expr {$yh + $dsize - 3.0}] [expr {$xc + $o + 1.0}] [expr {$frame_t + 1.0}]
+        topvia [expr {$xc + $o}] [expr {$frame_t + 1.0}]
         set yc [expr {$i * $py + $size / 2.0}]
         rect metal5 $frame_l [expr {$yc - 1.0}] $xl [expr {$yc + 1.0}]
         rect metal6 [expr {$frame_l - 1.0}] [expr {$yc + 4.0}] [expr {$xl + 3.0}] [expr {$yc + 6.0}]
@@ -219,9 +228,30 @@ proc caparray {cell} {
         rect metal6 [expr {$xr + $dsize - 3.0}] [expr {$yc + 4.0}] [expr {$frame_r + 1.0}] [expr {$yc + 6.0}]
         topvia [expr {$frame_r + 1.0}] [expr {$yc + 5.0}]
     }
-    set cap_pins [dict create]
-    foreach net $nets { dict set cap_pins $net [list $trunk($net) $ybottom metal3] }
-    dict set cap_pins vss [list [expr {$frame_l - 1.0}] [expr {$frame_b - 1.0}] metal5]
+
+    # frame down to metal4 on both sides, halfway up, for the vss lines
+    set ymid [expr {5 * $py + $size / 2.0}]
+    foreach x [list [expr {$frame_l - 1.0}] [expr {$frame_r + 1.0}]] {
+        via via4 $x $ymid
+    }
+
+    # trunks: the P trunks of the left (N of the right) run out of the array to the integrators
+    set ytop [expr {11 * $py + $track([lindex $order 0])}]
+    set ybottom [expr {$track([lindex $order end])}]
+    set cap_trunk [dict create]
+    foreach net $trunk_order {
+        set partner [dict get $swapped $net]
+        set y1 $ybottom
+        set y2 $ytop
+        if {$net in {xp zxp yp zyp}} {
+            set y1 [expr {$frame_b - 2.0}]
+            set y2 [expr {$frame_t + 2.0}]
+        }
+        vwire metal3 $trunk($net) $y1 $y2
+        vwire metal3 [expr {-$trunk($net)}] $y1 $y2
+        dict set cap_trunk $net $trunk($net)
+    }
+    set cap_edges [list [expr {$frame_b - 2.0}] [expr {$frame_t + 2.0}] $ymid [expr {$frame_l - 1.0}]]
 }
 
 # via stack from metal1 up to metal4 at one point
@@ -240,7 +270,9 @@ proc gate_via {x y} {
 # around a minimum 0.3 um tap comes out under its 0.86 um minimum width (TGO.f).
 proc tap_ring {x1 y1 x2 y2 parameters} {
     set parameters [dict merge $sg13g2::ruleset $parameters [dict create full_metal 1 diff_width 0.6]]
-    box [expr {($x1 + $x2) / 2.0}]um [expr {($y1 + $y2) / 2.0}]um [expr {($x1 + $x2) / 2.0}]um [expr {($y1 + $y2) / 2.0}]um
+    set xc [fx [expr {($x1 + $x2) / 2.0}]]
+    set yc [fy [expr {($y1 + $y2) / 2.0}]]
+    box ${xc}um ${yc}um ${xc}um ${yc}um
     sg13g2::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $parameters
 }
 proc ptap_ring {x1 y1 x2 y2} {
@@ -667,7 +699,8 @@ proc ringed_mos {name type w l x y drain source gate ring} {
     return [list $pins [dict create $source [list [expr {$x2 + 1.6}] $yc metal4]]]
 }
 
-# Rz: an rppd whose top contact goes to the summing node and bottom contact to the capacitor's top plate
+# Rz: an rppd whose top contact goes to the summing node and bottom contact to the capacitor's top plate.
+# The plate side leaves on metal3 past the left end of the body, so that both pins can rise.
 proc lead {name x y sum plate} {
     set bbox [device $name rppd $x $y w 9.0 l 4.0 bar 0]
     lassign $bbox x1 y1 x2 y2
@@ -675,144 +708,233 @@ proc lead {name x y sum plate} {
     set yc [expr {($y1 + $y2) / 2.0}]
     via via2 $xc [expr {$yc + 2.24}]
     via via2 $xc [expr {$yc - 2.24}]
-    return [dict create $sum [list $xc [expr {$yc + 2.24}] metal3] $plate [list $xc [expr {$yc - 2.24}] metal3] \
-        vss [list [expr {$x2 - 0.18}] $yc metal1]]
+    hwire metal3 $xc [expr {$x1 - 1.0}] [expr {$yc - 2.24}]
+    via via1 [expr {$x2 - 0.18}] $yc
+    via via2 [expr {$x2 - 0.18}] $yc
+    return [dict create $sum [list $xc [expr {$yc + 2.24}]] $plate [list [expr {$x1 - 1.0}] [expr {$yc - 2.24}]] \
+        vss [list [expr {$x2 - 0.18}] $yc]]
 }
 
-# Resonator: the two OTAs side by side on the left with their pins in a channel above them, a column of
-# switches, leads and MOS resistors, a bus of metal3 lines, and the capacitor array, whose trunks are the
-# bus lines of its eight nets. Every column part sits between two of the array's track channels, so that its
-# metal4 stubs to the bus cross no track.
+# Integrator channel: one metal4 level per net, from the parts upwards. A P/N level holds the P net's line
+# on the left half and the N net's on the right; the others run across. The four lowest levels carry the
+# crossings of the crossed devices.
+set levels {xin1 xin2 xout1 xout2 vss vc1 vc2 rst rstb z in sum out vdd pbias vcm en enb}
+set partners {sump sumn ysump ysumn xp xn yp yn zxp zxn zyp zyn}
+set bus_nets {vss vdd pbias vcm en enb vc1 vc2 rst}
 
-proc resonator {} {
-    global mrc_pins cap_pins ota_pins
-    ota ota
-    set ota_local $ota_pins
-    mrc mrc_r1 4.31 6.15
-    set mrc_local $mrc_pins
-    caparray caps
-    set cap_local $cap_pins
-    load resonator
-
-    # array: row r has its free band from origin + 40.8 r - 2.6 to origin + 40.8 r + 31.4
-    set off [instance caps xcaps 60.0 10.0]
-    set caps [moved $cap_local $off]
-    set origin [lindex $off 1]
-    foreach net {zxp zxn zyp zyn xn xp yn yp} { set bus($net) [lindex [dict get $caps $net] 0] }
-    # vss and vdd lines shield the summing lines from the output trunks and from the other integrator's
-    set xb [expr {$bus(yp) - 1.5}]
-    foreach net {vss ysumn ysump vdd sumn sump vc2 vc1 rst rstb} {
-        set bus($net) $xb
-        set xb [expr {$xb - 1.0}]
+proc net {name} {
+    if {!$::swap} { return $name }
+    foreach {p n} $::partners {
+        if {$name eq $p} { return $n }
+        if {$name eq $n} { return $p }
     }
-    set parts {}
-    set xcol 0.0
+    return $name
+}
 
-    # band 0: rst inverter
-    lappend parts {*}[ringed_mos M2 sg13_hv_nmos 0.5 0.6 $xcol [expr {$origin + 1.0}] rst vss rstb ptap_ring]
-    lappend parts {*}[ringed_mos M1 sg13_hv_pmos 1.0 0.5 $xcol [expr {$origin + 12.0}] rst vdd rstb well_ring]
+# metal3 from a pin up (or down) to its net's level, where the line will be
+proc rise {name x y} {
+    global level_y level_of reach
+    set net [net $name]
+    set yl $level_y($level_of($net))
+    vwire metal3 $x $y $yl
+    via via3 $x $yl
+    lappend reach($net) [fx $x]
+}
 
-    # band 1: integrator 2's reset switches and leads
-    set base [expr {$origin + 40.8}]
-    lappend parts [lindex [small_mos M5 sg13_hv_nmos 1.0 0.6 $xcol [expr {$base + 1.0}] ysump yn rst] 0]
-    lappend parts [lindex [small_mos M6 sg13_hv_nmos 1.0 0.6 $xcol [expr {$base + 7.0}] ysumn yp rst] 0]
-    lappend parts [lead R3 $xcol [expr {$base + 13.0}] ysump zyp]
-    lappend parts [lead R4 $xcol [expr {$base + 22.0}] ysumn zyn]
+# A crossed device's inner pin to its net on the other half: up to a crossing level of its own half, across
+# the axis on metal4, then up to its net's level
+proc cross {name x y xfar} {
+    global level_y level_of reach
+    set net [net $name]
+    set kind [expr {$level_of($net) eq "in" ? "xin" : "xout"}]
+    set yc $level_y($kind[expr {$::swap ? 2 : 1}])
+    vwire metal3 $x $y $yc
+    via via3 $x $yc
+    hwire metal4 $x $xfar $yc
+    via via3 $xfar $yc
+    set yl $level_y($level_of($net))
+    vwire metal3 $xfar $yc $yl
+    via via3 $xfar $yl
+    lappend reach($net) [fx $xfar]
+}
 
-    # bands 2 and 3: x3 from x to the y summing nodes, x4 from y to the x summing nodes
-    set o [instance mrc_r1 x3 $xcol [expr {$origin + 2 * 40.8 + 1.5}]]
-    set x3 [moved $mrc_local $o]
-    set o [instance mrc_r1 x4 $xcol [expr {$origin + 3 * 40.8 + 1.5}]]
-    set x4 [moved $mrc_local $o]
-    lappend parts [dict create xp [dict get $x3 ap] xn [dict get $x3 an] ysump [dict get $x3 bp] \
-        ysumn [dict get $x3 bn] vss [dict get $x3 vss]]
-    lappend parts [dict create yn [dict get $x4 ap] yp [dict get $x4 an] sump [dict get $x4 bp] \
-        sumn [dict get $x4 bn] vss [dict get $x4 vss]]
-    tap [dict get $x3 vc1] $bus(vc1)
-    tap [dict get $x3 vc2] $bus(vc2)
-    tap [dict get $x4 vc1] $bus(vc1)
-    tap [dict get $x4 vc2] $bus(vc2)
+# One half of an integrator's parts, drawn for the P half; the N half is the same code mirrored. From the
+# axis outwards: the reset switch and the crossed MOS resistor device, whose inner pins cross to the other
+# half, then the straight MOS resistor device and Rz.
+proc half {tag y0 sum out in z straight crossed} {
+    set side [expr {$::swap ? "n" : "p"}]
+    set outn [expr {$out eq "xp" ? "xn" : "yn"}]
+    set inn [expr {$in eq "xp" ? "xn" : "yn"}]
 
-    # band 4: integrator 1's leads and reset switches
-    set base [expr {$origin + 4 * 40.8}]
-    lappend parts [lead R1 $xcol [expr {$base + 1.0}] sump zxp]
-    lappend parts [lead R2 $xcol [expr {$base + 10.0}] sumn zxn]
-    lappend parts [lindex [small_mos M3 sg13_hv_nmos 1.0 0.6 $xcol [expr {$base + 19.0}] sump xn rst] 0]
-    lappend parts [lindex [small_mos M4 sg13_hv_nmos 1.0 0.6 $xcol [expr {$base + 25.0}] sumn xp rst] 0]
+    lassign [small_mos ${tag}sw$side sg13_hv_nmos 1.0 0.6 -4.13 $y0 $sum $outn rst] pins
+    rise $sum {*}[lrange [dict get $pins $sum] 0 1]
+    rise rst {*}[lrange [dict get $pins rst] 0 1]
+    cross $outn {*}[lrange [dict get $pins $outn] 0 1] 1.0
 
-    foreach part $parts {
-        dict for {net pin} $part {
-            lassign $pin x y layer
-            if {$layer eq "metal1"} {
-                stack $x $y
-                set pin [list $x $y metal4]
-            }
-            tap $pin $bus($net)
-        }
+    lassign [small_mos ${tag}mc$side sg13_hv_nmos 4.31 6.15 -15.68 $y0 $sum $inn $crossed] pins
+    rise $sum {*}[lrange [dict get $pins $sum] 0 1]
+    rise $crossed {*}[lrange [dict get $pins $crossed] 0 1]
+    cross $inn {*}[lrange [dict get $pins $inn] 0 1] 6.0
+
+    # substrate ties for both, within the 20 um of LU.b
+    ptap_ring -17.28 [expr {$y0 - 1.6}] -1.25 [expr {$y0 + 6.65}]
+    via via1 -7.0 [expr {$y0 - 1.6}]
+    via via2 -7.0 [expr {$y0 - 1.6}]
+    rise vss -7.0 [expr {$y0 - 1.6}]
+
+    lassign [small_mos ${tag}ms$side sg13_hv_nmos 4.31 6.15 -50.0 $y0 $in $sum $straight] pins
+    dict for {name pin} $pins { rise $name {*}[lrange $pin 0 1] }
+
+    set pins [lead ${tag}r$side -72.0 $y0 $sum $z]
+    dict for {name pin} $pins {
+        rise $name {*}$pin
     }
+}
 
-    # OTAs side by side, pins in a channel of metal4 lines above them (band 5)
-    set o1 [instance ota x1 -150.0 0.0]
-    set o2 [instance ota x2 -300.0 0.0]
-    set ota1 [moved $ota_local $o1]
-    set ota2 [moved $ota_local $o2]
-    set pin_map1 {inp sump inn sumn outp xp outn xn}
-    set pin_map2 {inp ysump inn ysumn outp yp outn yn}
-    set lines {vdd pbias en enb vcm sump sumn ysump ysumn vss xp xn yp yn}
-    set y [expr {$origin + 5 * 40.8 + 8.0}]
-    foreach net $lines {
-        set line($net) $y
+# One integrator above the array in the drawing frame: parts, channel, and the OTA upside down with its
+# pins facing the channel
+proc integrator {tag ota_name yedge sum out in z straight crossed ota_local ota_box} {
+    global levels level_y level_of reach bus_x cap_trunk
+    array unset reach
+    set y0 [expr {$yedge + 4.0}]
+    set y [expr {$y0 + 14.0}]
+    foreach level $levels {
+        set level_y($level) $y
         set y [expr {$y + 0.9}]
     }
-    foreach {ota map} [list $ota1 $pin_map1 $ota2 $pin_map2] {
-        dict for {pin point} $ota {
-            set net [expr {[dict exists $map $pin] ? [dict get $map $pin] : $pin}]
-            lassign $point x yp
-            vwire metal3 $x $yp $line($net)
-            via via3 $x $line($net)
+    foreach level $levels { set level_of($level) $level }
+    set outn [expr {$out eq "xp" ? "xn" : "yn"}]
+    set inn [expr {$in eq "xp" ? "xn" : "yn"}]
+    set sumn [expr {$sum eq "sump" ? "sumn" : "ysumn"}]
+    set zn [expr {$z eq "zxp" ? "zxn" : "zyn"}]
+    foreach {p n level} [list $sum $sumn sum $out $outn out $in $inn in $z $zn z] {
+        set level_of($p) $level
+        set level_of($n) $level
+    }
+
+    foreach swap {0 1} {
+        set ::swap $swap
+        set ::xsign [expr {$swap ? -1 : 1}]
+        half $tag $y0 $sum $out $in $z $straight $crossed
+        foreach name [list $out $in $z] { rise $name [dict get $cap_trunk $name] $yedge }
+    }
+    set ::swap 0
+    set ::xsign 1
+
+    # OTA, its P side on the left
+    lassign $ota_box cx1 cy1 cx2 cy2
+    set yo [expr {$level_y(enb) + 3.0}]
+    set height [expr {$cy2 - $cy1}]
+    load resonator
+    box 0 0 0 0
+    getcell ota
+    identify $ota_name
+    select cell $ota_name
+    if {$::ymirror eq {}} {
+        upsidedown
+        move to ${cx1}um ${yo}um
+    } else {
+        move to ${cx1}um [expr {2.0 * $::ymirror - $yo - $height}]um
+    }
+    select clear
+    set map [dict create inp $sum inn $sumn outp $out outn $outn]
+    dict for {pin point} $ota_local {
+        lassign $point x yp
+        set name [expr {[dict exists $map $pin] ? [dict get $map $pin] : $pin}]
+        rise $name $x [expr {$yo + $cy2 - $yp}]
+    }
+
+    # side buses
+    foreach net $::bus_nets {
+        foreach x [list $bus_x($net) [expr {-$bus_x($net)}]] {
+            via via3 $x $level_y($net)
             lappend reach($net) $x
         }
     }
-    set left [expr {[lindex $o2 2] - 3.0}]
-    foreach net $lines {
-        set xs $reach($net)
-        if {[info exists bus($net)]} {
-            lappend xs $bus($net)
-            via via3 $bus($net) $line($net)
+
+    # the lines; P/N nets only as far as they reach on their own half
+    set lines [dict create]
+    foreach net [array names reach] {
+        set xs [lsort -real $reach($net)]
+        set y $level_y($level_of($net))
+        if {$level_of($net) eq $net} {
+            set reach_x 0.0
+            foreach x $xs { set reach_x [expr {max($reach_x, abs($x))}] }
+            hwire metal4 -$reach_x $reach_x $y
+            dict set lines $net [list [expr {-$reach_x}] [fy $y]]
+        } else {
+            hwire metal4 [lindex $xs 0] [lindex $xs end] $y
+            set x [expr {[lindex $xs 0] < 0 ? [lindex $xs 0] : [lindex $xs end]}]
+            dict set lines $net [list $x [fy $y]]
         }
-        lappend xs $left
-        set xs [lsort -real $xs]
-        hwire metal4 [lindex $xs 0] [lindex $xs end] $line($net)
+    }
+    return $lines
+}
+
+# Resonator: the capacitor array in the middle, integrator 1 above it and integrator 2 below, drawn as the
+# mirror image of integrator 1 about the array's centre line. Every part and route of the N half mirrors
+# the P half about x = 0, and the supply, bias and control lines run on both sides.
+proc resonator {} {
+    global ota_pins cap_trunk cap_edges bus_x bus_nets
+    ota ota
+    set ota_local $ota_pins
+    select top cell
+    set ota_box [box values]
+    set ota_box [lmap v $ota_box {expr {$v / 1.0}}]
+    caparray caps
+    select top cell
+    lassign [box values] ax1 ay1
+    load resonator
+    box 0 0 0 0
+    getcell caps
+    identify xcaps
+    select cell xcaps
+    move to ${ax1}um ${ay1}um
+    select clear
+    lassign $cap_edges ybottom ytop ymid xframe
+
+    set x [expr {[dict get $cap_trunk yp] - 2.0}]
+    foreach net $bus_nets {
+        set bus_x($net) $x
+        set x [expr {$x - 1.0}]
     }
 
-    # dummy frame of the array to vss, in band 6
-    set yframe [expr {$origin + 6 * 40.8 + 12.0}]
-    lassign [dict get $caps vss] xf
-    via via4 $xf $yframe
-    hwire metal4 $xf $bus(vss) $yframe
-    via via3 $bus(vss) $yframe
+    set ::ymirror {}
+    set upper [integrator i1 x1 $ytop sump xp yp zxp vc2 vc1 $ota_local $ota_box]
 
-    # bus lines, from below the array's first channel
-    set ybus [expr {$origin - 12.0}]
-    foreach net {ysumn ysump sumn sump vc2 vc1 rst rstb} {
-        vwire metal3 $bus($net) $ybus [expr {$origin + 4 * 40.8 + 31.4}]
-    }
-    foreach net {ysumn ysump sumn sump vss vdd} {
-        vwire metal3 $bus($net) $ybus $line($net)
-    }
-    vwire metal3 $bus(vss) $ybus $yframe
-    foreach net {xp xn} {
-        vwire metal3 $bus($net) $ybus [expr {$origin - 8.0}]
+    # rst inverter, outside the left side buses
+    set y0 [expr {$ytop + 4.0}]
+    lassign [ringed_mos M2 sg13_hv_nmos 0.5 0.6 -252.0 $y0 rst vss rstb ptap_ring] pins tie
+    foreach part [list $pins $tie] { dict for {name pin} $part { rise $name {*}[lrange $pin 0 1] } }
+    lassign [ringed_mos M1 sg13_hv_pmos 1.0 0.5 -264.0 $y0 rst vdd rstb well_ring] pins tie
+    foreach part [list $pins $tie] { dict for {name pin} $part { rise $name {*}[lrange $pin 0 1] } }
+    foreach net {rst rstb vss vdd} {
+        set reach_x 0.0
+        foreach x $::reach($net) { set reach_x [expr {max($reach_x, abs($x))}] }
+        hwire metal4 -$reach_x $reach_x $::level_y($net)
+        dict set upper $net [list -$reach_x $::level_y($net)]
     }
 
-    # ports: signal and control nets at the foot of their bus lines, supplies and bias at the channel's left
-    foreach net {sump sumn xp xn vc1 vc2 rstb vdd vss} {
-        box $bus($net)um [expr {$ybus + 0.2}]um $bus($net)um [expr {$ybus + 0.2}]um
-        label $net c metal3
-        port make
+    set ::ymirror [expr {($ybottom + $ytop) / 2.0}]
+    set lower [integrator i2 x2 $ytop ysump yp xp zyp vc1 vc2 $ota_local $ota_box]
+    set ::ymirror {}
+
+    # side buses, and the dummy frame onto vss
+    foreach net $bus_nets {
+        set y1 [lindex [dict get $lower $net] 1]
+        set y2 [lindex [dict get $upper $net] 1]
+        vwire metal3 $bus_x($net) $y1 $y2
+        vwire metal3 [expr {-$bus_x($net)}] $y1 $y2
     }
-    foreach net {pbias en enb vcm} {
-        box [expr {$left + 0.2}]um $line($net)um [expr {$left + 0.2}]um $line($net)um
+    hwire metal4 $xframe $bus_x(vss) $ymid
+    via via3 $bus_x(vss) $ymid
+    hwire metal4 [expr {-$xframe}] [expr {-$bus_x(vss)}] $ymid
+    via via3 [expr {-$bus_x(vss)}] $ymid
+
+    # ports on the upper integrator's lines
+    foreach net {vdd vss en enb rstb pbias vcm vc1 vc2 sump sumn xp xn} {
+        lassign [dict get $upper $net] x y
+        box ${x}um ${y}um ${x}um ${y}um
         label $net c metal4
         port make
     }
