@@ -316,6 +316,33 @@ proc ota_slot {bodies usedname low high} {
     error "no free connector height in $low .. $high"
 }
 
+# Tracks of one row: a level each, except that a net and its partner share one when each stays on its
+# own side of the axis
+proc share_levels {nets places partner left_nets} {
+    set levels {}
+    set done {}
+    foreach net $nets {
+        if {$net in $done} { continue }
+        lappend done $net
+        set level [list $net]
+        if {[dict exists $partner $net]} {
+            set other [dict get $partner $net]
+            if {$other in $nets && $other ni $done} {
+                set sign [expr {$net in $left_nets ? -1 : 1}]
+                set apart 1
+                foreach x [dict get $places $net] { if {$sign * $x < 0.5} { set apart 0 } }
+                foreach x [dict get $places $other] { if {-$sign * $x < 0.5} { set apart 0 } }
+                if {$apart} {
+                    lappend level $other
+                    lappend done $other
+                }
+            }
+        }
+        lappend levels $level
+    }
+    return $levels
+}
+
 # Analytic footprint of a generator MOS (guard 0), matching the bounding box that `device` returns
 proc mos_size {type w l nf} {
     if {$type eq "sg13_hv_pmos"} {
@@ -358,8 +385,13 @@ proc ota {cell} {
     }
 
     # Spines from the core outwards, P and N nets at mirrored places
-    set left_nets {t1 vdd pbias as ncm o1p outp inp en}
-    set right_nets {tc vss vcm ar dr o1n outn inn enb}
+    set left_nets {t1 vdd pbias en as ncm o1p outp inp}
+    set right_nets {tc vss vcm enb ar dr o1n outn inn}
+    set partner [dict create]
+    foreach a $left_nets b $right_nets {
+        dict set partner $a $b
+        dict set partner $b $a
+    }
     set pins {vdd vss en enb pbias vcm inp inn outp outn}
 
     # Rows, with the gate tracks below each row and the source/drain tracks above it
@@ -386,15 +418,40 @@ proc ota {cell} {
                 foreach net $nets { if {$net ni $up} { lappend up $net } }
                 if {$gate ni $down} { lappend down $gate }
             }
-            set down_y {}
-            for {set i 0} {$i < [llength $down]} {incr i} {
-                lappend down_y [lindex $down end-$i] [expr {$y + $i * $pitch}]
+
+            # strip and gate places, to let a P net and its N partner share a track
+            set strip_x [dict create]
+            set gate_x [dict create]
+            set x [expr {-$width / 2.0}]
+            foreach dev $row {
+                lassign $dev name type w l nf nets gate
+                lassign [mos_size $type $w $l $nf] dx dy
+                set cx [expr {$x + $dx / 2.0}]
+                for {set k 0} {$k <= $nf} {incr k} {
+                    set xs [expr {$cx + ($k - $nf / 2.0) * ($l + 0.38)}]
+                    dict lappend strip_x [lindex $nets $k] $xs
+                    if {$k < $nf} { dict lappend gate_x $gate [expr {$xs + ($l + 0.38) / 2.0}] }
+                }
+                set x [expr {$x + $dx + $gap}]
             }
-            set body_bottom [expr {$y + ([llength $down] - 1) * $pitch + 0.8}]
+            set down_levels [lreverse [share_levels $down $gate_x $partner $left_nets]]
+            set up_levels [share_levels $up $strip_x $partner $left_nets]
+            set down_y {}
+            set shared {}
+            for {set i 0} {$i < [llength $down_levels]} {incr i} {
+                foreach net [lindex $down_levels $i] {
+                    lappend down_y $net [expr {$y + $i * $pitch}]
+                    if {[llength [lindex $down_levels $i]] > 1} { lappend shared $net }
+                }
+            }
+            set body_bottom [expr {$y + ([llength $down_levels] - 1) * $pitch + 0.8}]
             set body_top [expr {$body_bottom + $height}]
             set up_y {}
-            for {set i 0} {$i < [llength $up]} {incr i} {
-                lappend up_y [lindex $up $i] [expr {$body_top + 0.8 + $i * $pitch}]
+            for {set i 0} {$i < [llength $up_levels]} {incr i} {
+                foreach net [lindex $up_levels $i] {
+                    lappend up_y $net [expr {$body_top + 0.8 + $i * $pitch}]
+                    if {[llength [lindex $up_levels $i]] > 1} { lappend shared $net }
+                }
             }
             lappend bodies [list $body_bottom $body_top $ring_net]
 
@@ -441,10 +498,10 @@ proc ota {cell} {
             }
             foreach {bundle ys} [list $bundle_up $up_y $bundle_down $down_y] {
                 dict for {net xs} $bundle {
-                    lappend tracks [list $net [dict get $ys $net] $xs]
+                    lappend tracks [list $net [dict get $ys $net] $xs [expr {$net in $shared}]]
                 }
             }
-            set y [expr {$body_top + 0.8 + [llength $up] * $pitch}]
+            set y [expr {$body_top + 0.8 + [llength $up_levels] * $pitch}]
             lappend group_rows [list $body_bottom $body_top]
         }
         set ring_top [expr {$y + 0.4}]
@@ -477,9 +534,10 @@ proc ota {cell} {
     }
     set spine_y [dict create]
 
-    # Tracks out to their spines
+    # Tracks out to their spines. A track that shares no level with its partner runs as far to the other
+    # side, so that the P and N nets beside it see the same length of it.
     foreach track $tracks {
-        lassign $track net yt xs
+        lassign $track net yt xs shared
         if {[dict exists $spine_x $net]} {
             set xsp [dict get $spine_x $net]
             lappend xs $xsp
@@ -487,6 +545,10 @@ proc ota {cell} {
             dict lappend spine_y $net $yt
         }
         set xs [lsort -real $xs]
+        if {!$shared} {
+            set reach [expr {max(abs([lindex $xs 0]), abs([lindex $xs end]))}]
+            set xs [list -$reach $reach]
+        }
         hwire metal4 [lindex $xs 0] [lindex $xs end] $yt
     }
 
@@ -597,6 +659,14 @@ proc ota {cell} {
     # Spines, the pin spines up to the top edge
     set top [expr {[lindex [lindex $ring_boxes end] 3] + 2.5}]
     set ota_pins [dict create]
+
+    # partner spines over the same height (en has no track of its own and takes enb's)
+    foreach a $left_nets b $right_nets {
+        set ys {}
+        foreach net [list $a $b] { if {[dict exists $spine_y $net]} { lappend ys {*}[dict get $spine_y $net] } }
+        set ys [lsort -real $ys]
+        foreach net [list $a $b] { dict set spine_y $net [list [lindex $ys 0] [lindex $ys end]] }
+    }
     dict for {net ys} $spine_y {
         set x [dict get $spine_x $net]
         set ys [lsort -real $ys]
@@ -607,9 +677,6 @@ proc ota {cell} {
         }
         vwire metal3 $x [lindex $ys 0] $y2
     }
-    set x [dict get $spine_x en]
-    vwire metal3 $x [expr {$top - 2.0}] [expr {$top - 0.15}]
-    dict set ota_pins en [list [format %.2f $x] [format %.2f [expr {$top - 0.15}]] metal3]
 }
 
 # A kit device centred on (x, y)

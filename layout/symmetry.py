@@ -10,15 +10,26 @@ from pathlib import Path
 PAIRS = [("sump", "sumn"), ("ysump", "ysumn"), ("zxp", "zxn"), ("zyp", "zyn"), ("xp", "xn"), ("yp", "yn")]
 QUIET = ["vdd", "vss", "vcm", "vc1", "vc2", "pbias", "en", "enb", "rst", "rstb"]
 VALUE = re.compile(r"^([0-9.eE+-]+)([a-zA-Z]*)$")
+UNNAMED = re.compile(r"^net_(n?[0-9_]+?)_(n?[0-9]+_[0-9]+)$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
-def mirror_map():
-    """Net to its mirror image: the pairs, and the OTAs' own mirrored nodes."""
+def mirror_map(nets):
+    """Net to its mirror image: the pairs, the OTAs' own mirrored nodes, and unnamed nodes in pairs.
+
+    Magic names an unnamed node after a point on it (net_X_Y, n for a minus sign). The rppd bodies of the
+    two leads of an integrator are the only such nodes at one height, so two at one Y are taken as mirrors.
+    """
     mirror = {}
     pairs = list(PAIRS)
     for ota in ("x1", "x2"):
         pairs += [(f"{ota}_o1p", f"{ota}_o1n"), (f"{ota}_ncp", f"{ota}_ncn")]
+    heights = defaultdict(list)
+    for net in nets:
+        match = UNNAMED.match(net)
+        if match:
+            heights[match.group(2)].append(net)
+    pairs += [tuple(group) for group in heights.values() if len(group) == 2]
     for p, n in pairs:
         mirror[p] = n
         mirror[n] = p
@@ -47,8 +58,8 @@ def main():
     parser.add_argument("--all", action="store_true", help="list every net, not only those above 0.01 fF")
     args = parser.parse_args()
     caps = read_caps(args.netlist)
-    mirror = mirror_map()
     nets = sorted({net for key in caps for net in key})
+    mirror = mirror_map(nets)
 
     def cap(a, b):
         return caps.get(frozenset((a, b)), 0.0) * 1e15
