@@ -8,7 +8,7 @@ CORNER ?= tt_3v3_27
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist venv tt trim crossings stress test signoff core drc lvs pex picture clean \
+.PHONY: all netlist venv tt trim crossings stress test signoff core drc lvs pex symmetry picture clean \
   datasheet records record-runs record-response record-f0 record-wake record-noise record-stress \
   record-rows model record-model thd-sweep
 
@@ -83,6 +83,10 @@ lvs: core netlist
 
 pex: core netlist
 	signoff extract signoff/resonator.toml resonator
+
+# P/N balance of the extracted wiring
+symmetry: pex
+	$(or $(PYTHON_EXE),python3) layout/symmetry.py build/extracted/resonator.spice
 
 # the committed picture of the layout
 picture: core

@@ -19,5 +19,5 @@ while not layer.at_end():
     view.set_layer_properties(layer, properties)
     layer.next()
 view.zoom_fit()
-view.save_image(png, 1000, 600)  # noqa: F821
+view.save_image(png, 520, 1000)  # noqa: F821
 print(f"{png}: written")  # noqa: F821
