@@ -784,8 +784,9 @@ proc lead {name x y sum plate} {
 
 # Integrator channel: one metal4 level per net, from the parts upwards. A P/N level holds the P net's line
 # on the left half and the N net's on the right; the others run across. The four lowest levels carry the
-# crossings of the crossed devices.
-set levels {xin1 xin2 xout1 xout2 vss vc1 vc2 rst rstb z in sum out vdd pbias vcm en enb}
+# crossings of the crossed devices, and the vss line above them sees both halves of the crossings alike.
+# Control lines keep the other integrator's output (in) off the lead and summing lines.
+set levels {xin1 xin2 xout1 xout2 vss vc1 in vc2 rst rstb z sum out vdd pbias vcm en enb}
 set partners {sump sumn ysump ysumn xp xn yp yn zxp zxn zyp zyn}
 set bus_nets {vss vdd pbias vcm en enb vc1 vc2 rst}
 
