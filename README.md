@@ -50,9 +50,11 @@ fixed seeds (the range_top_mismatch row at slow).
 
 ![Resonator layout](doc/resonator_layout.png)
 
-The drawn resonator is 639.2 um by 370.4 um (236,700 um2) and carries 4.78 pF of extracted wiring capacitance.
-It passes signoff's DRC and LVS, and its own row, the integrators' excess phase at Q = 10, reads +0.010,
-+0.046 and -0.040 deg at typical, slow and fast (limits -0.06 to +0.15 deg).
+The drawn resonator is 530.9 um by 1057.2 um (561,300 um2) and carries 10.15 pF of extracted wiring
+capacitance. Its P and N halves are drawn as mirror images. In `signoff run signoff/resonator.toml` it passes
+signoff's DRC and LVS, and its own row, the integrators' excess phase at Q = 10, reads +0.066, +0.124 and
+-0.029 deg at typical, slow and fast (limits -0.06 to +0.15 deg). The figures in the table below come from the
+run of 623603a, before the present sizes and layout, and have not been rerun.
 
 | Row | Limit | Worst | Where | Range of all runs |
 |---|---|---|---|---|
@@ -153,6 +155,7 @@ reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is o
 ```
 make core                    # draws the resonator into build/layout/resonator.gds
 make drc lvs pex             # signoff's DRC, LVS and extraction of the drawn resonator
+make symmetry                # P/N balance of the resonator's extracted wiring
 make tt                      # netlist, then the whole filter at typical: f0, bandwidth, peak gain, wake-up
 make test                    # tests of the Python measurements, the benches and the netlisted cells
 make trim CORNER=ss_3v0_0    # best tune code at one corner, at that corner's own temperature
