@@ -689,42 +689,6 @@ proc centred {name type x y args} {
     return $bbox
 }
 
-
-# Place a drawn cell with its bounding box's lower left at (x, y); returns the offset of its own coordinates
-proc instance {cell inst x y} {
-    load $cell
-    select top cell
-    lassign [box values] cx1 cy1 cx2 cy2
-    load resonator
-    box 0 0 0 0
-    getcell $cell
-    identify $inst
-    select cell $inst
-    move to ${x}um ${y}um
-    select cell $inst
-    lassign [box values] px1 py1 px2 py2
-    select clear
-    return [list [expr {$px1 - $cx1}] [expr {$py1 - $cy1}] $px1 $py1 $px2 $py2]
-}
-
-proc moved {pins offset} {
-    lassign $offset dx dy
-    set result [dict create]
-    dict for {pin xyl} $pins {
-        lassign $xyl x y layer
-        dict set result $pin [list [expr {$x + $dx}] [expr {$y + $dy}] $layer]
-    }
-    return $result
-}
-
-# metal4 stub from a pin on metal3 or metal4 to a metal3 bus line at x = xb
-proc tap {pin xb} {
-    lassign $pin x y layer
-    if {$layer eq "metal3"} { via via3 $x $y }
-    hwire metal4 $x $xb $y
-    via via3 $xb $y
-}
-
 # Small MOS: drain (left) and source (right) leave on metal3 jogs, the gate from its top contact. The
 # strips take bare via2 cuts, because a metal2 pad on a narrow device comes too close to the gate contacts,
 # and widen outwards to reach the minimum metal2 area.
