@@ -14,9 +14,9 @@ evcm vcmbuf 0 vcm 0 1
 x1 vdda 0 en enb pbias vcmota sump sumn oxp oxn ota
 
 * integrating capacitors with Rz
-xrzp yp czp 0 rppd w=10.5u l=4u b=0 m=1
+xrzp yp czp 0 rppd w=9u l=4u b=0 m=1
 xcip sumn czp cap_cmim w=30u l=30u m=36
-xrzn yn czn 0 rppd w=10.5u l=4u b=0 m=1
+xrzn yn czn 0 rppd w=9u l=4u b=0 m=1
 xcin sump czn cap_cmim w=30u l=30u m=36
 
 * MRCs driven by this output

@@ -3,7 +3,7 @@
 vrb b 0 1
 xrb b 0 0 rppd w=1u l=305u b=0 m=1
 vrz z 0 1
-xrz z 0 0 rppd w=10.5u l=4u b=0 m=1
+xrz z 0 0 rppd w=9u l=4u b=0 m=1
 vc c 0 dc 0 ac 1
 xc c 0 cap_cmim w=30u l=30u m=36
 

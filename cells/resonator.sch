@@ -9,9 +9,8 @@ T {first integrator, output x} -140 -262 0 0 0.3 0.3 {}
 T {second integrator, output y} 1110 -262 0 0 0.3 0.3 {}
 T {loop resistors; the crossed return closes the loop with one inversion} 330 650 0 0 0.3 0.3 {}
 T {integrating capacitors with their lead resistors} -200 -760 0 0 0.3 0.3 {}
-T {Rz, 106 ohm at typical: the 277 ohm first set in the
-whole filter times 16/36 with C, less 14% to centre the
-gain at f0 between slow and fast; the
+T {Rz, 123 ohm at typical: the 277 ohm set in the whole
+filter for the gain at f0, times 16/36 with C; the
 lead follows the lag because wt and 1/Rz
 both go as 1/rppd} -560 -570 0 0 0.2 0.2 {}
 T {C = 48.8 pF: R0 C = 1/(2 pi 100 kHz) with
@@ -156,16 +155,16 @@ C {lab_wire.sym} 850 -60 0 0 {name=l19 lab=ysump}
 C {lab_wire.sym} 850 -30 0 0 {name=l20 lab=ysumn}
 C {lab_wire.sym} 1000 530 0 0 {name=l21 lab=yp}
 C {lab_wire.sym} 1000 560 0 0 {name=l22 lab=yn}
-C {sg13g2_pr/rppd.sym} -170 -470 2 0 {name=R1 w=10.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -170 -470 2 0 {name=R1 w=9e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 0 -600 3 1 {name=C1[35:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_wire.sym} -80 -600 0 0 {name=l23 lab=zxp}
-C {sg13g2_pr/rppd.sym} -260 -360 2 0 {name=R2 w=10.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -260 -360 2 0 {name=R2 w=9e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 0 -400 3 1 {name=C2[35:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_wire.sym} -80 -400 0 0 {name=l24 lab=zxn}
-C {sg13g2_pr/rppd.sym} 1080 -470 2 0 {name=R3 w=10.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 -470 2 0 {name=R3 w=9e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1250 -600 3 1 {name=C3[35:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_wire.sym} 1170 -600 0 0 {name=l25 lab=zyp}
-C {sg13g2_pr/rppd.sym} 990 -360 2 0 {name=R4 w=10.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 990 -360 2 0 {name=R4 w=9e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1250 -400 3 1 {name=C4[35:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_wire.sym} 1170 -400 0 0 {name=l26 lab=zyn}
 C {sg13g2_pr/sg13_hv_pmos.sym} -120 720 0 0 {name=M1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

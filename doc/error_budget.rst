@@ -170,32 +170,44 @@ to XM4D) its pattern missed; the bench now counts them with the rest.
      - Before (uVrms)
      - Lever
      - Target (uVrms)
+     - After (uVrms)
    * - MOS resistors in the resonators
      - 148.3
      - k = 2.25
      - 99
+     - 103.1
    * - MOS resistors between the resonators
      - 41.7
      - k = 2.25
      - 28
+     - 29.0
    * - OTAs
      - 133.6
      - input-referred noise to 0.67
      - 90
+     - 89.8
    * - rppd
      - 5.9
      - Rz falls with 1/k
      - 4
+     - 3.7
    * - total
      - 204.0
      -
      - 137, at most 150
+     - 139.8
+
+The after column is bench noise at typical with the resonators extracted from the mirrored layout
+(`signoff sim signoff/risbi.toml noise --corner tt_3v3_27 --samples 0`, commit eac25b6, code 27). The two resistor groups are split by instance from the same .noise summary. The
+resistors land 4% over their target and the OTAs on theirs. On the schematic, with Rz still at 9 um (working tree of commit 0ce65f7,
+`--schematic`, code 26), the total was 138.3 uVrms, with 105.9 and 88.8 uVrms for the resistors and the OTAs.
 
 k = 2.25 is 36 capacitor units of 30 um in place of 16, which fills a 12 by 12 common-centroid array. The
 MOS resistors keep their lengths and become 2.25 times wider in conductance. The narrow-channel loss of each
 width shrinks with it, so the widths were set on bench mrc to R0 = 32.66 kohm against 73.43 kohm before, and
-5, 10 and 20 R0 at 4.996, 9.992 and 19.90 times R0. Rz first became 123.2 ohm (rppd 9 by 4 um), 16/36 of its
-value, and then 14% less (105.6 ohm, rppd 10.5 by 4 um, bench passives at typical), which centres the gain at f0 between slow and fast (section Gain at f0).
+5, 10 and 20 R0 at 4.996, 9.992 and 19.90 times R0. Rz becomes 123.2 ohm (rppd 9 by 4 um, bench passives at
+typical), 16/36 of its value, so that Rz C and the lead stay as they were. The input resistor is 4.92 R0
+rather than 5 R0, which centres the gain at f0 between slow and fast (doc/failures.rst).
 
 In the OTA the first stage carries 22 uA in place of 15 uA, and the input pair is three times wider
 (120 um by 1 um a side), which takes it from gm/Id near 13 to near 17 and gm from about 110 to 184 uS. The

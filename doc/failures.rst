@@ -283,5 +283,11 @@ With Rz scaled to 16/36 of its value along with C (123.2 ohm) the trim bench on 
 f0 as +0.33, -0.13 and -0.78 dB at slow, typical and fast, against -0.10, -0.32 and -0.57 dB before. The
 input pair now runs near weak inversion, where its gm follows the bias current rather than the bias's own
 NMOS gm, so the OTA's crossover moves more with mobility than Rz does. The ota bench gives 13.2 MHz at slow and
-23.0 MHz at fast (1.74 to 1), against 15.0 and 24.2 MHz before (1.61 to 1). Rz became 10.5 um wide
-(105.6 ohm), which takes about 0.15 dB of lead away at every corner and centres the spread between the limits.
+23.0 MHz at fast (1.74 to 1), against 15.0 and 24.2 MHz before (1.61 to 1).
+
+A wider Rz (10.5 um, 105.6 ohm) took about 0.15 dB of lead away at every corner and centred the filter's gain
+(+0.67 and -0.57 dB at slow and fast with the resonator extracted), but the drawn resonator's own row then read
++0.159 deg of excess phase at slow, over its 0.15 deg limit. The resonator row wants Rz near 9 um, where it
+reads +0.124 and -0.029 deg at slow and fast, so Rz went back to 9 um. The filter's gain is centred instead by
+the input resistor, which sets the passband gain and nothing else: mrc_r5 is 2.31 um wide in place of
+2.275 um (4.92 R0), which raises the gain at f0 by about 0.14 dB at every corner.

@@ -733,7 +733,7 @@ proc ringed_mos {name type w l x y drain source gate ring} {
 # Rz: an rppd whose top contact goes to the summing node and bottom contact to the capacitor's top plate.
 # The plate side leaves on metal3 past the left end of the body, so that both pins can rise.
 proc lead {name x y sum plate} {
-    set bbox [device $name rppd $x $y w 10.5 l 4.0 bar 0]
+    set bbox [device $name rppd $x $y w 9.0 l 4.0 bar 0]
     lassign $bbox x1 y1 x2 y2
     set xc [expr {($x1 + $x2) / 2.0}]
     set yc [expr {($y1 + $y2) / 2.0}]

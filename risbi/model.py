@@ -27,7 +27,7 @@ MRC_SWING_V = 1.0
 SWING_SWEEP_V = 2.4
 
 # kit devices of the integrator, as drawn in the resonator cell
-RZ_DEVICE = "rppd w=10.5u l=4u b=0 m=1"
+RZ_DEVICE = "rppd w=9u l=4u b=0 m=1"
 C_DEVICE = "cap_cmim w=30u l=30u m=36"
 
 # The summing node's wiring outside the OTA: the top level's estimate of the coupling wires
