@@ -52,12 +52,6 @@ def amplitude_sweep(folder, osdi, fit, code):
     return sorted(results, key=lambda result: result.vin_vpp), distortion, compression
 
 
-def transistor_tone(folder, code, level):
-    record, stop = testbench.tone_run(code, folder, level, model.SETTLE_PERIODS, model.WINDOW_PERIODS,
-                                      f"tone_{level * 1e3:.0f}m")
-    return model.tone_figures(record, level, testbench.TONE_HZ, stop)
-
-
 def output_noise(folder, code):
     density = testbench.noise_run(code, folder)
     return measure.integrate_noise(density.scale.real, density["onoise_spectrum"].real, *testbench.NOISE_BAND_HZ)
@@ -79,7 +73,7 @@ def main():
 
     sweep, distortion, compression = amplitude_sweep(folder, osdi, fit, code)
     tones = [model.model_tone(folder, osdi, fit, code, SWEEP_VPP, freq) for freq in SWEEP_HZ]
-    checks = {vpp: transistor_tone(folder, code, vpp) for vpp in CHECK_VPP}
+    checks = model.transistor_tones(folder, code, CHECK_VPP)
     modelled = {vpp: next(result for result in sweep if abs(result.vin_vpp - vpp) < 1e-9) for vpp in CHECK_VPP}
     noise = output_noise(folder, code)
 

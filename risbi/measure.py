@@ -168,6 +168,11 @@ def tone(t, v, freq, start, stop):
     return Tone(amplitude, phase, float(dc), start, stop, grid.shape[0])
 
 
+def wrap_deg(angle):
+    """An angle in degrees brought into -180 to 180."""
+    return (angle + 180) % 360 - 180
+
+
 def envelope(t, v, freq, start, stop):
     """The tone's amplitude over each whole period of the window, and the centre time of each period."""
     grid, values, _ = _periods(t, v, freq, start, stop, 64)

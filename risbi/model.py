@@ -3,6 +3,7 @@
 import math
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -533,18 +534,32 @@ def model_tone(folder, osdi, fit, code, vin_vpp, freq=testbench.TONE_HZ, name=No
     return tone_figures(raw.read(path, "transient"), vin_vpp, freq, stop)
 
 
-def tone_figures(record, vin_vpp, freq, stop):
+def tone_figures(record, vin_vpp, freq, stop, window_periods=WINDOW_PERIODS):
     time = record.scale.real
     # ngspice may end the record a rounding short of the stop time
     stop = min(stop, float(time[-1]))
     output = (record["v(outp)"] - record["v(outn)"]).real
     source = (record["v(inps)"] - record["v(inns)"]).real
-    start = stop - WINDOW_PERIODS / freq
+    start = stop - window_periods / freq
     out = measure.tone(time, output, freq, start, stop)
     into = measure.tone(time, source, freq, start, stop)
-    phase = (out.phase_deg - into.phase_deg + 180) % 360 - 180
+    phase = measure.wrap_deg(out.phase_deg - into.phase_deg)
     return ToneResult(vin_vpp, freq, measure.thd_dbc(time, output, freq, start, stop),
                       measure.gain_db(out.amplitude, into.amplitude), phase)
+
+
+def transistor_tones(folder, code, levels, settle_periods=SETTLE_PERIODS, window_periods=WINDOW_PERIODS, processes=1):
+    """Tones of the transistor filter at a code from its settled state, one ngspice run for each level and up to
+    processes of them at once. Returns a ToneResult for each level."""
+    # the shared settling run first, so that the tones don't each start one
+    testbench.settled_state(folder, target=code)
+
+    def run(level):
+        record, stop = testbench.tone_run(code, folder, level, settle_periods, window_periods, f"tone_{level * 1e3:.0f}m")
+        return tone_figures(record, level, testbench.TONE_HZ, stop, window_periods)
+
+    with ThreadPoolExecutor(max_workers=max(1, min(processes, len(levels)))) as pool:
+        return dict(zip(levels, pool.map(run, levels)))
 
 
 # Comparison of a model bench run, for make model

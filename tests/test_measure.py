@@ -144,6 +144,21 @@ def test_tone_phase(phase):
     assert result.dc == pytest.approx(-0.2, abs=1e-6)
 
 
+@pytest.mark.parametrize("angle, wrapped", [(0.0, 0.0), (4.3, 4.3), (-4.3, -4.3), (179.0, 179.0), (181.0, -179.0),
+                                            (-181.0, 179.0), (356.0, -4.0), (-356.0, 4.0), (720.5, 0.5)])
+def test_wrap_deg(angle, wrapped):
+    assert measure.wrap_deg(angle) == pytest.approx(wrapped, abs=1e-12)
+
+
+def test_tone_phase_step():
+    # a step either way across +-180 deg reads as the short way round
+    t = np.linspace(0, 100e-6, 4001)
+    for first, second, step in ((178.0, -178.0, 4.0), (-178.0, 178.0, -4.0), (3.3, -1.0, -4.3)):
+        phases = [measure.tone(t, np.sin(2 * np.pi * 50e3 * t + math.radians(angle)), 50e3, 10e-6, 90e-6).phase_deg
+                  for angle in (first, second)]
+        assert measure.wrap_deg(phases[1] - phases[0]) == pytest.approx(step, abs=1e-6)
+
+
 def test_tone_window_checks(transient):
     t, v, freq = transient["time"], transient["v(tone)"], known.TONE["freq"]
     with pytest.raises(ValueError, match="outside"):
