@@ -24,6 +24,10 @@ def number(text):
 
 # Synthetic ngspice
 
+TONE_PHASE_DEG = 3.3
+TONE_GAIN = 0.96
+
+
 class Simulator:
     """Stands in for spice.run. Each deck gets a synthetic raw file built from what the deck asks for.
 
@@ -32,9 +36,10 @@ class Simulator:
     "garbled" (a raw file cut in half).
     """
 
-    def __init__(self, fault=None, faulty=("ac_", "settle", "wake", "noise")):
+    def __init__(self, fault=None, faulty=("ac_", "settle", "wake", "noise", "tone_"), tone_phase=None):
         self.fault = fault
         self.faulty = faulty
+        self.tone_phase = tone_phase or (lambda vpp: TONE_PHASE_DEG)
         self.runs = []
 
     def __call__(self, deck, folder, name, minutes=20, retries=()):
@@ -50,6 +55,8 @@ class Simulator:
             plots = self.ac(deck, spoiled)
         elif re.search(r"^\.noise ", deck, re.M):
             plots = self.noise(deck)
+        elif name.startswith("tone_"):
+            plots = self.tone(deck)
         else:
             plots = self.wake(deck)
         known.write_raw(path, plots, binary=True)
@@ -117,6 +124,20 @@ class Simulator:
         return [("Transient Analysis", "real", variables,
                  [t, vcm + output / 2, vcm - output / 2, np.where(t > enable, 3.3, 0.0), supply])]
 
+    def tone(self, deck):
+        """The output as a sine of the input with a phase that follows the input level."""
+        step, stop = (number(word) for word in re.search(r"^\.tran (\S+) (\S+) 0 \S+$", deck, re.M).groups())
+        amplitude = number(re.search(r"^vinp inps incmo dc 0 sin\(0 (\S+) 100000\)$", deck, re.M)[1])
+        t = np.linspace(0, stop, round(stop / step) + 1)
+        angle = 2 * np.pi * 100e3 * t
+        source = 2 * amplitude * np.sin(angle)
+        output = TONE_GAIN * source.max() * np.sin(angle + np.radians(self.tone_phase(4 * amplitude)))
+        vcm = 0.8
+        variables = [("time", "time"), ("v(outp)", "voltage"), ("v(outn)", "voltage"), ("v(inps)", "voltage"),
+                     ("v(inns)", "voltage")]
+        return [("Transient Analysis", "real", variables,
+                 [t, vcm + output / 2, vcm - output / 2, vcm + 0.05 + source / 2, vcm + 0.05 - source / 2])]
+
     @staticmethod
     def noise(deck):
         count, low, high = re.search(r"^\.noise v\(outp,outn\) vinp lin (\d+) (\S+) (\S+)", deck, re.M).groups()
@@ -148,8 +169,8 @@ def simulated(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setattr(testbench, "_settled", {})
 
-    def install(fault=None, faulty=("ac_", "settle", "wake", "noise")):
-        simulator = Simulator(fault, faulty)
+    def install(fault=None, faulty=("ac_", "settle", "wake", "noise", "tone_"), tone_phase=None):
+        simulator = Simulator(fault, faulty, tone_phase)
         monkeypatch.setattr(spice, "run", simulator)
         return simulator
 
@@ -397,9 +418,34 @@ def test_noise(simulated, capsys):
     check(figures(capsys.readouterr().out), expected)
 
 
+@pytest.mark.parametrize("base, step", [(3.3, -4.3), (3.3, 2.5), (178.0, 4.0), (-178.0, -4.0)])
+def test_phase(simulated, capsys, base, step):
+    # the step goes with the square of the level, as the MOS resistors' odd terms make it
+    def phase(vpp):
+        value = base + step * (vpp ** 2 - 0.03 ** 2) / (0.3 ** 2 - 0.03 ** 2)
+        return (value + 180) % 360 - 180
+
+    simulator = simulated(tone_phase=phase)
+    bench("phase").main()
+    check(figures(capsys.readouterr().out), {
+        "code": (best_code(), 0),
+        "phase_30_deg": (phase(0.03), 1e-3),
+        "phase_300_deg": (phase(0.3), 1e-3),
+        "change_deg": (step, 1e-3),
+    })
+
+    # both tones at the trimmed code, from the settled state, at 25 ns steps
+    tones = {name: deck for name, deck in simulator.runs if name.startswith("tone_")}
+    assert sorted(tones) == ["tone_300m", "tone_30m"]
+    for deck in tones.values():
+        assert Simulator.code(deck) == best_code()
+        assert re.search(r"^\.tran 2\.5e-08 \S+ 0 2\.5e-08$", deck, re.M)
+        assert ".nodeset v(outp)=0.81" in deck
+
+
 # Failures raise before any figure is printed
 
-BENCHES = {"trim": [], "wake": ["wake"], "noise": ["noise"]}
+BENCHES = {"trim": [], "wake": ["wake"], "noise": ["noise"], "phase": ["tone_30m", "tone_300m"]}
 
 
 def run_bench(name):
@@ -425,7 +471,8 @@ def test_bad_operating_point(simulated, capsys, name, fault, error, message):
     assert figures(capsys.readouterr().out) == {}
 
 
-@pytest.mark.parametrize("name, run", [("wake", "wake"), ("noise", "noise")])
+@pytest.mark.parametrize("name, run", [("wake", "wake"), ("noise", "noise"), ("phase", "tone_30m"),
+                                       ("phase", "tone_300m")])
 @pytest.mark.parametrize("fault, error", [("missing", FileNotFoundError), ("garbled", raw.RawError),
                                           ("fallback", RuntimeError)])
 def test_bad_last_run(simulated, capsys, name, run, fault, error):
