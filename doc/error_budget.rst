@@ -382,3 +382,126 @@ Redrawing the DAC as a hierarchy gave every device another mismatch draw, and th
 (sigma 3.6 kHz). Across those samples f0 at code 63 followed VC1 - VC2, so the DAC's string units were made 5%
 longer, which raises VC1 - VC2 at every code. The CI run of commit 623603a gives a mean of 118.1 kHz at slow,
 0 C with a sigma of 3.7 kHz, so the mean less three sigma is 106.9 kHz, and 110.4 kHz at 70 C.
+
+Phase against amplitude
+-----------------------
+
+The own stretch row phase_amplitude takes the output phase at 100 kHz for a 30 mVpp and a 300 mVpp
+differential tone (bench phase: transistor tones at the code that the bench's own trim search finds, 45
+periods to settle and 5 to measure) and holds their difference to 1 deg. On the circuit of commit 453df2f,
+with the resonators extracted, it reads 10.87 deg at 30 mVpp and 5.92 deg at 300 mVpp at code 27 at
+typical, a change of -4.95 deg (`signoff sim signoff/risbi.toml phase --corner tt_3v3_27 --samples 0`). The
+row is missed and stands in signoff/pending. The slow and fast figures are in the README's results, from the
+CI run named there.
+
+What the figure means
+~~~~~~~~~~~~~~~~~~~~~
+
+The third-order Butterworth lowpass prototype has a group delay of 2/wc at DC, so the sixth-order bandpass
+of 10 kHz bandwidth has 2 x 2/(2 pi 10 kHz) = 63.7 us at f0, and its phase at 100 kHz moves
+0.023 deg for every hertz that f0 moves. -4.95 deg is f0 about 215 Hz (0.21%) lower at 300 mVpp than at
+30 mVpp, and the 1 deg limit is 43 Hz, 0.043% of f0. The phase at 30 mVpp itself (10.87 deg) is the trim's
+residue: the code lands f0 within a step, and one step of about 1% is some 23 deg.
+
+The MOS resistor alone
+~~~~~~~~~~~~~~~~~~~~~~
+
+A Czarnul cell cancels the even terms of its devices, and what the threshold cancellation leaves is an odd
+term: the conductance falls as the voltage across the cell grows. Runs by hand of mrc_r1 alone (typical,
+VC1 - VC2 held at the filter's 0.3185 V of code 27, the a-side input at vcm and at vcm + 50 mV, not kept)
+gave the fall of the DC conductance from 10 mV to the differential voltage in the table, for three VC2 levels
+of the bias cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VC2 (V)
+     - At 240 mV, input at vcm
+     - At 240 mV, input at vcm + 50 mV
+     - At 300 mV, input at vcm
+   * - 1.912 (M14 18 um, the design)
+     - -0.738%
+     - -0.779%
+     - -1.13%
+   * - 2.052 (M14 9 um)
+     - -0.552%
+     - -0.559%
+     - -0.84%
+   * - 2.211 (M14 5 um)
+     - -0.422%
+     - -0.420%
+     - -0.64%
+
+Bench mrc at typical with M14 at 5 um gave the same trend on its own row figures: VC2 2.2113 V, R0
+30.29 kohm, large-signal change -0.419%, common-mode change -0.292%.
+
+The levers that the analysis names act on this term as follows.
+
+* VC2 overdrive: more overdrive makes the same VC1 - VC2 a smaller part of the gate drive, so the odd term
+  falls (the table). It costs mobility, so the code range needs more VC1 - VC2 for the same f0.
+* Body effect: sg13_hv_nmos has its body in the substrate in this kit, with no isolated well, so the body
+  cannot follow the source. The body effect enters only through the devices' overdrive, and no layout or
+  wiring change reaches it apart from VC2.
+* The states' peak swing: the largest state swings about 1.6 times the input peak. Lower state levels would
+  cut the term roughly as the square of the swing, but the same noise then needs larger conductances and
+  capacitors, that is more area and more OTA current; the noise row leaves 10 uVrms and the area about 0.09 mm2.
+  Not tried.
+* The devices' length: runs by hand of mrc_r1 at typical (not kept) gave -0.706% at 240 mV with the lengths
+  halved and -0.804% with them doubled, against -0.775% at the drawn lengths in the same runs. The
+  length hardly moves the term.
+* Lower W/L: the cell needs more VC1 - VC2 for the same conductance, which the code range pays for at its
+  top, like the VC2 lever below.
+
+The filter
+~~~~~~~~~~
+
+VC2 was the lever tried (doc/failures.rst, attempts 1 and 2), by the width of the bias cell's VC2 diode M14.
+Every run is bench phase at typical with the resonators extracted, each at the code that its search found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M14
+     - VC2 (V)
+     - Code
+     - Phase at 30 mVpp (deg)
+     - Change (deg)
+   * - 5 um
+     - 2.211
+     - 24
+     - -15.24
+     - -6.17
+   * - 9 um
+     - about 2.05
+     - 24
+     - -10.22
+     - -4.93
+   * - 18 um (the design)
+     - 1.912
+     - 27
+     - 10.87
+     - -4.95
+   * - 36 um, four fingers
+     - below 1.91
+     - 30
+     - -11.79
+     - -5.57
+
+The change does not follow the cell's DC compression, which falls steadily as VC2 rises. With M14 at 5 um the
+code range broke as well: at slow, 3.0 V, 70 C, code 63 gave 99.42 kHz against the 102 kHz of range_top
+(bench trim at that corner), with VC1 at 2.78 V. That is 0.22 V below the supply, next to the 0.2 V that
+VC1 at code 63 must keep there, so neither VC2 nor a lower W/L has room left at the top of the code range.
+
+Two diagnostics on copies of the deck, neither a design change:
+
+* 100 nF from vc1 and from vc2 to vss: -4.9496 deg against -4.9496 deg without them (M14 18 um), and
+  -6.1748 against -6.1750 deg (M14 5 um). The control lines carry no part of it.
+* Linear resistors in place of every MOS resistor, each of the four devices of a cell replaced by its
+  small-signal conductance at code 27 (run by hand on the schematic at typical, f0 101.25 kHz, not kept):
+  -0.38 deg, against -4.84 deg with the MOS resistors in the same run by hand at code 26. The OTAs and the
+  rest give about 0.4 deg; the MOS resistors give the rest.
+
+What is not traced: why the filter's change does not fall with the cell's DC compression. One candidate is
+the cells' even-order common-mode current, which moves the summing nodes' common mode with the swing
+(the output common mode moves by about -0.4 mV from 30 to 300 mVpp) and with it the conductance of the
+damping and coupling resistors. No run has tested it. Until a lever is found, the row stays missed.

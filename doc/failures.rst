@@ -291,3 +291,38 @@ A wider Rz (10.5 um, 105.6 ohm) took about 0.15 dB of lead away at every corner 
 reads +0.124 and -0.029 deg at slow and fast, so Rz went back to 9 um. The filter's gain is centred instead by
 the input resistor, which sets the passband gain and nothing else: mrc_r5 is 2.31 um wide in place of
 2.275 um (4.92 R0), which raises the gain at f0 by about 0.14 dB at every corner.
+
+Output phase against amplitude, attempt 1: VC2 raised by 0.3 V
+--------------------------------------------------------------
+
+The phase_amplitude row (at most 1 deg from 30 to 300 mVpp) reads -4.95 deg at typical on the circuit of
+commit 453df2f (bench phase, `signoff sim signoff/risbi.toml phase --corner tt_3v3_27 --samples 0`, resonators
+extracted, code 27). The MOS resistor bench showed the cell's conductance falling 0.78% from 10 to 240 mV
+across it, and VC2 held higher in the bias cell as the best lever: with VC2 at 2.21 V in place of 1.91 V the
+fall is 0.42% (bench mrc at typical). The bias cell's VC2 diode M14 went from 18 um to 5 um wide for that.
+In the filter the change grew instead, to -6.17 deg at typical (same bench, code 24), and the code range
+broke: at slow, 3.0 V, 70 C, code 63 reached 99.4 kHz against the 102 kHz of range_top (bench trim at that
+corner), with VC1 at 2.78 V, 0.22 V below the supply. The higher gate voltages lower the mobility, so the
+same VC1 - VC2 gives less conductance, and VC1 has no room to rise further. M14 is back at 18 um.
+
+Output phase against amplitude, attempt 2: VC2 raised by 0.14 V
+---------------------------------------------------------------
+
+With M14 at 9 um (VC2 2.05 V at typical) the row read -4.93 deg (bench phase at typical, code 24), no better
+than -4.95 deg at 18 um. With M14 at 36 um in four fingers (VC2 lower) it read -5.57 deg (code 30). Over the
+four widths the change does not follow the cell's DC compression, which falls steadily as VC2 rises (0.74,
+0.55 and 0.42% at 240 mV for VC2 at 1.91, 2.05 and 2.21 V, runs by hand of mrc_r1 alone at the filter's
+VC1 - VC2 at code 27, not kept). M14 stays at 18 um.
+
+Output phase against amplitude, attempt 3: vc1 and vc2 held stiff
+-----------------------------------------------------------------
+
+If the signal's second harmonic rode on vc1 and vc2 through the MOS resistors' gate capacitance, mixing would
+give an odd term that no DC sweep shows. A deck copy of the filter with 100 nF from vc1 and from vc2 to vss
+(not a design change) gave -4.9496 deg against -4.9496 deg without them at 18 um, and -6.1748 deg against
+-6.1750 deg at 5 um (bench phase at typical). The control lines play no part. The same bench with linear
+resistors in place of every MOS resistor, each of the four devices of a cell replaced by its small-signal
+conductance at code 27 (a run by hand on the schematic at typical, not kept), gave -0.38 deg against -4.84 deg
+with the MOS resistors in the same run by hand. So the MOS resistors set the change; the DC
+compression that bench mrc measures does not account for it alone (attempt 2). The row stays missed and stands in
+signoff/pending with -4.95 deg; doc/error_budget.rst, section "Phase against amplitude", gives what was found.
