@@ -501,7 +501,33 @@ Two diagnostics on copies of the deck, neither a design change:
   -0.38 deg, against -4.84 deg with the MOS resistors in the same run by hand at code 26. The OTAs and the
   rest give about 0.4 deg; the MOS resistors give the rest.
 
-What is not traced: why the filter's change does not fall with the cell's DC compression. One candidate is
-the cells' even-order common-mode current, which moves the summing nodes' common mode with the swing
-(the output common mode moves by about -0.4 mV from 30 to 300 mVpp) and with it the conductance of the
-damping and coupling resistors. No run has tested it. Until a lever is found, the row stays missed.
+Three more runs by hand on the schematic at typical, all at code 27 and with the same linear stand-ins
+(commit f9f04e2, 45 periods to settle and 5 to measure as bench phase does, not kept), split the MOS
+resistors by place:
+
+.. list-table::
+   :header-rows: 1
+
+   * - MOS resistors kept
+     - Phase at 30 mVpp (deg)
+     - Change (deg)
+   * - all
+     - 27.16
+     - -5.17
+   * - the resonators' own mrc_r1 only; input, damping and coupling resistors linear
+     - 27.12
+     - -5.44
+   * - input, damping and coupling resistors only; the resonators' mrc_r1 linear
+     - 27.22
+     - -0.31
+
+The integrators' own resistors, the six mrc_r1 cells between each OTA's outputs and the next OTA's summing
+nodes, carry the whole change; the damping and coupling resistors take 0.27 deg off it. So a lever has to act
+on mrc_r1, and the common mode of the summing nodes through the damping and coupling resistors is ruled out.
+The same runs also show that the change depends on where the trim lands: -4.84 deg at code 26 against
+-5.17 deg at code 27 on the same schematic, so the M14 runs above, each at its own code, differ by some tenths of a degree for
+that reason alone.
+
+What is not traced: why the filter's change does not fall with mrc_r1's DC compression as VC2 rises. The
+cell's conductance against a 100 kHz signal at the integrators' own common modes, rather than at DC, has not
+been measured. Until a lever is found, the row stays missed.
