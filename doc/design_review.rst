@@ -54,10 +54,11 @@ missing, the row says so and the item stands in ``signoff/pending``.
      - The noise estimate was three to five times low, because an MOS resistor is noisier than a resistor by
        (Vov1 + Vov2)/(VC1 - VC2).
      - medium
-     - C = 21.7 pF (sixteen 30 um MIM units, the largest that the kit's generator draws).
+     - C = 48.8 pF at typical (thirty-six 30 um MIM units, the largest that the kit's generator draws), with the
+       MOS resistors 2.25 times wider in conductance and the low-noise OTA.
      - Stretch row noise, from .noise, which shows the MOS resistors' channel noise and the rppd noise apart.
-       The row is still missed at 204 uVrms with the resonators extracted (MOS resistors 148, OTAs 134) and
-       stands on the pending list.
+       The row is met at 137.5 uVrms with the resonators extracted (MOS resistors 105.3, OTAs 88.4;
+       make record-noise at commit 453df2f), after k = 2.25 and the low-noise OTA (doc/error_budget.rst).
    * - R6
      - The output integrator's OTA could not hold 55 degrees with a 2 pF pin load.
      - medium
@@ -124,7 +125,8 @@ missing, the row says so and the item stands in ``signoff/pending``.
        left is logic driven from the rails and switches that hold nodes at vss when off, which see the whole
        supply by design. It is stated in the README and listed as ``overstress``.
      - Bench stress at ff, 3.6 V, 70 C with codes 0 and 63, with en low and high. With the resonators extracted
-       it counts 148 and 71 of 748 MOS, since the extraction lists every drawn finger.
+       it counts 328 and 71 of 844 MOS (make record-stress at commit 453df2f), since the extraction lists
+       every drawn finger.
    * - R14
      - Settling taken at the first entry into the 1% band and the gain at f0 replaced by the peak gain both
        passed every test, and the bench code had no tests.

@@ -175,32 +175,35 @@ to XM4D) its pattern missed; the bench now counts them with the rest.
      - 148.3
      - k = 2.25
      - 99
-     - 103.1
+     - 101.4
    * - MOS resistors between the resonators
      - 41.7
      - k = 2.25
      - 28
-     - 29.0
+     - 28.5
    * - OTAs
      - 133.6
      - input-referred noise to 0.67
      - 90
-     - 89.8
+     - 88.4
    * - rppd
      - 5.9
      - Rz falls with 1/k
      - 4
-     - 3.7
+     - 4.0
    * - total
      - 204.0
      -
      - 137, at most 150
-     - 139.8
+     - 137.5
 
 The after column is bench noise at typical with the resonators extracted from the mirrored layout
-(`signoff sim signoff/risbi.toml noise --corner tt_3v3_27 --samples 0`, commit eac25b6, code 27). The two resistor groups are split by instance from the same .noise summary. The
-resistors land 4% over their target and the OTAs on theirs. On the schematic, with Rz still at 9 um (working tree of commit 0ce65f7,
-`--schematic`, code 26), the total was 138.3 uVrms, with 105.9 and 88.8 uVrms for the resistors and the OTAs.
+(`make record-noise`, that is `signoff sim signoff/risbi.toml noise --corner tt_3v3_27 --samples 0`, commit
+453df2f, code 27, doc/records/noise_tt_3v3_27.csv). The two resistor groups are split by instance from the
+same .noise summary. The resistors land 2% over their target and the OTAs on theirs. Earlier runs of the same
+bench gave 139.8 uVrms with Rz at 10.5 um (commit eac25b6) and, on the schematic with Rz at 9 um (working tree
+of commit 0ce65f7, `--schematic`, code 26), 138.3 uVrms, with 105.9 and 88.8 uVrms for the resistors and the
+OTAs. The supply current in the same run is 408.0 uA at typical.
 
 k = 2.25 is 36 capacitor units of 30 um in place of 16, which fills a 12 by 12 common-centroid array. The
 MOS resistors keep their lengths and become 2.25 times wider in conductance. The narrow-channel loss of each

@@ -83,11 +83,10 @@ rz the drawn integrators' losses. doc/failures.rst gives the faults that each of
 Agreement with the transistors
 ------------------------------
 
-Model bench at each corner (``make record-model``, doc/records/model_fit.csv), at commit 8ad9d4e for typical
-and slow and 623603a for fast. 623603a changed only how c and rz are solved for, after the joint solve of
-8ad9d4e stalled at fast. The transistor filter uses the extracted resonator with the other blocks as
-schematics, and the model is fitted from the same netlists. Both are at the transistor filter's trimmed code,
-which the model's own trim also picks at every corner.
+Model bench at each corner (``make record-model``, doc/records/model_fit.csv), at commit 453df2f. The
+transistor filter uses the extracted resonator with the other blocks as schematics, and the model is fitted
+from the same netlists. Both are at the transistor filter's trimmed code, which the model's own trim also
+picks at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -100,22 +99,22 @@ which the model's own trim also picks at every corner.
      - Gain at f0, transistors / model (dB)
    * - typical
      - 27
-     - 100.201 / 100.261
-     - +0.059%
-     - 9.971 / 9.993
-     - -0.322 / -0.284
+     - 100.56 / 100.63
+     - +0.078%
+     - 10.069 / 10.102
+     - +0.095 / +0.181
    * - slow
      - 47
-     - 100.253 / 100.314
-     - +0.061%
-     - 10.021 / 10.040
-     - -0.080 / -0.065
+     - 100.43 / 100.51
+     - +0.085%
+     - 10.076 / 10.122
+     - +0.574 / +0.599
    * - fast
-     - 10
-     - 100.398 / 100.456
-     - +0.058%
-     - 9.942 / 9.965
-     - -0.586 / -0.504
+     - 9
+     - 99.164 / 99.235
+     - +0.072%
+     - 9.811 / 9.852
+     - -0.591 / -0.410
 
 Some fitted values, same runs:
 
@@ -131,34 +130,35 @@ Some fitted values, same runs:
      - rz over the kit's rppd (ohm)
      - OTA limit per side (V)
    * - typical
-     - 84.2
-     - 25.7
-     - 22.17
-     - 491
-     - 277.7
-     - +1.0
-     - 0.724
+     - 87.7
+     - 26.1
+     - 49.66
+     - 884
+     - 89.4
+     - -33.8
+     - 0.723
    * - slow
-     - 85.3
-     - 20.6
-     - 24.35
-     - 519
-     - 259.9
-     - -42.0
-     - 0.916
+     - 89.1
+     - 20.7
+     - 54.60
+     - 967
+     - 67.8
+     - -66.6
+     - 0.917
    * - fast
-     - 82.1
-     - 33.2
-     - 19.98
-     - 458
-     - 314.1
-     - +62.2
-     - 0.696
+     - 84.1
+     - 34.1
+     - 44.73
+     - 808
+     - 139.7
+     - +27.6
+     - 0.694
 
-The model's f0 sits 0.06% above the transistors' at every corner. Near the centre the output phase at 100 kHz
-moves by 0.023 deg per hertz of f0 (doc/records/ac_tt_3v3_27.csv), so this offset alone puts the model's phase
-1.4 deg ahead of the transistors'. The AC runs of the THD bench at typical give 5.78 deg for the model and
-3.57 deg for the transistors.
+The model's f0 sits 0.07 to 0.09% above the transistors' at every corner. Near the centre the output phase at
+100 kHz moves by 0.023 deg per hertz of f0 (the sixth-order Butterworth bandpass has 63.7 us of group delay at
+f0), so this offset alone puts the model's phase about 1.8 deg ahead of the transistors' at typical. The
+30 mVpp tones of the THD bench at typical give 13.91 deg for the model and 10.89 deg for the transistors,
+3.0 deg apart; the rest of the gap goes with the model's wider bandwidth and was not traced further.
 
 Distortion and phase
 --------------------
@@ -167,8 +167,7 @@ The THD bench (benches/thd.py) fits the model as the model bench does and takes 
 sweeps the model's input from 30 mVpp to 4 Vpp at 100 kHz, and the tone from 90 to 110 kHz at 300 mVpp. It
 then runs the transistor filter (extracted resonator) with tones of 30, 300 and 1000 mVpp from its settled
 state, 60 periods to settle and 10 to measure, and the output noise by .noise at the same code. The figures
-below come from ``make thd-sweep`` at commit 8ad9d4e for typical and slow and 623603a for fast
-(doc/records/thd_summary.csv and thd_CORNER.csv).
+below come from ``make thd-sweep`` at commit 453df2f (doc/records/thd_summary.csv and thd_CORNER.csv).
 Phases are those of the output tone against the input, and inputs are differential.
 
 .. list-table::
@@ -182,38 +181,39 @@ Phases are those of the output tone against the input, and inputs are differenti
      - THD at 1 Vpp, transistors / model (dBc)
      - Phase at 1 Vpp, transistors / model (deg)
    * - typical
-     - -75.8 / -75.0
-     - 3.32 / 5.66
-     - -0.97 / 0.86
-     - -4.29 / -4.80
-     - -59.1 / -56.1
-     - -42.8 / -61.8
+     - -76.0 / -73.7
+     - 10.89 / 13.91
+     - 5.93 / 8.68
+     - -4.96 / -5.24
+     - -59.7 / -54.7
+     - -24.0 / -59.8
    * - slow
-     - -74.3 / -72.8
-     - 4.37 / 6.67
-     - -0.29 / 0.71
-     - -4.66 / -5.95
-     - -57.0 / -54.8
-     - -55.3 / -81.8
+     - -71.8 / -71.3
+     - 7.71 / 10.81
+     - 1.57 / 4.25
+     - -6.14 / -6.56
+     - -50.3 / -53.6
+     - -30.2 / -94.5
    * - fast
-     - -78.3 / -79.4
-     - 7.85 / 10.30
-     - 4.37 / 7.37
-     - -3.47 / -2.93
-     - -61.2 / -58.8
-     - -25.2 / -26.7
+     - -80.7 / -80.3
+     - -21.08 / -17.76
+     - -24.90 / -20.91
+     - -3.82 / -3.14
+     - -68.2 / -60.4
+     - -57.7 / -65.2
 
-Up to 300 mVpp the model holds THD within 1.5 dB of the transistors and the phase change with amplitude within
-1.3 deg. Its phase leads by 2.3 to 2.5 deg at small signal, from the f0 and bandwidth offsets above. At 1 Vpp it
-is pessimistic: THD 2.2 to 3.0 dB higher, and at typical and slow 19 and 27 deg more phase shift. At slow it
-also loses 0.38 dB of gain against 0.07 dB. The model so serves the application's 300 mVpp with margin and
-overstates the filter's overload.
+Up to 300 mVpp the model holds THD within 2.3 dB of the transistors and the phase change with amplitude within
+0.7 deg. Its phase leads by 3.0 to 3.3 deg at small signal, from the f0 and bandwidth offsets above. At 1 Vpp
+it is no longer a bound: its THD is 5.0 and 7.8 dB higher than the transistors' at typical and fast but
+3.3 dB lower at slow, and its phase falls 36, 64 and 8 deg further at typical, slow and fast. The model so
+serves the application's 300 mVpp and shows where overload begins, but not how the filter distorts in it.
 
-The transistor filter's phase falls by 3.5 to 4.7 deg from 30 to 300 mVpp. In the model the MOS resistors'
-odd terms do this, since they lower f0 as the amplitude grows. A receiver that reads the carrier's phase must either hold the input
-amplitude or correct for it.
+The transistor filter's phase falls by 3.8 to 6.1 deg from 30 to 300 mVpp, which the stretch row
+phase_amplitude holds at 1 deg and misses (doc/error_budget.rst, section "Phase against amplitude"). In the
+model the MOS resistors' odd terms do this, since they lower f0 as the amplitude grows. A receiver that reads
+the carrier's phase must either hold the input amplitude or correct for it.
 
-The model's THD levels off near -54 dBc past about 1 Vpp while the gain falls, and does not reach -46 dBc. The
+The model's THD levels off near -53 dBc (-57 dBc at fast) past about 1 Vpp while the gain falls, and does not reach -46 dBc. The
 OTAs stay under their limit: in a model tone of 2 Vpp at typical, run by hand from the THD bench's deck with the
 model's internal nodes saved, the largest integrator output is 0.49 V per side (x1) against a limit of 0.72 V.
 The compression comes from the MOS resistors' odd terms, above all in the input resistor, which carries the
@@ -232,27 +232,27 @@ The 1 dB compression points lie inside the fitted range, and the top of the dyna
      - Worst THD from 90 to 110 kHz at 300 mVpp (dBc)
    * - typical
      - not reached
-     - 1210
-     - 204.0
-     - 65.1
-     - -73.2
+     - 1219
+     - 137.5
+     - 69.1
+     - -72.0
    * - slow
      - not reached
-     - 1121
-     - 182.2
-     - 65.7
-     - -71.1
+     - 1096
+     - 126.1
+     - 69.3
+     - -69.5
    * - fast
      - not reached
-     - 1472
-     - 237.0
-     - 65.3
-     - -77.6
+     - 1231
+     - 155.5
+     - 67.5
+     - -77.0
 
 The dynamic range is the output's rms at the compression point over the output noise in the band. The
 transistor tones run at 25 ns steps. At 100 ns, Gear integration moved the filter's f0 enough that the tone's
 phase came out 3 deg behind the AC, while at 25 ns the 30 mVpp tone is within 0.25 deg of it (3.32 against
-3.57 deg at typical).
+3.57 deg at typical, commit 8ad9d4e).
 
 Miller capacitor fault
 ----------------------

@@ -25,7 +25,8 @@ makes every MOS resistor track 1/Rb, so f0 holds over temperature after that tri
 ```
 
 The filter is the leapfrog simulation of the doubly terminated third-order Butterworth ladder, turned into
-three coupled resonators of two integrators each (R0 = 73.4 kohm, C = 21.7 pF). Every resistor is Czarnul's
+three coupled resonators of two integrators each (R0 = 32.7 kohm, C = 48.8 pF of thirty-six MIM units, at
+typical; the input resistor is 4.92 R0). Every resistor is Czarnul's
 cross-coupled four-transistor MOS resistor, whose conductance is set by VC1 - VC2. The DAC sets VC1 - VC2
 through the buffer, and the bias gives vc2 and the common mode vcm. An rppd resistor in series with each
 integrating capacitor cancels the OTAs' excess phase. doc/error_budget.rst explains the budgets and
@@ -123,9 +124,9 @@ enable or power-down. doc/model.rst gives its equations and how each parameter i
 The model bench (benches/model.py) fits every parameter from block runs at the corner being signed off (the
 OTA, the MOS resistor cells, the bias with the DAC and buffer, the kit's passives and the drawn resonator),
 runs the model at its trimmed code and the transistor filter at the same code, and prints
-`model.f0_error_pct` with the fitted parameters. From `make record-model` (commits 8ad9d4e and 623603a) the model's
-f0 is +0.059%, +0.061% and +0.058% off the transistors' at typical, slow and fast (row model_f0: within 1%), its
-bandwidth within 0.2% and its gain at f0 within 0.08 dB.
+`model.f0_error_pct` with the fitted parameters. From `make record-model` (commit 453df2f) the model's
+f0 is +0.078%, +0.085% and +0.072% off the transistors' at typical, slow and fast (row model_f0: within 1%), its
+bandwidth within 0.5% and its gain at f0 within 0.19 dB.
 
 ```
 make model
@@ -133,11 +134,13 @@ make model
 
 prints the comparison at typical, and `make thd-sweep` records THD and output phase against amplitude and
 frequency on the model at every corner, checked against transistor tones at 30, 300 and 1000 mVpp.
-From 30 to 300 mVpp the transistor filter's output phase falls by 4.3, 4.7 and 3.5 deg at typical, slow and
-fast (the model's by 4.8, 6.0 and 2.9 deg). In the model this comes from the MOS resistors' odd terms, which
-lower f0 as the amplitude grows. The model's THD levels off near -54 dBc and does not reach -46 dBc up to
-the 2 Vpp that its fit covers, so the top of the dynamic range is 1 dB of gain compression, at 1.1 to 1.5 Vpp. That gives 65.1 to 65.7 dB over the output noise
-from 95 to 105 kHz (doc/records/thd_summary.csv).
+From 30 to 300 mVpp the transistor filter's output phase falls by 4.96, 6.14 and 3.82 deg at typical, slow
+and fast (the model's by 5.24, 6.56 and 3.14 deg; `make thd-sweep` at commit 453df2f). In the model this
+comes from the MOS resistors' odd terms, which lower f0 as the amplitude grows; the stretch row
+phase_amplitude asks for at most 1 deg and is missed (doc/error_budget.rst, section "Phase against
+amplitude"). The model's THD levels off near -53 dBc (-57 dBc at fast) and does not reach -46 dBc up to the
+2 Vpp that its fit covers, so the top of the dynamic range is 1 dB of gain compression, at 1.10 to 1.23 Vpp.
+That gives 67.5 to 69.3 dB over the output noise from 95 to 105 kHz (doc/records/thd_summary.csv, same run).
 
 ## Logic
 
@@ -226,8 +229,12 @@ of their fingers counts as a device (doc/records/stress_ff_3v6_70.csv gives the 
 
 | State | Devices above 3.3 V | Worst |
 |---|---|---|
-| en low (power-down) | 148 of 748 | 3.60 V |
-| en high, settled | 71 of 748 | 3.60 V |
+| en low (power-down) | 328 of 844 | 3.60 V |
+| en high, settled | 71 of 844 | 3.60 V |
+
+These counts are from `make record-stress` at commit 453df2f. The power-down count rose from 148 of 748 with
+the low-noise OTA: its input pair is twelve fingers of 10 um a side, each counted, and in power-down its tail
+sits at vdd with its gates near vss (246 of the 328 are in the resonators).
 
 In the first schematic these were 353 and 37 of 518. Power-down no longer puts the whole supply across the
 DAC's tap tree, and the start-up branch holds it across one device instead of ten. What remains is logic driven from the rails (pdctl, the DAC's code
