@@ -267,7 +267,8 @@ missing, the row says so and the item stands in ``signoff/pending``.
        spare.
      - medium
      - The integrating capacitors are 36 units of 30 um (k = 2.25). C3 and R3 are unchanged.
-     - The cap_cmim area of the whole filter, counted from the netlists, and row ota_cmfb_pm at every corner.
+     - tests/test_area.py counts the cap_cmim area of the whole filter through the netlists' hierarchy
+       (0.464 mm2 against 0.55 mm2), and row ota_cmfb_pm runs at every corner.
    * - P5
      - More VC2 overdrive hardly cuts the phase change and breaks the code range.
      - medium
