@@ -17,12 +17,18 @@ LARGE_VPP = 0.3
 SETTLE_PERIODS = 45
 WINDOW_PERIODS = 5
 
+# Time points at most 50 ns apart. Gear's frequency error moves both phases alike, by -0.57 deg at 50 ns
+# against 25 ns at typical, and the change from 30 to 300 mVpp by 0.007, 0.005 and 0.006 deg at typical, slow
+# and fast, in 40% of the time (runs at commit f88be87 with this step, against its CI run at 25 ns). At 100 ns
+# the change was 0.09 and 0.12 deg off at typical and slow.
+STEP_S = 50e-9
+
 
 def main():
     folder = testbench.run_folder("phase")
     chosen = testbench.search(folder)
     tones = model.transistor_tones(folder, chosen.code, (SMALL_VPP, LARGE_VPP), SETTLE_PERIODS, WINDOW_PERIODS,
-                                   processes=2)
+                                   processes=2, step_s=STEP_S)
     small, large = tones[SMALL_VPP].phase_deg, tones[LARGE_VPP].phase_deg
 
     figure("code", chosen.code)

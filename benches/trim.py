@@ -13,7 +13,7 @@ from risbi.testbench import figure  # noqa: E402
 def main():
     folder = testbench.run_folder("trim")
 
-    # f0 rises with the code, so a bisection finds the best code in about eight AC runs.
+    # f0 rises with the code; from these three the search finds the best code in two or three more AC runs.
     responses = {code: testbench.ac_response(code, folder) for code in (0, 31, 63)}
     chosen = testbench.search(folder, responses=responses)
 

@@ -261,8 +261,16 @@ def best_code(f0_by_code, target=100e3):
     return min(found, key=lambda code: (abs(found[code] - target), code))
 
 
-def search_code(evaluate, target=100e3, low=0, high=63):
-    """Bisection for f0(code) rising with the code. Returns (best code, its f0, {code: f0} of every evaluation)."""
+def search_code(evaluate, target=100e3, low=0, high=63, predict=None, known=()):
+    """Search for f0(code) rising with the code. Returns (best code, its f0, {code: f0} of every evaluation).
+
+    Without predict it is a bisection. predict(code, f0, target) gives the code, as a real number, where a law
+    of the circuit puts the target from one evaluated code. With it, each step goes to the straight line
+    between the evaluated codes either side of the target, or to predict's code while one side has none; after
+    two steps in a row that land on the same side, one bisection follows. known lists codes that evaluate
+    already holds, which bound the search from the start. Every way ends on two neighbouring codes either side
+    of the target, so all choose the same code.
+    """
     if high <= low:
         raise ValueError(f"the code range {low} to {high} is empty")
     seen = {}
@@ -272,14 +280,40 @@ def search_code(evaluate, target=100e3, low=0, high=63):
             seen[code] = float(evaluate(code))
         return seen[code]
 
-    # Keep f0(below) < target <= f0(above), where the range ends stand in for codes beyond it.
-    below, above = low, high
+    def bracket():
+        # f0(below) < target <= f0(above), where the range ends stand in for codes beyond it
+        below = max([code for code, value in seen.items() if value < target], default=low)
+        above = min([code for code, value in seen.items() if value >= target], default=high)
+        return below, above
+
+    for code in known:
+        if low <= code <= high:
+            f0(code)
+    below, above = bracket()
+    same_side, last_up = 0, None
     while above - below > 1:
-        middle = (below + above) // 2
-        if f0(middle) < target:
-            below = middle
+        estimate = None
+        if predict is not None and same_side < 2:
+            if below in seen and above in seen and seen[above] > seen[below]:
+                estimate = below + (target - seen[below]) / (seen[above] - seen[below]) * (above - below)
+            elif below in seen or above in seen:
+                nearest = below if below in seen else above
+                estimate = predict(nearest, seen[nearest], target)
+        predicted = estimate is not None and math.isfinite(estimate)
+        if predicted:
+            middle = min(max(int(round(estimate)), below + 1), above - 1)
         else:
-            above = middle
+            middle = (below + above) // 2
+        went_up = f0(middle) < target
+        if predicted:
+            same_side = same_side + 1 if went_up == last_up else 1
+            last_up = went_up
+        else:
+            same_side, last_up = 0, None
+        new_below, new_above = bracket()
+        if new_below >= new_above:
+            break
+        below, above = new_below, new_above
     f0(below)
     f0(above)
 

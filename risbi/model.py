@@ -548,14 +548,16 @@ def tone_figures(record, vin_vpp, freq, stop, window_periods=WINDOW_PERIODS):
                       measure.gain_db(out.amplitude, into.amplitude), phase)
 
 
-def transistor_tones(folder, code, levels, settle_periods=SETTLE_PERIODS, window_periods=WINDOW_PERIODS, processes=1):
+def transistor_tones(folder, code, levels, settle_periods=SETTLE_PERIODS, window_periods=WINDOW_PERIODS, processes=1,
+                     step_s=testbench.TONE_STEP_S):
     """Tones of the transistor filter at a code from its settled state, one ngspice run for each level and up to
     processes of them at once. Returns a ToneResult for each level."""
     # the shared settling run first, so that the tones don't each start one
     testbench.settled_state(folder, target=code)
 
     def run(level):
-        record, stop = testbench.tone_run(code, folder, level, settle_periods, window_periods, f"tone_{level * 1e3:.0f}m")
+        record, stop = testbench.tone_run(code, folder, level, settle_periods, window_periods, f"tone_{level * 1e3:.0f}m",
+                                          step_s)
         return tone_figures(record, level, testbench.TONE_HZ, stop, window_periods)
 
     with ThreadPoolExecutor(max_workers=max(1, min(processes, len(levels)))) as pool:

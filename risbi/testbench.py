@@ -247,8 +247,21 @@ def ac_response(code, folder):
                     float(point["v(vcm)"][0]))
 
 
+# The DAC makes VC1 - VC2 = I Ru (50 + code), and every MOS resistor's conductance, so f0, goes nearly as
+# VC1 - VC2. From one code's f0 that law puts the target within a few codes; the straight line between two
+# codes either side of it then lands within one. The search so takes three or four AC runs where a bisection
+# took six or seven, and chooses the same code.
+DAC_OFFSET_STEPS = 50
+
+
+def code_for_f0(code, f0_hz, target):
+    """The code, as a real number, where f0 reaches the target if f0 goes as 50 + code."""
+    return (DAC_OFFSET_STEPS + code) * target / f0_hz - DAC_OFFSET_STEPS
+
+
 def search(folder, target=TONE_HZ, responses=None):
-    """The code nearest the target f0, by bisection, and that code's response. responses caches runs by code."""
+    """The code nearest the target f0 and that code's response. responses caches runs by code, and the codes
+    already in it bound the search from the start."""
     from . import measure
     responses = {} if responses is None else responses
 
@@ -257,7 +270,7 @@ def search(folder, target=TONE_HZ, responses=None):
             responses[code] = ac_response(code, folder)
         return responses[code].shape.f0_hz
 
-    code, _, _ = measure.search_code(f0, target)
+    code, _, _ = measure.search_code(f0, target, predict=code_for_f0, known=sorted(responses))
     return responses[code]
 
 
@@ -270,13 +283,14 @@ def figure(name, value):
 TONE_STEP_S = 25e-9
 
 
-def tone_run(code, folder, vin_vpp, settle_periods, window_periods, name):
-    """The filter from its settled state with a tone at TONE_HZ switched on at zero, for THD and phase."""
+def tone_run(code, folder, vin_vpp, settle_periods, window_periods, name, step_s=TONE_STEP_S):
+    """The filter from its settled state with a tone at TONE_HZ switched on at zero, for THD and phase, with
+    at most step_s between time points."""
     from . import raw, spice
     stop = (settle_periods + window_periods) / TONE_HZ
     text = deck(f"RISBI tone of {vin_vpp * 1e3:g} mVpp at code {code}", [
         *harness(code, tone=True, tone_vpp=vin_vpp), ".save v(outp) v(outn) v(inps) v(inns)",
-        *settled_state(folder, target=code), SHUNT, f".tran {TONE_STEP_S:g} {stop:g} 0 {TONE_STEP_S:g}"])
+        *settled_state(folder, target=code), SHUNT, f".tran {step_s:g} {stop:g} 0 {step_s:g}"])
     log, path = spice.run(text, folder, name, minutes=20)
     check_operating_point(log, f"the tone of {vin_vpp * 1e3:g} mVpp")
     return raw.read(path, "transient"), stop

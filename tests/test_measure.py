@@ -401,3 +401,45 @@ def test_integrate_noise_band_checks():
         measure.integrate_noise(freq, density, 500, 2e3)
     with pytest.raises(ValueError):
         measure.integrate_noise(freq, density, 500e3, 2e6)
+
+
+def dac_law_f0(scale, bend):
+    """f0 against code going nearly as 50 + code, as the DAC and the MOS resistors make it."""
+    def f0(code):
+        vd = 0.2068 + 0.0041375 * code
+        return 100e3 / scale * vd / 0.335 * (1 + bend * (vd - 0.335))
+    return f0
+
+
+def dac_law_predict(code, f0, target):
+    return (50 + code) * target / f0 - 50
+
+
+@pytest.mark.parametrize("held", [(), (0, 31, 63)])
+def test_search_code_predicted_matches_bisection(held):
+    """The predicted search chooses the bisection's code over corners from 0.76 to 1.33 of f0, with fewer runs."""
+    predicted_runs, bisection_runs = [], []
+    for scale in np.linspace(0.76, 1.33, 20):
+        for bend in (-0.15, 0.0, 0.3):
+            curve = dac_law_f0(scale, bend)
+            for target in np.linspace(95e3, 105e3, 6):
+                code, _, seen = measure.search_code(curve, target, predict=dac_law_predict, known=held)
+                reference, _, bisected = measure.search_code(curve, target)
+                assert code == reference == measure.best_code({c: curve(c) for c in range(64)}, target)
+                predicted_runs.append(len(set(seen) - set(held)))
+                bisection_runs.append(len(set(bisected) - set(held)))
+    assert max(predicted_runs) <= 5
+    assert np.mean(predicted_runs) < np.mean(bisection_runs) - 2
+
+
+@pytest.mark.parametrize("target", [50e3, 70e3, 100e3, 140e3, f0_of(63), 200e3])
+def test_search_code_predicted_far_targets(target):
+    """A poor law and targets at or past the range ends still end on the nearest code, within ten runs."""
+    code, _, seen = measure.search_code(f0_of, target, predict=dac_law_predict)
+    assert code == measure.best_code({code: f0_of(code) for code in range(64)}, target)
+    assert len(seen) <= 10
+
+
+def test_search_code_predicted_not_rising():
+    with pytest.raises(ValueError, match="does not rise"):
+        measure.search_code(lambda code: 150e3 - 1e3 * code, predict=dac_law_predict)
