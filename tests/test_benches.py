@@ -476,12 +476,12 @@ def test_phase(simulated, capsys, base, step):
         "change_deg": (step, 1e-3),
     })
 
-    # both tones at the trimmed code, from the settled state, at 25 ns steps
+    # both tones at the trimmed code, from the settled state, at the bench's 50 ns steps
     tones = {name: deck for name, deck in simulator.runs if name.startswith("tone_")}
     assert sorted(tones) == ["tone_300m", "tone_30m"]
     for deck in tones.values():
         assert Simulator.code(deck) == best_code()
-        assert re.search(r"^\.tran 2\.5e-08 \S+ 0 2\.5e-08$", deck, re.M)
+        assert re.search(r"^\.tran 5e-08 \S+ 0 5e-08$", deck, re.M)
         assert ".nodeset v(outp)=0.81" in deck
 
 
