@@ -326,3 +326,26 @@ conductance at code 27 (a run by hand on the schematic at typical, not kept), ga
 with the MOS resistors in the same run by hand. So the MOS resistors set the change; the DC
 compression that bench mrc measures does not account for it alone (attempt 2). The row stays missed and stands in
 signoff/pending with -4.95 deg; doc/error_budget.rst, section "Phase against amplitude", gives what was found.
+
+CI over its 20 minutes
+----------------------
+
+With the phase bench, the rejection bench and the layout fault that guards it, `.ci/run` on a clean clone of
+commit f88be87 took 23 min 46 s on 8 cores with the machine to itself, against the 20 minutes that CI may
+take. Its spec check took 1191 s and was bound by CPU: its ngspice runs took 145 CPU-minutes of analysis, the
+phase bench 40 of them, and the planted faults ran 178 s after it. Two causes: the phase bench's two tones ran
+at 25 ns steps, and every bench's search for the trimmed code took six or seven AC runs by bisection (eight or
+nine in bench trim). The phase tones now run at 50 ns, which moves the change from 30 to 300 mVpp by at most
+0.007 deg at the three corners (runs given in benches/phase.py). The search now starts from the DAC's law,
+f0 going as 50 + code, and then takes the straight line between the codes either side of the target. It ends
+on the same two neighbouring codes as the bisection, so it chooses the same code, in three or four AC runs
+(two more than codes 0, 31 and 63 in bench trim); tests/test_measure.py holds both. Bench trim at typical and
+slow gave the same codes and figures as the CI run of f88be87 at all three temperatures.
+
+With these two changes the same CI took 23 min 10 s (commit 55d0470): the ngspice runs spent less CPU, but
+the spec check still took 1155 s. Two more causes showed in its run folders. Every bench at one corner ran the
+same settling run and the same AC runs as bench trim, 37 s and 5 s each, and the runs of the last rows, the
+stress bench's above all (168 s), ran nearly alone at the end. A run whose deck and included files are the same
+as an earlier one's now takes that run's result from build/spice-runs (risbi/spice.py; a noise run at typical
+after a trim run took 24 s in place of about 100 s and gave the same figures), and the own rows in
+signoff/risbi.toml stand with the longest runs first.

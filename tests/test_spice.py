@@ -177,3 +177,47 @@ def test_step_failure_on_every_try(tmp_path, outside):
     with pytest.raises(spice.StepFailure, match="(?i)timestep too small"):
         spice.run(deck, tmp_path, "broken")
     assert ".options method=trap reltol=1e-3" in (tmp_path / "broken.sp").read_text()
+
+
+def test_identical_run_comes_from_the_store(tmp_path, outside):
+    first_log, _ = spice.run(DIVIDER, tmp_path / "a", "divider")
+    assert not first_log.startswith("* the result of an identical deck")
+    # the same deck in another folder, with a comment more, is not run again
+    log, path = spice.run("* another bench\n" + DIVIDER, tmp_path / "b", "div")
+    assert log.splitlines()[0] == f"* the result of an identical deck, run in {tmp_path / 'a' / 'divider'}"
+    assert path == tmp_path / "b" / "div.raw"
+    assert (tmp_path / "b" / "div.log").read_text() == log
+    np.testing.assert_allclose(raw.read(path, "ac")["v(out)"], 0.75, rtol=1e-9)
+
+
+def test_changed_include_is_run_again(tmp_path, outside):
+    cells = tmp_path / "cells.spice"
+    deck = f"divider from a cell\n.include {cells}\nv1 in 0 1\nx1 in out half\n.op\n.end\n"
+    cells.write_text(".subckt half a b\nr1 a b 1k\nr2 b 0 1k\n.ends\n")
+    spice.run(deck, tmp_path / "a", "half")
+    cells.write_text(".subckt half a b\nr1 a b 1k\nr2 b 0 3k\n.ends\n")
+    log, path = spice.run(deck, tmp_path / "b", "half")
+    assert not log.startswith("* the result of an identical deck")
+    assert raw.read(path)["v(out)"][0] == pytest.approx(0.75)
+
+
+def test_failed_run_is_not_stored(tmp_path, outside):
+    deck = "broken\nv1 in 0 1\nr1 in out 1k\nr2 out 0 foo\n.op\n.end\n"
+    for folder in ("a", "b"):
+        with pytest.raises(RuntimeError, match="unknown parameter"):
+            spice.run(deck, tmp_path / folder, "broken")
+
+
+def test_digest_follows_includes_and_models(tmp_path):
+    model = tmp_path / "m.osdi"
+    cells = tmp_path / "cells.spice"
+    deck = f"t\n.include cells.spice\n.control\npre_osdi {model}\n.endc\n.op\n.end\n"
+    model.write_bytes(b"one")
+    cells.write_text("r1 a 0 1k\n")
+    first = spice._run_key(deck, tmp_path, ())
+    assert spice._run_key("* a comment\n" + deck, tmp_path, ()) == first
+    model.write_bytes(b"two")
+    second = spice._run_key(deck, tmp_path, ())
+    assert second != first
+    cells.write_text("r1 a 0 2k\n")
+    assert spice._run_key(deck, tmp_path, ()) not in (first, second)
