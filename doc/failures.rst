@@ -344,8 +344,9 @@ slow gave the same codes and figures as the CI run of f88be87 at all three tempe
 
 With these two changes the same CI took 23 min 10 s (commit 55d0470): the ngspice runs spent less CPU, but
 the spec check still took 1155 s. Two more causes showed in its run folders. Every bench at one corner ran the
-same settling run and the same AC runs as bench trim, 37 s and 5 s each, and the runs of the last rows, the
-stress bench's above all (168 s), ran nearly alone at the end. A run whose deck and included files are the same
-as an earlier one's now takes that run's result from build/spice-runs (risbi/spice.py; a noise run at typical
-after a trim run took 24 s in place of about 100 s and gave the same figures), and the own rows in
-signoff/risbi.toml stand with the longest runs first.
+same settling run and the same AC runs as bench trim, and the runs of the last rows, the stress bench's above
+all (168 s), ran nearly alone at the end. The own rows in signoff/risbi.toml now stand with the longest runs
+first. A store of ngspice results by a digest of the deck (commit 66988b1), so that an identical deck took an
+earlier run's result, cut the spec check to 1071 s, but the sign-off then ran the whole spec check once more
+from clean at two runs at a time, which took far longer than the store saved; CI was stopped and the store
+taken out again. The time that CI takes with the rows reordered is in the README.

@@ -1,12 +1,9 @@
 """ngspice runs for the command benches, inside the sign-off tool or by hand."""
 
-import hashlib
 import os
 import re
-import shutil
 import signal
 import subprocess
-import tempfile
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -143,102 +140,7 @@ def run(deck_text, folder, name, minutes=20, retries=RETRY_OPTIONS):
     or a missing raw file. A "timestep too small" or a failed transient operating point is first retried with each
     of retries in turn (RETRY_OPTIONS unless given). ngspice writes every analysis of the deck into the raw file, so read its last plot or
     pick one by name. Keep run and analysis commands out of .control, since ngspice then simulates everything twice.
-
-    Benches at one corner run the same settling and AC decks, so a run whose deck, included files, start-up file
-    and retries are the same as an earlier successful run takes that run's result from RUN_STORE (see
-    _stored) instead of running ngspice again.
     """
-    key = _run_key(deck_text, folder, retries)
-    stored = _stored(key, folder, name)
-    if stored:
-        return stored
-    log, raw = _run_with_retries(deck_text, folder, name, minutes, retries)
-    _store(key, folder, name, log, raw)
-    return log, raw
-
-
-# The results of successful runs, by a digest of all that ngspice reads. ngspice is deterministic, so an
-# identical deck gives an identical result; the store only spares the CPU. Comment lines are left out of the
-# digest, and included files count by their content, since each sign-off run folder holds its own copy of the
-# same header and netlists. A run taken from the store says so on the first line of its log.
-RUN_STORE = ROOT / "build" / "spice-runs"
-
-
-def _digest_lines(text, digest, folder, depth=0):
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        words = stripped.split(None, 1)
-        if words[0].lower() == ".include" and len(words) > 1 and depth < 4:
-            path = Path(folder, words[1].strip().strip('"').strip("'"))
-            if path.is_file():
-                digest.update(b".include\n")
-                _digest_lines(path.read_text(errors="replace"), digest, path.parent, depth + 1)
-                continue
-        if words[0].lower() in ("pre_osdi", "osdi", ".osdi") and len(words) > 1:
-            path = Path(folder, words[1].strip().strip('"').strip("'"))
-            if path.is_file():
-                # a compiled model counts by its content, as an included file does
-                digest.update(b"osdi\n" + hashlib.sha256(path.read_bytes()).digest())
-                continue
-        digest.update(stripped.encode() + b"\n")
-
-
-def _run_key(deck_text, folder, retries):
-    digest = hashlib.sha256()
-    # ngspice runs in folder, so a relative include is found from there
-    _digest_lines(deck_text, digest, Path(folder).resolve())
-    init = Path(os.environ["SPICE_USERINIT_DIR"], ".spiceinit") if "SPICE_USERINIT_DIR" in os.environ else None
-    digest.update(b"spiceinit\n" + (init.read_bytes() if init and init.exists() else _spiceinit().encode()))
-    digest.update(repr(tuple(retries)).encode())
-    return digest.hexdigest()
-
-
-def _stored(key, folder, name):
-    entry = RUN_STORE / key
-    if not (entry / "done").is_file():
-        return None
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    source = (entry / "done").read_text().strip()
-    (folder / f"{name}.sp").write_bytes((entry / "deck.sp").read_bytes())
-    log = f"* the result of an identical deck, run in {source}\n" + (entry / "run.log").read_text()
-    (folder / f"{name}.log").write_text(log)
-    raw = folder / f"{name}.raw"
-    raw.unlink(missing_ok=True)
-    _link_or_copy(entry / "run.raw", raw)
-    return log, raw
-
-
-def _store(key, folder, name, log, raw):
-    folder = Path(folder).resolve()
-    entry = RUN_STORE / key
-    deck = folder / f"{name}.sp"
-    if (entry / "done").exists() or not deck.is_file() or not Path(raw).is_file():
-        return
-    RUN_STORE.mkdir(parents=True, exist_ok=True)
-    staging = Path(tempfile.mkdtemp(prefix=f"{key[:16]}.", dir=RUN_STORE))
-    shutil.copyfile(deck, staging / "deck.sp")
-    (staging / "run.log").write_text(log)
-    _link_or_copy(raw, staging / "run.raw")
-    (staging / "done").write_text(str(folder / name) + "\n")
-    try:
-        os.rename(staging, entry)
-    except OSError:
-        # another worker stored the same run first
-        shutil.rmtree(staging, ignore_errors=True)
-
-
-def _link_or_copy(source, target):
-    # settling runs save every node and reach tens of megabytes; nothing writes a raw file once ngspice has
-    try:
-        os.link(source, target)
-    except OSError:
-        shutil.copyfile(source, target)
-
-
-def _run_with_retries(deck_text, folder, name, minutes, retries):
     text = deck_text if deck_text.endswith("\n") else deck_text + "\n"
     for extra in (None, *retries):
         if extra == SHORTER_STEP:

@@ -23,13 +23,3 @@ def pytest_configure(config):
     # List the slip tests' expected misses, with their reasons, in every summary
     if "x" not in config.option.reportchars and "a" not in config.option.reportchars.lower():
         config.option.reportchars += "x"
-
-
-import pytest  # noqa: E402
-
-
-@pytest.fixture(autouse=True)
-def own_run_store(monkeypatch, tmp_path):
-    """Each test keeps its stored ngspice runs to itself, away from the project's build folder."""
-    from risbi import spice
-    monkeypatch.setattr(spice, "RUN_STORE", tmp_path / "spice-runs")

@@ -199,11 +199,7 @@ the data.
 | thd_CORNER.csv, thd_freq_CORNER.csv, thd_summary.csv | `make thd-sweep` | thd at each corner: THD and phase on the model against amplitude and frequency, the transistor tones, the dynamic range |
 
 Each `record-` target makes its runs first, in build/signoff/record-BENCH-CORNER (with -TEMP for trim),
-unless the folder already holds a run.txt. Delete the folder to run it again. The benches keep every successful ngspice
-run in build/spice-runs under a digest of all that it reads (the deck, the content of its included files and
-compiled models, the start-up file), and a later identical deck, such as the settling and AC runs that every
-bench at one corner shares, takes that result instead of running again; its log names the run it came from.
-Delete build/spice-runs to run everything afresh. `make records` makes every
+unless the folder already holds a run.txt. Delete the folder to run it again. `make records` makes every
 record and takes about an hour. The run's commit carries `+dirty` when a tracked file
 differed from it as the run started, so commit before a run that is to be recorded. rows.csv reads the
 report.json of a whole sign-off run and the spec/values.csv beside it.
