@@ -392,10 +392,11 @@ Phase against amplitude
 The own stretch row phase_amplitude takes the output phase at 100 kHz for a 30 mVpp and a 300 mVpp
 differential tone (bench phase: transistor tones at the code that the bench's own trim search finds, 45
 periods to settle and 5 to measure) and holds their difference to 1 deg. On the circuit of commit 453df2f,
-with the resonators extracted, it reads 10.87 deg at 30 mVpp and 5.92 deg at 300 mVpp at code 27 at
-typical, a change of -4.95 deg (`signoff sim signoff/risbi.toml phase --corner tt_3v3_27 --samples 0`). The
-row is missed and stands in signoff/pending. The slow and fast figures are in the README's results, from the
-CI run named there.
+with the resonators extracted and the tones at 25 ns steps, it reads 10.87 deg at 30 mVpp and 5.92 deg at
+300 mVpp at code 27 at typical, a change of -4.95 deg (`signoff sim signoff/risbi.toml phase --corner
+tt_3v3_27 --samples 0`). With the tones at 50 ns steps, as the bench now runs them, the CI run of commit
+0da623b gives -4.94, -6.08 and -3.83 deg at typical, slow and fast (codes 27, 47 and 9). The row is missed and
+stands in signoff/pending.
 
 What the figure means
 ~~~~~~~~~~~~~~~~~~~~~
@@ -505,7 +506,7 @@ Two diagnostics on copies of the deck, neither a design change:
   rest give about 0.4 deg; the MOS resistors give the rest.
 
 Three more runs by hand on the schematic at typical, all at code 27 and with the same linear stand-ins
-(commit f9f04e2, 45 periods to settle and 5 to measure as bench phase does, not kept), split the MOS
+(commit f9f04e2, 45 periods to settle and 5 to measure at 25 ns steps, not kept), split the MOS
 resistors by place:
 
 .. list-table::

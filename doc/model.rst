@@ -249,8 +249,9 @@ The 1 dB compression points lie inside the fitted range, and the top of the dyna
      - 67.5
      - -77.0
 
-The dynamic range is the output's rms at the compression point over the output noise in the band. The
-transistor tones run at 25 ns steps. At 100 ns, Gear integration moved the filter's f0 enough that the tone's
+The dynamic range is the output's rms at the compression point over the output noise in the band. The THD
+bench's transistor tones run at 25 ns steps (bench phase runs its own at 50 ns, where only the change between
+two levels counts). At 100 ns, Gear integration moved the filter's f0 enough that the tone's
 phase came out 3 deg behind the AC, while at 25 ns the 30 mVpp tone is within 0.25 deg of it (3.32 against
 3.57 deg at typical, commit 8ad9d4e).
 

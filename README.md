@@ -40,55 +40,65 @@ capacitance only, with the bias, DAC, buffer, control and the MOS resistors betw
 schematics. The ota, bias and vbuf rows are block benches on the schematics. signoff's own table marks every
 row "on the schematic", because the other blocks have no layout; each run's cell netlist shows the extracted
 resonator. The model_f0 row compares the Verilog-A model with the same transistor filter. The figures come
-from `.ci/run` on a clean clone of commit 623603a on this machine with an empty HOME, which ended in
-SIGNOFF PASS for both signoff/resonator.toml and signoff/risbi.toml in 20 min 27 s (three THD runs shared the
-machine). The same run on commit 6960919, which adds the datasheet and records, gave the same figures in
-21 min 15 s, and on 9d8ee80 in 15 min 17 s with the machine to itself. doc/records/rows.csv holds every row at every corner and sample of the run of 623603a. Each bench finds its own best code. The wake and trim benches drive the input through 1 kohm per
-side with its common mode at vcm + 50 mV, and load each output with 1 pF. Typical is tt at 3.3 V and 27 C,
-slow is ss at 3.0 V and 0 C with the resistors and capacitors at wcs, and fast is ff at 3.6 V and 70 C with
-them at bcs. The range rows also run each corner at 0 and 70 C, and the mismatch samples run at typical with
-fixed seeds (the range_top_mismatch row at slow).
+from `.ci/run` on a clean clone of commit 0da623b on this machine with an empty HOME, which ended in SIGNOFF
+PASS for both signoff/resonator.toml and signoff/risbi.toml in 25 min 21 s with the machine to itself, over the
+20 minutes that CI may take (doc/failures.rst, "CI over its 20 minutes"). doc/records/rows.csv holds every row
+at every corner and sample of that run. Each bench finds its own best code. The wake and trim benches drive
+the input through 1 kohm per side with its common mode at vcm + 50 mV, and load each output with 1 pF. Typical
+is tt at 3.3 V and 27 C, slow is ss at 3.0 V and 0 C with the resistors and capacitors at wcs, and fast is ff
+at 3.6 V and 70 C with them at bcs. The range rows also run each corner at 0 and 70 C, and the mismatch
+samples run at typical with fixed seeds (the range_top_mismatch row at slow).
 
 ![Resonator layout](doc/resonator_layout.png)
 
 The drawn resonator is 530.9 um by 1057.2 um (561,300 um2) and carries 10.15 pF of extracted wiring
 capacitance. Its P and N halves are drawn as mirror images. In `signoff run signoff/resonator.toml` it passes
 signoff's DRC and LVS, and its own row, the integrators' excess phase at Q = 10, reads +0.066, +0.124 and
--0.029 deg at typical, slow and fast (limits -0.06 to +0.15 deg). The figures in the table below come from the
-run of 623603a, before the present sizes and layout, and have not been rerun.
+-0.029 deg at typical, slow and fast (limits -0.06 to +0.15 deg). The table below is the CI run of 0da623b.
 
 | Row | Limit | Worst | Where | Range of all runs |
 |---|---|---|---|---|
-| f0, best code | 98 to 102 kHz | 100.40 kHz | fast | 100.20 to 100.40 kHz |
-| -3 dB bandwidth, best code | 8.5 to 11.5 kHz | 9.94 kHz | fast | 9.94 to 10.02 kHz |
-| gain at f0, best code | -1 to +1 dB | -0.59 dB | fast | -0.59 to -0.08 dB |
-| THD, 300 mVpp at 100 kHz | at most -46 dBc | -74.8 dBc | slow | -78.4 to -74.8 dBc |
-| wake-up, enable to 1% envelope | at most 600 us (stretch 400 us) | 338 us | slow | 309 to 338 us |
-| active supply current | at most 500 uA at typical | 364 uA | typical | |
-| power-down current | at most 200 nA at fast, 3.6 V, 70 C | 2.0 nA | fast | |
-| f0 at code 0, at 0 and 70 C | at most 98 kHz | 83.4 kHz | fast, 70 C | 49.6 to 83.4 kHz |
-| f0 at code 63, at 0 and 70 C | at least 102 kHz | 117.7 kHz | slow, 70 C | 117.7 to 191.1 kHz |
-| f0 at code 63, slow, ten samples, mean less 3 sigma (own row) | at least 102 kHz | 106.9 kHz | slow, 0 C | 106.9 and 110.4 kHz at 0 and 70 C |
-| tone gain after wake-up, typical | -1 to +1 dB | -0.36 dB | typical | |
-| tone gain after wake-up, every corner | -1 to +1 dB | -0.62 dB | fast | -0.62 to -0.11 dB |
-| OTA phase margin in its integrator (schematic) | at least 55 deg | 81.6 deg | fast | 81.6 to 85.0 deg |
-| OTA common-mode loop phase margin (schematic) | at least 45 deg | 53.2 deg | fast | 53.2 to 58.8 deg |
-| OTA sense devices in triode, VDSAT - VSD (own row, schematic) | at least 30 mV | 94 mV | slow | 94 to 248 mV |
-| OTA output common-mode offset, ten samples (own row, schematic) | within +/-30 mV | 25.4 mV | sample 5 | -14.0 to 25.4 mV |
-| VC1 buffer phase margin (schematic) | at least 55 deg | 70.4 deg | fast | 70.4 to 81.0 deg |
+| f0, best code | 98 to 102 kHz | 99.16 kHz | fast | 99.16 to 100.56 kHz |
+| -3 dB bandwidth, best code | 8.5 to 11.5 kHz | 9.81 kHz | fast | 9.81 to 10.08 kHz |
+| gain at f0, best code | -1 to +1 dB | -0.59 dB | fast | -0.59 to +0.57 dB |
+| THD, 300 mVpp at 100 kHz | at most -46 dBc | -72.4 dBc | slow | -80.9 to -72.4 dBc |
+| wake-up, enable to 1% envelope | at most 600 us (stretch 400 us) | 356 us | slow | 237 to 356 us |
+| active supply current | at most 500 uA at typical | 408 uA | typical | |
+| power-down current | at most 200 nA at fast, 3.6 V, 70 C | 2.1 nA | fast | |
+| f0 at code 0, at 0 and 70 C | at most 98 kHz | 83.8 kHz | fast, 70 C | 49.7 to 83.8 kHz |
+| f0 at code 63, at 0 and 70 C | at least 102 kHz | 117.9 kHz | slow, 70 C | 117.9 to 192.1 kHz |
+| f0 at code 63, slow, ten samples, mean less 3 sigma (own row) | at least 102 kHz | 107.0 kHz | slow, 0 C | 107.0 and 110.4 kHz at 0 and 70 C |
+| tone gain after wake-up, typical | -1 to +1 dB | +0.05 dB | typical | |
+| tone gain after wake-up, every corner | -1 to +1 dB | -0.64 dB | fast | -0.64 to +0.56 dB |
+| OTA phase margin in its integrator (schematic) | at least 55 deg | 93.1 deg | fast | 93.1 to 96.5 deg |
+| OTA common-mode loop phase margin (schematic) | at least 45 deg | 52.2 deg | typical | 52.2 to 53.1 deg |
+| OTA sense devices in triode, VDSAT - VSD (own row, schematic) | at least 30 mV | 94 mV | slow | 94 to 249 mV |
+| OTA output common-mode offset, ten samples (own row, schematic) | within +/-30 mV | 24.2 mV | sample 5 | -15.4 to 24.2 mV |
+| VC1 buffer phase margin (schematic) | at least 55 deg | 55.6 deg | fast | 55.6 to 66.4 deg |
 | bias start-up from enable and from a supply ramp (schematic) | at most 50 us | 11.1 us | slow | 8.9 to 11.1 us |
-| output noise 95 to 105 kHz (stretch) | at most 150 uVrms | 204 uVrms, missed | typical | |
-| devices above the 3.3 V rating (stretch, en low / high) | none | 148 / 71 of 748, missed | fast | |
-| f0, five mismatch samples | 98 to 102 kHz | 99.44 kHz | sample 5 | 99.44 to 100.3 kHz |
-| bandwidth, five mismatch samples | 8.5 to 11.5 kHz | 9.82 kHz | sample 4 | 9.82 to 10.02 kHz |
-| gain at f0, five mismatch samples | -1 to +1 dB | -0.54 dB | sample 5 | -0.54 to -0.25 dB |
-| THD, five mismatch samples | at most -46 dBc | -72.4 dBc | sample 5 | -77.6 to -72.4 dBc |
-| wake-up, five mismatch samples | at most 600 us | 327 us | sample 2 | 240 to 327 us |
-| OTA output common mode after a supply ramp (own row) | at most 20 mV from vcm | 3.8 mV | fast | 1.8 to 3.8 mV |
-| model f0 against transistors | -1 to +1% | +0.060% | typical | +0.058 to +0.060% |
+| output noise 95 to 105 kHz (stretch) | at most 150 uVrms | 137.5 uVrms | typical | |
+| supply to differential output, 100 kHz, inputs at rest (own row) | at least 60 dB down | 84.5 dB | slow | 84.5 to 85.8 dB |
+| vcm and vc2 together to differential output, 100 kHz (own row) | at least 60 dB down | 68.4 dB | fast | 68.4 to 69.1 dB |
+| output phase change from 30 to 300 mVpp (own stretch row) | within +/-1 deg | -6.08 deg, missed | slow | -6.08 to -3.83 deg |
+| devices above the 3.3 V rating (stretch, en low / high) | none | 328 / 71 of 844, missed | fast | |
+| f0, five mismatch samples | 98 to 102 kHz | 99.66 kHz | sample 5 | 99.66 to 100.55 kHz |
+| bandwidth, five mismatch samples | 8.5 to 11.5 kHz | 9.95 kHz | sample 1 | 9.95 to 10.09 kHz |
+| gain at f0, five mismatch samples | -1 to +1 dB | +0.11 dB | sample 4 | -0.08 to +0.11 dB |
+| THD, five mismatch samples | at most -46 dBc | -72.2 dBc | sample 4 | -77.0 to -72.2 dBc |
+| wake-up, five mismatch samples | at most 600 us | 339 us | sample 1 | 250 to 339 us |
+| OTA output common mode after a supply ramp (own row) | at most 20 mV from vcm | 1.8 mV | fast | 0.9 to 1.8 mV |
+| model f0 against transistors | -1 to +1% | +0.085% | slow | +0.072 to +0.085% |
+
+The two rejection rows guard the mirrored wiring of the drawn resonator. On the schematic, whose P and N
+halves are identical, the same bench gave 224, 228 and 214 dB for the supply and 212, 206 and 212 dB for vcm
+with vc2 at typical, slow and fast (`signoff sim signoff/risbi.toml reject --schematic`, run by hand at commit
+eac25b6, with Rz at 10.5 um; not rerun at the present Rz of 9 um), so the 85 and 68 dB above are what the
+drawn wiring leaves. The planted fault layout_sum_mirror, which runs one summing track beside the supply on
+one side only, brings the supply row to 45 to 47 dB at the three corners and is caught; with the three planted faults of
+signoff/risbi.toml and the one of signoff/resonator.toml, four of four are caught in the same CI run.
 
 The schematic and the extracted resonator side by side, at each corner with its own best code, from before the
-DAC's string units were lengthened by 5% (doc/failures.rst), which moved every best code down by three to five
+low-noise sizes and the mirrored layout, and before the DAC's string units were lengthened by 5% (doc/failures.rst), which moved every best code down by three to five
 steps. The extracted column is the CI run of commit c47d20a. The schematic column is
 `signoff sim signoff/risbi.toml trim` and `... wake` with `--schematic --samples 0` at each corner (trim at the
 corner's own temperature), run by hand on the same circuit (commit d6d0388).
@@ -107,8 +117,9 @@ at f0 move by less than 0.02 dB and 0.02 kHz, since the track order in the capac
 integrator's wiring on its own capacitor. The wake-up figure jumps by tens of microseconds between runs that
 differ little (240 to 327 us in the five samples). The envelope undershoots by about 1.5% after its overshoot,
 and whether that undershoot leaves the 1% band decides whether the last exit from the band is early or late.
-The smallest margins are the tone gain after wake-up at fast, 0.38 dB, the OTA's output common-mode offset in
-the samples, 4.6 mV, and f0 at code 63 in the slow mismatch samples, 4.9 kHz. signoff/pending lists every open
+In the CI run of 0da623b the smallest margins are the VC1 buffer's phase margin at fast, 0.6 deg, the tone
+gain after wake-up at fast, 0.36 dB, the OTA's output common-mode offset in the samples, 5.8 mV, and f0 at code
+63 in the slow mismatch samples, 5.0 kHz. signoff/pending lists every open
 item, and CI prints that list.
 doc/crossings.rst gives each block at the crossings of the ranges, on the schematic.
 
