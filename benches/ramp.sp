@@ -26,6 +26,11 @@ rsp incm inp 1k
 rsn incm inn 1k
 clp outp 0 1p
 cln outn 0 1p
+* While the supply is low, nodes that only leakage holds leave the matrix ill-conditioned: at slow, 0 C,
+* Sparse 1.3 spent 301 of 361 s refactoring it. A 1 Tohm shunt at every node, far below any conductance that
+* matters here, keeps it regular (44 s); the figure moved from 0.899 to 0.889 mV.
+.options rshunt=1e12
+
 xdut vdd 0 en code0 code1 code2 code3 code4 code5 inp inn outp outn vcm risbi
 
 .tran 0.1u 150u

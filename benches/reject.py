@@ -32,7 +32,8 @@ def rejection_db(folder, code, name, supply_ac, top):
     """How far below the injected 1 V the differential output lies at 100 kHz, in dB."""
     text = testbench.deck(f"RISBI rejection ({name}) at code {code}", [
         *testbench.harness(code, supply_ac=supply_ac, top=top), ".save v(outp) v(outn) i(vsup)",
-        *testbench.operating_point(folder, target=code), f".ac lin 1 {TONE_HZ:g} {TONE_HZ:g}"])
+        *testbench.operating_point(folder, target=code), testbench.KLU,
+        f".ac lin 1 {TONE_HZ:g} {TONE_HZ:g}"])
     log, path = spice.run(text, folder, name, retries=())
     testbench.check_operating_point(log, f"the {name} run")
     sweep = raw.read(path, "ac")

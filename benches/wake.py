@@ -43,6 +43,7 @@ def main(arguments=None):
         *testbench.harness(chosen.code, enable_at=ENABLE_S, tone=True),
         ".save v(outp) v(outn) v(en) v(xdut.rstb) i(vsup)",
         testbench.SHUNT,
+        testbench.KLU,
         f".tran {STEP_S:g} {stop:g} 0 {STEP_S:g}",
     ])
     log, path = spice.run(text, folder, "wake", minutes=40)

@@ -97,6 +97,15 @@ DEAD_BIAS_A = 50e-6
 # stops before pdctl releases the reset, so a run that needed it is refused.
 SHUNT = ".options rshunt=1e12"
 
+# The whole filter's settling, AC, tone, wake-up and rejection runs solve with ngspice's KLU in place of Sparse
+# 1.3, at the same tolerances. At typical it took an AC run in 55% of the time, a settling run in 77% and a
+# wake-up run in 83%, with the AC response equal to 5e-6, the settled nodes to 4 uV, the tone phases to
+# 4e-5 deg and the wake-up to 1 ns (runs in doc/failures.rst, "CI over its 20 minutes"). ngspice has no .noise
+# with KLU, so the noise run keeps Sparse, as does the stress bench's operating point with en low, where
+# KLU once reported nodes that only leakage holds as singular (doc/failures.rst, "Power-down operating
+# point at slow transistors with bcs passives").
+KLU = ".options klu"
+
 # The settling run is at one code. The nodes that follow the code are moved to each run's own code by the
 # DAC's structure. A code line takes the level of a line whose bit had the same value, a tree node and vtap
 # take the tap that the code selects, and vc1 keeps its offset from vtap. With them Newton needs about 30
@@ -140,7 +149,7 @@ def _settled_values(folder, code):
     from . import raw, spice
     key = (Path(folder), code)
     if key not in _settled:
-        text = deck(f"RISBI settling from enable at code {code}", [*harness(code, enable_at=1e-6), SHUNT,
+        text = deck(f"RISBI settling from enable at code {code}", [*harness(code, enable_at=1e-6), SHUNT, KLU,
                                                                    f".tran 0.5u {SETTLE_S:g}"])
         log, path = spice.run(text, folder, "settle" if code == SETTLE_CODE else f"settle_{code:02d}")
         check_operating_point(log, "the settling run")
@@ -224,7 +233,8 @@ def ac_response(code, folder):
     # few mismatch samples, the filter is settled once more at this code and Newton starts from there.
     for start in (SETTLE_CODE, code):
         text = deck(f"RISBI AC at code {code}", [*harness(code, ac=True), f".save {SAVED}",
-                                                    *operating_point(folder, start, code), ".ac dec 200 35k 260k"])
+                                                    *operating_point(folder, start, code), KLU,
+                                                    ".ac dec 200 35k 260k"])
         try:
             # A failed operating point takes minutes, so the shared start gets no retries of its own.
             log, path = spice.run(text, folder, f"ac_{code:02d}", retries=() if start != code else spice.RETRY_OPTIONS)
@@ -290,7 +300,7 @@ def tone_run(code, folder, vin_vpp, settle_periods, window_periods, name, step_s
     stop = (settle_periods + window_periods) / TONE_HZ
     text = deck(f"RISBI tone of {vin_vpp * 1e3:g} mVpp at code {code}", [
         *harness(code, tone=True, tone_vpp=vin_vpp), ".save v(outp) v(outn) v(inps) v(inns)",
-        *settled_state(folder, target=code), SHUNT, f".tran {step_s:g} {stop:g} 0 {step_s:g}"])
+        *settled_state(folder, target=code), SHUNT, KLU, f".tran {step_s:g} {stop:g} 0 {step_s:g}"])
     log, path = spice.run(text, folder, name, minutes=20)
     check_operating_point(log, f"the tone of {vin_vpp * 1e3:g} mVpp")
     return raw.read(path, "transient"), stop
