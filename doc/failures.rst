@@ -349,4 +349,31 @@ all (168 s), ran nearly alone at the end. The own rows in signoff/risbi.toml now
 first. A store of ngspice results by a digest of the deck (commit 66988b1), so that an identical deck took an
 earlier run's result, cut the spec check to 1071 s, but the sign-off then ran the whole spec check once more
 from clean at two runs at a time, which took far longer than the store saved; CI was stopped and the store
-taken out again. The time that CI takes with the rows reordered is in the README.
+taken out again.
+
+With the rows reordered, CI on a clean clone of 0da623b took 25 min 21 s: spec check 1270 s, faults 188 s.
+Its ngspice logs showed two more causes. The ramp deck took 646 s at slow, 0 C against 70 s at typical, for
+the same number of time points. Run alone with ngspice's accounting, Sparse 1.3 spent 301 of its 361 s
+refactoring the matrix: while the supply is low, the nodes that only leakage holds leave it ill-conditioned.
+The deck now has the 1 Tohm shunt at every node that the project's other whole-filter decks already had. The
+same run then takes 44 s, and ramp_cm at slow moves from 0.899 to 0.889 mV. Second, every whole-filter run
+spent its time in the device models and in Sparse 1.3. The settling, AC, tone, wake-up and rejection runs
+now solve with ngspice's KLU at the same tolerances. Each deck below is one of the CI run of 0da623b, run
+alone with each solver:
+
+- settling, typical: 42.3 s with Sparse, 32.6 s with KLU; the end states agree within 4 uV.
+- AC at slow, code 47: 6.07 and 3.33 s; the response agrees within 5e-6 of itself, the supply current
+  within 1e-8 of itself.
+- wake-up, typical: 154.5 and 128.9 s; the wake-up reads 338.472 and 338.471 us.
+- the phase bench's two tones, typical: 115 and 151 s with KLU; each phase agrees with the CI run's within
+  4e-5 deg.
+
+ngspice has no .noise with KLU, so the noise run keeps Sparse 1.3. So do the stress bench's operating points,
+since KLU once reported power-down nodes as singular (note above), and the decks that the sign-off runs
+itself. signoff sim at typical of the benches trim, wake, phase, reject, noise and model, and of ramp at slow,
+then printed the figures of the CI run of 0da623b to the digits shown, except ramp_cm. A settling run at
+ngspice's default trtol of 7 took 32% less time again with an end state within 71 uV, but was not adopted.
+CI on a clean clone of dcefdb0, with both changes, then took 16 min 54 s on 8 cores with the machine to
+itself (spec check 822 s, faults 128 s), within the 20 minutes. Against the run of 0da623b its rows differ by
+at most 0.3 dB in THD (a sample at -76 dBc), 0.7 us in wake-up, 0.01 mV in ramp_cm and 2e-5 dB in the gains,
+and by under 1e-4 of themselves in every other row.

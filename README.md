@@ -40,9 +40,9 @@ capacitance only, with the bias, DAC, buffer, control and the MOS resistors betw
 schematics. The ota, bias and vbuf rows are block benches on the schematics. signoff's own table marks every
 row "on the schematic", because the other blocks have no layout; each run's cell netlist shows the extracted
 resonator. The model_f0 row compares the Verilog-A model with the same transistor filter. The figures come
-from `.ci/run` on a clean clone of commit 0da623b on this machine with an empty HOME, which ended in SIGNOFF
-PASS for both signoff/resonator.toml and signoff/risbi.toml in 25 min 21 s with the machine to itself, over the
-20 minutes that CI may take (doc/failures.rst, "CI over its 20 minutes"). doc/records/rows.csv holds every row
+from `.ci/run` on a clean clone of commit dcefdb0 on this machine with an empty HOME, which ended in SIGNOFF
+PASS for both signoff/resonator.toml and signoff/risbi.toml in 16 min 54 s with the machine to itself (earlier
+runs took up to 25 min 21 s; doc/failures.rst, "CI over its 20 minutes"). doc/records/rows.csv holds every row
 at every corner and sample of that run. Each bench finds its own best code. The wake and trim benches drive
 the input through 1 kohm per side with its common mode at vcm + 50 mV, and load each output with 1 pF. Typical
 is tt at 3.3 V and 27 C, slow is ss at 3.0 V and 0 C with the resistors and capacitors at wcs, and fast is ff
@@ -54,7 +54,7 @@ samples run at typical with fixed seeds (the range_top_mismatch row at slow).
 The drawn resonator is 530.9 um by 1057.2 um (561,300 um2) and carries 10.15 pF of extracted wiring
 capacitance. Its P and N halves are drawn as mirror images. In `signoff run signoff/resonator.toml` it passes
 signoff's DRC and LVS, and its own row, the integrators' excess phase at Q = 10, reads +0.066, +0.124 and
--0.029 deg at typical, slow and fast (limits -0.06 to +0.15 deg). The table below is the CI run of 0da623b.
+-0.029 deg at typical, slow and fast (limits -0.06 to +0.15 deg). The table below is the CI run of dcefdb0.
 
 | Row | Limit | Worst | Where | Range of all runs |
 |---|---|---|---|---|
@@ -85,7 +85,7 @@ signoff's DRC and LVS, and its own row, the integrators' excess phase at Q = 10,
 | bandwidth, five mismatch samples | 8.5 to 11.5 kHz | 9.95 kHz | sample 1 | 9.95 to 10.09 kHz |
 | gain at f0, five mismatch samples | -1 to +1 dB | +0.11 dB | sample 4 | -0.08 to +0.11 dB |
 | THD, five mismatch samples | at most -46 dBc | -72.2 dBc | sample 4 | -77.0 to -72.2 dBc |
-| wake-up, five mismatch samples | at most 600 us | 339 us | sample 1 | 250 to 339 us |
+| wake-up, five mismatch samples | at most 600 us | 338 us | sample 1 | 250 to 338 us |
 | OTA output common mode after a supply ramp (own row) | at most 20 mV from vcm | 1.8 mV | fast | 0.9 to 1.8 mV |
 | model f0 against transistors | -1 to +1% | +0.085% | slow | +0.072 to +0.085% |
 
@@ -117,7 +117,7 @@ at f0 move by less than 0.02 dB and 0.02 kHz, since the track order in the capac
 integrator's wiring on its own capacitor. The wake-up figure jumps by tens of microseconds between runs that
 differ little (240 to 327 us in the five samples). The envelope undershoots by about 1.5% after its overshoot,
 and whether that undershoot leaves the 1% band decides whether the last exit from the band is early or late.
-In the CI run of 0da623b the smallest margins are the VC1 buffer's phase margin at fast, 0.6 deg, the tone
+In the CI run of dcefdb0 the smallest margins are the VC1 buffer's phase margin at fast, 0.6 deg, the tone
 gain after wake-up at fast, 0.36 dB, the OTA's output common-mode offset in the samples, 5.8 mV, and f0 at code
 63 in the slow mismatch samples, 5.0 kHz. signoff/pending lists every open
 item, and CI prints that list.
@@ -183,7 +183,7 @@ make records                 # every recorded run in doc/records (long)
 make datasheet               # doc/datasheet.rst and doc/plots from doc/records
 ```
 
-The sign-off of the filter takes about 20 minutes on 8 cores, and that of the resonator under a minute.
+The sign-off of the filter takes about 16 minutes on 8 cores, and that of the resonator under a minute.
 `make core drc lvs pex` takes about half a minute, `make tt` about four minutes, `make trim` about two,
 `make stress` about three and `make test` a few seconds. `.ci/run` installs what it needs, builds everything
 from source in `build/` (netlists and the resonator's layout), runs `make test`, then `signoff run` on
