@@ -28,7 +28,8 @@ clp outp 0 1p
 cln outn 0 1p
 * While the supply is low, nodes that only leakage holds leave the matrix ill-conditioned: at slow, 0 C,
 * Sparse 1.3 spent 301 of 361 s refactoring it. A 1 Tohm shunt at every node, far below any conductance that
-* matters here, keeps it regular (44 s); the figure moved from 0.899 to 0.889 mV.
+* matters here, keeps it regular (44 s); cm_error_mv moved from 0.899 to 0.889 mV (the deck of the CI run of
+* 0da623b at that corner, run alone with each; doc/failures.rst, "CI over its 20 minutes").
 .options rshunt=1e12
 
 xdut vdd 0 en code0 code1 code2 code3 code4 code5 inp inn outp outn vcm risbi

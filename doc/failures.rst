@@ -371,7 +371,8 @@ alone with each solver:
 ngspice has no .noise with KLU, so the noise run keeps Sparse 1.3. So do the stress bench's operating points,
 since KLU once reported power-down nodes as singular (note above), and the decks that the sign-off runs
 itself. signoff sim at typical of the benches trim, wake, phase, reject, noise and model, and of ramp at slow,
-then printed the figures of the CI run of 0da623b to the digits shown, except ramp_cm. A settling run at
+then printed the figures of the CI run of 0da623b within 1e-4 of themselves, and the gains at f0 within
+2e-5 dB, except ramp_cm. A settling run at
 ngspice's default trtol of 7 took 32% less time again with an end state within 71 uV, but was not adopted.
 CI on a clean clone of dcefdb0, with both changes, then took 16 min 54 s on 8 cores with the machine to
 itself (spec check 822 s, faults 128 s), within the 20 minutes. Against the run of 0da623b its rows differ by

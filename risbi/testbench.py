@@ -98,12 +98,12 @@ DEAD_BIAS_A = 50e-6
 SHUNT = ".options rshunt=1e12"
 
 # The whole filter's settling, AC, tone, wake-up and rejection runs solve with ngspice's KLU in place of Sparse
-# 1.3, at the same tolerances. At typical it took an AC run in 55% of the time, a settling run in 77% and a
-# wake-up run in 83%, with the AC response equal to 5e-6, the settled nodes to 4 uV, the tone phases to
-# 4e-5 deg and the wake-up to 1 ns (runs in doc/failures.rst, "CI over its 20 minutes"). ngspice has no .noise
-# with KLU, so the noise run keeps Sparse, as does the stress bench's operating point with en low, where
-# KLU once reported nodes that only leakage holds as singular (doc/failures.rst, "Power-down operating
-# point at slow transistors with bcs passives").
+# 1.3, at the same tolerances. Run alone, it took an AC run (slow, code 47) in 55% of the time, a settling run
+# (typical) in 77% and a wake-up run (typical) in 83%, with the AC response equal to 5e-6, the settled nodes to
+# 4 uV, the tone phases (typical) to 4e-5 deg and the wake-up to 1 ns (runs in doc/failures.rst, "CI over its
+# 20 minutes"). ngspice has no .noise with KLU, so the noise run keeps Sparse. So do the stress bench's
+# operating points, since KLU once reported nodes that only leakage holds in power-down as singular
+# (doc/failures.rst, "Power-down operating point at slow transistors with bcs passives").
 KLU = ".options klu"
 
 # The settling run is at one code. The nodes that follow the code are moved to each run's own code by the
