@@ -206,7 +206,9 @@ missing, the row says so and the item stands in ``signoff/pending``.
    * - R23
      - Simulator retries are silent and change figures.
      - medium
-     - Open, with R22.
+     - Open, with R22. In the CI run of 669a4e1 five runs stopped at the enable edge and passed on the
+       shorter-step retry (same tolerances); the README names them, and doc/failures.rst ("KLU stops at the
+       enable edge in two mismatch samples") gives the cause.
      - Open.
    * - R24
      - f0 after one trim at 27 C is not held over temperature.

@@ -378,3 +378,22 @@ CI on a clean clone of dcefdb0, with both changes, then took 16 min 54 s on 8 co
 itself (spec check 822 s, faults 128 s), within the 20 minutes. Against the run of 0da623b its rows differ by
 at most 0.3 dB in THD (a sample at -76 dBc), 0.7 us in wake-up, 0.01 mV in ramp_cm and 2e-5 dB in the gains,
 and by under 1e-4 of themselves in every other row.
+
+KLU stops at the enable edge in two mismatch samples
+----------------------------------------------------
+
+In the CI run of 669a4e1 five ngspice runs stopped and passed on the project's first retry, which follows
+only "timestep too small" or a failed transient operating point, keeps the tolerances and runs the transient
+with its largest step at 70%: the settling runs of benches trim and wake in the typical mismatch samples 1
+and 2, and bench wake's wake-up run in sample 1. Each kept deck shows the shorter step; the logs of the
+first tries are overwritten by the retry. Run again alone from that CI's decks at their first time grid, the
+settling and wake-up runs of sample 1 stop with KLU at the enable edge (1.05 and 20.05 us) with "timestep too
+small ... trouble with node code0", and run through with Sparse 1.3, which gives the wake-up run 338.891 us and -76.653 dBc,
+the figures of the CI run of 0da623b. With KLU and the 70 ns grid they read 338.229 us and -76.336 dBc. The
+stops sit where the review's R22 places a race: on the enable edge the DAC's code gates switch from the code
+bit and the enable, and node code0 feeds them. The cause was not traced further here. The fix planned is the
+race-free code gates of the control-logic step, after which the retries go (R23); until then the README
+names the runs that needed a retry. Keeping Sparse for the runs that hold the enable edge (settling and
+wake-up) would give back about 18 of the CPU-minutes that KLU saved (an estimate from the ngspice logs of the
+CI run of 0da623b: 23% of 53 CPU-minutes of settling and 17% of 35 of wake-up), and was not adopted, since
+the CI run of 669a4e1 already took 19 min 16 s.

@@ -42,8 +42,15 @@ row "on the schematic", because the other blocks have no layout; each run's cell
 resonator. The model_f0 row compares the Verilog-A model with the same transistor filter. The figures come
 from `.ci/run` on a clean clone of commit dcefdb0 on this machine with an empty HOME, which ended in SIGNOFF
 PASS for both signoff/resonator.toml and signoff/risbi.toml in 16 min 54 s with the machine to itself (earlier
-runs took up to 25 min 21 s; doc/failures.rst, "CI over its 20 minutes"). doc/records/rows.csv holds every row
-at every corner and sample of that run. Each bench finds its own best code. The wake and trim benches drive
+runs took up to 25 min 21 s; doc/failures.rst, "CI over its 20 minutes"). The same CI on commit 669a4e1, which
+changes only comments, took 19 min 16 s and gave every row the same value within 1e-5 of itself.
+doc/records/rows.csv holds every row at every corner and sample of the run of dcefdb0. In the run of 669a4e1,
+whose run folders were read for it, five ngspice runs stopped and were run again with the largest time step
+at 70%, at the same tolerances: the settling runs of benches trim and wake in mismatch samples 1 and 2, and
+the wake-up run of sample 1 (the two of sample 1, run again alone, stop at the enable edge). The wake-up (338.2 us) and THD
+(-76.3 dBc) of sample 1 therefore come from a 70 ns grid; the same deck with Sparse 1.3 runs at 100 ns
+without a stop and gives 338.9 us and -76.7 dBc (doc/failures.rst, "KLU stops at the enable edge in two
+mismatch samples"). No run needed a retry with other tolerances. Each bench finds its own best code. The wake and trim benches drive
 the input through 1 kohm per side with its common mode at vcm + 50 mV, and load each output with 1 pF. Typical
 is tt at 3.3 V and 27 C, slow is ss at 3.0 V and 0 C with the resistors and capacitors at wcs, and fast is ff
 at 3.6 V and 70 C with them at bcs. The range rows also run each corner at 0 and 70 C, and the mismatch
