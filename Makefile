@@ -8,6 +8,16 @@ CORNER ?= tt_3v3_27
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
+# make J=4 caps every signoff run at four cores
+J ?=
+CORES := $(if $(J), -j $(J))
+
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc),)
+$(error The IHP SG13G2 kit is not under PDK_ROOT ($(PDK_ROOT)): set PDK_ROOT to the folder that holds $(PDK))
+endif
+endif
+
 .PHONY: all netlist venv tt trim crossings stress test signoff core drc lvs pex symmetry picture clean \
   datasheet records record-runs record-response record-f0 record-wake record-noise record-stress \
   record-rows model record-model thd-sweep
@@ -39,13 +49,17 @@ $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest
 	touch $@
 
-tt: netlist venv
-	$(PYTHON) benches/wake.py --report
+# The typical corner's trim and wake-up on the drawn resonator's extracted netlist
+TT_RUN := build/signoff/tt
+
+tt: netlist venv core
+	signoff sim signoff/risbi.toml$(CORES) wake --corner tt_3v3_27 --samples 0 --out $(TT_RUN)
+	@grep -h "^tt_3v3_27, code" $(TT_RUN)/spec/wake/tt_3v3_27/command.log
 
 # The corner alone at its own temperature (the last part of its name), without the range rows' other
 # temperatures or the mismatch samples
 trim: netlist venv
-	signoff sim signoff/risbi.toml trim --corner $(CORNER) --samples 0 --at temp=$(lastword $(subst _, ,$(CORNER))) \
+	signoff sim signoff/risbi.toml$(CORES) trim --corner $(CORNER) --samples 0 --at temp=$(lastword $(subst _, ,$(CORNER))) \
 	  --out build/signoff/trim-$(CORNER)
 
 # Each block's shortest bench at the crossings, by hand: every crossing corner at its own temperature, then
@@ -55,13 +69,13 @@ CROSSING_BENCHES := ota bias vbuf dac mrc passives standby trim
 
 crossings: netlist venv
 	status=0; for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	  signoff sim benches/crossings.toml$(CORES) $(CROSSING_BENCHES) --corner $$corner --samples 0 \
 	    --at temp=$${corner##*_} --out build/signoff/crossing-$$corner || status=1; done; \
-	signoff sim signoff/risbi.toml standby trim stress --corner ff_3v6_70 --samples 0 --at temp=70 --at pin_v=3.3 \
+	signoff sim signoff/risbi.toml$(CORES) standby trim stress --corner ff_3v6_70 --samples 0 --at temp=70 --at pin_v=3.3 \
 	  --out build/signoff/crossing-pins_3v3 || status=1; exit $$status
 
 stress: netlist venv
-	signoff sim signoff/risbi.toml stress --corner ff_3v6_70 --samples 0 --out build/signoff/stress
+	signoff sim signoff/risbi.toml$(CORES) stress --corner ff_3v6_70 --samples 0 --out build/signoff/stress
 
 # Resonator layout: Magic draws it, then EXTBlock goes over each rppd body, which Magic does not write
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -76,10 +90,10 @@ build/layout/resonator.gds: layout/resonator.tcl layout/extblock.py
 	klayout -zz -r layout/extblock.py -rd gds=$@
 
 drc: core netlist
-	signoff run signoff/resonator.toml --only drc
+	signoff run signoff/resonator.toml$(CORES) --only drc
 
 lvs: core netlist
-	signoff run signoff/resonator.toml --only lvs
+	signoff run signoff/resonator.toml$(CORES) --only lvs
 
 pex: core netlist
 	signoff extract signoff/resonator.toml resonator
@@ -104,17 +118,17 @@ own_temp = $(lastword $(subst _, ,$(1)))
 
 # trim-CORNER-TEMP
 $(RUNS)-trim-%/run.txt: | netlist venv core
-	$(RECORD) run $(@D) -- signoff sim signoff/risbi.toml trim --corner $(firstword $(subst -, ,$*)) --samples 0 \
+	$(RECORD) run $(@D) -- signoff sim signoff/risbi.toml$(CORES) trim --corner $(firstword $(subst -, ,$*)) --samples 0 \
 	  --at temp=$(lastword $(subst -, ,$*)) --out $(@D)
 
 $(RUNS)-wake-%/run.txt: | netlist venv core
-	$(RECORD) run $(@D) -- signoff sim signoff/risbi.toml wake --corner $* --samples 0 --out $(@D)
+	$(RECORD) run $(@D) -- signoff sim signoff/risbi.toml$(CORES) wake --corner $* --samples 0 --out $(@D)
 
 $(RUNS)-noise-%/run.txt: | netlist venv core
-	$(RECORD) run $(@D) -- signoff sim signoff/risbi.toml noise --corner $* --samples 0 --out $(@D)
+	$(RECORD) run $(@D) -- signoff sim signoff/risbi.toml$(CORES) noise --corner $* --samples 0 --out $(@D)
 
 $(RUNS)-stress-%/run.txt: | netlist venv core
-	$(RECORD) run $(@D) -- signoff sim signoff/risbi.toml stress --corner $* --samples 0 --out $(@D)
+	$(RECORD) run $(@D) -- signoff sim signoff/risbi.toml$(CORES) stress --corner $* --samples 0 --out $(@D)
 
 record-runs: $(TRIM_RUNS) $(RUNS)-wake-tt_3v3_27/run.txt $(RUNS)-noise-tt_3v3_27/run.txt \
   $(RUNS)-stress-ff_3v6_70/run.txt
@@ -143,17 +157,17 @@ record-rows: venv
 
 # The model against the transistors at typical, printed. make record-model runs it at every corner.
 model: netlist venv core
-	signoff sim signoff/risbi.toml model --corner tt_3v3_27 --samples 0 --out build/signoff/model-tt_3v3_27
+	signoff sim signoff/risbi.toml$(CORES) model --corner tt_3v3_27 --samples 0 --out build/signoff/model-tt_3v3_27
 	$(PYTHON) -m risbi.model build/signoff/model-tt_3v3_27
 
 MODEL_RUNS := $(foreach corner,$(RECORD_CORNERS),$(RUNS)-model-$(corner)/run.txt)
 THD_RUNS := $(foreach corner,$(RECORD_CORNERS),$(RUNS)-thd-$(corner)/run.txt)
 
 $(RUNS)-model-%/run.txt: | netlist venv core
-	$(RECORD) run $(@D) -- signoff sim signoff/risbi.toml model --corner $* --samples 0 --out $(@D)
+	$(RECORD) run $(@D) -- signoff sim signoff/risbi.toml$(CORES) model --corner $* --samples 0 --out $(@D)
 
 $(RUNS)-thd-%/run.txt: | netlist venv core
-	$(RECORD) run $(@D) -- signoff sim signoff/risbi.toml thd --corner $* --samples 0 --out $(@D)
+	$(RECORD) run $(@D) -- signoff sim signoff/risbi.toml$(CORES) thd --corner $* --samples 0 --out $(@D)
 
 record-model: $(MODEL_RUNS)
 	$(RECORD) model $(MODEL_RUNS:/run.txt=) --to $(RECORDS)
@@ -173,8 +187,8 @@ test: netlist venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist venv core
-	signoff run signoff/resonator.toml
-	signoff run signoff/risbi.toml
+	signoff run signoff/resonator.toml$(CORES)
+	signoff run signoff/risbi.toml$(CORES)
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from risbi import model, testbench  # noqa: E402
+from risbi import model, spice, testbench  # noqa: E402
 from risbi.testbench import figure  # noqa: E402
 
 PRINTED = [("vd0", "vd0_v", 1), ("vd_step", "vd_step_mv", 1e3), ("vd_residual_mv", "vd_residual_mv", 1),
@@ -53,6 +53,7 @@ def main():
         figure(f"{kind}_cf_ff", (fit.values[f"{kind}_cf0"] + fit.values[f"{kind}_cf1"] * vd) * 1e15)
         figure(f"{kind}_g_tone_pct", fit.values[f"{kind}_g_tone_pct"])
     figure("r5_kcm_per_v", sum(fit.values[f"r5_kcm{order}"] * vd ** order for order in range(3)))
+    figure("retried_runs", spice.retried_count())
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from risbi import measure, testbench  # noqa: E402
+from risbi import measure, spice, testbench  # noqa: E402
 from risbi.testbench import figure  # noqa: E402
 
 BAND_HZ = testbench.NOISE_BAND_HZ
@@ -95,6 +95,7 @@ def main():
     for name, part in parts.items():
         figure(f"{name}_uvrms", part * 1e6)
     figure("idd_op_ua", chosen.idd_a * 1e6)
+    figure("retried_runs", spice.retried_count())
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from risbi import measure, model, testbench  # noqa: E402
+from risbi import measure, model, spice, testbench  # noqa: E402
 from risbi.testbench import figure  # noqa: E402
 
 SMALL_VPP = 0.03
@@ -35,6 +35,7 @@ def main():
     figure("phase_30_deg", small)
     figure("phase_300_deg", large)
     figure("change_deg", measure.wrap_deg(large - small))
+    figure("retried_runs", spice.retried_count())
 
 
 if __name__ == "__main__":

@@ -34,7 +34,7 @@ def rejection_db(folder, code, name, supply_ac, top):
         *testbench.harness(code, supply_ac=supply_ac, top=top), ".save v(outp) v(outn) i(vsup)",
         *testbench.operating_point(folder, target=code), testbench.KLU,
         f".ac lin 1 {TONE_HZ:g} {TONE_HZ:g}"])
-    log, path = spice.run(text, folder, name, retries=())
+    log, path = spice.run(text, folder, name, retry=False)
     testbench.check_operating_point(log, f"the {name} run")
     sweep = raw.read(path, "ac")
     output = abs(complex(sweep["v(outp)"][0] - sweep["v(outn)"][0]))
@@ -55,6 +55,7 @@ def main():
     figure("supply_db", supply)
     figure("vcm_vc2_db", bias)
     figure("idd_op_ua", chosen.idd_a * 1e6)
+    figure("retried_runs", spice.retried_count())
 
 
 if __name__ == "__main__":

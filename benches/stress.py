@@ -71,6 +71,7 @@ def main():
         listed = stress.over([each for _, each in worst[state].values()], RATING_V)
         figure(f"{state}_over_count", len(listed))
         figure(f"{state}_worst_v", max(each.worst for _, each in worst[state].values()))
+    figure("retried_runs", spice.retried_count())
     print(f"devices over {RATING_V} V, with their code and largest voltage, in {folder / 'stress.csv'}")
 
 

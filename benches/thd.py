@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from risbi import measure, model, testbench  # noqa: E402
+from risbi import measure, model, spice, testbench  # noqa: E402
 from risbi.testbench import figure  # noqa: E402
 
 LIMIT_DBC = -46.0
@@ -110,6 +110,7 @@ def main():
         figure(f"model{label}_gain_db", modelled[vpp].gain_db)
         figure(f"transistor{label}_gain_db", checks[vpp].gain_db)
     figure("worst_thd_band_dbc", max(result.thd_dbc for result in tones))
+    figure("retried_runs", spice.retried_count())
 
 if __name__ == "__main__":
     main()

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from risbi import testbench  # noqa: E402
+from risbi import spice, testbench  # noqa: E402
 from risbi.testbench import figure  # noqa: E402
 
 
@@ -29,6 +29,7 @@ def main():
     figure("vc2_v", chosen.vc2_v)
     figure("vcm_v", chosen.vcm_v)
     figure("idd_op_ua", chosen.idd_a * 1e6)
+    figure("retried_runs", spice.retried_count())
 
 
 if __name__ == "__main__":

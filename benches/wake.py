@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Wake bench: code search, then the whole filter from enable with the tone already on."""
 
-import argparse
 import sys
 import tomllib
 from pathlib import Path
@@ -31,19 +30,18 @@ def record_s():
     return limit_us * 1e-6 + WINDOW_PERIODS / TONE_HZ
 
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--report", action="store_true", help="also print the AC figures of the chosen code")
-    options = parser.parse_args(arguments)
+def main():
     folder = testbench.run_folder("wake")
 
     chosen = testbench.search(folder)
     stop = ENABLE_S + record_s()
+
+    # Sparse 1.3, not KLU: KLU stopped on the 100 ns grid where pdctl's Schmitt trigger regenerates to release
+    # rstb, in one mismatch sample, and Sparse runs that deck through.
     text = testbench.deck(f"RISBI wake-up at code {chosen.code}", [
         *testbench.harness(chosen.code, enable_at=ENABLE_S, tone=True),
         ".save v(outp) v(outn) v(en) v(xdut.rstb) i(vsup)",
         testbench.SHUNT,
-        testbench.KLU,
         f".tran {STEP_S:g} {stop:g} 0 {STEP_S:g}",
     ])
     log, path = spice.run(text, folder, "wake", minutes=40)
@@ -64,10 +62,10 @@ def main(arguments=None):
     figure("tone_gain_db", measure.gain_db(settled.amplitude, TONE_VPP / 2))
     figure("thd_dbc", thd)
     figure("idd_ua", idd * 1e6)
-    if options.report:
-        print(f"typical corner, code {chosen.code}: f0 {chosen.shape.f0_hz / 1e3:.2f} kHz, "
-              f"bandwidth {chosen.shape.bw_hz / 1e3:.2f} kHz, peak gain {chosen.shape.peak_gain_db:.2f} dB, "
-              f"wake-up {wake * 1e6:.0f} us (schematic, run in {folder})")
+    figure("retried_runs", spice.retried_count())
+    print(f"{spice.corner().name}, code {chosen.code}: f0 {chosen.shape.f0_hz / 1e3:.2f} kHz, "
+          f"bandwidth {chosen.shape.bw_hz / 1e3:.2f} kHz, peak gain {chosen.shape.peak_gain_db:.2f} dB, "
+          f"wake-up {wake * 1e6:.0f} us, THD {thd:.1f} dBc; {testbench.resonator_netlist()}", flush=True)
 
 
 if __name__ == "__main__":

@@ -73,16 +73,18 @@ T {unit j holds taps 2j and 2j + 1} 380 240 0 0 0.2 0.2 {}
 
 T {code gates} -20 380 0 0 0.3 0.3 {}
 T {With en low the string sits at vss, so a tree gate at vdd would hold the whole
-supply. Both lines of every bit are NORed with enb and go low when off.} -20 420 0 0 0.2 0.2 {}
+supply, and both lines of every bit go low. sel and selb come side by side from
+the static code bit or its inverse and the one slowed enable enbd, so no line
+sees a runt on the enable edge.} -20 420 0 0 0.2 0.2 {}
 C {dac_nor.sym} 100 560 0 0 {name=xselb[5:0]}
 C {lab_pin.sym} 20 540 0 0 {name=l21 lab=code5,code4,code3,code2,code1,code0}
-C {lab_pin.sym} 20 580 0 0 {name=l22 lab=enb}
+C {lab_pin.sym} 20 580 0 0 {name=l22 lab=enbd}
 C {lab_pin.sym} 180 560 0 1 {name=l23 lab=selb[5:0]}
 C {lab_pin.sym} 100 500 0 1 {name=l24 lab=vdd}
 C {lab_pin.sym} 100 620 0 1 {name=l25 lab=vss}
 C {dac_nor.sym} 440 560 0 0 {name=xsel[5:0]}
-C {lab_pin.sym} 360 540 0 0 {name=l26 lab=selb[5:0]}
-C {lab_pin.sym} 360 580 0 0 {name=l27 lab=enb}
+C {lab_pin.sym} 360 540 0 0 {name=l26 lab=codeb[5:0]}
+C {lab_pin.sym} 360 580 0 0 {name=l27 lab=enbd}
 C {lab_pin.sym} 520 560 0 1 {name=l28 lab=sel[5:0]}
 C {lab_pin.sym} 440 500 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 440 620 0 1 {name=l30 lab=vss}
@@ -129,3 +131,50 @@ C {lab_pin.sym} 2300 100 0 1 {name=l63 lab=vtap}
 C {lab_pin.sym} 2220 20 0 1 {name=l64 lab=vdd}
 C {lab_pin.sym} 2220 180 0 1 {name=l65 lab=vss}
 T {level k switches on code bit k - 1, to in0 with the bit low and to in1 with it high} 760 240 0 0 0.2 0.2 {}
+
+T {code inverters} -420 380 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 500 0 0 {name=M6[5:0] l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 620 0 0 {name=M7[5:0] l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -320 500 -340 500 {lab=code5,code4,code3,code2,code1,code0}
+N -340 500 -340 620 {lab=code5,code4,code3,code2,code1,code0}
+N -340 620 -320 620 {lab=code5,code4,code3,code2,code1,code0}
+N -280 530 -280 590 {lab=codeb[5:0]}
+C {lab_pin.sym} -340 560 0 0 {name=l66 lab=code5,code4,code3,code2,code1,code0}
+C {lab_pin.sym} -280 560 0 1 {name=l67 lab=codeb[5:0]}
+C {lab_pin.sym} -280 470 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} -280 500 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} -280 620 0 1 {name=l70 lab=vss}
+C {lab_pin.sym} -280 650 0 1 {name=l71 lab=vss}
+T {rail gates; the code pins are static,
+so codeb is settled before any enable} -420 680 0 0 0.2 0.2 {}
+
+T {slowed enable} -820 380 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -760 500 0 0 {name=M2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -760 620 0 0 {name=M3 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -780 500 -800 500 {lab=enb}
+N -800 500 -800 620 {lab=enb}
+N -800 620 -780 620 {lab=enb}
+N -740 530 -740 590 {lab=ens}
+C {lab_pin.sym} -800 560 0 0 {name=l72 lab=enb}
+C {lab_pin.sym} -740 470 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} -740 500 0 1 {name=l74 lab=vdd}
+C {lab_pin.sym} -740 620 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} -740 650 0 1 {name=l76 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} -560 500 0 0 {name=M4 l=6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -560 620 0 0 {name=M5 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -740 560 -600 560 {lab=ens}
+N -600 500 -580 500 {lab=ens}
+N -600 500 -600 620 {lab=ens}
+N -600 620 -580 620 {lab=ens}
+N -540 530 -540 590 {lab=enbd}
+C {lab_pin.sym} -540 560 0 1 {name=l77 lab=enbd}
+C {lab_pin.sym} -670 560 0 1 {name=l82 lab=ens}
+C {lab_pin.sym} -540 470 0 1 {name=l78 lab=vdd}
+C {lab_pin.sym} -540 500 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} -540 620 0 1 {name=l80 lab=vss}
+C {lab_pin.sym} -540 650 0 1 {name=l81 lab=vss}
+T {rail gate, restores pdctl's edge} -820 680 0 0 0.2 0.2 {}
+T {weak on purpose: the twelve gate inputs
+take 30 ns to fall and 45 to 60 ns to rise
+at every corner, so no tree switch or code
+line sees a zero-time edge} -600 680 0 0 0.2 0.2 {}

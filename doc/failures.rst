@@ -397,3 +397,32 @@ names the runs that needed a retry. Keeping Sparse for the runs that hold the en
 wake-up) would give back about 18 of the CPU-minutes that KLU saved (an estimate from the ngspice logs of the
 CI run of 0da623b: 23% of 53 CPU-minutes of settling and 17% of 35 of wake-up), and was not adopted, since
 the CI run of 669a4e1 already took 19 min 16 s.
+
+Code gates that raced on the enable edge
+----------------------------------------
+
+Both lines of every code bit were NORed with enb, and sel was the NOR of selb and enb. On the enable edge
+sel therefore rose for the 2 ns that selb took to follow, a runt of up to 1.27 V on each tree switch whose
+bit was 0. The series PMOS node inside each NOR floated in power-down and was kicked to -0.49 V on the same
+edge, which put 3.79 V across the PMOS above it. Every CI run that stopped with "timestep too small" at the
+enable edge had code0 at 0. The gates were redrawn: selb is NOR(code, enbd) and sel is NOR(codeb, enbd), with
+codeb from a static inverter on each code pin, so only the enable moves on the edge and no line sees a runt.
+The enable comes in through two inverters of which the second is weak (0.3 um wide, 6 and 10 um long), so
+enbd falls in 30 ns and rises in 45 to 60 ns at every corner. A pull-down on each NOR's series node, gated by
+the enable, holds it at vss when off. With the new gates bench wake ran at typical and in its five mismatch
+samples with no stop at the enable edge (`signoff sim signoff/risbi.toml wake --corner tt_3v3_27`, at the
+working tree of this change). The 24 new devices shift the order of the mismatch draws, so each sample is a
+different part from the samples before.
+
+KLU stops where pdctl releases the reset
+----------------------------------------
+
+In that run, mismatch sample 2's wake-up run still stopped once with KLU on its 100 ns grid and passed on the
+70 ns grid of the retry (326.9 us, -68.29 dBc). Run again alone, the deck stops at 35.34 us with "timestep
+too small ... trouble with node code0", just as pdctl's Schmitt trigger starts to regenerate: dn falls from
+3.2 V to 0 in 3 ns and rstb rises. The node that ngspice names is static at 0 V there, so the name misleads.
+The same deck with Sparse 1.3 runs through on the 100 ns grid (324.2 us, -68.43 dBc, 299 s), and with 20 fF
+more on dn KLU ran through too. The Schmitt is a normal regenerative stage, and dn already carries about
+20 fF of gate, so the capacitance was not added to the circuit. The wake-up run now solves with Sparse, at
+about a fifth more CPU time than with KLU. The settling runs keep KLU, and a stop there would show as a
+retried run in the bench's retried_runs figure.

@@ -268,6 +268,45 @@ def stress_counts(stress, rows):
     return counts
 
 
+_BOUND = re.compile(r"at (least|most) (-?[\d.]+(?:e[-+]?\d+)?)")
+
+
+def bounds(limit):
+    """(least, most) from a row's limit text, either None."""
+    found = dict(_BOUND.findall(limit))
+    return (float(found["least"]) if "least" in found else None, float(found["most"]) if "most" in found else None)
+
+
+def margin(value, least, most):
+    """How far a value lies inside its limits, negative outside."""
+    inside = [side for side in ((value - least) if least is not None else None,
+                                (most - value) if most is not None else None) if side is not None]
+    return min(inside) if inside else math.nan
+
+
+def summary_rows(rows):
+    """One line a row: least, typical and largest value over its corners and samples, its limit and margin."""
+    lines = {}
+    for row in rows.rows:
+        lines.setdefault(row["row"], []).append(row)
+    found = []
+    for name, each in lines.items():
+        measured = [(row["corner"], float(row["value"])) for row in each if row["value"]]
+        first = each[0]
+        if not measured:
+            found.append([name, first["limit"], "", "", "", first["unit"], "", first["status"], 0])
+            continue
+        values = [value for _, value in measured]
+        least, most = bounds(first["limit"])
+        worst = min(margin(value, least, most) for value in values)
+        typical = [value for corner, value in measured if corner == "tt_3v3_27"]
+        statuses = sorted({row["status"] for row in each if row["value"]})
+        found.append([name, first["limit"], f"{min(values):.4g}", f"{typical[0]:.4g}" if typical else "",
+                      f"{max(values):.4g}", first["unit"], f"{worst:.3g}" if not math.isnan(worst) else "",
+                      ", ".join(statuses), len(values)])
+    return found
+
+
 def value_text(row):
     value = row["value"]
     if not value:
@@ -356,6 +395,11 @@ def build(folder=records.RECORDS, out=ROOT / "doc"):
              f"{rows.get('report commit', 'unknown')}), whose verdict is "
              f"{rows.get('verdict', 'not recorded')}. {made} Stretch rows gate nothing, and an open row is on the "
              "project's pending list.", ""]
+    text += ["Each row in one line: its least, typical (tt at 3.3 V and 27 C, no mismatch) and largest value over "
+             "every corner, temperature and sample where it ran, and its margin, the least distance of any value "
+             "inside the limit (negative where a value is outside it).", ""]
+    text += table(["Row", "Limit", "Min", "Typ", "Max", "Unit", "Margin", "Status", "Runs"], summary_rows(rows))
+    text += ["Every value of every row:", ""]
     perf = [[row["row"], row["corner"] or "none", value_text(row), row["limit"], row["status"], row["source"],
              row["figure"]] for row in rows.rows]
     text += table(["Row", "Corner", "Value", "Limit", "Status", "Source", "Figure"], perf)

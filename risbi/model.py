@@ -87,7 +87,7 @@ def control(folder, fit):
     for code in FIT_CODES:
         lines = [*_supply_and_enable(), *_control(code), SHUNT, ".op"]
         log, path = spice.run(_deck(f"RISBI model fit: control voltages at code {code}", CONTROL_CELLS, lines),
-                              folder, f"control_{code:02d}", retries=())
+                              folder, f"control_{code:02d}", retry=False)
         testbench.check_operating_point(log, f"the control voltages at code {code}")
         point = raw.read(path, "operating")
         points.append((code, float(point["v(vc1)"][0]), float(point["v(vc2)"][0]), float(point["v(vcm)"][0])))
@@ -120,7 +120,7 @@ def mrc(folder, fit):
     lines.append(f".dc vu {-MRC_SWING_V:g} {MRC_SWING_V:g} {2 * MRC_SWING_V / (points - 1):.6g} "
                  f"vvd {grid[0]:.6g} {grid[-1] + step / 2:.6g} {step:.6g}")
     _, path = spice.run(_deck("RISBI model fit: MOS resistors", [f"mrc_{kind}" for kind in MRC_TYPES], lines),
-                        folder, "mrc", retries=())
+                        folder, "mrc", retry=False)
     sweep = raw.read(path, "dc")
     u = sweep["v(u)"].real
     if u.size != points * grid.size:
@@ -173,7 +173,7 @@ def input_common_mode(folder, fit, grid):
                       f"x{name} p{name} n{name} bp{name} bn{name} vc1_{index} vc2 0 mrc_r5"]
     lines.append(".dc voff -0.1 0.1 0.01")
     _, path = spice.run(_deck("RISBI model fit: the input resistor against its common mode", ["mrc_r5"], lines),
-                        folder, "mrc_common_mode", retries=())
+                        folder, "mrc_common_mode", retry=False)
     sweep = raw.read(path, "dc")
     offset = sweep["v(off)"].real
     relative = []
@@ -199,7 +199,7 @@ def feed(folder, fit, grid):
                       f"x{kind}{index} ap an b{kind}p{index} b{kind}n{index} vc1_{index} vc2 0 mrc_{kind}"]
     lines.append(f".ac lin 1 {testbench.TONE_HZ:g} {testbench.TONE_HZ:g}")
     _, path = spice.run(_deck("RISBI model fit: MOS resistors at the tone", [f"mrc_{kind}" for kind in MRC_TYPES], lines),
-                        folder, "mrc_feed", retries=())
+                        folder, "mrc_feed", retry=False)
     sweep = raw.read(path, "ac")
     omega = 2 * math.pi * testbench.TONE_HZ
     for kind in MRC_TYPES:
@@ -248,7 +248,7 @@ def ota(folder, fit, code=FIT_CODE):
              "vinjp yp oxp dc 0 ac 0.5", "vinjn yn oxn dc 0 ac 0.5 180", SHUNT,
              ".ac dec 20 1 100k"]
     log, path = spice.run(_deck("RISBI model fit: OTA gain in its integrator", ["ota", *CONTROL_CELLS] + [f"mrc_{k}" for k in MRC_TYPES], lines),
-                          folder, "ota_ac", retries=())
+                          folder, "ota_ac", retry=False)
     testbench.check_operating_point(log, "the OTA's integrator")
     sweep = raw.read(path, "ac")
     freq = sweep.scale.real
@@ -287,7 +287,7 @@ def ota(folder, fit, code=FIT_CODE):
              "rinp dp sumn 72.3k", "rinn dn sump 72.3k", "rfbp outp sumn 72.3k", "rfbn outn sump 72.3k",
              "cpinp outp 0 1p", "cpinn outn 0 1p", "vdp dp vcm 0", "edn dn vcm vcm dp 1", SHUNT,
              f".dc vdp 0 {SWING_SWEEP_V:g} 0.02"]
-    _, path = spice.run(_deck("RISBI model fit: OTA output limit", ["ota", *CONTROL_CELLS], lines), folder, "ota_swing", retries=())
+    _, path = spice.run(_deck("RISBI model fit: OTA output limit", ["ota", *CONTROL_CELLS], lines), folder, "ota_swing", retry=False)
     sweep = raw.read(path, "dc")
     drive = sweep["v(dp)"].real - sweep["v(vcm)"].real
     side = np.abs((sweep["v(outp)"] - sweep["v(outn)"]).real) / 2
@@ -328,7 +328,7 @@ def _fit_limit(drive, side):
 def passives(folder, fit):
     lines = ["vrz z 0 dc 0 ac 1", f"xrz z 0 0 {RZ_DEVICE}", "vc c 0 dc 0 ac 1", f"xc c 0 {C_DEVICE}",
              f".ac lin 1 {testbench.TONE_HZ:g} {testbench.TONE_HZ:g}"]
-    _, path = spice.run(_deck("RISBI model fit: Rz and C", [], lines), folder, "passives", retries=())
+    _, path = spice.run(_deck("RISBI model fit: Rz and C", [], lines), folder, "passives", retry=False)
     sweep = raw.read(path, "ac")
     fit.set("rz_kit", float(-1 / sweep["i(vrz)"][0].real), "ohm")
     fit.set("rz", fit.values["rz_kit"], "ohm")
@@ -348,7 +348,7 @@ def resonator(folder, fit, code=FIT_CODE):
              f"rdp xn sump {damping:.6g}", f"rdn xp sumn {damping:.6g}",
              "cloadp xp 0 200f", "cloadn xn 0 200f", SHUNT, ".ac lin 3001 50k 200k"]
     log, path = spice.run(_deck("RISBI model fit: the resonator's natural frequency", ["resonator", *CONTROL_CELLS], lines),
-                          folder, "resonator", retries=())
+                          folder, "resonator", retry=False)
     testbench.check_operating_point(log, "the resonator")
     sweep = raw.read(path, "ac")
     shape = measure.bandpass(sweep.scale.real, (sweep["v(xp)"] - sweep["v(xn)"]) / (sweep["v(inp)"] - sweep["v(inn)"]))
@@ -393,7 +393,7 @@ def resonator_response(folder, osdi, fit, c, rz):
                       ".model risbi_res risbi_resonator " + " ".join(f"{name}={value:.9g}" for name, value in values.items()),
                       "nres inp inn outp outn risbi_res", "vinp inp 0 dc 0 ac 0.5", "vinn inn 0 dc 0 ac 0.5 180",
                       f".ac lin 1801 {0.6 * target_hz:.6g} {1.5 * target_hz:.6g}", ".end"])
-    _, path = spice.run(text, folder, "model_resonator", retries=())
+    _, path = spice.run(text, folder, "model_resonator", retry=False)
     sweep = raw.read(path, "ac")
     return measure.bandpass(sweep.scale.real, (sweep["v(outp)"] - sweep["v(outn)"]) / (sweep["v(inp)"] - sweep["v(inn)"]))
 
@@ -493,7 +493,7 @@ def _harness(tone_vpp=None, freq=testbench.TONE_HZ, ac=False):
 
 def model_response(folder, osdi, fit, code):
     text = _model_deck(f"RISBI model AC at code {code}", osdi, fit, code, [*_harness(ac=True), ".ac dec 200 35k 260k"])
-    _, path = spice.run(text, folder, f"model_ac_{code:02d}", retries=())
+    _, path = spice.run(text, folder, f"model_ac_{code:02d}", retry=False)
     sweep = raw.read(path, "ac")
     gain = (sweep["v(outp)"] - sweep["v(outn)"]) / (sweep["v(inps)"] - sweep["v(inns)"])
     return measure.bandpass(sweep.scale.real, gain)
@@ -530,7 +530,7 @@ def model_tone(folder, osdi, fit, code, vin_vpp, freq=testbench.TONE_HZ, name=No
     text = _model_deck(f"RISBI model tone of {vin_vpp * 1e3:g} mVpp at {freq / 1e3:g} kHz", osdi, fit, code,
                        [*_harness(tone_vpp=vin_vpp, freq=freq), ".options reltol=1e-6 abstol=1e-15 vntol=1e-9",
                         f".tran {step:.6g} {stop:.6g} 0 {step:.6g}"])
-    _, path = spice.run(text, folder, name or f"model_tone_{vin_vpp * 1e3:.0f}m_{freq / 1e3:.1f}k", retries=())
+    _, path = spice.run(text, folder, name or f"model_tone_{vin_vpp * 1e3:.0f}m_{freq / 1e3:.1f}k", retry=False)
     return tone_figures(raw.read(path, "transient"), vin_vpp, freq, stop)
 
 

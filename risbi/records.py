@@ -154,8 +154,15 @@ def run_stamp(folder):
 
 
 def shown(path):
+    """A path as the records give it: from the project's root, or from the root of the clone that holds it
+    (written <clone>/...), never as a folder of this machine."""
     path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+    if path.is_relative_to(ROOT):
+        return str(path.relative_to(ROOT))
+    for parent in path.parents:
+        if (parent / ".git").exists():
+            return f"<clone>/{path.relative_to(parent)}"
+    return path.name
 
 
 def run_meta(folder):
@@ -203,7 +210,8 @@ def source_meta(run_):
 
 
 def own_meta(arguments):
-    command = "python -m risbi.records " + " ".join(shlex.quote(str(word)) for word in arguments)
+    words = [shown(word) if Path(str(word)).is_absolute() else str(word) for word in arguments]
+    command = "python -m risbi.records " + " ".join(shlex.quote(word) for word in words)
     return [("command", command), ("commit", commit()), ("date", today())]
 
 

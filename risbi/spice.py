@@ -118,13 +118,12 @@ def _spiceinit():
     return text + "\nset num_threads=1\n"
 
 
-# The kit's MOS models stop some runs with "timestep too small" at a fast edge, and which run stops moves with
-# any small change of the netlist, the options or the time grid. Such a run is repeated with each of these in
-# turn, and the deck and log that ngspice last ran are kept. Every other failure stops at once. SHORTER_STEP keeps
-# gear integration and the tolerances and only moves the time grid, by running the transient with 70% of its
-# largest step; it comes first, because a stop under gear was seen to repeat under trap.
+# A transient that stops with "timestep too small" is run once more with 70% of its largest step, on the same
+# tolerances and method, and the deck and log of that second run are kept. Every such run is listed in
+# RETRIED, and each command bench prints how many there were, so that a figure from a finer grid shows. No
+# other failure is repeated: a stop is a circuit or deck fault, and other tolerances would move the figures.
 SHORTER_STEP = "shorter step"
-RETRY_OPTIONS = (SHORTER_STEP, "method=trap", "reltol=1e-3", "gmin=1e-12 trtol=7", "method=trap reltol=1e-3")
+RETRIED = []
 _STEP_FAILURE = re.compile(r"(?i)timestep too small|transient op failed")
 _TRAN = re.compile(r"(?im)^(\.tran\s+)(\S+)\s+(\S+)(.*)$")
 
@@ -133,25 +132,29 @@ class StepFailure(RuntimeError):
     """ngspice gave up on its time step or on the operating point."""
 
 
-def run(deck_text, folder, name, minutes=20, retries=RETRY_OPTIONS):
+def run(deck_text, folder, name, minutes=20, retry=True):
     """Run ngspice -b on the deck in folder and return (log text, raw file path).
 
     Raises RuntimeError on a non-zero exit, a line starting with Error or error:, a "timestep too small", a timeout
-    or a missing raw file. A "timestep too small" or a failed transient operating point is first retried with each
-    of retries in turn (RETRY_OPTIONS unless given). ngspice writes every analysis of the deck into the raw file, so read its last plot or
-    pick one by name. Keep run and analysis commands out of .control, since ngspice then simulates everything twice.
+    or a missing raw file. A transient that stops on its time step is repeated once on a finer grid unless retry
+    is false, and the run is added to RETRIED. ngspice writes every analysis of the deck into the raw file, so
+    read its last plot or pick one by name. Keep run and analysis commands out of .control, since ngspice then
+    simulates everything twice.
     """
     text = deck_text if deck_text.endswith("\n") else deck_text + "\n"
-    for extra in (None, *retries):
-        if extra == SHORTER_STEP:
-            text = _with_shorter_step(deck_text)
-        elif extra is not None:
-            text = _with_options(deck_text, extra)
-        try:
-            return _run_once(text, folder, name, minutes)
-        except StepFailure as failure:
-            last = failure
-    raise last
+    try:
+        return _run_once(text, folder, name, minutes)
+    except StepFailure:
+        if not retry or not _TRAN.search(text):
+            raise
+    result = _run_once(_with_shorter_step(text), folder, name, minutes)
+    RETRIED.append(str(Path(folder, name)))
+    return result
+
+
+def retried_count():
+    """How many runs of this process needed the finer time grid."""
+    return len(RETRIED)
 
 
 def _with_shorter_step(deck_text, share=0.7):
@@ -179,16 +182,6 @@ def value(text):
         raise ValueError(f"cannot read {text!r} as a number")
     number, suffix = match.groups()
     return float(number) * _SCALE.get((suffix or "").lower(), 1.0)
-
-
-def _with_options(deck_text, options):
-    """The deck with one more .options line ahead of its .end."""
-    lines = deck_text.rstrip("\n").splitlines()
-    position = len(lines)
-    if lines and lines[-1].strip().lower() == ".end":
-        position -= 1
-    lines.insert(position, f".options {options}")
-    return "\n".join(lines) + "\n"
 
 
 def _run_once(deck_text, folder, name, minutes):

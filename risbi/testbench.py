@@ -97,13 +97,15 @@ DEAD_BIAS_A = 50e-6
 # stops before pdctl releases the reset, so a run that needed it is refused.
 SHUNT = ".options rshunt=1e12"
 
-# The whole filter's settling, AC, tone, wake-up and rejection runs solve with ngspice's KLU in place of Sparse
+# The whole filter's settling, AC, tone and rejection runs solve with ngspice's KLU in place of Sparse
 # 1.3, at the same tolerances. Run alone, it took an AC run (slow, code 47) in 55% of the time, a settling run
 # (typical) in 77% and a wake-up run (typical) in 83%, with the AC response equal to 5e-6, the settled nodes to
 # 4 uV, the tone phases (typical) to 4e-5 deg and the wake-up to 1 ns (runs in doc/failures.rst, "CI over its
 # 20 minutes"). ngspice has no .noise with KLU, so the noise run keeps Sparse. So do the stress bench's
 # operating points, since KLU once reported nodes that only leakage holds in power-down as singular
-# (doc/failures.rst, "Power-down operating point at slow transistors with bcs passives").
+# (doc/failures.rst, "Power-down operating point at slow transistors with bcs passives"), and the wake-up run,
+# since KLU stopped where pdctl's Schmitt trigger regenerates (doc/failures.rst, "KLU stops where pdctl
+# releases the reset").
 KLU = ".options klu"
 
 # The settling run is at one code. The nodes that follow the code are moved to each run's own code by the
@@ -114,7 +116,7 @@ KLU = ".options klu"
 # no rule covers is left to Newton.
 CODE_DEPENDENT = ("v(xdut.xdac.", "v(code", "v(xdut.vtap)", "v(xdut.vc1)")
 STRING_NODE = re.compile(r"v\(xdut\.xdac\.(tap\[\d+\]|offset\[\d+\]|m1[ac]|(?:xunit\[\d+\]\.)?xr(?:\[\d+\]|\d)\.dt)\)")
-CODE_LINE = re.compile(r"(v\((?:code|xdut\.xdac\.x?selb?\[))(\d)((?<=code\d)s?\)|(?<=\[\d)\](?:\.mid)?\))")
+CODE_LINE = re.compile(r"(v\((?:code|xdut\.xdac\.(?:x?selb?|codeb)\[))(\d)((?<=code\d)s?\)|(?<=\[\d)\](?:\.mid)?\))")
 TREE_NODE = re.compile(r"v\(xdut\.xdac\.tree(\d)\[(\d+)\]\)")
 SETTLE_CODE = 31
 SETTLE_S = 150e-6
@@ -210,6 +212,17 @@ def netlists():
     return [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS]
 
 
+def resonator_netlist():
+    """Which resonator netlist the run simulates, from the cell netlist that it includes."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist and Path(netlist).exists():
+        lines = Path(netlist).read_text().splitlines()[:3]
+        if any(line.startswith("* resonator, extracted") for line in lines):
+            return f"resonator extracted from its layout ({netlist})"
+        return f"resonator schematic ({netlist})"
+    return f"resonator schematic ({ROOT / 'build' / 'netlist' / 'resonator.spice'})"
+
+
 def deck(title, body):
     from . import spice
     return "\n".join([f"* {title}", spice.header(netlists()), *body, ".end"])
@@ -236,8 +249,7 @@ def ac_response(code, folder):
                                                     *operating_point(folder, start, code), KLU,
                                                     ".ac dec 200 35k 260k"])
         try:
-            # A failed operating point takes minutes, so the shared start gets no retries of its own.
-            log, path = spice.run(text, folder, f"ac_{code:02d}", retries=() if start != code else spice.RETRY_OPTIONS)
+            log, path = spice.run(text, folder, f"ac_{code:02d}")
             check_operating_point(log, f"code {code}")
             break
         except (spice.StepFailure, NoOperatingPoint):

@@ -10,6 +10,8 @@ import pytest
 import make_cases as known
 from risbi import raw, spice, testbench
 
+RUN = spice.run
+
 ROOT = Path(__file__).resolve().parents[1]
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -42,7 +44,7 @@ class Simulator:
         self.tone_phase = tone_phase or (lambda vpp: TONE_PHASE_DEG)
         self.runs = []
 
-    def __call__(self, deck, folder, name, minutes=20, retries=()):
+    def __call__(self, deck, folder, name, minutes=20, retry=True):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         self.runs.append((name, deck))
@@ -77,7 +79,7 @@ class Simulator:
 
     @staticmethod
     def settle(deck):
-        stop = number(re.search(r"^\.tran \S+ (\S+)$", deck, re.M)[1])
+        stop = number(re.search(r"^\.tran \S+ (\S+)", deck, re.M)[1])
         t = np.linspace(0, stop, 301)
         state = {"v(vdd)": 3.3, "v(outp)": 0.81, "v(outn)": 0.79, "v(xdut.vc1)": 1.52, "v(xdut.rstb)": 3.3,
                  "v(xdut.xbias.xm1#dbody)": 0.4, "v(xdut.xdac.sel[0])": 3.3, "v(code0)": 3.3,
@@ -184,6 +186,7 @@ def simulated(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tool / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setattr(testbench, "_settled", {})
+    monkeypatch.setattr(spice, "RETRIED", [])
 
     def install(fault=None, faulty=("ac_", "settle", "wake", "noise", "tone_"), tone_phase=None):
         simulator = Simulator(fault, faulty, tone_phase)
@@ -374,12 +377,34 @@ def test_trim(simulated, capsys):
         "vc2_v": (point["vc2"], 1e-5),
         "vcm_v": (point["vcm"], 1e-5),
         "idd_op_ua": (point["idd"] * 1e6, 1e-3),
+        "retried_runs": (0, 0),
     })
+
+
+def test_a_retried_run_is_reported(simulated, monkeypatch, capsys):
+    simulator = simulated()
+    monkeypatch.setattr(spice, "run", RUN)
+    stopped = []
+
+    def once(text, folder, name, minutes):
+        if name == "settle" and not stopped:
+            stopped.append(text)
+            raise spice.StepFailure("ngspice failed on settle.sp: doAnalyses: TRAN:  Timestep too small")
+        return simulator(text, folder, name, minutes)
+
+    monkeypatch.setattr(spice, "_run_once", once)
+    bench("trim").main()
+    assert figures(capsys.readouterr().out)["retried_runs"] == 1
+
+    # the second settling run is on 70% of the first one's largest step
+    first = re.search(r"^\.tran .*$", stopped[0], re.M)[0].split()
+    second = re.search(r"^\.tran .*$", dict(simulator.runs)["settle"], re.M)[0].split()
+    assert spice.value(second[4]) == pytest.approx(0.7 * spice.value(first[4] if len(first) > 4 else first[1]))
 
 
 def test_wake(simulated, capsys):
     simulator = simulated()
-    bench("wake").main([])
+    bench("wake").main()
     code = best_code()
     assert known.wake_time() - known.first_entry(known.WAKE) > 100e-6
     check(figures(capsys.readouterr().out), {
@@ -388,6 +413,7 @@ def test_wake(simulated, capsys):
         "tone_gain_db": (known.WAKE["gain_db"], 0.002),
         "thd_dbc": (known.wake_thd_db(), 0.05),
         "idd_ua": (known.WAKE["idd"] * 1e6, 1e-3),
+        "retried_runs": (0, 0),
     })
     deck = dict(simulator.runs)["wake"]
     assert f"{code:d}" in deck.splitlines()[0]
@@ -411,11 +437,12 @@ def test_wake_record_follows_the_limits(tmp_path, monkeypatch):
 
 def test_wake_report(simulated, capsys):
     simulated()
-    bench("wake").main(["--report"])
+    bench("wake").main()
     shape = known.trim_shape(best_code())
     report = [line for line in capsys.readouterr().out.splitlines() if " = " not in line]
     assert len(report) == 1
-    found = re.search(r"code (\d+): f0 (\S+) kHz, bandwidth (\S+) kHz, peak gain (\S+) dB, wake-up (\S+) us", report[0])
+    found = re.search(r"^tt_3v3_27, code (\d+): f0 (\S+) kHz, bandwidth (\S+) kHz, peak gain (\S+) dB, wake-up (\S+) us, "
+                      r"THD \S+ dBc; resonator schematic \(", report[0])
     assert int(found[1]) == best_code()
     assert float(found[2]) == pytest.approx(shape.f0 / 1e3, abs=0.006)
     assert float(found[3]) == pytest.approx(shape.bw / 1e3, abs=0.04)
@@ -428,7 +455,7 @@ def test_noise(simulated, capsys):
     bench("noise").main()
     code = best_code()
     expected = {"code": (code, 0), "idd_op_ua": (known.trim_operating_point(code)["idd"] * 1e6, 1e-3),
-                "vn_uvrms": (known.NOISE_BENCH["total"] * 1e6, 1e-3)}
+                "vn_uvrms": (known.NOISE_BENCH["total"] * 1e6, 1e-3), "retried_runs": (0, 0)}
     for group in ("rppd", "mrc_thermal", "ota"):
         expected[f"{group}_uvrms"] = (known.NOISE_BENCH[group] * 1e6, 1e-3)
     check(figures(capsys.readouterr().out), expected)
@@ -440,7 +467,7 @@ def test_reject(simulated, capsys):
     code = best_code()
     expected = {"code": (code, 0), "idd_op_ua": (known.trim_operating_point(code)["idd"] * 1e6, 1e-3),
                 "supply_db": (-20 * math.log10(known.REJECTION["supply"]), 1e-3),
-                "vcm_vc2_db": (-20 * math.log10(known.REJECTION["vcm_vc2"]), 1e-3)}
+                "vcm_vc2_db": (-20 * math.log10(known.REJECTION["vcm_vc2"]), 1e-3), "retried_runs": (0, 0)}
     check(figures(capsys.readouterr().out), expected)
 
     injected = next(deck for name, deck in simulator.runs if name == "vcm_vc2")
@@ -474,6 +501,7 @@ def test_phase(simulated, capsys, base, step):
         "phase_30_deg": (phase(0.03), 1e-3),
         "phase_300_deg": (phase(0.3), 1e-3),
         "change_deg": (step, 1e-3),
+        "retried_runs": (0, 0),
     })
 
     # both tones at the trimmed code, from the settled state, at the bench's 50 ns steps
@@ -492,11 +520,7 @@ BENCHES = {"trim": [], "wake": ["wake"], "noise": ["noise"], "reject": ["supply"
 
 
 def run_bench(name):
-    module = bench(name)
-    if name == "wake":
-        module.main([])
-    else:
-        module.main()
+    bench(name).main()
 
 
 @pytest.mark.parametrize("name", list(BENCHES))
@@ -578,7 +602,7 @@ def test_stress(simulated, monkeypatch, tmp_path, capsys):
     # the inverter.
     found = figures(capsys.readouterr().out)
     check(found, {"mos_count": (3, 0), "off_over_count": (3, 0), "on_over_count": (2, 0),
-                  "off_worst_v": (3.6, 1e-9), "on_worst_v": (3.6, 1e-9)})
+                  "off_worst_v": (3.6, 1e-9), "on_worst_v": (3.6, 1e-9), "retried_runs": (0, 0)})
     listing = (tmp_path / "run" / "stress.csv").read_text().splitlines()
     assert listing[0] == "state,code,device,model,vgs_v,vgd_v,vds_v"
     assert sorted(line.split(",")[0] for line in listing[1:]) == ["off"] * 3 + ["on"] * 2
@@ -596,10 +620,10 @@ def test_ac_settles_again_at_its_own_code(simulated, monkeypatch, tmp_path):
     simulator = simulated()
     spoiled = []
 
-    def first_ac_falls_back(deck, folder, name, minutes=20, retries=()):
-        log, path = simulator(deck, folder, name, minutes, retries)
+    def first_ac_falls_back(deck, folder, name, minutes=20, retry=True):
+        log, path = simulator(deck, folder, name, minutes, retry)
         if name == "ac_40" and not spoiled:
-            spoiled.append(retries)
+            spoiled.append(name)
             return "Transient op started\n", path
         return log, path
 
@@ -607,7 +631,7 @@ def test_ac_settles_again_at_its_own_code(simulated, monkeypatch, tmp_path):
     response = testbench.ac_response(40, tmp_path / "run")
     assert response.code == 40
     assert [name for name, _ in simulator.runs] == ["settle", "ac_40", "settle_40", "ac_40"]
-    assert spoiled == [()]
+    assert spoiled == ["ac_40"]
     # the shared start has the levels of code 40, and the run at code 40 keeps its own
     assert ".nodeset v(xdut.xdac.sel[0])=0\n" in simulator.runs[1][1]
     assert ".nodeset v(xdut.xdac.sel[0])=3.3\n" in simulator.runs[-1][1]

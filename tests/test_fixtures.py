@@ -51,7 +51,7 @@ def test_code_rules_name_the_dacs_nodes():
     assert len(trees) == 32 + 16 + 8 + 4 + 2
     lines = {name for name in dac if testbench.CODE_LINE.fullmatch(name)}
     assert lines == {f"v(xdut.xdac.{line})" for bit in range(6)
-                     for line in (f"sel[{bit}]", f"selb[{bit}]", f"xsel[{bit}].mid", f"xselb[{bit}].mid")}
+                     for line in (f"sel[{bit}]", f"selb[{bit}]", f"codeb[{bit}]", f"xsel[{bit}].mid", f"xselb[{bit}].mid")}
     assert all(name.startswith(testbench.CODE_DEPENDENT) for name in trees | lines)
 
 

@@ -128,20 +128,34 @@ def test_corner_outside(outside):
     assert spice.corner() == spice.Corner("tt_3v3_27", 3.3, 27.0)
 
 
-def test_step_failure_is_retried(tmp_path, outside, monkeypatch):
+def test_step_failure_is_retried_on_a_finer_grid(tmp_path, outside, monkeypatch):
     decks = []
 
     def once(text, folder, name, minutes):
         decks.append(text)
-        if len(decks) < 3:
+        if len(decks) < 2:
             raise spice.StepFailure("ngspice failed on x.sp: doAnalyses: TRAN:  Timestep too small")
         return "done", tmp_path / "x.raw"
 
     monkeypatch.setattr(spice, "_run_once", once)
-    assert spice.run("retry\nr1 a 0 1k\n.op\n.end\n", tmp_path, "x") == ("done", tmp_path / "x.raw")
-    assert decks[0] == "retry\nr1 a 0 1k\n.op\n.end\n"
-    assert decks[1] == "retry\nr1 a 0 1k\n.op\n.end\n"
-    assert decks[2] == "retry\nr1 a 0 1k\n.op\n.options method=trap\n.end\n"
+    monkeypatch.setattr(spice, "RETRIED", [])
+    assert spice.run("retry\nr1 a 0 1k\n.tran 1u 1m 0 1u\n.end\n", tmp_path, "x") == ("done", tmp_path / "x.raw")
+    assert decks == ["retry\nr1 a 0 1k\n.tran 1u 1m 0 1u\n.end\n", "retry\nr1 a 0 1k\n.tran 1u 1m 0 7e-07\n.end\n"]
+    assert spice.retried_count() == 1
+
+
+def test_step_failure_without_a_transient_is_not_retried(tmp_path, outside, monkeypatch):
+    calls = []
+
+    def once(text, folder, name, minutes):
+        calls.append(text)
+        raise spice.StepFailure("ngspice failed on x.sp: transient op failed")
+
+    monkeypatch.setattr(spice, "_run_once", once)
+    monkeypatch.setattr(spice, "RETRIED", [])
+    with pytest.raises(spice.StepFailure):
+        spice.run("op\nr1 a 0 1k\n.op\n.end\n", tmp_path, "x")
+    assert len(calls) == 1 and spice.retried_count() == 0
 
 
 @pytest.mark.parametrize("line, shorter", [
@@ -152,11 +166,6 @@ def test_step_failure_is_retried(tmp_path, outside, monkeypatch):
 ])
 def test_shorter_step(line, shorter):
     assert spice._with_shorter_step(f"t\nr1 a 0 1k\n{line}\n.end\n") == f"t\nr1 a 0 1k\n{shorter}\n.end\n"
-
-
-def test_shorter_step_comes_first_and_keeps_gear():
-    assert spice.RETRY_OPTIONS[0] == spice.SHORTER_STEP
-    assert "method=trap" in spice.RETRY_OPTIONS
 
 
 def test_other_failures_are_not_retried(tmp_path, outside, monkeypatch):
@@ -176,4 +185,7 @@ def test_step_failure_on_every_try(tmp_path, outside):
     deck = "broken\nb1 0 n i = 1m*v(n)*v(n)\nc1 n 0 1p\n.ic v(n)=1\n.tran 1n 1u uic\n.end\n"
     with pytest.raises(spice.StepFailure, match="(?i)timestep too small"):
         spice.run(deck, tmp_path, "broken")
-    assert ".options method=trap reltol=1e-3" in (tmp_path / "broken.sp").read_text()
+
+    # the kept deck is the finer grid's, with no other option
+    kept = (tmp_path / "broken.sp").read_text()
+    assert ".tran 1n 1u 0 7e-10 uic" in kept and ".options" not in kept
