@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, raw
+from . import measure, raw, stress
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORDS = ROOT / "doc" / "records"
@@ -476,32 +476,64 @@ def cell_of(device, instances):
 
 
 def stress_record(out, destination, arguments):
-    stress = run(out, "stress")
-    path = stress.folder / "stress.csv"
-    needed = ("mos_count", "off_over_count", "on_over_count", "off_worst_v", "on_worst_v")
-    if not path.exists() or any(name not in stress.figures for name in needed):
-        raise RecordError(f"{stress.folder}: no stress.csv or no counts in the log, so the run did not finish")
+    run_ = run(out, "stress")
+    path = run_.folder / "stress.csv"
+    needed = ["mos_count", *(f"{group}_{what}" for group in stress.GROUPS for what in ("over_count", "worst_v")),
+              *(f"{stress.figure_name(state)}_over_count" for state in stress.STATES),
+              *(f"{stress.figure_name(kind)}_over_count" for kind in stress.KINDS)]
+    if not path.exists() or any(name not in run_.figures for name in needed):
+        raise RecordError(f"{run_.folder}: no stress.csv or no counts in the log, so the run did not finish")
+
+    # largest voltage of each listed device in each state and kind
     instances = top_instances()
-    counts, worst = {}, {}
+    listed = {}
     with open(path, newline="") as file:
         for line in csv.DictReader(file):
-            key = (line["state"], cell_of(line["device"], instances))
-            counts[key] = counts.get(key, 0) + 1
-            largest = max(abs(float(line[name])) for name in ("vgs_v", "vgd_v", "vds_v"))
-            worst[key] = max(worst.get(key, 0.0), largest)
-    for state in ("off", "on"):
-        listed = sum(count for (each, _), count in counts.items() if each == state)
-        if listed != int(stress.figures[f"{state}_over_count"]):
-            raise RecordError(f"{path}: {listed} devices listed with en {state}, and the log counts "
-                              f"{int(stress.figures[f'{state}_over_count'])}")
-    rows = [(state, "all", int(stress.figures[f"{state}_over_count"]), stress.figures[f"{state}_worst_v"])
-            for state in ("off", "on")]
-    rows += [(state, cell, count, worst[(state, cell)]) for (state, cell), count in sorted(counts.items())]
-    meta = [("what", f"MOS with more than the kit's 3.3 V between any two of gate, source and drain, {corner_label(stress)}, "
-                     "codes 0 and 63, en low (off) and en high and settled (on), by the cell that holds them"),
-            *source_meta(stress), ("corner", stress.corner), ("temp c", f"{stress.temp_c:g}"),
-            ("rating v", "3.3"), ("devices", str(int(stress.figures["mos_count"]))), *run_meta(out), *own_meta(arguments)]
-    return write(destination, meta, ["state", "cell", "devices_over", "worst_v"], rows)
+            if line["state"] not in stress.STATES or line["kind"] not in stress.KINDS:
+                raise RecordError(f"{path}: unknown state {line['state']!r} or kind {line['kind']!r}")
+            key = (line["state"], line["kind"], line["device"])
+            listed[key] = max(listed.get(key, 0.0), abs(float(line["volts"])))
+
+    def tally(match):
+        devices = {}
+        for (state, kind, device), volts in listed.items():
+            if match(state, kind, device):
+                devices[device] = max(devices.get(device, 0.0), volts)
+        return len(devices), max(devices.values(), default=0.0)
+
+    checks = [(f"{group}_over_count", lambda state, kind, device, states=states: state in states)
+              for group, states in stress.GROUPS.items()]
+    checks += [(f"{stress.figure_name(state)}_over_count", lambda each, kind, device, state=state: each == state)
+               for state in stress.STATES]
+    checks += [(f"{stress.figure_name(kind)}_over_count", lambda state, each, device, kind=kind: each == kind)
+               for kind in stress.KINDS]
+    for name, match in checks:
+        if tally(match)[0] != int(run_.figures[name]):
+            raise RecordError(f"{path}: {tally(match)[0]} devices listed for {name}, and the log counts "
+                              f"{int(run_.figures[name])}")
+
+    rows = [(group, "all", "all", int(run_.figures[f"{group}_over_count"]), run_.figures[f"{group}_worst_v"])
+            for group in stress.GROUPS]
+    cells = sorted({cell_of(device, instances) for _, _, device in listed})
+    for group, states in stress.GROUPS.items():
+        for cell in cells:
+            count, worst = tally(lambda state, kind, device: state in states and cell_of(device, instances) == cell)
+            if count:
+                rows.append((group, "all", cell, count, worst))
+    for state in stress.STATES:
+        for kind in ("all", *stress.KINDS):
+            count, worst = tally(lambda each, which, device: each == state and kind in ("all", which))
+            if count:
+                rows.append((state, kind, "all", count, worst))
+
+    meta = [("what", f"MOS with more than the kit's 3.3 V between any two of gate, source and drain, or between "
+                     f"gate and bulk while off, {corner_label(run_)}, codes 0 and 63, by cell with en low (off: "
+                     "standby and the disable edge) and high (on: the enable edge and the settled filter), and by "
+                     "state and kind"),
+            *source_meta(run_), ("corner", run_.corner), ("temp c", f"{run_.temp_c:g}"),
+            ("rating v", f"{stress.RATING_V:g}"), ("off below vgs v", f"{stress.OFF_VGS_V:g}"),
+            ("devices", str(int(run_.figures["mos_count"]))), *run_meta(out), *own_meta(arguments)]
+    return write(destination, meta, ["state", "kind", "cell", "devices_over", "worst_v"], rows)
 
 
 # Sign-off rows

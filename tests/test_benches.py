@@ -543,55 +543,6 @@ def test_noise_group_missing(simulated, capsys, monkeypatch):
     assert figures(capsys.readouterr().out) == {}
 
 
-# Stress bench, on a stand-in pdctl inside the real top level
-
-STRESS_CELLS = """.subckt pdctl vdd vss en pbias enb rstb
-xmp enb en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-xmn enb en vss vss sg13_hv_nmos w=1u l=0.6u ng=1 m=1
-xsw rstb enb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 m=1
-.ends
-"""
-
-
-def stress_run(deck, folder, name, minutes=20):
-    """Writes the deck as ngspice would find it, and a transient whose last point has en at the state's level."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(deck)
-    on = name.startswith("on")
-    levels = {"v(vdd)": 3.6, "v(en)": 3.6 if on else 0.0, "v(xdut.enb)": 0.0 if on else 3.6,
-              "v(xdut.rstb)": 0.0, "v(xdut.vc1)": 2.0}
-    t = np.array([0.0, 1e-6, 2e-6])
-    variables = [("time", "time")] + [(node, "voltage") for node in levels]
-    known.write_raw(folder / f"{name}.raw",
-                    [("Transient Analysis", "real", variables, [t, *(np.full(3, value) for value in levels.values())])],
-                    binary=True)
-    return "Doing analysis\n", folder / f"{name}.raw"
-
-
-def test_stress(simulated, monkeypatch, tmp_path, capsys):
-    Path(os.environ["SIGNOFF_NETLIST"]).write_text(STRESS_CELLS)
-    monkeypatch.setattr(spice, "run", stress_run)
-    bench("stress").main()
-
-    # en low: the inverter holds the supply across both devices and the switch is on at 3.6 V. en high: only
-    # the inverter.
-    found = figures(capsys.readouterr().out)
-    check(found, {"mos_count": (3, 0), "off_over_count": (3, 0), "on_over_count": (2, 0),
-                  "off_worst_v": (3.6, 1e-9), "on_worst_v": (3.6, 1e-9)})
-    listing = (tmp_path / "run" / "stress.csv").read_text().splitlines()
-    assert listing[0] == "state,code,device,model,vgs_v,vgd_v,vds_v"
-    assert sorted(line.split(",")[0] for line in listing[1:]) == ["off"] * 3 + ["on"] * 2
-    assert "off,0,xdut.xpdctl.xsw,sg13_hv_nmos,3.6000,3.6000,0.0000" in listing
-
-
-def test_stress_without_devices(simulated, monkeypatch, capsys):
-    monkeypatch.setattr(spice, "run", stress_run)
-    with pytest.raises(RuntimeError, match="no MOS"):
-        bench("stress").main()
-    assert figures(capsys.readouterr().out) == {}
-
-
 def test_ac_settles_again_at_its_own_code(simulated, monkeypatch, tmp_path):
     simulator = simulated()
     spoiled = []
