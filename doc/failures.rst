@@ -397,3 +397,100 @@ names the runs that needed a retry. Keeping Sparse for the runs that hold the en
 wake-up) would give back about 18 of the CPU-minutes that KLU saved (an estimate from the ngspice logs of the
 CI run of 0da623b: 23% of 53 CPU-minutes of settling and 17% of 35 of wake-up), and was not adopted, since
 the CI run of 669a4e1 already took 19 min 16 s.
+
+Stress count taken from the end of the record
+---------------------------------------------
+
+The first stress bench ran one transient with en low and one with en high and settled, at codes 0 and 63,
+and counted the MOS over 3.3 V between gate, source and drain at the last point of each. It missed the
+edges, and with them the series PMOS node (mid) of the DAC's code gates, which floats in power-down. At
+typical with code 63 the enable edge kicks xselb's mid from 0.24 V to -0.49 V, so each xselb M1 holds
+3.79 V from drain to source, and 40 us later still 3.73 V. It also left out gate to bulk, which a device
+whose channel is off holds across its oxide. At typical it no longer ran at all with the drawn resonator,
+because Newton found no power-down operating point without a shunt.
+
+The bench now runs one transient for each code: standby from Newton's power-down state (the 1 Tohm shunt of
+the other whole-filter runs, since at typical Newton found none with no shunt or with 1 Pohm), the enable
+edge, 70 us of settled filter with the tone, the disable edge and 30 us of standby. It keeps each device's
+largest voltage in each of these parts, and counts gate to bulk wherever the device is off. The counts of
+devices over the rating, by state and kind, are these (a device counts once in each cell, schematic with the
+resonator extracted, runs ``signoff sim signoff/risbi.toml stress --corner CORNER --samples 0 --out
+build/signoff/record-stress-CORNER`` at commit 1042b74).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, state
+     - Any
+     - Gate-source
+     - Gate-drain
+     - Drain-source
+     - Gate-bulk
+   * - tt_3v3_27, standby
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - tt_3v3_27, enable edge
+     - 375
+     - 138
+     - 157
+     - 116
+     - 184
+   * - tt_3v3_27, settled
+     - 6
+     - 0
+     - 6
+     - 6
+     - 0
+   * - tt_3v3_27, disable edge
+     - 134
+     - 84
+     - 111
+     - 87
+     - 6
+   * - ff_3v6_70, standby
+     - 314
+     - 108
+     - 141
+     - 68
+     - 152
+   * - ff_3v6_70, enable edge
+     - 629
+     - 560
+     - 581
+     - 117
+     - 152
+   * - ff_3v6_70, settled
+     - 71
+     - 50
+     - 68
+     - 34
+     - 0
+   * - ff_3v6_70, disable edge
+     - 171
+     - 134
+     - 153
+     - 104
+     - 14
+
+With en low (standby or the disable edge) 134 devices are over at typical and 323 at fast, and with en high
+(the enable edge or settled) 375 and 629. The enable edge holds most of them. While the bias comes up the
+DAC string and the OTAs' internal nodes are still near vss, and the code gates and reset switches drive
+their gates to the full supply. At fast the edge also takes vbuf's M8 to 3.80 V and the resonators' reset
+switches to 3.75 V. The disable edge kicks pdctl's m11_1 above vdd, which puts 3.67 V (typical) and 3.93 V
+(fast) across M11B, and the OTAs' first-stage outputs to -0.22 V (typical) and -0.30 V (fast).
+
+In power-down each OTA's first-stage nodes (t1, o1p, o1n) are held only by leakage, so their standby level is
+set by whatever else is on the node. At fast, code 0, Newton puts them at 0.29 V with the 1 Tohm shunt,
+0.93 V with 1e13 ohm, 1.74 V with 1e14 ohm and 3.45 V with no shunt, and 2 ms after power-up from zero they
+sit at 0.07 V. The standby count there moves with them, from 308 devices with the bench's shunt to 436 with
+none (operating points by hand of the bench's code-0 deck with en held low). The count of the standby state
+is only as firm as these levels, until every such node is driven in power-down.
+
+With KLU in place of Sparse 1.3 the bench's run at typical, code 0, stops 52 ns into the enable edge with
+"timestep too small ... trouble with node code0", as the runs in the note above did, and the same deck runs
+through with Sparse 1.3 (by hand, at commit 1042b74). The bench keeps Sparse 1.3, as it did before, and has no
+retries, so such a stop fails it. It takes 179 s of ngspice CPU time at typical and 167 s at fast for both
+codes.
