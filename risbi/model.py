@@ -1,5 +1,7 @@
-"""The Verilog-A model of the filter: its parameters from block simulations at one corner, and its runs."""
+"""The Verilog-A model of the filter: its parameters from block simulations at one corner and three
+temperatures, and its runs."""
 
+import json
 import math
 import shutil
 import subprocess
@@ -14,11 +16,18 @@ from . import measure, raw, spice, testbench
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "risbi.va"
 MRC_TYPES = ("r1", "r5", "r10", "r20")
-FIT_CODES = (0, 9, 18, 27, 36, 45, 54, 63)
+FIT_CODES = (0, 21, 42, 63)
 
-# The OTA and the resonator are fitted first at mid-code, then again at the code that the model trims to
+# Every block is fitted at these temperatures, and each parameter is the quadratic through its three values
+TEMPERATURES = (0.0, 27.0, 70.0)
+TNOM = 27.0
+
+# The OTA is fitted at mid-code, and so is the integrating capacitance, at TNOM only
 FIT_CODE = 31
 SHUNT = ".options rshunt=1e12"
+
+# The OTA's phase is fitted over the band that the filter's f0 covers from code 0 to 63 at every corner
+OTA_BAND_HZ = (60e3, 150e3)
 
 # The MOS resistors' odd terms are fitted over the differential swing that the THD record reaches, about
 # 1 V across an input resistor at the -46 dBc level.
@@ -34,31 +43,74 @@ C_DEVICE = "cap_cmim w=30u l=30u m=36"
 # The summing node's wiring outside the OTA: the top level's estimate of the coupling wires
 SUM_WIRE_F = 50e-15
 
+# the model against the transistor filter
+CHECK_CODES = (0, 31, 63)
+
 
 @dataclass
 class Fit:
-    """Model parameters, each from a block simulation at this corner."""
+    """Model parameters at one temperature, each from a block simulation at this corner."""
+    temp: float = TNOM
     values: dict = field(default_factory=dict)
     notes: dict = field(default_factory=dict)
 
     def set(self, name, value, unit=""):
         if not math.isfinite(value):
-            raise ValueError(f"the fitted {name} is {value!r}")
+            raise ValueError(f"the fitted {name} is {value!r} at {self.temp:g} C")
         self.values[name] = float(value)
         self.notes[name] = unit
 
+    def run_name(self, name):
+        return f"{name}_{self.temp:g}c"
+
+
+MODEL_PARAMETERS = ("vd0", "vd_step", "vcm_v", "c", "rz", "cn", "a0", "ota_fp1", "ota_tz", "ota_tp", "ota_rout",
+                    "ota_rdc", "ota_cout", "ota_vlim", "ota_sharp") + tuple(f"{kind}_{term}" for kind in MRC_TYPES for term in (
+                        "g0", "g1", "g2", "a30", "a31", "a32", "a50", "a51", "a52", "cf0", "cf1")) + (
+                        "r5_kcm0", "r5_kcm1", "r5_kcm2")
+
+
+@dataclass
+class Model:
+    """The fits at every temperature and the model card made from them. values are the fit at the corner's
+    own temperature, for the printed figures."""
+    fits: dict
+    parameters: dict
+    temp: float
+
+    @property
+    def values(self):
+        return self.fits[self.temp].values
+
+    @property
+    def notes(self):
+        return self.fits[self.temp].notes
+
     def model_line(self, code):
-        words = [f"code={code}"] + [f"{name}={value:.9g}" for name, value in self.values.items() if name in MODEL_PARAMETERS]
+        words = [f"code={code}", f"tnom={TNOM:g}"] + [f"{name}={value:.9g}" for name, value in self.parameters.items()]
         return ".model risbi_fit risbi " + " ".join(words)
 
 
-MODEL_PARAMETERS = {"vd0", "vd_step", "vcm_v", "c", "rz", "cn", "a0", "ota_fp1", "ota_tz", "ota_tp", "ota_vlim", "ota_sharp"} | {
-    f"{kind}_{term}" for kind in MRC_TYPES for term in ("g0", "g1", "g2", "a30", "a31", "a32", "a50", "a51", "a52", "cf0", "cf1")} | {"r5_kcm0", "r5_kcm1", "r5_kcm2"}
+def thermal(fits):
+    """Each model parameter as its value at TNOM and the first and second order terms in T - TNOM, the
+    quadratic through the fits at the three temperatures."""
+    temps = sorted(fits)
+    offsets = np.array(temps) - TNOM
+    parameters = {}
+    for name in MODEL_PARAMETERS:
+        values = np.array([fits[temp].values[name] for temp in temps])
+        second, first, zeroth = np.polyfit(offsets, values, len(temps) - 1)
+        parameters[name] = float(zeroth)
+        parameters[f"{name}_t1"] = float(first)
+        parameters[f"{name}_t2"] = float(second)
+    return parameters
 
 
-def _deck(title, cells, body):
+def _deck(title, cells, body, temp=None):
     nets = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in cells]
-    return "\n".join([f"* {title}", spice.header(nets), *body, ".end"])
+    # a later .temp takes the place of the header's
+    temperature = [] if temp is None else [f".temp {temp:g}"]
+    return "\n".join([f"* {title}", spice.header(nets), *temperature, *body, ".end"])
 
 
 def _supply_and_enable():
@@ -86,9 +138,9 @@ def control(folder, fit):
     points = []
     for code in FIT_CODES:
         lines = [*_supply_and_enable(), *_control(code), SHUNT, ".op"]
-        log, path = spice.run(_deck(f"RISBI model fit: control voltages at code {code}", CONTROL_CELLS, lines),
-                              folder, f"control_{code:02d}", retries=())
-        testbench.check_operating_point(log, f"the control voltages at code {code}")
+        log, path = spice.run(_deck(f"RISBI model fit: control voltages at code {code}, {fit.temp:g} C", CONTROL_CELLS,
+                                    lines, fit.temp), folder, fit.run_name(f"control_{code:02d}"), retries=())
+        testbench.check_operating_point(log, f"the control voltages at code {code}, {fit.temp:g} C")
         point = raw.read(path, "operating")
         points.append((code, float(point["v(vc1)"][0]), float(point["v(vc2)"][0]), float(point["v(vcm)"][0])))
 
@@ -119,8 +171,8 @@ def mrc(folder, fit):
     points = 101
     lines.append(f".dc vu {-MRC_SWING_V:g} {MRC_SWING_V:g} {2 * MRC_SWING_V / (points - 1):.6g} "
                  f"vvd {grid[0]:.6g} {grid[-1] + step / 2:.6g} {step:.6g}")
-    _, path = spice.run(_deck("RISBI model fit: MOS resistors", [f"mrc_{kind}" for kind in MRC_TYPES], lines),
-                        folder, "mrc", retries=())
+    _, path = spice.run(_deck(f"RISBI model fit: MOS resistors at {fit.temp:g} C", [f"mrc_{kind}" for kind in MRC_TYPES], lines,
+                              fit.temp), folder, fit.run_name("mrc"), retries=())
     sweep = raw.read(path, "dc")
     u = sweep["v(u)"].real
     if u.size != points * grid.size:
@@ -172,8 +224,8 @@ def input_common_mode(folder, fit, grid):
                       f"vbp{name} bp{name} vcm 0", f"vbn{name} bn{name} vcm 0",
                       f"x{name} p{name} n{name} bp{name} bn{name} vc1_{index} vc2 0 mrc_r5"]
     lines.append(".dc voff -0.1 0.1 0.01")
-    _, path = spice.run(_deck("RISBI model fit: the input resistor against its common mode", ["mrc_r5"], lines),
-                        folder, "mrc_common_mode", retries=())
+    _, path = spice.run(_deck(f"RISBI model fit: the input resistor against its common mode at {fit.temp:g} C", ["mrc_r5"],
+                              lines, fit.temp), folder, fit.run_name("mrc_common_mode"), retries=())
     sweep = raw.read(path, "dc")
     offset = sweep["v(off)"].real
     relative = []
@@ -198,8 +250,9 @@ def feed(folder, fit, grid):
             lines += [f"vb{kind}p{index} b{kind}p{index} vcm 0", f"vb{kind}n{index} b{kind}n{index} vcm 0",
                       f"x{kind}{index} ap an b{kind}p{index} b{kind}n{index} vc1_{index} vc2 0 mrc_{kind}"]
     lines.append(f".ac lin 1 {testbench.TONE_HZ:g} {testbench.TONE_HZ:g}")
-    _, path = spice.run(_deck("RISBI model fit: MOS resistors at the tone", [f"mrc_{kind}" for kind in MRC_TYPES], lines),
-                        folder, "mrc_feed", retries=())
+    _, path = spice.run(_deck(f"RISBI model fit: MOS resistors at the tone at {fit.temp:g} C",
+                              [f"mrc_{kind}" for kind in MRC_TYPES], lines, fit.temp), folder, fit.run_name("mrc_feed"),
+                        retries=())
     sweep = raw.read(path, "ac")
     omega = 2 * math.pi * testbench.TONE_HZ
     for kind in MRC_TYPES:
@@ -242,43 +295,60 @@ cwsp sump 0 50f
 cwsn sumn 0 50f"""
 
 
-def ota(folder, fit, code=FIT_CODE):
-    # open loop, broken at the outputs by a voltage injection
-    lines = [*_supply_and_enable(), *_control(code), INTEGRATOR.format(rz=RZ_DEVICE, c=C_DEVICE),
-             "vinjp yp oxp dc 0 ac 0.5", "vinjn yn oxn dc 0 ac 0.5 180", SHUNT,
-             ".ac dec 20 1 100k"]
-    log, path = spice.run(_deck("RISBI model fit: OTA gain in its integrator", ["ota", *CONTROL_CELLS] + [f"mrc_{k}" for k in MRC_TYPES], lines),
-                          folder, "ota_ac", retries=())
-    testbench.check_operating_point(log, "the OTA's integrator")
+def _ota_run(folder, fit, code, name, excitation):
+    lines = [*_supply_and_enable(), *_control(code), INTEGRATOR.format(rz=RZ_DEVICE, c=C_DEVICE), *excitation, SHUNT,
+             f".ac dec 50 1 {OTA_BAND_HZ[1]:g}"]
+    cells = ["ota", *CONTROL_CELLS] + [f"mrc_{kind}" for kind in MRC_TYPES]
+    log, path = spice.run(_deck(f"RISBI model fit: OTA in its integrator at {fit.temp:g} C", cells, lines, fit.temp),
+                          folder, fit.run_name(name), retries=())
+    testbench.check_operating_point(log, f"the OTA's integrator at {fit.temp:g} C")
     sweep = raw.read(path, "ac")
-    freq = sweep.scale.real
-    if abs(freq[-1] - testbench.TONE_HZ) > 1:
-        raise RuntimeError(f"the OTA sweep ends at {freq[-1]:g} Hz, not at the tone")
-    gain = (sweep["v(oxp)"] - sweep["v(oxn)"]) / (sweep["v(sump)"] - sweep["v(sumn)"])
-    a0 = abs(gain[0])
-    at_tone = gain[-1]
-    omega = 2 * math.pi * testbench.TONE_HZ
+    # per side: input and output voltages and the current that the OTA delivers
+    vin = (sweep["v(sump)"] - sweep["v(sumn)"]) / 2
+    vout = (sweep["v(oxp)"] - sweep["v(oxn)"]) / 2
+    iout = (sweep["i(vinjn)"] - sweep["i(vinjp)"]) / 2
+    return sweep, vin, vout, iout
 
-    # The dominant pole sets |A| at the tone. What the phase there differs from that pole's is a zero (a
-    # lead, from the Miller compensation's resistor), closed by a pole a decade above it, or a second pole.
-    magnitude = abs(at_tone)
-    fp1 = testbench.TONE_HZ / math.sqrt(max((a0 / magnitude) ** 2 - 1, 1e-12))
-    residual = math.atan(testbench.TONE_HZ / fp1) + float(np.angle(at_tone))
-    if residual > 0:
-        tz = _zero_time_constant(residual, omega)
-        tp = tz / 10
-    else:
-        tz, tp = 0.0, math.tan(-residual) / omega
+
+def ota(folder, fit, code=FIT_CODE):
+    """The OTA in the output integrator of the third resonator, loaded as there. Two AC runs, one with a voltage
+    injected at the outputs (the loop open) and one with a current injected there (the loop closed), give its
+    gain A and output impedance Z at each frequency from vout = A vin - Z iout."""
+    sweep, vin1, vout1, iout1 = _ota_run(folder, fit, code, "ota_ac", [
+        "vinjp yp oxp dc 0 ac 0.5", "vinjn yn oxn dc 0 ac 0.5 180"])
+    _, vin2, vout2, iout2 = _ota_run(folder, fit, code, "ota_zout", [
+        "vinjp yp oxp dc 0", "vinjn yn oxn dc 0", "iinjp 0 yp dc 0 ac 0.5u", "iinjn 0 yn dc 0 ac 0.5u 180"])
+    determinant = -vin1 * iout2 + vin2 * iout1
+    gain = (-vout1 * iout2 + vout2 * iout1) / determinant
+    impedance = (vin1 * vout2 - vin2 * vout1) / determinant
+
+    freq = sweep.scale.real
+    a0 = abs(gain[0])
+    band = (freq >= OTA_BAND_HZ[0] * 0.999) & (freq <= OTA_BAND_HZ[1] * 1.001)
+    if np.count_nonzero(band) < 10:
+        raise RuntimeError(f"the OTA sweep has {np.count_nonzero(band)} points in the fitted band")
+    fp1, tz, tp, error_deg = _fit_ota_band(freq[band], gain[band], a0)
+    tone = int(np.argmin(np.abs(freq - testbench.TONE_HZ)))
+    omega = 2 * math.pi * freq[tone]
+
+    rout, rdc, cout = _fit_output(freq[band], impedance[band], abs(impedance[0]))
+
     fit.set("a0", a0, "")
     fit.set("a0_db", 20 * math.log10(a0), "dB")
     fit.set("ota_fp1", fp1, "Hz")
     fit.set("ota_tz", tz, "s")
     fit.set("ota_tp", tp, "s")
     fit.set("ota_gb_mhz", a0 * fp1 / 1e6, "MHz")
-    fit.set("ota_phase_lead_deg", math.degrees(residual), "deg")
+    fit.set("ota_phase_lead_deg", math.degrees(math.atan(freq[tone] / fp1) + float(np.angle(gain[tone]))), "deg")
+    fit.set("ota_band_error_deg", error_deg, "deg")
+    fit.set("ota_rout", rout, "ohm")
+    fit.set("ota_rdc", rdc, "ohm")
+    fit.set("ota_cout", cout, "F")
+    fit.set("ota_zout_tone_ohm", abs(impedance[tone]), "ohm")
+    fit.set("ota_zout_tone_deg", math.degrees(float(np.angle(impedance[tone]))), "deg")
 
     # summing-node capacitance: the OTA's input, Miller multiplied, and the wire to it
-    input_side = sweep["i(vinp)"][-1] / ((sweep["v(sump)"][-1] - sweep["v(sumn)"][-1]) / 2)
+    input_side = sweep["i(vinp)"][tone] / vin1[tone]
     fit.set("cn", float(input_side.imag / omega) + SUM_WIRE_F, "F")
 
     # output limit: the OTA at a gain of -1 with resistors, driven far past its swing
@@ -287,7 +357,8 @@ def ota(folder, fit, code=FIT_CODE):
              "rinp dp sumn 72.3k", "rinn dn sump 72.3k", "rfbp outp sumn 72.3k", "rfbn outn sump 72.3k",
              "cpinp outp 0 1p", "cpinn outn 0 1p", "vdp dp vcm 0", "edn dn vcm vcm dp 1", SHUNT,
              f".dc vdp 0 {SWING_SWEEP_V:g} 0.02"]
-    _, path = spice.run(_deck("RISBI model fit: OTA output limit", ["ota", *CONTROL_CELLS], lines), folder, "ota_swing", retries=())
+    _, path = spice.run(_deck(f"RISBI model fit: OTA output limit at {fit.temp:g} C", ["ota", *CONTROL_CELLS], lines, fit.temp),
+                        folder, fit.run_name("ota_swing"), retries=())
     sweep = raw.read(path, "dc")
     drive = sweep["v(dp)"].real - sweep["v(vcm)"].real
     side = np.abs((sweep["v(outp)"] - sweep["v(outn)"]).real) / 2
@@ -296,12 +367,59 @@ def ota(folder, fit, code=FIT_CODE):
     fit.set("ota_sharp", sharpness, "")
 
 
-def _zero_time_constant(lead, omega):
-    """tz of (1 + s tz)/(1 + s tz/10) whose phase at omega is lead (below its peak of 54.9 deg)."""
-    from scipy.optimize import brentq
-    if not 0 < lead < math.radians(54):
-        raise RuntimeError(f"the OTA's phase lead at the tone, {math.degrees(lead):.3f} deg, is out of the model's range")
-    return brentq(lambda tz: math.atan(omega * tz) - math.atan(omega * tz / 10) - lead, 0, 1 / omega)
+def ota_gain(freq, a0, fp1, tz, tp):
+    s = 2j * math.pi * np.asarray(freq)
+    return a0 / (1 + s / (2 * math.pi * fp1)) * (1 + s * tz) / (1 + s * tp)
+
+
+def _fit_ota_band(freq, gain, a0):
+    """fp1, tz and tp of the model's OTA that best meet the gain and phase over the band, by least squares on
+    the logarithm of the complex gain. The phase that the dominant pole leaves is either a lead, a zero from
+    the Miller compensation's resistor closed by a pole a decade above it, or a lag, a second pole. Both are
+    fitted, and the better one is taken. Returns fp1, tz, tp and the worst phase error in degrees."""
+    from scipy.optimize import least_squares
+    omega = 2 * math.pi * float(np.sqrt(freq[0] * freq[-1]))
+    start_fp1 = float(np.median(freq / np.sqrt(np.maximum((a0 / np.abs(gain)) ** 2 - 1, 1e-12))))
+
+    def times(shape, scaled):
+        tau = scaled / omega
+        return (tau, tau / 10) if shape == "lead" else (0.0, tau)
+
+    def residual(x, shape):
+        error = np.log(ota_gain(freq, a0, math.exp(x[0]), *times(shape, x[1])) / gain)
+        return np.concatenate([error.real, error.imag])
+
+    best = None
+    for shape in ("lead", "lag"):
+        result = least_squares(residual, [math.log(start_fp1), 0.01], args=(shape,), bounds=([-np.inf, 0], [np.inf, 1]))
+        if best is None or result.cost < best[0].cost:
+            best = (result, shape)
+    result, shape = best
+    fp1 = math.exp(result.x[0])
+    tz, tp = times(shape, result.x[1])
+    phase = np.angle(ota_gain(freq, a0, fp1, tz, tp) / gain)
+    return fp1, tz, tp, float(np.degrees(np.max(np.abs(phase))))
+
+
+def output_impedance(freq, rout, rdc, cout):
+    return rout + rdc / (1 + 2j * math.pi * np.asarray(freq) * rdc * cout)
+
+
+def _fit_output(freq, impedance, dc):
+    """rout, rdc and cout of the OTA's output impedance: the band's resistance in series with the rest of the DC
+    value, which the Miller capacitor shunts above the dominant pole, by least squares over the band."""
+    from scipy.optimize import least_squares
+    omega = 2 * math.pi * freq
+
+    def residual(x):
+        rout, cout = x[0], math.exp(x[1])
+        error = output_impedance(freq, rout, max(dc - rout, 1.0), cout) / impedance - 1
+        return np.concatenate([error.real, error.imag])
+
+    start = [float(np.median(impedance.real)), math.log(float(np.median(-1 / (omega * impedance.imag))))]
+    result = least_squares(residual, start, bounds=([1.0, -60], [dc - 1.0, 0]))
+    rout = float(result.x[0])
+    return rout, dc - rout, math.exp(float(result.x[1]))
 
 
 def _fit_limit(drive, side):
@@ -328,15 +446,16 @@ def _fit_limit(drive, side):
 def passives(folder, fit):
     lines = ["vrz z 0 dc 0 ac 1", f"xrz z 0 0 {RZ_DEVICE}", "vc c 0 dc 0 ac 1", f"xc c 0 {C_DEVICE}",
              f".ac lin 1 {testbench.TONE_HZ:g} {testbench.TONE_HZ:g}"]
-    _, path = spice.run(_deck("RISBI model fit: Rz and C", [], lines), folder, "passives", retries=())
+    _, path = spice.run(_deck(f"RISBI model fit: Rz and C at {fit.temp:g} C", [], lines, fit.temp), folder,
+                        fit.run_name("passives"), retries=())
     sweep = raw.read(path, "ac")
     fit.set("rz_kit", float(-1 / sweep["i(vrz)"][0].real), "ohm")
     fit.set("rz", fit.values["rz_kit"], "ohm")
     fit.set("c_kit", float(-sweep["i(vc)"][0].imag / (2 * math.pi * testbench.TONE_HZ)), "F")
 
 
-# The drawn resonator, damped by exact resistors: its natural frequency with the MOS resistor's conductance
-# gives the integrating capacitance with the wiring
+# The drawn resonator, damped by exact resistors, at mid-code and TNOM. Its natural frequency, against the
+# model's own resonator damped alike, gives the integrating capacitance with the layout's wiring.
 
 def resonator(folder, fit, code=FIT_CODE):
     vd = fit.values["vd0"] + code * fit.values["vd_step"]
@@ -347,108 +466,100 @@ def resonator(folder, fit, code=FIT_CODE):
              f"rinp inp sump {damping:.6g}", f"rinn inn sumn {damping:.6g}",
              f"rdp xn sump {damping:.6g}", f"rdn xp sumn {damping:.6g}",
              "cloadp xp 0 200f", "cloadn xn 0 200f", SHUNT, ".ac lin 3001 50k 200k"]
-    log, path = spice.run(_deck("RISBI model fit: the resonator's natural frequency", ["resonator", *CONTROL_CELLS], lines),
-                          folder, "resonator", retries=())
+    log, path = spice.run(_deck(f"RISBI model fit: the resonator's natural frequency at {fit.temp:g} C",
+                                ["resonator", *CONTROL_CELLS], lines, fit.temp),
+                          folder, fit.run_name("resonator"), retries=())
     testbench.check_operating_point(log, "the resonator")
     sweep = raw.read(path, "ac")
     shape = measure.bandpass(sweep.scale.real, (sweep["v(xp)"] - sweep["v(xn)"]) / (sweep["v(inp)"] - sweep["v(inn)"]))
-    c = conductance(fit, "r1", vd) / (2 * math.pi * shape.f0_hz)
+    fit.set("resonator_code", code, "")
     fit.set("resonator_f0_khz", shape.f0_hz / 1e3, "kHz")
     fit.set("resonator_bw_khz", shape.bw_hz / 1e3, "kHz")
-    fit.set("c", c, "F")
-    fit.set("c_wiring_ff", (c - fit.values["c_kit"]) * 1e15, "fF")
+    fit.set("c_first_pf", conductance(fit, "r1", vd) / (2 * math.pi * shape.f0_hz) * 1e12, "pF")
 
 
-def fit_all(folder):
-    fit = Fit()
+def fit_at(folder, temp):
+    """Every block at one temperature: control voltages, MOS resistors, passives and the OTA at mid-code."""
+    fit = Fit(temp)
     control(folder, fit)
     mrc(folder, fit)
     passives(folder, fit)
-    fit_at_code(folder, fit, FIT_CODE)
+    ota(folder, fit, FIT_CODE)
     return fit
 
 
-def fit_at_code(folder, fit, code):
-    """The parts of the fit that depend on the code: the OTA loaded by the MOS resistors, and the resonator."""
-    fit.set("fit_code", code, "")
-    ota(folder, fit, code)
-    resonator(folder, fit, code)
+# The resonator bench's f0 holds the OTA's finite gain and the summing node's capacitance, which the model adds
+# again, so c is set where the model's own resonator, damped as on that bench, meets its f0. This is the one
+# calibration against a drawn block, at one code and TNOM; the MIM's own change with temperature comes from
+# the kit (c_kit), and the wiring found here is kept at every temperature. The lead resistance is the kit's
+# rppd, and the bandwidth is left to the blocks, so that a change in the OTA shows in the model.
+
+RESONATOR_PARAMETERS = ("c", "rz", "cn", "a0", "ota_fp1", "ota_tz", "ota_tp", "ota_rout", "ota_rdc", "ota_cout",
+                        "ota_vlim", "ota_sharp")
 
 
-# The resonator bench's f0 already holds the OTA's finite gain and the summing node's capacitance, which the
-# model adds again, and its bandwidth holds every loss and excess phase of the drawn integrators. So c and the
-# lead resistance are set where the model's own resonator, damped as on that bench, meets its f0 and bandwidth.
-
-RESONATOR_PARAMETERS = ("c", "rz", "cn", "a0", "ota_fp1", "ota_tz", "ota_tp", "ota_vlim", "ota_sharp")
-
-
-def resonator_response(folder, osdi, fit, c, rz):
+def resonator_response(folder, osdi, fit, c):
     target_hz = fit.values["resonator_f0_khz"] * 1e3
-    vd = fit.values["vd0"] + fit.values["fit_code"] * fit.values["vd_step"]
+    vd = fit.values["vd0"] + fit.values["resonator_code"] * fit.values["vd_step"]
     g = conductance(fit, "r1", vd)
     cf = fit.values["r1_cf0"] + fit.values["r1_cf1"] * vd
-    values = {**{name: fit.values[name] for name in RESONATOR_PARAMETERS}, "c": c, "rz": rz, "g": g, "cf": cf,
-              "rd": 10 / g}
+    values = {**{name: fit.values[name] for name in RESONATOR_PARAMETERS}, "c": c, "g": g, "cf": cf, "rd": 10 / g}
     text = "\n".join(["* RISBI model resonator, damped as on the resonator's bench", ".control", f"pre_osdi {osdi}", ".endc",
+                      f".temp {fit.temp:g}",
                       ".model risbi_res risbi_resonator " + " ".join(f"{name}={value:.9g}" for name, value in values.items()),
                       "nres inp inn outp outn risbi_res", "vinp inp 0 dc 0 ac 0.5", "vinn inn 0 dc 0 ac 0.5 180",
                       f".ac lin 1801 {0.6 * target_hz:.6g} {1.5 * target_hz:.6g}", ".end"])
-    _, path = spice.run(text, folder, "model_resonator", retries=())
+    _, path = spice.run(text, folder, fit.run_name("model_resonator"), retries=())
     sweep = raw.read(path, "ac")
     return measure.bandpass(sweep.scale.real, (sweep["v(outp)"] - sweep["v(outn)"]) / (sweep["v(inp)"] - sweep["v(inn)"]))
 
 
 def calibrate(folder, osdi, fit, tolerance=1e-5, rounds=20):
-    """c from the ratio of f0 (f0 goes as 1/c), and rz by the secant on the bandwidth, in turn."""
+    """c from the ratio of f0, which goes as 1/c."""
     f0 = fit.values["resonator_f0_khz"] * 1e3
-    bw = fit.values["resonator_bw_khz"] * 1e3
-    c0 = c = fit.values["c"]
-    rz = fit.values["rz_kit"]
-    previous = None
+    c = fit.values["c_first_pf"] * 1e-12
     for _ in range(rounds):
-        shape = resonator_response(folder, osdi, fit, c, rz)
-        f0_error, bw_error = shape.f0_hz / f0 - 1, shape.bw_hz / bw - 1
-        if abs(f0_error) < tolerance and abs(bw_error) < 10 * tolerance:
+        shape = resonator_response(folder, osdi, fit, c)
+        error = shape.f0_hz / f0 - 1
+        if abs(error) < tolerance:
             break
-        c *= 1 + f0_error
-        if previous is None or previous[1] == shape.bw_hz:
-            step = RZ_STEP_OHM if bw_error < 0 else -RZ_STEP_OHM
-        else:
-            step = (bw - shape.bw_hz) * (rz - previous[0]) / (shape.bw_hz - previous[1])
-        previous = (rz, shape.bw_hz)
-        rz += step
+        c *= 1 + error
     else:
-        raise RuntimeError(f"the model's resonator does not meet the bench's f0 of {f0 / 1e3:.4f} kHz and bandwidth "
-                           f"of {bw / 1e3:.4f} kHz in {rounds} rounds")
-    fit.set("c_first_pf", c0 * 1e12, "pF")
+        raise RuntimeError(f"the model's resonator does not meet the bench's f0 of {f0 / 1e3:.4f} kHz in {rounds} rounds")
     fit.set("c", c, "F")
     fit.set("c_wiring_ff", (c - fit.values["c_kit"]) * 1e15, "fF")
-    fit.set("rz", rz, "ohm")
-    fit.set("rz_extra_ohm", rz - fit.values["rz_kit"], "ohm")
+    fit.set("model_resonator_bw_khz", shape.bw_hz / 1e3, "kHz")
+    fit.set("resonator_bw_error_pct", (shape.bw_hz / (fit.values["resonator_bw_khz"] * 1e3) - 1) * 100, "%")
 
 
-RZ_STEP_OHM = 30.0
-
-
-def fitted(folder):
-    """Every parameter at this corner and the compiled model, with the fit kept in the run folder."""
-    import json
-    fit = fit_all(folder)
+def fitted(folder, temps=TEMPERATURES):
+    """The model at this corner, fitted at each temperature, and the compiled model, with the fits kept in the
+    run folder. Two temperatures are fitted at once."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fits = dict(zip(temps, pool.map(lambda temp: fit_at(folder, temp), temps)))
     osdi = compile_model(folder)
-    calibrate(folder, osdi, fit)
 
-    # again at the code where the model trims, since the OTA's load and the resonator's f0 follow it
-    code, _ = model_search(folder, osdi, fit)
-    if code != FIT_CODE:
-        fit_at_code(folder, fit, code)
-        calibrate(folder, osdi, fit)
-    (Path(folder) / "fit.json").write_text(json.dumps({"values": fit.values, "units": fit.notes}, indent=1) + "\n")
-    return fit, osdi
+    nominal = fits[TNOM]
+    resonator(folder, nominal)
+    nominal.set("c", nominal.values["c_first_pf"] * 1e-12, "F")
+    calibrate(folder, osdi, nominal)
+    wiring = nominal.values["c_wiring_ff"] * 1e-15
+    for fit in fits.values():
+        fit.set("c", fit.values["c_kit"] + wiring, "F")
+        fit.set("c_wiring_ff", wiring * 1e15, "fF")
+
+    corner = spice.corner().temp
+    temp = min(fits, key=lambda each: abs(each - corner))
+    model = Model(fits, thermal(fits), temp)
+    (Path(folder) / "fit.json").write_text(json.dumps({
+        "values": model.values, "units": model.notes, "temperature": temp, "parameters": model.parameters,
+        "fits": {f"{each:g}": fit.values for each, fit in fits.items()}}, indent=1) + "\n")
+    return model, osdi
 
 
 def trimmed_code(folder, osdi, fit):
-    """The model's own trim, then the transistor filter walked from there to its trimmed code. Returns the
-    model's code and the transistor filter's response at its code."""
+    """The model's own trim, then the transistor filter walked from there to its trimmed code, both at the
+    corner's temperature. Returns the model's code and the transistor filter's response at its code."""
     model_code, _ = model_search(folder, osdi, fit)
     responses = {}
 
@@ -458,6 +569,81 @@ def trimmed_code(folder, osdi, fit):
 
     code, _ = measure.walk_code(f0, model_code)
     return model_code, responses[code]
+
+
+# The transistor filter at another temperature: the corner's process and supply, settled once at mid-code and
+# then AC at each code from that state, as the testbench does at the corner's own temperature
+
+def _at_temperature(title, body, temp):
+    return testbench.deck(title, [f".temp {temp:g}", *body])
+
+
+def _settled_at(folder, temp, code=testbench.SETTLE_CODE):
+    text = _at_temperature(f"RISBI settling from enable at code {code}, {temp:g} C",
+                           [*testbench.harness(code, enable_at=1e-6), testbench.SHUNT, testbench.KLU,
+                            f".tran 0.5u {testbench.SETTLE_S:g}"], temp)
+    # The enable edge at the DAC's code gates has stopped runs, so a stop is repeated once on a shorter step (the
+    # same tolerances and integration).
+    log, path = spice.run(text, folder, f"settle_{code:02d}_{temp:g}c", retries=(spice.SHORTER_STEP,))
+    testbench.check_operating_point(log, f"the settling run at {temp:g} C")
+    record = raw.read(path, "transient")
+    values = {name.lower(): float(record[name][-1].real) for name in record.names()
+              if name.lower().startswith("v(") and "#" not in name}
+    if not values:
+        raise RuntimeError(f"the settling run at {temp:g} C saved no node voltage")
+    return values
+
+
+def _start_at(values, settled_code, code):
+    if settled_code != code:
+        values = {name: value for name, value in values.items() if not name.startswith(testbench.CODE_DEPENDENT)} | \
+            testbench.at_code(values, settled_code, code)
+    return [f".nodeset {name}={value:.6g}" for name, value in sorted(values.items())]
+
+
+def transistor_response(folder, code, temp, settled):
+    """AC response of the transistor filter at a code and temperature, Newton starting from the settled
+    state. settled maps a code to its settled node voltages, and gets a run of the code's own where the
+    shared start finds no operating point."""
+    for start in (testbench.SETTLE_CODE, code):
+        if start not in settled:
+            settled[start] = _settled_at(folder, temp, start)
+        text = _at_temperature(f"RISBI AC at code {code}, {temp:g} C", [
+            *testbench.harness(code, ac=True), f".save {testbench.SAVED}", *_start_at(settled[start], start, code),
+            testbench.SHUNT, ".op", testbench.KLU, ".ac dec 200 35k 260k"], temp)
+        try:
+            log, path = spice.run(text, folder, f"ac_{code:02d}_{temp:g}c", retries=())
+            testbench.check_operating_point(log, f"code {code} at {temp:g} C")
+            break
+        except (spice.StepFailure, testbench.NoOperatingPoint):
+            if start == code:
+                raise
+    point = raw.read(path, "operating")
+    idd = -float(point["i(vsup)"][0])
+    if idd < testbench.DEAD_BIAS_A:
+        raise RuntimeError(f"supply current {idd * 1e6:.3g} uA at code {code}, {temp:g} C: the bias is dead")
+    if float(point["v(xdut.rstb)"][0]) < float(point["v(vdd)"][0]) / 2:
+        raise RuntimeError(f"rstb is low at code {code}, {temp:g} C: the operating point holds the filter in reset")
+    sweep = raw.read(path, "ac")
+    gain = (sweep["v(outp)"] - sweep["v(outn)"]) / (sweep["v(inps)"] - sweep["v(inns)"])
+    return testbench.Response(code, measure.bandpass(sweep.scale.real, gain), idd, float(point["v(xdut.vc1)"][0]),
+                              float(point["v(xdut.vc2)"][0]), float(point["v(vcm)"][0]))
+
+
+def transistor_points(folder, codes=CHECK_CODES, temps=TEMPERATURES):
+    """The transistor filter at each code and temperature. At the corner's own temperature the runs are the
+    testbench's, which share their settling run with the trim walk. Two temperatures run at once."""
+    corner = spice.corner().temp
+
+    def at(temp):
+        if temp == corner:
+            return {code: testbench.ac_response(code, folder) for code in codes}
+        settled = {}
+        return {code: transistor_response(folder, code, temp, settled) for code in codes}
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = dict(zip(temps, pool.map(at, temps)))
+    return {(temp, code): results[temp][code] for temp in temps for code in codes}
 
 
 # Model runs
@@ -472,8 +658,10 @@ def compile_model(folder):
     return target
 
 
-def _model_deck(title, osdi, fit, code, lines):
-    return "\n".join([f"* {title}", ".control", f"pre_osdi {osdi}", ".endc", fit.model_line(code),
+def _model_deck(title, osdi, fit, code, lines, temp=None):
+    """A model run at temp, or at the corner's temperature."""
+    temp = spice.corner().temp if temp is None else temp
+    return "\n".join([f"* {title}", ".control", f"pre_osdi {osdi}", ".endc", f".temp {temp:g}", fit.model_line(code),
                       "nmodel inp inn outp outn vcm risbi_fit", *lines, ".end"])
 
 
@@ -491,9 +679,11 @@ def _harness(tone_vpp=None, freq=testbench.TONE_HZ, ac=False):
     return lines
 
 
-def model_response(folder, osdi, fit, code):
-    text = _model_deck(f"RISBI model AC at code {code}", osdi, fit, code, [*_harness(ac=True), ".ac dec 200 35k 260k"])
-    _, path = spice.run(text, folder, f"model_ac_{code:02d}", retries=())
+def model_response(folder, osdi, fit, code, temp=None):
+    text = _model_deck(f"RISBI model AC at code {code}", osdi, fit, code, [*_harness(ac=True), ".ac dec 200 35k 260k"],
+                       temp)
+    name = f"model_ac_{code:02d}" if temp is None else f"model_ac_{code:02d}_{temp:g}c"
+    _, path = spice.run(text, folder, name, retries=())
     sweep = raw.read(path, "ac")
     gain = (sweep["v(outp)"] - sweep["v(outn)"]) / (sweep["v(inps)"] - sweep["v(inns)"])
     return measure.bandpass(sweep.scale.real, gain)
@@ -564,6 +754,35 @@ def transistor_tones(folder, code, levels, settle_periods=SETTLE_PERIODS, window
         return dict(zip(levels, pool.map(run, levels)))
 
 
+# The model against the transistor filter at the check points
+
+POINT_COLUMNS = ("temp_c", "code", "f0_khz", "model_f0_khz", "f0_error_pct", "bw_khz", "model_bw_khz", "bw_error_pct",
+                 "gain_db", "model_gain_db", "gain_error_db")
+
+# error kind: its column, the span figure that a row reads, and its limit
+SPANS = (("f0_error_pct", "f0_span_pct", 1.0), ("bw_error_pct", "bw_span_pct", 2.0), ("gain_error_db", "gain_span_db", 0.2))
+
+
+def point(temp, code, transistor, modelled):
+    return {"temp_c": temp, "code": code, "f0_khz": transistor.f0_hz / 1e3, "model_f0_khz": modelled.f0_hz / 1e3,
+            "f0_error_pct": (modelled.f0_hz / transistor.f0_hz - 1) * 100,
+            "bw_khz": transistor.bw_hz / 1e3, "model_bw_khz": modelled.bw_hz / 1e3,
+            "bw_error_pct": (modelled.bw_hz / transistor.bw_hz - 1) * 100,
+            "gain_db": transistor.gain_db, "model_gain_db": modelled.gain_db,
+            "gain_error_db": modelled.gain_db - transistor.gain_db}
+
+
+def worst(points, column):
+    """The error of the largest magnitude, with its sign."""
+    return max((each[column] for each in points), key=abs)
+
+
+def compare(folder, osdi, fit, codes=CHECK_CODES, temps=TEMPERATURES):
+    transistors = transistor_points(folder, codes, temps)
+    return [point(temp, code, transistors[temp, code].shape, model_response(folder, osdi, fit, code, temp))
+            for temp in temps for code in codes]
+
+
 # Comparison of a model bench run, for make model
 
 COMPARED = [("f0 (kHz)", "f0_khz", "model_f0_khz"), ("bandwidth (kHz)", "bw_khz", "model_bw_khz"),
@@ -571,10 +790,12 @@ COMPARED = [("f0 (kHz)", "f0_khz", "model_f0_khz"), ("bandwidth (kHz)", "bw_khz"
 
 
 def report(out):
+    import csv
     from . import records
     bench = records.run(out, "model")
     figures = bench.figures
-    needed = ["f0_error_pct", "code", "model_code"] + [name for _, *pair in COMPARED for name in pair]
+    needed = ["f0_error_pct", "code", "model_code"] + [name for _, *pair in COMPARED for name in pair] + \
+        [span for _, span, _ in SPANS]
     missing = [name for name in needed if name not in figures]
     if missing:
         raise records.RecordError(f"{bench.folder}: the bench printed no {', '.join(missing)}")
@@ -584,6 +805,16 @@ def report(out):
     for label, transistor, modelled in COMPARED:
         lines.append(f"{label:18}{figures[transistor]:14.4f}{figures[modelled]:14.4f}")
     lines.append(f"f0 error {figures['f0_error_pct']:+.3f}% (row model_f0: within 1%)")
+
+    lines.append("")
+    lines.append(f"{'temp (C)':>9}{'code':>6}{'f0 (kHz)':>10}{'error':>9}{'bw (kHz)':>10}{'error':>9}{'gain (dB)':>11}"
+                 f"{'error':>9}")
+    with open(bench.folder / "model_points.csv", newline="") as file:
+        for row in csv.DictReader(file):
+            lines.append(f"{float(row['temp_c']):9g}{int(row['code']):6d}{float(row['f0_khz']):10.3f}"
+                         f"{float(row['f0_error_pct']):+8.3f}%{float(row['bw_khz']):10.3f}{float(row['bw_error_pct']):+8.2f}%"
+                         f"{float(row['gain_db']):11.3f}{float(row['gain_error_db']):+9.3f}")
+    lines.append("worst: " + ", ".join(f"{span} {figures[span]:+.3f} (within {limit:g})" for _, span, limit in SPANS))
     lines.append("fitted: " + ", ".join(f"{name} {figures[name]:.4g}" for name in
                                          ("ota_gb_mhz", "a0_db", "c_pf", "c_wiring_ff", "cn_ff", "rz_ohm", "r1_g0_us_per_v")
                                          if name in figures))

@@ -610,16 +610,20 @@ def _finished(run_, names):
 
 
 def model_records(outs, destination, arguments):
-    """model_fit.csv and model_f0_code.csv in the destination folder, from model bench runs at several corners."""
-    fit_rows, f0_rows, meta_runs = [], [], []
+    """model_fit.csv, model_f0_code.csv and model_points.csv in the destination folder, from model bench runs at
+    several corners."""
+    from .model import POINT_COLUMNS, SPANS
+    fit_rows, f0_rows, point_rows, meta_runs = [], [], [], []
     for out in outs:
         bench = run(out, "model")
-        _finished(bench, ("f0_error_pct", "code"))
+        _finished(bench, ("f0_error_pct", "code", *(span for _, span, _ in SPANS)))
         fit = json.loads((bench.folder / "fit.json").read_text())
         for name, value in fit["values"].items():
             fit_rows.append((bench.corner, name, value, fit["units"].get(name, "")))
         for row in _csv(bench.folder / "model_f0_code.csv"):
             f0_rows.append((bench.corner, f"{bench.temp_c:g}", int(row["code"]), float(row["f0_khz"])))
+        for row in _csv(bench.folder / "model_points.csv"):
+            point_rows.append((bench.corner, *(row[name] for name in POINT_COLUMNS)))
         meta_runs += run_meta(out)
     source = [("source", "model"), ("netlist", "the Verilog-A model model/risbi.va, its parameters fitted from block "
                                                "runs at the same corner")]
@@ -627,6 +631,14 @@ def model_records(outs, destination, arguments):
     write(destination / "model_fit.csv", [("what", "the model's parameters at each corner, as the model bench fitted them"),
                                           *source, *meta_runs, *own_meta(arguments)],
           ["corner", "parameter", "value", "unit"], fit_rows)
+    compared = [("source", "model against the transistor filter (extracted resonator), each at the point's "
+                           "temperature and the corner's process and supply"),
+                ("netlist", "the Verilog-A model model/risbi.va, its parameters fitted from block runs at the corner's "
+                            "process and supply and at 0, 27 and 70 C")]
+    write(destination / "model_points.csv", [("what", "f0, -3 dB bandwidth and gain at f0 of the model and the transistor "
+                                                      "filter at codes 0, 31 and 63 and at 0, 27 and 70 C"),
+                                             *compared, *meta_runs, *own_meta(arguments)],
+          ["corner", *POINT_COLUMNS], point_rows)
     return write(destination / "model_f0_code.csv", [("what", "f0 of the model against the tune code"), *source,
                                                      *meta_runs, *own_meta(arguments)],
                  ["corner", "temp_c", "code", "f0_khz"], f0_rows)
