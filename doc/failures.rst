@@ -192,6 +192,21 @@ now fitted again at the model's trimmed code, and the lead resistance in series 
 so that the model's resonator meets both the f0 and the bandwidth of the bench (63 ohm over the kit's rppd at
 fast). The gain at f0 is within 0.08 dB of the transistors at every corner since (model bench).
 
+Model gain off at codes 0 and 63
+--------------------------------
+
+The lead resistance set against the resonator's bandwidth at the trimmed code hid what the model lacked. At
+typical the model's gain at f0 was 0.37 dB high at code 0 and 0.38 dB low at code 63, and a Miller capacitor
+fault in the OTA moved that resistance from 277 to 27 ohm without failing a row. With rz at the kit's rppd and
+the OTA fitted over 60 to 150 kHz the model's gain at code 63 came out 1.1 to 1.2 dB under the transistors (run
+of the model bench by hand at typical, not kept). The OTA's gain seen inside the drawn resonator was 185 at
+100 kHz against 260 open loop, because its output impedance (4.2 kohm at -28 deg) drives the 32 kohm of the
+integrating capacitor, and the model's output was ideal. The OTA bench now runs twice, with a voltage and then
+a current injected at the output, and solves for the gain and the output impedance, which the model carries as
+rout in series with rdc and cout. Every MOS resistor's current is now drawn from the output that drives it. The
+gain error at typical is then within 0.62 dB over codes 0, 31 and 63 and 0, 27 and 70 C (doc/model.rst),
+which is still over the 0.2 dB of row model_gain_span.
+
 MOS resistor conductance 1.7% off its slope
 -------------------------------------------
 

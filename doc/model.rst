@@ -7,11 +7,16 @@ from its common mode, so a differential signal is twice it. Its pins are inp, in
 tune code is a parameter (``code``). It has no supply, enable or code pins, and it holds no power-down or
 wake-up behaviour.
 
-Every parameter comes from block simulations at the corner being modelled, made by the model bench
-(benches/model.py). The bench runs under signoff at each corner, fits the parameters, compiles the model,
-finds the model's own trimmed code, then walks the transistor filter from that code to its own trimmed code
-and compares the two there. Row model_f0 holds the model's f0 within 1% of the transistor filter's at that
-code at every corner. ``make model`` runs it at typical and prints the comparison.
+The model runs at ngspice's temperature (``.temp``, read as ``$temperature``). Each parameter ``p`` is given
+at ``tnom`` (27 C) with two more, ``p_t1`` and ``p_t2``, so that it takes p + p_t1 dT + p_t2 dT^2 at
+dT = T - tnom. Process and supply are not parameters: a model card holds one process corner at one supply.
+
+The model bench (benches/model.py) makes the card. It runs under signoff at each corner, fits every block at
+the corner's process and supply at 0, 27 and 70 C, and takes each parameter as the quadratic through its three
+values, so the card meets every block fit exactly at those temperatures. It then compiles the model and
+compares it with the transistor filter at codes 0, 31 and 63 and at 0, 27 and 70 C. ``make model`` runs it at
+typical and prints the comparison, and ``make record-model`` runs it at every corner and writes
+doc/records/model_points.csv.
 
 Equations
 ---------
@@ -27,10 +32,19 @@ through the lead resistance rz in series with c. The OTA is a dominant pole and 
 
 followed by a smooth limit of its output per side,
 
-    o = q / (1 + |q / vlim|^n)^(1/n).
+    u = q / (1 + |q / vlim|^n)^(1/n),
 
-The integrator is built from ``ddt`` only, since OpenVAF simulates continuous time and takes no event
-functions.
+and an output impedance between u and the output pin o,
+
+    Zout(s) = rout + rdc / (1 + s rdc cout).
+
+rout is the OTA's output resistance in the band and rdc the rest of its resistance at DC, which the Miller
+capacitor shunts above the dominant pole (cout). Zout is 4.2 kohm at -28 deg at 100 kHz at typical, against
+32 kohm of the integrating capacitor there. Inside the resonator the OTA's output over its input at 100 kHz is
+so about 185 rather than the 260 of its own gain (in-circuit figures from the resonator bench at typical),
+which lowers each integrator's loop gain and moves its phase. Every MOS resistor's current is drawn from the
+output that drives it, so that the load is right at every code. The integrator is built from ``ddt`` only, since OpenVAF simulates continuous time
+and takes no event functions.
 
 A MOS resistor carries the per-side current
 
@@ -47,8 +61,8 @@ The DAC, buffer and bias give vd = vd0 + vd_step * code, and vcm.
 Fit
 ---
 
-The bench fits the parameters in this order, every block with the corner's models, temperature and supply
-from signoff's header.
+The bench fits the parameters in this order, every block with the corner's models and supply from signoff's
+header, and every row but the last at 0, 27 and 70 C.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +70,8 @@ from signoff's header.
    * - Parameters
      - Block run
    * - vd0, vd_step, vc2, vcm
-     - bias, DAC and buffer together, operating point at eight codes, straight line through VC1 - VC2
+     - bias, DAC and buffer together, operating point at codes 0, 21, 42 and 63, straight line through
+       VC1 - VC2
    * - g0, g1, g2, a3, a5 of each MOS resistor
      - each MOS resistor cell, DC sweep of +-1 V differential at nine values of vd; G is the slope at zero,
        and the odd terms are fitted over the swing on top of it
@@ -64,101 +79,340 @@ from signoff's header.
      - the same cells, AC at 100 kHz, imaginary part of the current that arrives at the far side
    * - kcm
      - mrc_r5, DC sweep of its far side's common mode from -100 to +100 mV at each vd
-   * - rz (first value), c_kit
+   * - rz, c_kit
      - the kit's rppd and MIM devices as drawn, AC at 100 kHz
-   * - a0, fp1, tz, tp, cn
-     - the OTA in the output integrator of the third resonator, loaded by its MOS resistors and wires, open
-       loop at the code, from 1 Hz to 100 kHz
+   * - a0, fp1, tz, tp, rout, rdc, cout, cn
+     - the OTA in the output integrator of the third resonator, loaded by its MOS resistors and wires at
+       code 31, AC from 1 Hz to 150 kHz twice, once with a voltage injected at the outputs and once with a
+       current. The two runs give A and Zout at each frequency from vout = A vin - Zout iout. a0 is A at
+       1 Hz, fp1 and the lead or lag pair are fitted to the complex A over 60 to 150 kHz, and rout and cout
+       to Zout over the same band with rdc from its DC value
    * - vlim, n
      - the OTA at a gain of -1, driven past its output range up to its largest output
-   * - c, rz
-     - the drawn resonator (extracted) with exact damping to Q = 10 at the code. c and rz are set so that the
-       model's own resonator, damped alike (module risbi_resonator), meets the bench's f0 and bandwidth
+   * - c
+     - c_kit plus the layout's wiring. The wiring is found once, at code 31 and 27 C, where the model's own
+       resonator (module risbi_resonator), damped to Q = 10 with exact resistors, meets the f0 of the
+       extracted resonator damped alike
 
 Every block bench takes pbias, vc2 and vcm from the bias, DAC and buffer together at the code, as in the
-filter. The OTA and the resonator are fitted first at code 31 and then again at the code where the model
-trims. c so holds the wiring and the MOS resistors' gate capacitance that the blocks' own runs leave out, and
-rz the drawn integrators' losses. doc/failures.rst gives the faults that each of these steps removed.
+filter. The OTA's band holds f0 from code 0 to 63 at typical (62 to 150 kHz). At slow, f0 at code 0 is about
+50 kHz, and at fast, f0 at code 63 is about 192 kHz, so there the fitted OTA is extrapolated.
+
+The wiring capacitance is the only calibration against a drawn block, and it takes only f0, which the OTA's
+finite gain barely moves. At typical it is 861 fF (1.8% of c), of which 360 fF is the extracted coupling from
+each integrator's output to its lead node and the rest the summing-node wiring and what the blocks leave out.
+It is kept at every temperature, since the MIM is flat and its own change comes from the kit. Every other
+parameter comes from a block run, so a change in the OTA, the MOS resistors or the control voltages shows in
+the model and in the rows below. The lead resistance is the kit's rppd (123 ohm at typical), and the
+bandwidth and gain are not fitted anywhere. The resonator that fixes c has, at typical, a bandwidth of
+10.31 kHz drawn and 10.37 kHz modelled (+0.56%), which is a check rather than a fit.
+
+Range
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Fitted over
+     - Checked over (rows model_f0_span, model_bw_span, model_gain_span)
+   * - Tune code
+     - control voltages at 0, 21, 42, 63, MOS resistors over the vd of codes 0 to 63, OTA and wiring at 31
+     - 0, 31 and 63
+   * - Temperature
+     - 0, 27 and 70 C, quadratic between
+     - 0, 27 and 70 C
+   * - Supply and process
+     - one card for each corner (ss at 3.0 V, tt at 3.3 V, ff at 3.6 V)
+     - the same three
+   * - Amplitude
+     - MOS resistors up to +-1 V differential across each (2 Vpp at the input), OTA limit past its swing
+     - small signal (AC)
+   * - Frequency
+     - OTA from 60 to 150 kHz, MOS resistors' feed at 100 kHz
+     - 35 to 260 kHz AC, from which f0, the -3 dB band and the gain at f0 are read
+
+Outside these the model extrapolates. Its large-signal use is covered by the THD bench below, at each
+corner's own temperature only.
 
 Agreement with the transistors
 ------------------------------
 
-Model bench at each corner (``make record-model``, doc/records/model_fit.csv), at commit 453df2f. The
-transistor filter uses the extracted resonator with the other blocks as schematics, and the model is fitted
-from the same netlists. Both are at the transistor filter's trimmed code, which the model's own trim also
-picks at every corner.
+The transistor filter uses the resonator extracted from its layout (capacitance only) with the other blocks as
+schematics, and the model is fitted from the same netlists. The figures come from ``make record-model`` at
+commit 1be8e98 (doc/records/model_points.csv, runs build/signoff/record-model-CORNER, each
+``signoff sim signoff/risbi.toml model --corner CORNER --samples 0``). Errors are the model's less the
+transistors'. The limits are 1% for f0, 2% for the bandwidth and 0.2 dB for the gain at f0.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Temperature (C)
      - Code
-     - f0, transistors / model (kHz)
+     - f0, transistors (kHz)
      - f0 error
-     - Bandwidth, transistors / model (kHz)
-     - Gain at f0, transistors / model (dB)
+     - Bandwidth, transistors (kHz)
+     - Bandwidth error
+     - Gain at f0, transistors (dB)
+     - Gain error (dB)
+   * - typical
+     - 0
+     - 0
+     - 62.63
+     - +0.02%
+     - 6.221
+     - +0.74%
+     - -0.597
+     - +0.383
+   * - typical
+     - 0
+     - 31
+     - 104.57
+     - +0.09%
+     - 10.469
+     - +0.32%
+     - +0.157
+     - -0.051
+   * - typical
+     - 0
+     - 63
+     - 148.93
+     - +0.15%
+     - 14.969
+     - +0.31%
+     - +0.969
+     - -0.415
    * - typical
      - 27
-     - 100.56 / 100.63
-     - +0.078%
-     - 10.069 / 10.102
-     - +0.095 / +0.181
-   * - slow
-     - 47
-     - 100.43 / 100.51
-     - +0.085%
-     - 10.076 / 10.122
-     - +0.574 / +0.599
-   * - fast
-     - 9
-     - 99.164 / 99.235
-     - +0.072%
-     - 9.811 / 9.852
-     - -0.591 / -0.410
-
-Some fitted values, same runs:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - OTA a0 (dB)
-     - OTA GB (MHz)
-     - c (pF)
-     - c over the kit's MIM (fF)
-     - rz (ohm)
-     - rz over the kit's rppd (ohm)
-     - OTA limit per side (V)
+     - 0
+     - 64.07
+     - +0.01%
+     - 6.361
+     - +0.81%
+     - -0.550
+     - +0.444
    * - typical
-     - 87.7
-     - 26.1
-     - 49.66
-     - 884
-     - 89.4
-     - -33.8
-     - 0.723
+     - 27
+     - 31
+     - 106.00
+     - +0.08%
+     - 10.610
+     - +0.33%
+     - +0.188
+     - +0.001
+   * - typical
+     - 27
+     - 63
+     - 149.53
+     - +0.14%
+     - 15.083
+     - +0.06%
+     - +0.953
+     - -0.356
+   * - typical
+     - 70
+     - 0
+     - 65.25
+     - -0.01%
+     - 6.464
+     - +1.15%
+     - -0.608
+     - +0.617
+   * - typical
+     - 70
+     - 31
+     - 106.44
+     - +0.06%
+     - 10.643
+     - +0.51%
+     - +0.097
+     - +0.153
+   * - typical
+     - 70
+     - 63
+     - 148.11
+     - +0.12%
+     - 14.909
+     - +0.26%
+     - +0.787
+     - -0.201
    * - slow
-     - 89.1
-     - 20.7
-     - 54.60
-     - 967
-     - 67.8
-     - -66.6
-     - 0.917
+     - 0
+     - 0
+     - 49.66
+     - +0.01%
+     - 4.941
+     - +0.68%
+     - -0.572
+     - +0.363
+   * - slow
+     - 0
+     - 31
+     - 82.90
+     - +0.08%
+     - 8.306
+     - +0.37%
+     - +0.178
+     - -0.058
+   * - slow
+     - 0
+     - 63
+     - 118.08
+     - +0.15%
+     - 11.859
+     - +0.46%
+     - +0.986
+     - -0.409
+   * - slow
+     - 27
+     - 0
+     - 50.84
+     - +0.01%
+     - 5.057
+     - +0.75%
+     - -0.508
+     - +0.411
+   * - slow
+     - 27
+     - 31
+     - 84.13
+     - +0.08%
+     - 8.433
+     - +0.33%
+     - +0.228
+     - -0.017
+   * - slow
+     - 27
+     - 63
+     - 118.77
+     - +0.15%
+     - 11.987
+     - +0.13%
+     - +0.994
+     - -0.363
+   * - slow
+     - 70
+     - 0
+     - 51.83
+     - -0.01%
+     - 5.149
+     - +1.00%
+     - -0.504
+     - +0.528
+   * - slow
+     - 70
+     - 31
+     - 84.64
+     - +0.07%
+     - 8.486
+     - +0.41%
+     - +0.195
+     - +0.088
+   * - slow
+     - 70
+     - 63
+     - 117.91
+     - +0.13%
+     - 11.847
+     - +0.57%
+     - +0.889
+     - -0.252
    * - fast
-     - 84.1
-     - 34.1
-     - 44.73
-     - 808
-     - 139.7
-     - +27.6
-     - 0.694
+     - 0
+     - 0
+     - 80.77
+     - +0.04%
+     - 8.009
+     - +0.81%
+     - -0.634
+     - +0.414
+   * - fast
+     - 0
+     - 31
+     - 134.91
+     - +0.09%
+     - 13.490
+     - +0.30%
+     - +0.130
+     - -0.040
+   * - fast
+     - 0
+     - 63
+     - 192.14
+     - +0.15%
+     - 19.325
+     - +0.17%
+     - +0.949
+     - -0.418
+   * - fast
+     - 27
+     - 0
+     - 82.51
+     - +0.01%
+     - 8.175
+     - +0.90%
+     - -0.620
+     - +0.503
+   * - fast
+     - 27
+     - 31
+     - 136.50
+     - +0.08%
+     - 13.639
+     - +0.38%
+     - +0.126
+     - +0.036
+   * - fast
+     - 27
+     - 63
+     - 192.53
+     - +0.14%
+     - 19.386
+     - +0.09%
+     - +0.897
+     - -0.337
+   * - fast
+     - 70
+     - 0
+     - 83.78
+     - -0.00%
+     - 8.263
+     - +1.45%
+     - -0.822
+     - +0.807
+   * - fast
+     - 70
+     - 31
+     - 136.62
+     - +0.06%
+     - 13.607
+     - +0.72%
+     - -0.086
+     - +0.292
+   * - fast
+     - 70
+     - 63
+     - 190.05
+     - +0.12%
+     - 19.050
+     - +0.49%
+     - +0.612
+     - -0.089
 
-The model's f0 sits 0.07 to 0.09% above the transistors' at every corner. Near the centre the output phase at
-100 kHz moves by 0.023 deg per hertz of f0 (the sixth-order Butterworth bandpass has 63.7 us of group delay at
-f0), so this offset alone puts the model's phase about 1.8 deg ahead of the transistors' at typical. The
-30 mVpp tones of the THD bench at typical give 13.91 deg for the model and 10.89 deg for the transistors,
-3.0 deg apart; the rest of the gap goes with the model's wider bandwidth and was not traced further.
+The f0 rows and the bandwidth rows are met at every corner, with worst errors of +0.15% in f0 (code 63, 0 C
+at every corner) and +1.15%, +1.00% and +1.45% in bandwidth at typical, slow and fast
+(code 0, 70 C). Row model_gain_span is missed at every corner: the worst gain errors are +0.62, +0.53 and
++0.81 dB at typical, slow and fast, all at code 0 and 70 C, against 0.2 dB. The model's gain at f0 is right
+near code 31, where the OTA and the wiring are fitted, but follows the code only half as steeply as the
+transistors' (which rises by about 1.5 dB from code 0 to 63). It is high at code 0 and low at code 63 by a
+few tenths of a dB at every temperature, so the error is one of code rather than of temperature. The OTA's
+load and phase at other codes are the first suspects and were not traced further.
+
+Row model_f0 compares the two at the transistor filter's trimmed code at the corner's own temperature:
++0.066% at typical (code 27), +0.124% at slow (code 47) and -0.000% at fast (code 9), where the model's own
+trim picks the same code. The bandwidth there is within +0.31%, +0.48% and +1.14%, and the gain at f0 within
++0.05, -0.24 and +0.63 dB.
 
 Distortion and phase
 --------------------
@@ -168,7 +422,9 @@ sweeps the model's input from 30 mVpp to 4 Vpp at 100 kHz, and the tone from 90 
 then runs the transistor filter (extracted resonator) with tones of 30, 300 and 1000 mVpp from its settled
 state, 60 periods to settle and 10 to measure, and the output noise by .noise at the same code. The figures
 below come from ``make thd-sweep`` at commit 453df2f (doc/records/thd_summary.csv and thd_CORNER.csv).
-Phases are those of the output tone against the input, and inputs are differential.
+Phases are those of the output tone against the input, and inputs are differential. They were made with the
+earlier model, fitted at one temperature with rz set against the resonator's bandwidth and without the OTA's
+output impedance, and have not been made again with the model of commit 1be8e98.
 
 .. list-table::
    :header-rows: 1
@@ -295,13 +551,20 @@ tenth of their area. It was applied to a clone of commit 8ad9d4e, which was then
      - +0.053%
 
 The fault moves the model's gain-bandwidth by a factor of 8.9, and the row ota_pm catches it in the sign-off.
-The model's gain at f0 hardly moves, because the patch changes the OTA's schematic but not the drawn
-resonator, whose extracted netlist keeps its own OTAs. The calibration against that resonator's bandwidth
-takes the OTA's changed phase into rz, which falls by 250 ohm.
+In that earlier model the gain at f0 hardly moved, because the patch changes the OTA's schematic but not the
+drawn resonator, whose extracted netlist keeps its own OTAs, and the calibration against that resonator's
+bandwidth took the OTA's changed phase into rz, which fell by 250 ohm.
+
+The model of commit 1be8e98 has no such calibration. rz is the kit's rppd, and the OTA's gain and output
+impedance go into the model as the OTA bench measures them, so the fault reaches the model while the
+transistor filter keeps the drawn OTAs. The fault has not yet been run against rows model_bw_span and
+model_gain_span, so whether they catch it is open.
 
 What the model leaves out
 -------------------------
 
-The model has no noise, supply dependence or power-down. Temperature, supply and process enter only through
-the fit at each corner, so it holds at the corner that it was fitted at. Only the input resistor follows the
-common mode, and the OTA's common-mode loop is ideal.
+The model has no noise, supply dependence or power-down. Supply and process enter only through the fit at
+each corner, so a card holds at the corner's process and supply, from 0 to 70 C. Only the input resistor
+follows the common mode, and the OTA's common-mode loop is ideal. The OTA is fitted at code 31, and its load
+at other codes enters through the output impedance only. The layout's capacitance at each OTA output
+(about 1.6 pF per side) is left out.
