@@ -160,21 +160,34 @@ C {lab_pin.sym} -740 470 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} -740 500 0 1 {name=l74 lab=vdd}
 C {lab_pin.sym} -740 620 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} -740 650 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} -560 500 0 0 {name=M4 l=6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -560 620 0 0 {name=M5 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -560 400 0 0 {name=M8 l=6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -560 500 0 0 {name=M4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -560 620 0 0 {name=M5 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -560 720 0 0 {name=M9 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -740 560 -600 560 {lab=ens}
 N -600 500 -580 500 {lab=ens}
 N -600 500 -600 620 {lab=ens}
 N -600 620 -580 620 {lab=ens}
+N -540 430 -540 470 {lab=enp}
+N -540 650 -540 690 {lab=enn}
 N -540 530 -540 590 {lab=enbd}
 C {lab_pin.sym} -540 560 0 1 {name=l77 lab=enbd}
 C {lab_pin.sym} -670 560 0 1 {name=l82 lab=ens}
-C {lab_pin.sym} -540 470 0 1 {name=l78 lab=vdd}
+C {lab_pin.sym} -540 450 0 1 {name=l83 lab=enp}
+C {lab_pin.sym} -540 670 0 1 {name=l84 lab=enn}
+C {lab_pin.sym} -540 370 0 1 {name=l78 lab=vdd}
+C {lab_pin.sym} -540 400 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} -580 400 0 0 {name=l86 lab=vss}
 C {lab_pin.sym} -540 500 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} -540 620 0 1 {name=l80 lab=vss}
-C {lab_pin.sym} -540 650 0 1 {name=l81 lab=vss}
+C {lab_pin.sym} -540 720 0 1 {name=l81 lab=vss}
+C {lab_pin.sym} -540 750 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} -580 720 0 0 {name=l88 lab=vdd}
 T {rail gate, restores pdctl's edge} -820 680 0 0 0.2 0.2 {}
-T {weak on purpose: the twelve gate inputs
-take 30 ns to fall and 45 to 60 ns to rise
-at every corner, so no tree switch or code
-line sees a zero-time edge} -600 680 0 0 0.2 0.2 {}
+T {M8 and M9 starve the switches M4 and M5:
+the twelve gate inputs take 30 ns to fall and
+45 to 65 ns to rise at every corner, so no tree
+switch or code line sees a zero-time edge.
+Their long gates sit at the rails, away from
+ens, which kicked enbd 0.23 V over vdd when
+the long devices took ens themselves} -600 780 0 0 0.2 0.2 {}

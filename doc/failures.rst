@@ -422,9 +422,13 @@ bit was 0. The series PMOS node inside each NOR floated in power-down and was ki
 edge, which put 3.79 V across the PMOS above it. Every CI run that stopped with "timestep too small" at the
 enable edge had code0 at 0. The gates were redrawn: selb is NOR(code, enbd) and sel is NOR(codeb, enbd), with
 codeb from a static inverter on each code pin, so only the enable moves on the edge and no line sees a runt.
-The enable comes in through two inverters of which the second is weak (0.3 um wide, 6 and 10 um long), so
-enbd falls in 30 ns and rises in 45 to 60 ns at every corner. A pull-down on each NOR's series node, gated by
-the enable, holds it at vss when off. With the new gates bench wake ran at typical and in its five mismatch
+The enable comes in through two inverters, and the second one's switches are starved by long devices (0.3 um
+wide, 6 and 10 um long) whose gates sit at the rails, so enbd falls in 30 ns and rises in 45 to 65 ns at
+every corner. A first cut had the long devices themselves as the switches. Their gate capacitance then
+coupled the fast edge of the first inverter onto enbd, which only the weak device held, and the stress bench
+saw enbd kicked to 3.59 V at typical on the enable edge. With short switches the kick is about 30 mV in a
+bench of the stage alone. A pull-down on each NOR's series node, gated by the enable, holds it at vss when
+off. With the new gates bench wake ran at typical and in its five mismatch
 samples with no stop at the enable edge (`signoff sim signoff/risbi.toml wake --corner tt_3v3_27`, at the
 working tree of this change). The 24 new devices shift the order of the mismatch draws, so each sample is a
 different part from the samples before.

@@ -25,6 +25,11 @@ MARKERS = {0.0: "o", 27.0: "D", 70.0: "s"}
 LINES = {0.0: "-", 27.0: "-.", 70.0: "--"}
 
 MADE_BY_MODEL = "make record-model and make thd-sweep"
+
+WAKE_LIMIT_US = 600.0
+WAKE_STRETCH_US = 400.0
+MODEL_FIT_VIN_MVPP = 2000.0
+MODEL_FIT_KHZ = (60.0, 150.0)
 MADE_BY_REPORT = "make record-rows REPORT=build/signoff/risbi/report.json"
 
 # Columns that each record must hold. The model's records come from its own bench in exactly these forms.
@@ -131,9 +136,20 @@ def _pyplot():
     return pyplot
 
 
-def save(pyplot, figure_, path):
+def run_line(*sources):
+    """The runs behind a plot, in one short line: each record, its source and the commits of its runs."""
+    parts = []
+    for record in sources:
+        commits = ", ".join(dict.fromkeys(record.all("run commit"))) or record.get("commit", "unknown")
+        parts.append(f"{record.path.name} ({record.get('source', 'model')}, runs at {commits})")
+    return "Records " + "; ".join(parts)
+
+
+def save(pyplot, figure_, path, sources=()):
     path.parent.mkdir(parents=True, exist_ok=True)
-    figure_.tight_layout()
+    figure_.tight_layout(rect=(0, 0.04, 1, 1) if sources else None)
+    if sources:
+        figure_.text(0.01, 0.01, run_line(*sources), fontsize=6, color="dimgrey", wrap=True)
     figure_.savefig(path, metadata={"Software": None, "Description": GENERATED})
     pyplot.close(figure_)
     return path
@@ -152,12 +168,13 @@ def plot_response(pyplot, ac, path):
     wide.set_xlabel("frequency (kHz)")
     wide.set_ylabel("gain (dB)")
     narrow.set_xlim(90, 110)
-    narrow.set_ylim(-5, 1)
-    narrow.axhline(-1, color="grey", linestyle=":")
+    narrow.set_ylim(-5, 1.5)
+    narrow.axhline(-1, color="grey", linestyle=":", label="gain at f0, -1 to +1 dB")
     narrow.axhline(1, color="grey", linestyle=":")
+    narrow.axvspan(98, 102, color="grey", alpha=0.15, label="f0, 98 to 102 kHz")
     narrow.set_xlabel("frequency (kHz)")
-    narrow.legend(loc="lower center")
-    return save(pyplot, figure_, path)
+    narrow.legend(loc="lower center", fontsize=7)
+    return save(pyplot, figure_, path, [ac[corner] for corner in CORNERS])
 
 
 def plot_f0_code(pyplot, points, model, path):
@@ -175,12 +192,14 @@ def plot_f0_code(pyplot, points, model, path):
                 if curve:
                     axes.plot([int(row["code"]) for row in curve], [float(row["f0_khz"]) for row in curve],
                               color=COLOURS[corner], linestyle=LINES.get(temp, ":"), linewidth=0.8)
-    axes.axhspan(98, 102, color="grey", alpha=0.2)
+    axes.axhspan(98, 102, color="grey", alpha=0.2, label="98 to 102 kHz")
+    axes.plot([0], [98], "v", color="black", markersize=8, label="code 0 at most 98 kHz")
+    axes.plot([63], [102], "^", color="black", markersize=8, label="code 63 at least 102 kHz")
     axes.set_xlabel("tune code")
     axes.set_ylabel("f0 (kHz)")
     axes.set_xlim(-1, 64)
     axes.legend(ncol=2, fontsize=7)
-    return save(pyplot, figure_, path)
+    return save(pyplot, figure_, path, [points] + ([model] if model is not None else []))
 
 
 def plot_wake(pyplot, wake, path, enable_us, release_us):
@@ -194,10 +213,14 @@ def plot_wake(pyplot, wake, path, enable_us, release_us):
     for at, name, height in ((enable_us, "en", 0.25), (release_us, "rstb", 0.15)):
         axes.axvline(at, color="grey", linestyle=":")
         axes.annotate(name, (at, height * final), xytext=(3, 0), textcoords="offset points")
+    for limit_us, name in ((WAKE_LIMIT_US, "limit"), (WAKE_STRETCH_US, "stretch")):
+        axes.axvline(enable_us + limit_us, color="black", linestyle="--" if name == "limit" else ":", linewidth=0.8)
+        axes.annotate(f"{name}, {limit_us:g} us", (enable_us + limit_us, 0.5 * final), xytext=(-3, 0),
+                      textcoords="offset points", ha="right", fontsize=7)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("envelope (mV)")
     axes.legend(loc="lower right")
-    return save(pyplot, figure_, path)
+    return save(pyplot, figure_, path, [wake])
 
 
 def plot_thd_amplitude(pyplot, thd, path):
@@ -214,13 +237,18 @@ def plot_thd_amplitude(pyplot, thd, path):
                             fillstyle="none", label=label)
             phase.plot(vin, [float(row["phase_deg"]) for row in rows], style, color=COLOURS[corner],
                        fillstyle="none", label=label)
-    distortion.axhline(-46, color="grey", linestyle=":")
-    distortion.set_xlabel("input (mVpp differential)")
+    distortion.axhline(-46, color="grey", linestyle=":", label="limit -46 dBc at 300 mVpp")
+    distortion.axvline(300, color="grey", linestyle=":")
+    top = max(float(row["vin_mvpp"]) for corner in CORNERS for row in thd[corner].rows)
+    for axes in (distortion, phase):
+        if top > MODEL_FIT_VIN_MVPP:
+            axes.axvspan(MODEL_FIT_VIN_MVPP, top, color="orange", alpha=0.12,
+                         label="model past its fit (2 Vpp)" if axes is distortion else None)
+        axes.set_xlabel("input (mVpp differential)")
     distortion.set_ylabel("THD (dBc)")
-    phase.set_xlabel("input (mVpp differential)")
     phase.set_ylabel("output phase at 100 kHz (deg)")
     distortion.legend(fontsize=7)
-    return save(pyplot, figure_, path)
+    return save(pyplot, figure_, path, [thd[corner] for corner in CORNERS])
 
 
 def plot_thd_frequency(pyplot, thd_freq, path):
@@ -228,11 +256,17 @@ def plot_thd_frequency(pyplot, thd_freq, path):
     for corner in CORNERS:
         record = thd_freq[corner]
         axes.plot(record.column("f_khz"), record.column("thd_dbc"), color=COLOURS[corner], label=CORNER_NAMES[corner])
-    axes.axhline(-46, color="grey", linestyle=":")
+    axes.axhline(-46, color="grey", linestyle=":", label="limit -46 dBc")
+    low, high = MODEL_FIT_KHZ
+    freq = [value for corner in CORNERS for value in thd_freq[corner].column("f_khz")]
+    if min(freq) < low:
+        axes.axvspan(min(freq), low, color="orange", alpha=0.12, label="model past its OTA fit")
+    if max(freq) > high:
+        axes.axvspan(high, max(freq), color="orange", alpha=0.12)
     axes.set_xlabel("tone frequency (kHz)")
     axes.set_ylabel("THD (dBc)")
     axes.legend()
-    return save(pyplot, figure_, path)
+    return save(pyplot, figure_, path, [thd_freq[corner] for corner in CORNERS])
 
 
 def plot_noise(pyplot, noise, path):
@@ -243,12 +277,12 @@ def plot_noise(pyplot, noise, path):
     for column, label in names.items():
         if column in noise.columns:
             axes.plot(freq, noise.column(column), label=label)
-    axes.axvspan(95, 105, color="grey", alpha=0.15)
+    axes.axvspan(95, 105, color="grey", alpha=0.15, label="95 to 105 kHz: at most 150 uVrms (stretch)")
     axes.set_xlabel("frequency (kHz)")
     axes.set_ylabel("output noise (nV/rtHz)")
     axes.set_ylim(bottom=0)
-    axes.legend(loc="lower center")
-    return save(pyplot, figure_, path)
+    axes.legend(loc="lower center", fontsize=7)
+    return save(pyplot, figure_, path, [noise])
 
 
 # Figures drawn from the records
