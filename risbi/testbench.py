@@ -202,6 +202,11 @@ def at_code(values, code, target):
     return moved
 
 
+def reuse_settled(source, folder, code=SETTLE_CODE):
+    """Start the AC runs in folder from the state that source settled to, with no settling run of its own."""
+    _settled[(Path(folder), code)] = _settled_values(source, code)
+
+
 def operating_point(folder, code=SETTLE_CODE, target=None):
     return [*settled_state(folder, code, target), SHUNT, ".op"]
 
@@ -213,6 +218,28 @@ def netlists():
 def deck(title, body):
     from . import spice
     return "\n".join([f"* {title}", spice.header(netlists()), *body, ".end"])
+
+
+TEMP_LINE = re.compile(r"(?im)^\.temp\s+\S+[ \t]*$")
+
+
+def at_temperature(celsius, folder, header=None):
+    """Run every deck written from now on at celsius, whatever the corner's own temperature.
+
+    header is the sign-off tool's header as it was given. A copy of it with its .temp line changed is written to
+    folder and takes its place. Without one (a run by hand) the temperature goes to spice.header.
+    """
+    if header is None:
+        os.environ["SIGNOFF_TEMP"] = f"{celsius:g}"
+        return
+    text, count = TEMP_LINE.subn(f".temp {celsius:g}", Path(header).read_text())
+    if count != 1:
+        raise RuntimeError(f"{header} has {count} .temp lines, where one was expected")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / f"header_{celsius:g}c.spice"
+    copy.write_text(text)
+    os.environ["SIGNOFF_HEADER"] = str(copy.resolve())
 
 
 @dataclass(frozen=True)

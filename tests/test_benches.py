@@ -377,6 +377,47 @@ def test_trim(simulated, capsys):
     })
 
 
+def deck_temperature(deck):
+    """The .temp of the header copy that a deck includes."""
+    header = re.search(r'^\.include "(.*header_[^"]*\.spice)"$', deck, re.M)[1]
+    return float(re.search(r"^\.temp (\S+)$", Path(header).read_text(), re.M)[1])
+
+
+@pytest.mark.parametrize("settle_each", [False, True])
+def test_held(simulated, capsys, settle_each):
+    simulator = simulated()
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    header.write_text("* stand-in\n.temp 0\n.param vdd=3\n")
+    bench("held").main(["--settle-each"] if settle_each else [])
+    code = best_code()
+    f0 = known.trim_f0(code) / 1e3
+    check(figures(capsys.readouterr().out), {
+        "code": (code, 0),
+        "f0_0_khz": (f0, 0.002),
+        "f0_27_khz": (f0, 0.002),
+        "f0_70_khz": (f0, 0.002),
+        "f0_least_khz": (f0, 0.002),
+        "f0_largest_khz": (f0, 0.002),
+    })
+
+    # The search runs at 27 C although the corner is at 0 C, and the same code is then run at 0 and 70 C,
+    # from the 27 C settling run unless each temperature is settled again.
+    runs = [(name, deck_temperature(deck)) for name, deck in simulator.runs]
+    settles = [run for run in runs if run[0] == "settle"]
+    assert settles == [("settle", 27.0)] + ([("settle", 0.0), ("settle", 70.0)] if settle_each else [])
+    searched = [run for run in runs if run[0].startswith("ac_")]
+    assert {temperature for _, temperature in searched[:-2]} == {27.0}
+    assert searched[-2:] == [(f"ac_{code:02d}", 0.0), (f"ac_{code:02d}", 70.0)]
+    assert header.read_text() == "* stand-in\n.temp 0\n.param vdd=3\n"
+
+
+def test_header_needs_one_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no temperature\n")
+    with pytest.raises(RuntimeError, match="0 .temp lines"):
+        testbench.at_temperature(27, tmp_path / "run", header)
+
+
 def test_wake(simulated, capsys):
     simulator = simulated()
     bench("wake").main([])
