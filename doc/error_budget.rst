@@ -3,7 +3,8 @@ Error budget
 
 Each integrator of RISBI has f0 = 1/(2 pi R0 C), where R0 is a Czarnul MOS resistor whose conductance is
 K'(W/L)(VC1 - VC2). The DAC makes VC1 - VC2 = I Ru (50 + code), with I from the constant-gm bias, which goes
-as 1/(mu Cox Rb^2). Ru and Rb are the same rppd, so every conductance goes as 1/Rb and f0 as 1/(Rb C). What is
+as 1/(mu Cox Rb^2). Ru is rppd and Rb mostly rppd, so every conductance goes nearly as 1/Rb and f0 as 1/(Rb C)
+(the small share of rsil in Rb is in "f0 over temperature with the trimmed code"). What is
 left for the code to trim is the spread of Rb C and the part of the mobility that the bias does not cancel.
 The gain and bandwidth depend on ratios (MOS resistor W/L, equal capacitors) and on how well the lead of Rz
 cancels the OTAs' lag.
@@ -359,6 +360,60 @@ At 27 C and typical the same code gives 99.89 kHz. The best code moves by at mos
 above, which is an estimate and was not simulated, a part trimmed at 0 C at slow (99.74 kHz) would sit near
 102.1 kHz at 70 C, just past the +/-2% of the f0 row. The specification holds the trimmed f0 at each corner
 and does not ask for one trim across temperature, but a part trimmed cold at slow is the case to watch.
+
+f0 over temperature with the trimmed code
+-----------------------------------------
+
+A part is trimmed once, at 27 C, and keeps its code. The bench held does the same at every corner. It
+searches the code at 27 C whatever the corner's own temperature, then runs that code at 0 and 70 C, and the
+rows held_low and held_high hold the least and largest of the three f0 within 98 to 102 kHz. The AC runs at 0
+and 70 C start Newton from the state settled at 27 C. At typical a settling run at each temperature gave the
+same f0 to within 1e-7 (99.0819 and 101.1516 kHz at 0 and 70 C, before the change below), at twice the CPU
+time.
+
+Since I goes as 1/(mu Cox Rb^2) and VC1 - VC2 as I Ru, f0 goes as Ru/(Rb^2 C). With Rb and Ru of the same
+rppd that is 1/(Rb C), and the trimmed f0 still rose with temperature, from the mobility terms that the bias
+does not cancel, more steeply cold than hot. Rb is now 292 um of rppd (1 um wide) in series with 243 um of
+rsil (0.5 um wide, the kit's least), about 74.8 and 3.3 kohm at typical. The rsil's +3100 ppm/K against the
+rppd's +170 ppm/K raises Rb's coefficient by about 125 ppm/K, and because Ru stays rppd, f0's coefficient
+falls by twice that. The share of rsil puts the cold end at fast level with the hot end at slow, the two worst
+cases. The string keeps its own rppd, so the code steps still track. Over the kit's corners rsil moves by 14%
+and rppd by 10%, so Rb moves about 0.2% further at wcs and bcs than before, which the code range takes up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Rb all rppd: f0 at 0 / 27 / 70 C (kHz)
+     - Code
+     - Rb with rsil: f0 at 0 / 27 / 70 C (kHz)
+   * - typical, 3.3 V
+     - 27
+     - 99.08 / 100.56 / 101.15
+     - 26
+     - 98.56 / 99.33 / 98.88
+   * - slow, 3.0 V
+     - 46
+     - 99.33 / 100.39 / 100.35
+     - 46
+     - 99.88 / 100.21 / 99.10
+   * - fast, 3.6 V
+     - 10
+     - 98.01 / 99.82 / 100.87
+     - 10
+     - 99.23 / 100.36 / 100.33
+
+Relative to 27 C, f0 now stays within -1.12 to -0.03% over the range at the three corners, against -1.81 to
++1.06% before. At the codes above a code step is 1.0 to 1.7% of f0, and the trim residue adds up to half a
+step, which is why the typical part sits 0.67% low at 27 C. In five mismatch samples at typical the trimmed codes are 24 to
+29, and the least and largest f0 over the three temperatures are 98.61 and 100.56 kHz (sample 4 at 0 C and
+sample 1 at 27 C).
+
+The figures are transistor simulations of the schematics, with the resonator extracted (capacitance only),
+run as `signoff sim signoff/risbi.toml held --corner CORNER --samples 0` at each corner, and without
+`--samples 0` at typical for the samples. "Rb all rppd" is commit 7dc7b6a with the bench of cc81c1d, and
+"Rb with rsil" is commit cc81c1d. The settling check at each temperature was run at typical only.
 
 Mismatch of f0
 --------------

@@ -46,6 +46,23 @@ typical (trim bench in the whole sign-off run). The core sat near moderate inver
 101.3 kHz at 0, 27 and 70 C. The overdrives and current ratios come from runs of the bias cell alone at
 typical, by hand, which were not kept.
 
+Trimmed f0 falling 1.8% from 27 to 0 C
+---------------------------------------
+
+With Rb all rppd, a part trimmed at 27 C and held at its code gave 98.01, 99.82 and 100.87 kHz at 0, 27 and 70
+C at fast, 3.6 V, and 99.08, 100.56 and 101.15 kHz at typical (bench held at commit 7dc7b6a, the bench itself
+as committed in cc81c1d). The fast part sat 10 Hz above the 98 kHz limit, and a part with half a code step of
+trim residue the other way would have fallen below it. The mobility terms that the bias does not cancel make
+the trimmed f0 rise with temperature, by about 300 ppm/K at typical, 150 at slow and 410 at fast.
+
+Rb became rppd in series with rsil, whose +3100 ppm/K raises Rb's coefficient. The first share, 5.8% of Rb in
+rsil (287 um of rppd and 331 um of rsil, 0.5 um wide), moved f0's coefficient by about 345 ppm/K and left
+99.09, 99.60 and 98.75 kHz at typical, past the point where the cold and hot ends balance. f0 goes as Ru/(Rb^2
+C), and the string's Ru keeps its rppd, so a change of Rb's coefficient moves f0's twice over, where the first
+estimate had taken 1.5 times. The share is now 4.2% (292 um of rppd and 243 um of rsil), which moves f0's
+coefficient by about 250 ppm/K and puts the worst cold end (fast) level with the worst hot end (slow), both
+about 1.1% under the 27 C value.
+
 Operating point failing at slow with en low
 -------------------------------------------
 
