@@ -1,7 +1,8 @@
 * RISBI passives: the bias resistor, the lead resistor Rz and the integrating capacitor (sixteen 30 um units)
 
 vrb b 0 1
-xrb b 0 0 rppd w=1u l=305u b=0 m=1
+xrb1 b bm 0 rppd w=1u l=292u b=0 m=1
+xrb2 bm 0 0 rsil w=0.5u l=243u b=0 m=1
 vrz z 0 1
 xrz z 0 0 rppd w=9u l=4u b=0 m=1
 vc c 0 dc 0 ac 1

@@ -19,8 +19,10 @@ at 0 and 70 C and in five mismatch samples). The corners are the specification's
 Passives
 --------
 
-The bench passives measures the bias resistor Rb (rppd 1 um by 305 um), the lead resistor Rz (4 um by 4 um)
-and one integrating capacitor (cap_cmim 121.1 um square).
+The bench passives measures the bias resistor Rb (rppd 1 um by 292 um in series with rsil 0.5 um by 243 um),
+the lead resistor Rz (rppd 9 um wide, 4 um long) and one integrating capacitor (36 cap_cmim units of 30 um),
+each corner at its own temperature (`signoff sim signoff/risbi.toml passives --corner CORNER --samples 0`, at
+the commit that put rsil into Rb).
 
 .. list-table::
    :header-rows: 1
@@ -29,23 +31,21 @@ and one integrating capacitor (cap_cmim 121.1 um square).
      - Rb (kohm)
      - Rz (ohm)
      - C (pF)
-   * - typical
-     - 78.43
-     - 276.7
-     - 22.02
-   * - slow (wcs)
-     - +10.0%
-     - +10.0%
-     - +10.0%
-   * - fast (bcs)
-     - -10.0%
-     - -10.0%
-     - -10.0%
+   * - typical, 27 C
+     - 78.38
+     - 123.2
+     - 48.77
+   * - slow (wcs), 0 C
+     - 85.67
+     - 134.4
+     - 53.63
+   * - fast (bcs), 70 C
+     - 71.34
+     - 112.2
+     - 43.92
 
-The drawn resonator builds each capacitor from sixteen 30 um units, the largest that the kit's MIM
-generator draws, which the schematic now has too. They give 21.68 pF at typical (bench passives, at the commit
-that drew the resonator) against 22.02 pF above, so the untrimmed f0 is about 1.6% higher than the tables
-below, which the code range covers.
+The drawn resonator builds each capacitor from the same 30 um units, the largest that the kit's MIM
+generator draws.
 
 From 0 to 70 C the rppd rises 1.2% and the capacitor 0.03%. In the kit's corners the resistors and the
 capacitors move together, so Rb C, and with it the untrimmed f0, moves by 0.83 times at slow and 1.23 times

@@ -119,7 +119,9 @@ STRING_NODE = re.compile(r"v\(xdut\.xdac\.(tap\[\d+\]|offset\[\d+\]|m1[ac]|(?:xu
 CODE_LINE = re.compile(r"(v\((?:code|xdut\.xdac\.(?:x?selb?|codeb)\[))(\d)((?<=code\d)s?\)|(?<=\[\d)\](?:\.mid)?\))")
 TREE_NODE = re.compile(r"v\(xdut\.xdac\.tree(\d)\[(\d+)\]\)")
 SETTLE_CODE = 31
-SETTLE_S = 150e-6
+# The settled state only starts Newton, so it need not be final. At slow, 80 us gave every figure of the trim
+# bench to the printed digits of a 150 us run, in 78% of its settling time.
+SETTLE_S = 80e-6
 _settled = {}
 
 
