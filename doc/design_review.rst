@@ -200,46 +200,67 @@ missing, the row says so and the item stands in ``signoff/pending``.
    * - R22
      - The DAC's code gates race on the enable edge, and a NOR's series node floats in power-down.
      - medium
-     - Open. The control-logic step of the plan (architecture, "Control logic, trim across temperature and
-       verification") takes it.
-     - Open.
+     - selb is NOR(code, enbd) and sel is NOR(codeb, enbd), with codeb from a static inverter on each code pin,
+       so only the enable moves on the edge. enbd comes from pdctl's enb through a second inverter whose
+       switches are starved by long devices, and falls in 30 ns and rises in 45 to 65 ns. A pull-down gated by
+       the enable holds each NOR's series node at vss when off (doc/failures.rst, "Code gates that raced on the
+       enable edge"). The OTAs' first-stage outputs and tail (t1, o1p, o1n) are still held only by leakage in
+       power-down: no switch already in the OTA reaches them, and one more device belongs to the resonator's
+       next drawing, so the standby stress count depends on the level that the bench's shunt gives them.
+     - Bench wake at every corner and in the samples with no tolerance retry and its retried_runs figure;
+       bench stress over both enable edges (R26).
    * - R23
      - Simulator retries are silent and change figures.
      - medium
-     - Open, with R22. In the CI run of 669a4e1 five runs stopped at the enable edge and passed on the
-       shorter-step retry (same tolerances); the README names them, and doc/failures.rst ("KLU stops at the
-       enable edge in two mismatch samples") gives the cause.
-     - Open.
+     - risbi/spice.py retries nothing that changes reltol, gmin, trtol or the method. A transient that stops
+       on its time step is run once more on 70% of its largest step, and every command bench prints
+       retried_runs. KLU stopped one wake-up run where pdctl's Schmitt trigger regenerates, so the wake-up run
+       solves with Sparse 1.3 (doc/failures.rst, "KLU stops where pdctl releases the reset").
+     - Figure retried_runs of every command bench, in the report and doc/records/rows.csv's run;
+       tests/test_benches.py (test_a_retried_run_is_reported) and tests/test_spice.py.
    * - R24
      - f0 after one trim at 27 C is not held over temperature.
      - high
-     - Open, with R22.
-     - Open.
+     - Rb is rppd 1 um by 292 um in series with rsil 0.5 um by 243 um (4.2% of Rb), which raises Rb's
+       coefficient by about 125 ppm/K and lowers f0's by about 250 ppm/K. The DAC string keeps its own rppd
+       (doc/error_budget.rst, "f0 over temperature with the trimmed code").
+     - Bench held (trim at 27 C, the code held at 0 and 70 C) and own rows held_low, held_high and their
+       mismatch rows at every corner and in five samples; range_bottom, range_top and range_top_mismatch.
    * - R25
      - The model is checked only where it was fitted.
      - medium
-     - Open, with R22.
-     - Open.
+     - Temperature is a model parameter, every parameter is fitted from block runs at 0, 27 and 70 C, rz is
+       the kit's rppd, and the OTA's gain and output impedance are fitted over 60 to 150 kHz. Only the wiring
+       capacitance is set against the drawn resonator, at code 31 and 27 C (doc/model.rst).
+     - Own rows model_f0_span, model_bw_span and model_gain_span at codes 0, 31 and 63 and 0, 27 and 70 C at
+       every corner; model_gain_span is in signoff/pending where it is missed.
    * - R26
      - The stress count misses gate to bulk and the enable edges.
      - medium
-     - Open, with R22.
-     - Open. The overstress stretch rows stay in signoff/pending.
+     - The stress bench takes each device's worst over standby, the enable edge, the settled filter and the
+       disable edge, and counts gate to bulk while the channel is off, at typical and fast.
+     - Bench stress, stretch rows overstress_off and overstress_on with their counts by kind and state; the
+       overstress item stays in signoff/pending until the internal rail.
    * - R27
      - A new user's set-up fails without a word.
      - medium
-     - Open, with R22.
-     - Open.
+     - make stops with a message naming PDK_ROOT when the kit is not under it, and xschemrc has the same
+       default. The README opens with `make tt` and `make test`. make tt runs the drawn resonator's extracted
+       netlist under signoff and names the netlist it ran, and J caps signoff's cores.
+     - The README's two commands on a clean clone with an empty HOME, and make with an empty PDK_ROOT.
    * - R28
      - The datasheet has no min/typ/max summary, and some figures and plots name no run.
      - low
-     - Open, with R22. The records that the datasheet reads were made again for the low-noise resonator.
-     - Open.
+     - A min/typ/max table with limit and margin opens the performance section. Records name their runs
+       without a machine path, the model's agreement is in doc/records/model_points.csv, and each plot draws
+       its limits, the model's fit range and its records' runs. The schematic-against-extracted table was
+       removed from the README, since its runs predate the DAC change.
+     - make datasheet, which runs no simulation.
    * - R29
      - Schematics with no wires.
      - low
-     - ota, mrc_r1, mrc_r5, mrc_r10, mrc_r20 and resonator are drawn with wires, the size comments beside the
-       devices. bias and pdctl are open, with R22.
+     - ota, mrc_r1, mrc_r5, mrc_r10, mrc_r20, resonator, bias and pdctl are drawn with wires, the size comments
+       beside the devices.
      - tests/test_schematics.py holds each redrawn cell's netlisted devices and connections to a committed
        list (tests/cases/cells), so that a redraw cannot change the circuit unseen.
    * - R30

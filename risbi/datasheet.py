@@ -38,7 +38,7 @@ FORMATS = {
     "f0_code.csv": ("make record-f0", ["corner", "temp_c", "code", "f0_khz"]),
     "wake_tt_3v3_27.csv": ("make record-wake", ["time_us", "envelope_mv", "ideal_mv"]),
     "noise_tt_3v3_27.csv": ("make record-noise", ["f_khz", "total_nv_rthz"]),
-    "stress_ff_3v6_70.csv": ("make record-stress", ["state", "cell", "devices_over", "worst_v"]),
+    "stress_ff_3v6_70.csv": ("make record-stress", ["state", "kind", "cell", "devices_over", "worst_v"]),
     **{f"ac_{corner}.csv": ("make record-response", ["frequency_hz", "gain_db", "phase_deg"]) for corner in CORNERS},
     **{f"thd_{corner}.csv": (MADE_BY_MODEL, ["vin_mvpp", "thd_dbc", "phase_deg", "source"]) for corner in CORNERS},
     **{f"thd_freq_{corner}.csv": (MADE_BY_MODEL, ["f_khz", "thd_dbc"]) for corner in CORNERS},
@@ -47,6 +47,8 @@ FORMATS = {
                                         "model_thd_dbc", "transistor_phase_deg", "model_phase_deg"]),
     "model_f0_code.csv": (MADE_BY_MODEL, ["corner", "temp_c", "code", "f0_khz"]),
     "model_fit.csv": (MADE_BY_MODEL, ["corner", "parameter", "value", "unit"]),
+    "model_points.csv": (MADE_BY_MODEL, ["corner", "temp_c", "code", "f0_error_pct", "bw_error_pct",
+                                         "gain_error_db"]),
 }
 
 
@@ -514,6 +516,15 @@ def build(folder=records.RECORDS, out=ROOT / "doc"):
                   [[CORNER_NAMES.get(row["corner"], row["corner"]), row["parameter"], row["value"], row["unit"]]
                    for row in fit.rows])
     text += [provenance(fit), ""]
+    points_ = found["model_points.csv"]
+    text += ["The model against the transistor filter at codes 0, 31 and 63 and at 0, 27 and 70 C, the model "
+             "minus the transistors (rows model_f0_span, model_bw_span and model_gain_span hold them within 1%, "
+             "2% and 0.2 dB):", ""]
+    text += table(["Corner", "Temperature (C)", "Code", "f0 error (%)", "Bandwidth error (%)", "Gain error (dB)"],
+                  [[CORNER_NAMES.get(row["corner"], row["corner"]), row["temp_c"], row["code"],
+                    f"{float(row['f0_error_pct']):+.2f}", f"{float(row['bw_error_pct']):+.2f}",
+                    f"{float(row['gain_error_db']):+.2f}"] for row in points_.rows])
+    text += [provenance(points_), ""]
 
     # noise
     plot_noise(pyplot, noise, plots / "noise.png")
@@ -541,14 +552,20 @@ def build(folder=records.RECORDS, out=ROOT / "doc"):
              "3.3 V between gate and source, and the model file's header gives the same between drain and "
              "source. The supply of RISBI reaches 3.6 V, so the filter does not meet that rating at the top of "
              f"its supply range. The stress bench counts the MOS with more than 3.3 V between any two of gate, "
-             f"source and drain at fast, 3.6 V and 70 C, at codes 0 and 63. {counts['off']} of {total} exceed "
-             f"it with en low and {counts['on']} with en high and settled. The drawn resonator is counted finger "
-             "by finger, as extracted.", "",
+             f"source and drain, or between gate and bulk while the channel is off, at the worst point of each "
+             f"part of one transient at fast, 3.6 V and 70 C, at codes 0 and 63: standby, the enable edge, the "
+             f"settled filter and the disable edge. {counts['off']} of {total} exceed it with en low (standby "
+             f"and the disable edge) and {counts['on']} with en high (the enable edge and the settled filter). "
+             "The drawn resonator is counted finger by finger, as extracted.", "",
              "The devices over the rating are the logic driven from the rails and the switches and sources that "
              "hold nodes at a rail while off, which see the whole supply by design. Only an internal rail at or "
              "below 3.3 V would remove them. The overstress is an open item, and the stretch rows "
              "overstress_off and overstress_on print the counts at every sign-off run. doc/crossings.rst gives "
              "the counts with the pins driven at 3.3 V.", ""]
+    kinds = ("all", "gate-source", "gate-drain", "drain-source", "gate-bulk")
+    by_state = {(row["state"], row["kind"]): row["devices_over"] for row in stress.rows if row["cell"] == "all"}
+    text += table(["State", *kinds], [[state, *(by_state.get((state, kind), "0") for kind in kinds)]
+                                      for state in ("standby", "enable edge", "settled", "disable edge")])
     text += table(["Cell", "Over 3.3 V, en low", "Over 3.3 V, en high"],
                   [[cell, by_cell[cell]["off"], by_cell[cell]["on"]] for cell in sorted(by_cell)]
                   + [["all", counts["off"], counts["on"]]])

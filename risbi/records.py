@@ -30,7 +30,7 @@ TONE_VPP = 0.3
 MAX_POINTS = 300
 
 # Benches that simulate the whole filter, and with it the drawn resonator
-WHOLE_FILTER = ("trim", "wake", "noise", "standby", "ramp", "stress")
+WHOLE_FILTER = ("trim", "held", "wake", "noise", "standby", "ramp", "stress", "reject", "phase")
 
 
 class RecordError(ValueError):
@@ -133,11 +133,14 @@ def today():
     return datetime.date.today().isoformat()
 
 
-def stamp(folder, command, tree=None):
-    """run.txt in an output folder: the command that filled it, the commit it ran on and the date."""
+def stamp(folder, command, tree=None, status=0):
+    """run.txt in an output folder: the command that filled it, the commit it ran on, the date, and the exit
+    status where a row was missed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = f"command: {command}\ncommit: {tree or commit()}\ndate: {today()}\n"
+    if status:
+        text += f"exit: {status} (a row missed)\n"
     (folder / "run.txt").write_text(text)
 
 
@@ -587,8 +590,29 @@ def report_values(report_path):
         return [(line["row"], line["where"], float(line["value"])) for line in csv.DictReader(file)]
 
 
-def report_rows(report, values, rows):
-    """(row, corner, figure, value, unit, limit, status, source) for every value of every row, and a line for a row without one."""
+def command_benches(config=CONFIG):
+    """The benches of the sign-off configuration that are Python commands, which print retried_runs."""
+    data = tomllib.loads(Path(config).read_text())
+    return {bench["name"] for bench in data.get("bench", []) if "command" in bench}
+
+
+def retried_runs(report_path, figure, where, commands):
+    """retried_runs of the bench run behind one value of a row, blank for a plain deck, which has no retry."""
+    bench = figure.split(".", 1)[0]
+    if bench not in commands:
+        return ""
+    leaf = where.replace(" sample ", "_sample_").replace(" temp=", "_temp_").replace(" ", "_")
+    log = Path(report_path).parent / "spec" / bench / leaf / "command.log"
+    found = figures(log)
+    if "retried_runs" not in found:
+        raise RecordError(f"{log}: the bench printed no retried_runs")
+    return int(found["retried_runs"])
+
+
+def report_rows(report, values, rows, retried=None):
+    """(row, corner, figure, value, unit, limit, status, source, retried runs) for every value of every row, and a
+    line for a row without one. retried gives the retried_runs of a value's bench run."""
+    retried = retried or (lambda figure, where: "")
     spec = report.get("checks", {}).get("spec")
     if not isinstance(spec, dict):
         raise RecordError("the report holds no spec check, so it is not the report of a whole sign-off run")
@@ -603,10 +627,10 @@ def report_rows(report, values, rows):
         for where, value in mine:
             word = "met" if within(row, value) else "missed"
             found.append((name, where, figure, value, row.get("unit", ""), limit_text(row), word + suffix,
-                          row_source(figure)))
+                          row_source(figure), retried(figure, where)))
         if not mine:
             found.append((name, "", figure, "", row.get("unit", ""), limit_text(row), "not measured" + suffix,
-                          row_source(figure)))
+                          row_source(figure), ""))
     return found
 
 
@@ -629,8 +653,13 @@ def rows_record(report_path, destination, arguments):
             ("report", shown(report_path)), ("verdict", str(report.get("verdict", "unknown"))), ("signoff version", str(report.get("version", "unknown"))),
             *(run_meta(report_path.parent) if stamp_.exists() else []), *checkout_meta(report_path),
             *own_meta(arguments)]
-    return write(destination, meta, ["row", "corner", "figure", "value", "unit", "limit", "status", "source"],
-                 report_rows(report, report_values(report_path), spec_rows()))
+    commands = command_benches()
+    meta.insert(2, ("retried runs", "per value: the runs of its bench that stopped on their time step and passed on "
+                                    "70% of it, blank for a plain deck"))
+    return write(destination, meta, ["row", "corner", "figure", "value", "unit", "limit", "status", "source",
+                                      "retried_runs"],
+                 report_rows(report, report_values(report_path), spec_rows(),
+                             lambda figure, where: retried_runs(report_path, figure, where, commands)))
 
 
 # The model's runs: make model-records after make thd-sweep
@@ -763,8 +792,12 @@ def main(arguments=None):
             # The commit is taken before the run, since the tree may change while it goes on.
             tree = commit()
             status = subprocess.call(command, cwd=ROOT)
-            if status == 0:
-                stamp(options.folder, " ".join(shlex.quote(word) for word in command), tree)
+            # signoff sim exits 1 when a row is missed, and a missed row is still a figure to record. A bench
+            # that printed nothing leaves the record's maker without its figures, which it refuses.
+            finished = (Path(options.folder) / "spec" / "values.csv").exists()
+            if status == 0 or (status == 1 and finished):
+                stamp(options.folder, " ".join(shlex.quote(word) for word in command), tree, status)
+                return 0
             return status
         makers = {"ac": (ac_record, "out"), "wake": (wake_record, "out"), "noise": (noise_record, "out"),
                   "stress": (stress_record, "out"), "model": (model_records, "outs"), "thd": (thd_records, "outs"),

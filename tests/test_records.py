@@ -45,6 +45,9 @@ def synthetic(folder, leave_out=()):
         [(corner, temp, code, 60 + code * 1.3) for corner in CORNERS for temp in (0, 70) for code in range(64)])
     files["model_fit.csv"] = ([], ["corner", "parameter", "value", "unit"],
                               [(corner, "gm", 1.0, "uS") for corner in CORNERS])
+    files["model_points.csv"] = (
+        [], ["corner", "temp_c", "code", "f0_error_pct", "bw_error_pct", "gain_error_db"],
+        [(corner, temp, code, 0.1, 0.5, 0.05) for corner in CORNERS for temp in (0, 27, 70) for code in (0, 31, 63)])
     files["thd_summary.csv"] = (
         [], ["corner", "vin_46dbc_mvpp", "vin_1db_mvpp", "noise_uvrms", "dynamic_range_db", "phase_change_deg",
              "transistor_phase_change_deg", "transistor_thd_dbc", "model_thd_dbc", "transistor_phase_deg",
@@ -59,8 +62,10 @@ def synthetic(folder, leave_out=()):
         [("source", "extracted"), ("noise uvrms", "204.1"), *run], ["f_khz", "total_nv_rthz", "ota_nv_rthz"],
         [(f, 2000.0, 1300.0) for f in range(94, 107)])
     files["stress_ff_3v6_70.csv"] = (
-        [("source", "extracted"), ("devices", "748"), *run], ["state", "cell", "devices_over", "worst_v"],
-        [("off", "all", 148, 3.6), ("on", "all", 71, 3.6), ("off", "pdctl", 148, 3.6), ("on", "pdctl", 71, 3.6)])
+        [("source", "extracted"), ("devices", "748"), *run], ["state", "kind", "cell", "devices_over", "worst_v"],
+        [("off", "all", "all", 148, 3.6), ("on", "all", "all", 71, 3.6), ("off", "all", "pdctl", 148, 3.6),
+         ("on", "all", "pdctl", 71, 3.6), ("standby", "all", "all", 140, 3.6), ("standby", "gate-bulk", "all", 12, 3.6),
+         ("enable edge", "all", "all", 71, 3.6)])
     files["rows.csv"] = (
         [("report", "build/signoff/risbi/report.json")],
         ["row", "corner", "figure", "value", "unit", "limit", "status", "source"],
@@ -171,6 +176,23 @@ def test_rows_from_report(tmp_path):
     assert found[0][5] == "at least 98, at most 102"
     with pytest.raises(RecordError, match="no spec check"):
         records.report_rows({"checks": {}}, [], rows)
+
+
+def test_rows_carry_retried_runs(tmp_path):
+    for leaf, count in (("tt_3v3_27", 0), ("tt_3v3_27_sample_2", 1), ("ss_3v0_0_temp_70.0", 0)):
+        (tmp_path / "spec" / "wake" / leaf).mkdir(parents=True)
+        (tmp_path / "spec" / "wake" / leaf / "command.log").write_text(f"wake_us = 300\nretried_runs = {count}\n")
+    report = tmp_path / "report.json"
+    commands = {"wake"}
+    assert records.retried_runs(report, "wake.wake_us", "tt_3v3_27 sample 2", commands) == 1
+    assert records.retried_runs(report, "wake.wake_us", "ss_3v0_0 temp=70.0", commands) == 0
+    assert records.retried_runs(report, "ota.pm_deg", "tt_3v3_27", commands) == ""
+
+    # a command bench that printed no count is an error, not a blank
+    (tmp_path / "spec" / "wake" / "tt_3v3_27" / "command.log").write_text("wake_us = 300\n")
+    with pytest.raises(RecordError, match="no retried_runs"):
+        records.retried_runs(report, "wake.wake_us", "tt_3v3_27", commands)
+    assert {"trim", "wake", "held", "model"} <= records.command_benches()
 
 
 def test_project_rows_have_figures():

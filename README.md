@@ -6,6 +6,22 @@ of the demodulator. It runs from one 3.0 to 3.6 V supply over 0 to 70 C, wakes f
 hundred microseconds and draws a few nanoamperes while it is off. A 6-bit pin code trims f0 once, and the bias
 makes every MOS resistor track 1/Rb, so f0 holds over temperature after that trim.
 
+## Quick start
+
+```
+make tt      # netlists, the resonator's layout, then trim and wake-up at typical on its extracted netlist
+make test    # tests of the measurements, the benches and the netlisted cells
+```
+
+Both need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and the tools listed under Use, and run
+with an empty HOME. make stops with a message that names PDK_ROOT when the kit is not under it. `make tt`
+takes about five minutes and ends with a line such as `tt_3v3_27, code 26: f0 99.33 kHz, ...; resonator
+extracted from its layout (...)`, which names the netlist that it ran. The sign-off is `make signoff`, which
+runs the project's sign-off tool `signoff` on both configurations; only a run whose last line reads
+`SIGNOFF PASS` is signed off. `make signoff J=4` caps it at four cores.
+
+## Design
+
 ```
                       en                      code0..code5
                        |                           |
@@ -177,12 +193,12 @@ reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is o
 make core                    # draws the resonator into build/layout/resonator.gds
 make drc lvs pex             # signoff's DRC, LVS and extraction of the drawn resonator
 make symmetry                # P/N balance of the resonator's extracted wiring
-make tt                      # netlist, then the whole filter at typical: f0, bandwidth, peak gain, wake-up
+make tt                      # the whole filter at typical on the extracted resonator: code, f0, bandwidth, wake-up
 make test                    # tests of the Python measurements, the benches and the netlisted cells
 make trim CORNER=ss_3v0_0    # best tune code at one corner, at that corner's own temperature
-make stress                  # devices above the kit's 3.3 V rating at fast, 3.6 V, 70 C
+make stress                  # devices above the kit's 3.3 V rating over the transient at fast, 3.6 V, 70 C
 make crossings               # each block's shortest bench at the crossings of the ranges (by hand, long)
-make signoff                 # the whole sign-off, as CI runs it
+make signoff                 # the whole sign-off, as CI runs it (J=4 caps signoff at four cores)
 make picture                 # doc/resonator_layout.png from the drawn resonator
 make model                   # the Verilog-A model fitted at typical, against the transistor filter
 make thd-sweep               # THD and phase on the model at every corner, into doc/records (make -j3 for speed)
