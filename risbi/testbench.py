@@ -118,6 +118,9 @@ CODE_DEPENDENT = ("v(xdut.xdac.", "v(code", "v(xdut.vtap)", "v(xdut.vc1)")
 STRING_NODE = re.compile(r"v\(xdut\.xdac\.(tap\[\d+\]|offset\[\d+\]|m1[ac]|(?:xunit\[\d+\]\.)?xr(?:\[\d+\]|\d)\.dt)\)")
 CODE_LINE = re.compile(r"(v\((?:code|xdut\.xdac\.(?:x?selb?|codeb)\[))(\d)((?<=code\d)s?\)|(?<=\[\d)\](?:\.mid)?\))")
 TREE_NODE = re.compile(r"v\(xdut\.xdac\.tree(\d)\[(\d+)\]\)")
+# The slowed enable's nodes sit at the same level at every code. Left to Newton, they took an AC run's operating
+# point at typical from 16 iterations to 55, since the starved stage gives Newton little to pull on.
+ENABLE_NODE = re.compile(r"v\(xdut\.xdac\.(ens|enbd|enp|enn)\)")
 SETTLE_CODE = 31
 # The settled state only starts Newton, so it need not be final. At slow, 80 us gave every figure of the trim
 # bench to the printed digits of a 150 us run, in 78% of its settling time.
@@ -177,7 +180,7 @@ def at_code(values, code, target):
     for name, value in values.items():
         if not name.startswith(CODE_DEPENDENT):
             continue
-        if STRING_NODE.fullmatch(name):
+        if STRING_NODE.fullmatch(name) or ENABLE_NODE.fullmatch(name):
             moved[name] = value
             continue
 

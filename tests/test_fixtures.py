@@ -54,6 +54,12 @@ def test_code_rules_name_the_dacs_nodes():
                      for line in (f"sel[{bit}]", f"selb[{bit}]", f"codeb[{bit}]", f"xsel[{bit}].mid", f"xselb[{bit}].mid")}
     assert all(name.startswith(testbench.CODE_DEPENDENT) for name in trees | lines)
 
+    # every node of the DAC has a rule, since one left to Newton costs an AC run many iterations
+    rules = (testbench.STRING_NODE, testbench.CODE_LINE, testbench.TREE_NODE, testbench.ENABLE_NODE)
+    ports = {f"v(xdut.xdac.{port})" for port in ("vdd", "vss", "en", "enb", "pbias", "vc2", "vtap",
+                                                  *(f"code{bit}" for bit in range(6)))}
+    assert [name for name in sorted(dac - ports) if not any(rule.fullmatch(name) for rule in rules)] == []
+
 
 CORNERS = tomllib.loads((ROOT / "signoff" / "resonator.toml").read_text())["corner"]
 

@@ -257,26 +257,34 @@ budget carries. A larger source costs more and is not covered.
 The SG13G2 Process Specification (sections 2.4 and 2.5) rates the hv NMOS (L of 0.6 um or more) and hv PMOS
 (L of 0.5 um or more) for a VGS of at most 3.3 V at 27 C, and the model file's header gives 3.3 V
 drain-source. The specification's supply reaches 3.6 V, so RISBI does not meet that rating at the top of its
-supply range. The stress bench (`make stress`) counts the devices with more than 3.3 V between any two of
-gate, source and drain at fast, 3.6 V, 70 C, at codes 0 and 63. The drawn resonators are extracted, so each
-of their fingers counts as a device (doc/records/stress_ff_3v6_70.csv gives the counts by cell):
+supply range. The stress bench (`make stress`) runs one transient at each of codes 0 and 63: standby from the
+power-down operating point, the enable edge, the settled filter with a 300 mVpp tone, and the disable edge. It
+counts the devices with more than 3.3 V between any two of gate, source and drain, or between gate and bulk
+while the channel is off (gate less than 0.75 V beyond the source), at the worst point of each part. The drawn
+resonators are extracted, so each of their fingers counts as a device. At fast, 3.6 V, 70 C
+(doc/records/stress_ff_3v6_70.csv, `make record-stress`):
 
-| State | Devices above 3.3 V | Worst |
-|---|---|---|
-| en low (power-down) | 328 of 844 | 3.60 V |
-| en high, settled | 71 of 844 | 3.60 V |
+| State | Devices above 3.3 V | Gate-source | Gate-drain | Drain-source | Gate-bulk, off | Worst |
+|---|---|---|---|---|---|---|
+| standby | 350 of 874 | 142 | 177 | 82 | 164 | 3.60 V |
+| enable edge | 659 | 590 | 611 | 157 | 164 | 3.81 V |
+| settled | 101 | 66 | 98 | 72 | 0 | 3.60 V |
+| disable edge | 315 | 164 | 183 | 144 | 128 | 3.93 V |
 
-These counts are from `make record-stress` at commit 453df2f. The power-down count rose from 148 of 748 with
-the low-noise OTA: its input pair is twelve fingers of 10 um a side, each counted, and in power-down its tail
-sits at vdd with its gates near vss (246 of the 328 are in the resonators).
+Row overstress_off counts the en-low states (standby and the disable edge, 353) and overstress_on the en-high
+states (the enable edge and the settled filter, 659). At typical, 3.3 V, the same bench counts 193 and 405,
+every one of them a node kicked a few tens of millivolts past a rail on an edge (`signoff sim
+signoff/risbi.toml stress --corner tt_3v3_27 --samples 0`, at commit 6d1c3a8 with the code gates as built).
+Before the stress bench read the whole transient, it read only the end of an en-low and an en-high record
+and found 328 and 71 at fast.
 
-In the first schematic these were 353 and 37 of 518. Power-down no longer puts the whole supply across the
-DAC's tap tree, and the start-up branch holds it across one device instead of ten. What remains is logic driven from the rails (pdctl, the DAC's code
-gates and the resonators' reset drivers) and the switches and sources that hold nodes at vss or vdd when off
-(in the OTAs, the bias, the buffer and the reset switches). Each of these sees the whole supply by design, and
-only an internal rail at or below 3.3 V would remove it. The rail-driven devices use at least the rated
-lengths. This is an open item (`overstress` in signoff/pending), and the two stretch rows overstress_off
-and overstress_on print the counts at every sign-off run.
+What remains is logic driven from the rails (pdctl, the DAC's code gates and enable stage, and the
+resonators' reset drivers), the switches and sources that hold nodes at a rail when off (in the OTAs, the
+bias, the buffer and the reset switches), the nodes that the edges kick past the rails, and the OTAs' tail
+and first-stage outputs, which only leakage holds in power-down (no switch already in the OTA reaches them).
+Each rail-driven device sees the whole supply by design, and only an internal rail at or below 3.3 V removes
+that. This is an open item (`overstress` in signoff/pending), and the two stretch rows overstress_off and
+overstress_on print the counts at every sign-off run.
 
 ## Layout of the project
 
