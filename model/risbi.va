@@ -42,6 +42,12 @@ module risbi(inp, inn, outp, outn, vcm);
     // input resistor's conductance per volt of the inputs' common mode above vcm, a quadratic in vd
     parameter real r5_kcm0 = 0, r5_kcm1 = 0, r5_kcm2 = 0;
     parameter real r1_cf0 = 0, r1_cf1 = 0, r5_cf0 = 0, r5_cf1 = 0, r10_cf0 = 0, r10_cf1 = 0, r20_cf0 = 0, r20_cf1 = 0;
+    // what each terminal sees to the common mode beyond G: conductance gt (a quadratic in vd) and capacitance
+    // ct (linear in vd)
+    parameter real r1_gt0 = 0, r1_gt1 = 0, r1_gt2 = 0, r1_ct0 = 0, r1_ct1 = 0;
+    parameter real r5_gt0 = 0, r5_gt1 = 0, r5_gt2 = 0, r5_ct0 = 0, r5_ct1 = 0;
+    parameter real r10_gt0 = 0, r10_gt1 = 0, r10_gt2 = 0, r10_ct0 = 0, r10_ct1 = 0;
+    parameter real r20_gt0 = 0, r20_gt1 = 0, r20_gt2 = 0, r20_ct0 = 0, r20_ct1 = 0;
 
     // integrator: capacitor with its lead resistor, summing-node capacitance
     parameter real c = 48.8p from (0:inf);
@@ -66,21 +72,29 @@ module risbi(inp, inn, outp, outn, vcm);
     parameter real tnom = 27;
     parameter real vd0_t1 = 0, vd0_t2 = 0, vd_step_t1 = 0, vd_step_t2 = 0, vcm_v_t1 = 0, vcm_v_t2 = 0;
     parameter real r1_g0_t1 = 0, r1_g1_t1 = 0, r1_g2_t1 = 0, r1_a30_t1 = 0, r1_a31_t1 = 0, r1_a32_t1 = 0,
-        r1_a50_t1 = 0, r1_a51_t1 = 0, r1_a52_t1 = 0, r1_cf0_t1 = 0, r1_cf1_t1 = 0;
+        r1_a50_t1 = 0, r1_a51_t1 = 0, r1_a52_t1 = 0, r1_cf0_t1 = 0, r1_cf1_t1 = 0,
+        r1_gt0_t1 = 0, r1_gt1_t1 = 0, r1_gt2_t1 = 0, r1_ct0_t1 = 0, r1_ct1_t1 = 0;
     parameter real r1_g0_t2 = 0, r1_g1_t2 = 0, r1_g2_t2 = 0, r1_a30_t2 = 0, r1_a31_t2 = 0, r1_a32_t2 = 0,
-        r1_a50_t2 = 0, r1_a51_t2 = 0, r1_a52_t2 = 0, r1_cf0_t2 = 0, r1_cf1_t2 = 0;
+        r1_a50_t2 = 0, r1_a51_t2 = 0, r1_a52_t2 = 0, r1_cf0_t2 = 0, r1_cf1_t2 = 0,
+        r1_gt0_t2 = 0, r1_gt1_t2 = 0, r1_gt2_t2 = 0, r1_ct0_t2 = 0, r1_ct1_t2 = 0;
     parameter real r5_g0_t1 = 0, r5_g1_t1 = 0, r5_g2_t1 = 0, r5_a30_t1 = 0, r5_a31_t1 = 0, r5_a32_t1 = 0,
-        r5_a50_t1 = 0, r5_a51_t1 = 0, r5_a52_t1 = 0, r5_cf0_t1 = 0, r5_cf1_t1 = 0;
+        r5_a50_t1 = 0, r5_a51_t1 = 0, r5_a52_t1 = 0, r5_cf0_t1 = 0, r5_cf1_t1 = 0,
+        r5_gt0_t1 = 0, r5_gt1_t1 = 0, r5_gt2_t1 = 0, r5_ct0_t1 = 0, r5_ct1_t1 = 0;
     parameter real r5_g0_t2 = 0, r5_g1_t2 = 0, r5_g2_t2 = 0, r5_a30_t2 = 0, r5_a31_t2 = 0, r5_a32_t2 = 0,
-        r5_a50_t2 = 0, r5_a51_t2 = 0, r5_a52_t2 = 0, r5_cf0_t2 = 0, r5_cf1_t2 = 0;
+        r5_a50_t2 = 0, r5_a51_t2 = 0, r5_a52_t2 = 0, r5_cf0_t2 = 0, r5_cf1_t2 = 0,
+        r5_gt0_t2 = 0, r5_gt1_t2 = 0, r5_gt2_t2 = 0, r5_ct0_t2 = 0, r5_ct1_t2 = 0;
     parameter real r10_g0_t1 = 0, r10_g1_t1 = 0, r10_g2_t1 = 0, r10_a30_t1 = 0, r10_a31_t1 = 0, r10_a32_t1 = 0,
-        r10_a50_t1 = 0, r10_a51_t1 = 0, r10_a52_t1 = 0, r10_cf0_t1 = 0, r10_cf1_t1 = 0;
+        r10_a50_t1 = 0, r10_a51_t1 = 0, r10_a52_t1 = 0, r10_cf0_t1 = 0, r10_cf1_t1 = 0,
+        r10_gt0_t1 = 0, r10_gt1_t1 = 0, r10_gt2_t1 = 0, r10_ct0_t1 = 0, r10_ct1_t1 = 0;
     parameter real r10_g0_t2 = 0, r10_g1_t2 = 0, r10_g2_t2 = 0, r10_a30_t2 = 0, r10_a31_t2 = 0, r10_a32_t2 = 0,
-        r10_a50_t2 = 0, r10_a51_t2 = 0, r10_a52_t2 = 0, r10_cf0_t2 = 0, r10_cf1_t2 = 0;
+        r10_a50_t2 = 0, r10_a51_t2 = 0, r10_a52_t2 = 0, r10_cf0_t2 = 0, r10_cf1_t2 = 0,
+        r10_gt0_t2 = 0, r10_gt1_t2 = 0, r10_gt2_t2 = 0, r10_ct0_t2 = 0, r10_ct1_t2 = 0;
     parameter real r20_g0_t1 = 0, r20_g1_t1 = 0, r20_g2_t1 = 0, r20_a30_t1 = 0, r20_a31_t1 = 0, r20_a32_t1 = 0,
-        r20_a50_t1 = 0, r20_a51_t1 = 0, r20_a52_t1 = 0, r20_cf0_t1 = 0, r20_cf1_t1 = 0;
+        r20_a50_t1 = 0, r20_a51_t1 = 0, r20_a52_t1 = 0, r20_cf0_t1 = 0, r20_cf1_t1 = 0,
+        r20_gt0_t1 = 0, r20_gt1_t1 = 0, r20_gt2_t1 = 0, r20_ct0_t1 = 0, r20_ct1_t1 = 0;
     parameter real r20_g0_t2 = 0, r20_g1_t2 = 0, r20_g2_t2 = 0, r20_a30_t2 = 0, r20_a31_t2 = 0, r20_a32_t2 = 0,
-        r20_a50_t2 = 0, r20_a51_t2 = 0, r20_a52_t2 = 0, r20_cf0_t2 = 0, r20_cf1_t2 = 0;
+        r20_a50_t2 = 0, r20_a51_t2 = 0, r20_a52_t2 = 0, r20_cf0_t2 = 0, r20_cf1_t2 = 0,
+        r20_gt0_t2 = 0, r20_gt1_t2 = 0, r20_gt2_t2 = 0, r20_ct0_t2 = 0, r20_ct1_t2 = 0;
     parameter real r5_kcm0_t1 = 0, r5_kcm1_t1 = 0, r5_kcm2_t1 = 0, r5_kcm0_t2 = 0, r5_kcm1_t2 = 0, r5_kcm2_t2 = 0;
     parameter real c_t1 = 0, c_t2 = 0, rz_t1 = 0, rz_t2 = 0, cn_t1 = 0, cn_t2 = 0, a0_t1 = 0, a0_t2 = 0;
     parameter real ota_fp1_t1 = 0, ota_fp1_t2 = 0, ota_tz_t1 = 0, ota_tz_t2 = 0, ota_tp_t1 = 0, ota_tp_t2 = 0;
@@ -89,6 +103,7 @@ module risbi(inp, inn, outp, outn, vcm);
 
     real dt, vd, vin, vic, i_in;
     real g1, g5, g10, g20, k1, k5, k10, k20, m1, m5, m10, m20, f1, f5, f10, f20;
+    real t1, t5, t10, t20, e1, e5, e10, e20;
     real c_at, rz_at, cn_at, a0_at, fp1_at, tz_at, tp_at, rout_at, rdc_at, cout_at, vlim_at, sharp_at;
 
     // per-side current of a MOS resistor for a per-side voltage u across it
@@ -153,6 +168,18 @@ module risbi(inp, inn, outp, outn, vcm);
         f5 = `AT(r5_cf0, r5_cf0_t1, r5_cf0_t2) + `AT(r5_cf1, r5_cf1_t1, r5_cf1_t2) * vd;
         f10 = `AT(r10_cf0, r10_cf0_t1, r10_cf0_t2) + `AT(r10_cf1, r10_cf1_t1, r10_cf1_t2) * vd;
         f20 = `AT(r20_cf0, r20_cf0_t1, r20_cf0_t2) + `AT(r20_cf1, r20_cf1_t1, r20_cf1_t2) * vd;
+        t1 = `AT(r1_gt0, r1_gt0_t1, r1_gt0_t2) + `AT(r1_gt1, r1_gt1_t1, r1_gt1_t2) * vd
+            + `AT(r1_gt2, r1_gt2_t1, r1_gt2_t2) * vd * vd;
+        t5 = `AT(r5_gt0, r5_gt0_t1, r5_gt0_t2) + `AT(r5_gt1, r5_gt1_t1, r5_gt1_t2) * vd
+            + `AT(r5_gt2, r5_gt2_t1, r5_gt2_t2) * vd * vd;
+        t10 = `AT(r10_gt0, r10_gt0_t1, r10_gt0_t2) + `AT(r10_gt1, r10_gt1_t1, r10_gt1_t2) * vd
+            + `AT(r10_gt2, r10_gt2_t1, r10_gt2_t2) * vd * vd;
+        t20 = `AT(r20_gt0, r20_gt0_t1, r20_gt0_t2) + `AT(r20_gt1, r20_gt1_t1, r20_gt1_t2) * vd
+            + `AT(r20_gt2, r20_gt2_t1, r20_gt2_t2) * vd * vd;
+        e1 = `AT(r1_ct0, r1_ct0_t1, r1_ct0_t2) + `AT(r1_ct1, r1_ct1_t1, r1_ct1_t2) * vd;
+        e5 = `AT(r5_ct0, r5_ct0_t1, r5_ct0_t2) + `AT(r5_ct1, r5_ct1_t1, r5_ct1_t2) * vd;
+        e10 = `AT(r10_ct0, r10_ct0_t1, r10_ct0_t2) + `AT(r10_ct1, r10_ct1_t1, r10_ct1_t2) * vd;
+        e20 = `AT(r20_ct0, r20_ct0_t1, r20_ct0_t2) + `AT(r20_ct1, r20_ct1_t1, r20_ct1_t2) * vd;
 
         // input resistor, drawn from the pins
         vin = V(inp, inn) / 2;
@@ -191,6 +218,24 @@ module risbi(inp, inn, outp, outn, vcm);
         I(xo3) <+ -mrc(-V(xo3) - V(ys3), g1, k1, m1);
         I(yo3) <+ mrc(V(yo3) - V(xs3), g1, k1, m1);
 
+        // Each terminal of a MOS resistor feeds both devices of its side, which lead to opposite sides of the
+        // far pair, so it sees their sum to the common mode while only their difference G arrives. The extra
+        // conductance and the gate and junction capacitance load the pins, the outputs and the summing nodes.
+        I(inp) <+ t5 * vin + ddt(e5 * vin);
+        I(inn) <+ -t5 * vin - ddt(e5 * vin);
+        I(xo1) <+ (t10 + t20 + t1) * V(xo1) + ddt((e10 + e20 + e1) * V(xo1));
+        I(xo2) <+ (2 * t10 + t1) * V(xo2) + ddt((2 * e10 + e1) * V(xo2));
+        I(xo3) <+ (t20 + t10 + t1) * V(xo3) + ddt((e20 + e10 + e1) * V(xo3));
+        I(xs1) <+ (t5 + 2 * t10 + t1) * V(xs1) + ddt((e5 + 2 * e10 + e1) * V(xs1));
+        I(xs2) <+ (2 * t20 + t1) * V(xs2) + ddt((2 * e20 + e1) * V(xs2));
+        I(xs3) <+ (2 * t10 + t1) * V(xs3) + ddt((2 * e10 + e1) * V(xs3));
+        I(yo1) <+ t1 * V(yo1) + ddt(e1 * V(yo1));
+        I(ys1) <+ t1 * V(ys1) + ddt(e1 * V(ys1));
+        I(yo2) <+ t1 * V(yo2) + ddt(e1 * V(yo2));
+        I(ys2) <+ t1 * V(ys2) + ddt(e1 * V(ys2));
+        I(yo3) <+ t1 * V(yo3) + ddt(e1 * V(yo3));
+        I(ys3) <+ t1 * V(ys3) + ddt(e1 * V(ys3));
+
         `INTEGRATOR(xs1, xz1, xo1, xp1, xq1, xu1, xk1)
         `INTEGRATOR(ys1, yz1, yo1, yp1, yq1, yu1, yk1)
         `INTEGRATOR(xs2, xz2, xo2, xp2, xq2, xu2, xk2)
@@ -214,6 +259,7 @@ module risbi_resonator(inp, inn, outp, outn);
 
     parameter real g = 12u from (0:inf);         // loop MOS resistor's conductance at the code
     parameter real cf = 0;                       // and its feed capacitance
+    parameter real gt = 0, ct = 0;               // and what each of its terminals sees beyond g
     parameter real rd = 800k from (0:inf);
     parameter real c = 48.8p from (0:inf);
     parameter real rz = 600;                     // lead resistance, the kit's rppd
@@ -257,6 +303,10 @@ module risbi_resonator(inp, inn, outp, outn);
         I(ys) <+ -g * (-V(xo) - V(ys)) - ddt(cf * V(xo));
         I(xo) <+ (V(xo) - V(xs)) / rd - g * (-V(xo) - V(ys));
         I(yo) <+ g * (V(yo) - V(xs));
+        I(xs) <+ gt * V(xs) + ddt(ct * V(xs));
+        I(ys) <+ gt * V(ys) + ddt(ct * V(ys));
+        I(xo) <+ gt * V(xo) + ddt(ct * V(xo));
+        I(yo) <+ gt * V(yo) + ddt(ct * V(yo));
 
         `INTEGRATOR(xs, xz, xo, xp, xq, xu, xk)
         `INTEGRATOR(ys, yz, yo, yp, yq, yu, yk)

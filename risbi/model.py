@@ -66,7 +66,7 @@ class Fit:
 
 MODEL_PARAMETERS = ("vd0", "vd_step", "vcm_v", "c", "rz", "cn", "a0", "ota_fp1", "ota_tz", "ota_tp", "ota_rout",
                     "ota_rdc", "ota_cout", "ota_vlim", "ota_sharp") + tuple(f"{kind}_{term}" for kind in MRC_TYPES for term in (
-                        "g0", "g1", "g2", "a30", "a31", "a32", "a50", "a51", "a52", "cf0", "cf1")) + (
+                        "g0", "g1", "g2", "a30", "a31", "a32", "a50", "a51", "a52", "cf0", "cf1", "gt0", "gt1", "gt2", "ct0", "ct1")) + (
                         "r5_kcm0", "r5_kcm1", "r5_kcm2")
 
 
@@ -240,15 +240,18 @@ def input_common_mode(folder, fit, grid):
 
 
 def feed(folder, fit, grid):
-    """The lag of each MOS resistor's current at the tone: one copy of every resistor at each VC1 - VC2, driven
-    differentially on one side with the other side held at vcm, and the imaginary part of the current that arrives."""
+    """Each MOS resistor at the tone: one copy of every resistor at each VC1 - VC2, driven differentially on one
+    side with the other side held at vcm. The imaginary part of the current that arrives gives the lag cf, and the
+    current drawn from the driven side gives what each terminal sees to the common mode beyond G."""
     lines = [f"vvc2 vc2 0 {fit.values['vc2_v']:.6g}", f"vcm vcm 0 {fit.values['vcm_v']:.6g}", "vu u 0 dc 0 ac 1",
              "eap ap vcm u 0 0.5", "ean an vcm u 0 -0.5"]
     for index, vd in enumerate(grid):
         lines.append(f"vvd{index} vc1_{index} vc2 {vd:.6g}")
         for kind in MRC_TYPES:
-            lines += [f"vb{kind}p{index} b{kind}p{index} vcm 0", f"vb{kind}n{index} b{kind}n{index} vcm 0",
-                      f"x{kind}{index} ap an b{kind}p{index} b{kind}n{index} vc1_{index} vc2 0 mrc_{kind}"]
+            name = f"{kind}{index}"
+            lines += [f"vap{name} ap ap{name} 0", f"van{name} an an{name} 0",
+                      f"vb{kind}p{index} b{kind}p{index} vcm 0", f"vb{kind}n{index} b{kind}n{index} vcm 0",
+                      f"x{name} ap{name} an{name} b{kind}p{index} b{kind}n{index} vc1_{index} vc2 0 mrc_{kind}"]
     lines.append(f".ac lin 1 {testbench.TONE_HZ:g} {testbench.TONE_HZ:g}")
     _, path = spice.run(_deck(f"RISBI model fit: MOS resistors at the tone at {fit.temp:g} C",
                               [f"mrc_{kind}" for kind in MRC_TYPES], lines, fit.temp), folder, fit.run_name("mrc_feed"),
@@ -264,6 +267,18 @@ def feed(folder, fit, grid):
         fit.set(f"{kind}_cf1", first, "F/V")
         dc = conductance(fit, kind, grid)
         fit.set(f"{kind}_g_tone_pct", float(np.max(np.abs(admittance.real / dc - 1)) * 100), "%")
+
+        # Both devices of a side conduct from the driven terminal, one into each side of the far pair, so the
+        # terminal sees their sum while only their difference G arrives. The rest, and the gate and junction
+        # capacitance, go to the common mode in half-circuit form.
+        terminal = np.array([complex(sweep[f"i(vap{kind}{index})"][0] - sweep[f"i(van{kind}{index})"][0])
+                             for index in range(grid.size)])
+        second, first, zeroth = np.polyfit(grid, terminal.real - dc, 2)
+        for order, value in enumerate((zeroth, first, second)):
+            fit.set(f"{kind}_gt{order}", value, "S")
+        first, zeroth = np.polyfit(grid, terminal.imag / omega, 1)
+        fit.set(f"{kind}_ct0", zeroth, "F")
+        fit.set(f"{kind}_ct1", first, "F/V")
 
 
 def conductance(fit, kind, vd):
@@ -503,7 +518,10 @@ def resonator_response(folder, osdi, fit, c):
     vd = fit.values["vd0"] + fit.values["resonator_code"] * fit.values["vd_step"]
     g = conductance(fit, "r1", vd)
     cf = fit.values["r1_cf0"] + fit.values["r1_cf1"] * vd
-    values = {**{name: fit.values[name] for name in RESONATOR_PARAMETERS}, "c": c, "g": g, "cf": cf, "rd": 10 / g}
+    gt = sum(fit.values[f"r1_gt{order}"] * vd ** order for order in range(3))
+    ct = fit.values["r1_ct0"] + fit.values["r1_ct1"] * vd
+    values = {**{name: fit.values[name] for name in RESONATOR_PARAMETERS}, "c": c, "g": g, "cf": cf, "gt": gt, "ct": ct,
+              "rd": 10 / g}
     text = "\n".join(["* RISBI model resonator, damped as on the resonator's bench", ".control", f"pre_osdi {osdi}", ".endc",
                       f".temp {fit.temp:g}",
                       ".model risbi_res risbi_resonator " + " ".join(f"{name}={value:.9g}" for name, value in values.items()),
