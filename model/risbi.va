@@ -11,6 +11,8 @@
     I(s, z) <+ V(s, z) / rz_at; \
     I(z, o) <+ ddt(c_at * V(z, o)); \
     I(s) <+ ddt(cn_at * V(s)); \
+    I(z) <+ ddt(cz_at * V(z)); \
+    I(o) <+ ddt(co_at * V(o)); \
     I(p) <+ V(p) + a0_at * V(s) + ddt(V(p)) / (2 * `M_PI * fp1_at); \
     I(q) <+ V(q) + tp_at * ddt(V(q)) - V(p) - tz_at * ddt(V(p)); \
     V(u) <+ clip(V(q), vlim_at, sharp_at); \
@@ -53,6 +55,9 @@ module risbi(inp, inn, outp, outn, vcm);
     parameter real c = 48.8p from (0:inf);
     parameter real rz = 600;                     // lead resistance, the kit's rppd
     parameter real cn = 1p from [0:inf);
+    // the layout's capacitance at the lead node and at the output, per side to the common mode
+    parameter real cz = 0 from [0:inf);
+    parameter real co = 0 from [0:inf);
 
     // OTA: DC gain, dominant pole, the time constants of a zero and a second pole that give its excess phase
     // over the band, output impedance (rout in series with rdc and cout in parallel), output limit per side and
@@ -97,6 +102,7 @@ module risbi(inp, inn, outp, outn, vcm);
         r20_gt0_t2 = 0, r20_gt1_t2 = 0, r20_gt2_t2 = 0, r20_ct0_t2 = 0, r20_ct1_t2 = 0;
     parameter real r5_kcm0_t1 = 0, r5_kcm1_t1 = 0, r5_kcm2_t1 = 0, r5_kcm0_t2 = 0, r5_kcm1_t2 = 0, r5_kcm2_t2 = 0;
     parameter real c_t1 = 0, c_t2 = 0, rz_t1 = 0, rz_t2 = 0, cn_t1 = 0, cn_t2 = 0, a0_t1 = 0, a0_t2 = 0;
+    parameter real cz_t1 = 0, cz_t2 = 0, co_t1 = 0, co_t2 = 0;
     parameter real ota_fp1_t1 = 0, ota_fp1_t2 = 0, ota_tz_t1 = 0, ota_tz_t2 = 0, ota_tp_t1 = 0, ota_tp_t2 = 0;
     parameter real ota_rout_t1 = 0, ota_rout_t2 = 0, ota_rdc_t1 = 0, ota_rdc_t2 = 0, ota_cout_t1 = 0, ota_cout_t2 = 0;
     parameter real ota_vlim_t1 = 0, ota_vlim_t2 = 0, ota_sharp_t1 = 0, ota_sharp_t2 = 0;
@@ -104,7 +110,7 @@ module risbi(inp, inn, outp, outn, vcm);
     real dt, vd, vin, vic, i_in;
     real g1, g5, g10, g20, k1, k5, k10, k20, m1, m5, m10, m20, f1, f5, f10, f20;
     real t1, t5, t10, t20, e1, e5, e10, e20;
-    real c_at, rz_at, cn_at, a0_at, fp1_at, tz_at, tp_at, rout_at, rdc_at, cout_at, vlim_at, sharp_at;
+    real c_at, rz_at, cn_at, cz_at, co_at, a0_at, fp1_at, tz_at, tp_at, rout_at, rdc_at, cout_at, vlim_at, sharp_at;
 
     // per-side current of a MOS resistor for a per-side voltage u across it
     analog function real mrc;
@@ -128,6 +134,8 @@ module risbi(inp, inn, outp, outn, vcm);
         c_at = `AT(c, c_t1, c_t2);
         rz_at = `AT(rz, rz_t1, rz_t2);
         cn_at = `AT(cn, cn_t1, cn_t2);
+        cz_at = max(`AT(cz, cz_t1, cz_t2), 0);
+        co_at = max(`AT(co, co_t1, co_t2), 0);
         a0_at = `AT(a0, a0_t1, a0_t2);
         fp1_at = `AT(ota_fp1, ota_fp1_t1, ota_fp1_t2);
         tz_at = max(`AT(ota_tz, ota_tz_t1, ota_tz_t2), 0);
@@ -264,6 +272,8 @@ module risbi_resonator(inp, inn, outp, outn);
     parameter real c = 48.8p from (0:inf);
     parameter real rz = 600;                     // lead resistance, the kit's rppd
     parameter real cn = 1p from [0:inf);
+    parameter real cz = 0 from [0:inf);
+    parameter real co = 0 from [0:inf);
     parameter real a0 = 1e4 from (0:inf);
     parameter real ota_fp1 = 1.2k from (0:inf);
     parameter real ota_tz = 0 from [0:inf);
@@ -274,7 +284,7 @@ module risbi_resonator(inp, inn, outp, outn);
     parameter real ota_vlim = 0.6 from (0:inf);
     parameter real ota_sharp = 4 from (0:inf);
 
-    real vin, c_at, rz_at, cn_at, a0_at, fp1_at, tz_at, tp_at, rout_at, rdc_at, cout_at, vlim_at, sharp_at;
+    real vin, c_at, rz_at, cn_at, cz_at, co_at, a0_at, fp1_at, tz_at, tp_at, rout_at, rdc_at, cout_at, vlim_at, sharp_at;
 
     analog function real clip;
         input v, vlim, sharp;
@@ -286,6 +296,8 @@ module risbi_resonator(inp, inn, outp, outn);
         c_at = c;
         rz_at = rz;
         cn_at = cn;
+        cz_at = cz;
+        co_at = co;
         a0_at = a0;
         fp1_at = ota_fp1;
         tz_at = ota_tz;

@@ -3,6 +3,7 @@ temperatures, and its runs."""
 
 import json
 import math
+import os
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -64,7 +65,7 @@ class Fit:
         return f"{name}_{self.temp:g}c"
 
 
-MODEL_PARAMETERS = ("vd0", "vd_step", "vcm_v", "c", "rz", "cn", "a0", "ota_fp1", "ota_tz", "ota_tp", "ota_rout",
+MODEL_PARAMETERS = ("vd0", "vd_step", "vcm_v", "c", "rz", "cn", "cz", "co", "a0", "ota_fp1", "ota_tz", "ota_tp", "ota_rout",
                     "ota_rdc", "ota_cout", "ota_vlim", "ota_sharp") + tuple(f"{kind}_{term}" for kind in MRC_TYPES for term in (
                         "g0", "g1", "g2", "a30", "a31", "a32", "a50", "a51", "a52", "cf0", "cf1", "gt0", "gt1", "gt2", "ct0", "ct1")) + (
                         "r5_kcm0", "r5_kcm1", "r5_kcm2")
@@ -286,13 +287,95 @@ def conductance(fit, kind, vd):
     return vd * (v[f"{kind}_g0"] + v[f"{kind}_g1"] * vd + v[f"{kind}_g2"] * vd * vd)
 
 
+# Layout capacitance of the drawn resonator, read from the netlist that the benches simulate. By hand that is the
+# schematic, which holds none.
+
+# each integrator: OTA instance, summing, lead and output nets (p side, n side), and which output and lead nets
+# are the integrating capacitor's plates
+INTEGRATOR_NETS = (("x1", ("sump", "sumn"), ("zxp", "zxn"), ("xp", "xn"), {("xp", "zxn"), ("xn", "zxp")}),
+                   ("x2", ("ysump", "ysumn"), ("zyp", "zyn"), ("yp", "yn"), {("yp", "zyn"), ("yn", "zyp")}))
+OTA_PINS = ("vdd", "vss", "en", "enb", "pbias", "vcm", "inp", "inn", "outp", "outn")
+
+
+def _netlist_text():
+    path = os.environ.get("SIGNOFF_NETLIST") or ROOT / "build" / "netlist" / "resonator.spice"
+    return Path(path).read_text()
+
+
+def _subckt(text, name):
+    """The lines of a subcircuit, its .subckt and .ends lines left out (xschem's commented forms too)."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.lstrip("*").split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            inside = words[1].lower() == name
+            continue
+        if inside and words and words[0].lower() == ".ends":
+            return lines
+        if inside:
+            lines.append(line)
+    return lines
+
+
+def layout_capacitors(text=None):
+    """Every capacitor of the drawn resonator as (net, net, farads). None in a schematic."""
+    capacitors = []
+    for line in _subckt(_netlist_text() if text is None else text, "resonator"):
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "cC":
+            capacitors.append((words[1].lower(), words[2].lower(), spice.value(words[3])))
+    return capacitors
+
+
+def layout_loads(capacitors):
+    """Summing node, lead node and output capacitance to the common mode per side, in the half-circuit, averaged
+    over both integrators of the resonator. A capacitor to the other side of the same pair counts twice. The
+    integrating capacitor's own wiring stays in c, and the OTA's wiring goes into its fit."""
+    totals = {"s": [], "z": [], "o": []}
+    for instance, *pairs, plates in INTEGRATOR_NETS:
+        for kind, pair in zip("szo", pairs):
+            for side, net in enumerate(pair):
+                other = pair[1 - side]
+                total = 0.0
+                for a, b, value in capacitors:
+                    if net not in (a, b) or a == b:
+                        continue
+                    far = b if a == net else a
+                    if far.startswith(instance + "_") or (net, far) in plates:
+                        continue
+                    total += 2 * value if far == other else value
+                totals[kind].append(total)
+    return {kind: float(np.mean(values)) if values else 0.0 for kind, values in totals.items()}
+
+
+def drawn_ota(capacitors, text=None):
+    """The OTA as drawn: its schematic with the wiring capacitance that the extraction gives the first
+    integrator's OTA (instance x1 of the resonator), mapped onto its own nets. A net outside the OTA is taken as
+    AC ground."""
+    instance, summing, _, output, _ = INTEGRATOR_NETS[0]
+    pins = dict(zip((*summing, *output), ("inp", "inn", "outp", "outn")))
+    pins.update({name: name for name in ("vdd", "vss", "en", "enb", "pbias", "vcm")})
+
+    def local(net):
+        if net.startswith(instance + "_"):
+            return net[len(instance) + 1:]
+        return pins.get(net, "vss")
+
+    lines = [f".subckt ota_drawn {' '.join(OTA_PINS)}", *_subckt(_netlist_text() if text is None else text, "ota")]
+    for index, (a, b, value) in enumerate(capacitors):
+        if a.startswith(instance + "_") or b.startswith(instance + "_"):
+            if local(a) != local(b):
+                lines.append(f"cw{index} {local(a)} {local(b)} {value:.6g}")
+    return lines + [".ends ota_drawn"]
+
+
 # OTA in the output integrator of the third resonator, loaded as there
 
 INTEGRATOR = """\
 evcm vcmbuf 0 vcm 0 1
 vinp sump suma 0
 vinn sumn sumb 0
-x1 vdd 0 en enb pbias vcm suma sumb oxp oxn ota
+x1 vdd 0 en enb pbias vcm suma sumb oxp oxn ota_drawn
 xrzp yp czp 0 {rz}
 xcip sumn czp {c}
 xrzn yn czn 0 {rz}
@@ -311,7 +394,8 @@ cwsn sumn 0 50f"""
 
 
 def _ota_run(folder, fit, code, name, excitation):
-    lines = [*_supply_and_enable(), *_control(code), INTEGRATOR.format(rz=RZ_DEVICE, c=C_DEVICE), *excitation, SHUNT,
+    lines = [*drawn_ota(layout_capacitors()), *_supply_and_enable(), *_control(code),
+             INTEGRATOR.format(rz=RZ_DEVICE, c=C_DEVICE), *excitation, SHUNT,
              f".ac dec 50 1 {OTA_BAND_HZ[1]:g}"]
     cells = ["ota", *CONTROL_CELLS] + [f"mrc_{kind}" for kind in MRC_TYPES]
     log, path = spice.run(_deck(f"RISBI model fit: OTA in its integrator at {fit.temp:g} C", cells, lines, fit.temp),
@@ -362,9 +446,12 @@ def ota(folder, fit, code=FIT_CODE):
     fit.set("ota_zout_tone_ohm", abs(impedance[tone]), "ohm")
     fit.set("ota_zout_tone_deg", math.degrees(float(np.angle(impedance[tone]))), "deg")
 
-    # summing-node capacitance: the OTA's input, Miller multiplied, and the wire to it
+    # summing-node capacitance: the OTA's input, Miller multiplied, the resonator's wiring and the wire to it
+    loads = layout_loads(layout_capacitors())
     input_side = sweep["i(vinp)"][tone] / vin1[tone]
-    fit.set("cn", float(input_side.imag / omega) + SUM_WIRE_F, "F")
+    fit.set("cn", float(input_side.imag / omega) + loads["s"] + SUM_WIRE_F, "F")
+    fit.set("cz", loads["z"], "F")
+    fit.set("co", loads["o"], "F")
 
     # output limit: the OTA at a gain of -1 with resistors, driven far past its swing
     lines = [*_supply_and_enable(), *_control(code),
@@ -509,7 +596,7 @@ def fit_at(folder, temp):
 # the kit (c_kit), and the wiring found here is kept at every temperature. The lead resistance is the kit's
 # rppd, and the bandwidth is left to the blocks, so that a change in the OTA shows in the model.
 
-RESONATOR_PARAMETERS = ("c", "rz", "cn", "a0", "ota_fp1", "ota_tz", "ota_tp", "ota_rout", "ota_rdc", "ota_cout",
+RESONATOR_PARAMETERS = ("c", "rz", "cn", "cz", "co", "a0", "ota_fp1", "ota_tz", "ota_tp", "ota_rout", "ota_rdc", "ota_cout",
                         "ota_vlim", "ota_sharp")
 
 
