@@ -207,6 +207,47 @@ rout in series with rdc and cout. Every MOS resistor's current is now drawn from
 gain error at typical is then within 0.62 dB over codes 0, 31 and 63 and 0, 27 and 70 C (doc/model.rst),
 which is still over the 0.2 dB of row model_gain_span.
 
+Model gain off at codes 0 and 63, second attempt: MOS resistor terminals
+------------------------------------------------------------------------
+
+We compared one integrator, the second of the drawn resonator on the model bench's resonator run, with the
+same integrator in the model at codes 0, 31 and 63 at typical and 27 C (runs by hand of that bench's deck at
+commit 4175c8d). Damped to Q = 10, the drawn resonator's bandwidth was 6.459, 10.311 and 13.967 kHz and the
+model's 1.74% narrower, 0.56% wider and 2.64% wider, so the model's excess phase rose with frequency only half
+as fast. The in-circuit gain of the OTA, output over summing node, was 301 at -83.3 deg at code 0 (64 kHz)
+against 357 at -89.6 deg in the model, and the schematic resonator gave the same as the drawn one. With the
+output current taken from the run, the fitted gain and output impedance predicted 19% more gain than the OTA
+gave, so the load was wrong and not the OTA.
+
+Each terminal of a MOS resistor drives a VC1 device and a VC2 device that lead to opposite sides of the far
+pair. Only the difference of their conductances arrives, but the terminal draws the sum. For mrc_r1 the sum was
+70.7, 83.9 and 97.7 uS at codes 0, 31 and 63 against a G of 20.0, 33.2 and 47.0 uS, so the OTA's load was 3.5
+times what the model drew at code 0 and 2.1 times at code 63. The model now puts the rest (gt, 51 uS for
+mrc_r1 at every code) and the terminal's gate and junction capacitance (ct, about 90 fF) at every terminal of
+every MOS resistor, fitted from the resistor cells at 100 kHz. The resonators' bandwidth errors became +0.25%,
++0.49% and +0.81%. In the filter the worst gain errors became -0.154, -0.135 and -0.178 dB at typical, slow
+and fast, all at code 63 (``signoff sim signoff/risbi.toml model --corner CORNER --samples 0`` at commit
+fcd854f). The row was met, but the error still grew in proportion to f0 (-0.064, -0.103 and -0.152 dB at 64,
+106 and 150 kHz at typical, 27 C).
+
+Model gain off at codes 0 and 63, third attempt: layout capacitance
+-------------------------------------------------------------------
+
+The excess phase of the second integrator at f0 was +0.023, -0.077 and -0.187 deg in the drawn resonator,
++0.030, -0.066 and -0.168 deg in the schematic resonator and +0.033, -0.061 and -0.162 deg in the model of
+fcd854f, so what remained came from the layout. The schematic resonator with every capacitor of the drawn one
+added gave +0.021, -0.082 and -0.194 deg. At code 31 the OTA's own wiring alone moved it to -0.076 deg and the
+resonator's wiring outside the OTA alone to -0.071 deg. The first lowers the OTA's gain in the band by about
+1.5% and adds 0.5 deg of lag, and the second is 1.8 pF at each output and 2.0 pF at each lead node, which the
+model left out.
+
+Both now come from the drawn resonator's netlist, read rather than fitted. The OTA is fitted as its schematic
+with the wiring capacitance of the drawn resonator's first OTA added, and the model carries the capacitance at
+each lead node (cz), output (co) and summing node (in cn). No bandwidth or gain is calibrated, so a change in
+the OTA's schematic still reaches the model. The worst gain errors are now +0.029, +0.029 and +0.030 dB at
+typical, slow and fast, all at code 63 and 0 C, and the bandwidth errors are within 0.13%
+(``signoff sim signoff/risbi.toml model --corner CORNER --samples 0`` at commit 4732c43, doc/model.rst).
+
 MOS resistor conductance 1.7% off its slope
 -------------------------------------------
 

@@ -26,7 +26,8 @@ input, damping and coupling resistors join them as in spice/risbi.spice. A cross
 sign change here.
 
 An integrator inverts. Its summing node s holds the capacitance cn to ground, and its output o reaches s
-through the lead resistance rz in series with c. The OTA is a dominant pole and a zero-pole pair,
+through the lead resistance rz in series with c. The lead node between them holds cz and the output co, the
+layout's capacitance there. The OTA is a dominant pole and a zero-pole pair,
 
     A(s) = a0 / (1 + s / (2 pi fp1)) * (1 + s tz) / (1 + s tp),
 
@@ -43,8 +44,9 @@ capacitor shunts above the dominant pole (cout). Zout is 4.2 kohm at -28 deg at 
 32 kohm of the integrating capacitor there. Inside the resonator the OTA's output over its input at 100 kHz is
 so about 185 rather than the 260 of its own gain (in-circuit figures from the resonator bench at typical),
 which lowers each integrator's loop gain and moves its phase. Every MOS resistor's current is drawn from the
-output that drives it, so that the load is right at every code. The integrator is built from ``ddt`` only, since OpenVAF simulates continuous time
-and takes no event functions.
+output that drives it, together with the terminal load described below, so that the OTA's load is right at every
+code. The integrator is built from ``ddt`` only, since OpenVAF simulates continuous time and takes no event
+functions.
 
 A MOS resistor carries the per-side current
 
@@ -55,6 +57,14 @@ with vd = VC1 - VC2, and a3 and a5 are quadratics in vd. The odd terms make f0 f
 cf is the feed capacitance of the channel under the gate, a sixth of the gate's capacitance to first order, and
 is linear in vd. The input resistor's conductance also follows the common mode of the inputs above vcm by the
 slope kcm (a quadratic in vd), because the testbench and the application hold the inputs 50 mV above vcm.
+
+Each terminal of a MOS resistor drives two devices, one gated by VC1 and one by VC2, which lead to opposite
+sides of the far pair. Only the difference of their conductances, G, arrives, but the terminal sees their sum.
+In the half-circuit the rest is a conductance gt (a quadratic in vd) from every terminal to the common mode, in
+parallel with the gate and junction capacitance ct (linear in vd). For mrc_r1 at typical gt is 51 uS at every
+code, against a G of 20 uS at code 0 and 47 uS at code 63, so an OTA sees 3.5 times G at code 0 and 2.1 times
+at code 63. ct is about 90 fF. Both load the outputs, the summing nodes and the input pins (through the
+source resistance there).
 
 The DAC, buffer and bias give vd = vd0 + vd_step * code, and vcm.
 
@@ -75,15 +85,22 @@ header, and every row but the last at 0, 27 and 70 C.
    * - g0, g1, g2, a3, a5 of each MOS resistor
      - each MOS resistor cell, DC sweep of +-1 V differential at nine values of vd; G is the slope at zero,
        and the odd terms are fitted over the swing on top of it
-   * - cf of each MOS resistor
-     - the same cells, AC at 100 kHz, imaginary part of the current that arrives at the far side
+   * - cf, gt and ct of each MOS resistor
+     - the same cells, AC at 100 kHz with one side driven and the other held at vcm. cf is the imaginary part
+       of the current that arrives at the far side, and gt and ct are the current drawn from the driven side
+       less G
    * - kcm
      - mrc_r5, DC sweep of its far side's common mode from -100 to +100 mV at each vd
    * - rz, c_kit
      - the kit's rppd and MIM devices as drawn, AC at 100 kHz
+   * - cz, co, and cn's wiring
+     - the drawn resonator's netlist, read rather than simulated. Each is the capacitance from that node to
+       every other net, a capacitor to the other side of the pair counted twice, averaged over both sides and
+       both integrators. The integrating capacitor's own wiring is left to c and the OTA's to its fit
    * - a0, fp1, tz, tp, rout, rdc, cout, cn
-     - the OTA in the output integrator of the third resonator, loaded by its MOS resistors and wires at
-       code 31, AC from 1 Hz to 150 kHz twice, once with a voltage injected at the outputs and once with a
+     - the OTA as drawn (its schematic with the wiring capacitance that the drawn resonator's netlist gives
+       its first OTA, each net outside the OTA taken as AC ground) in the output integrator of the third
+       resonator, loaded by its MOS resistors and wires at code 31, AC from 1 Hz to 150 kHz twice, once with a voltage injected at the outputs and once with a
        current. The two runs give A and Zout at each frequency from vout = A vin - Zout iout. a0 is A at
        1 Hz, fp1 and the lead or lag pair are fitted to the complex A over 60 to 150 kHz, and rout and cout
        to Zout over the same band with rdc from its DC value
@@ -99,13 +116,16 @@ filter. The OTA's band holds f0 from code 0 to 63 at typical (62 to 150 kHz). At
 50 kHz, and at fast, f0 at code 63 is about 192 kHz, so there the fitted OTA is extrapolated.
 
 The wiring capacitance is the only calibration against a drawn block, and it takes only f0, which the OTA's
-finite gain barely moves. At typical it is 861 fF (1.8% of c), of which 360 fF is the extracted coupling from
-each integrator's output to its lead node and the rest the summing-node wiring and what the blocks leave out.
+finite gain barely moves. At typical it is 369 fF (0.8% of c), nearly all of it the extracted coupling from
+each integrator's output to its lead node (360 fF). The layout's other capacitance comes in from the netlist,
+at typical 2.05 pF per side at each lead node (cz), 1.84 pF at each output (co) and 43 fF at each summing
+node. The same three come out at every corner, since the extraction does not follow the cap corner.
 It is kept at every temperature, since the MIM is flat and its own change comes from the kit. Every other
 parameter comes from a block run, so a change in the OTA, the MOS resistors or the control voltages shows in
 the model and in the rows below. The lead resistance is the kit's rppd (123 ohm at typical), and the
 bandwidth and gain are not fitted anywhere. The resonator that fixes c has, at typical, a bandwidth of
-10.31 kHz drawn and 10.37 kHz modelled (+0.56%), which is a check rather than a fit.
+10.310 kHz drawn and 10.297 kHz modelled (-0.13%), which is a check rather than a fit (-0.11% at slow and
+-0.15% at fast, commit 4732c43).
 
 Range
 -----
@@ -139,10 +159,10 @@ Agreement with the transistors
 ------------------------------
 
 The transistor filter uses the resonator extracted from its layout (capacitance only) with the other blocks as
-schematics, and the model is fitted from the same netlists. The figures come from ``make record-model`` at
-commit 1be8e98 (doc/records/model_points.csv, runs build/signoff/record-model-CORNER, each
-``signoff sim signoff/risbi.toml model --corner CORNER --samples 0``). Errors are the model's less the
-transistors'. The limits are 1% for f0, 2% for the bandwidth and 0.2 dB for the gain at f0.
+schematics, and the model is fitted from the same netlists. The figures come from
+``signoff sim signoff/risbi.toml model --corner CORNER --samples 0`` at commit 4732c43, run by hand at each
+corner (model_points.csv of each run). doc/records/model_points.csv still holds the runs of commit 1be8e98 and
+is made again by ``make record-model``. Errors are the model's less the transistors'. The limits are 1% for f0, 2% for the bandwidth and 0.2 dB for the gain at f0.
 
 .. list-table::
    :header-rows: 1
@@ -160,259 +180,256 @@ transistors'. The limits are 1% for f0, 2% for the bandwidth and 0.2 dB for the 
      - 0
      - 0
      - 62.63
-     - +0.02%
+     - +0.025%
      - 6.221
-     - +0.74%
+     - -0.012%
      - -0.597
-     - +0.383
+     - -0.004
    * - typical
      - 0
      - 31
      - 104.57
-     - +0.09%
+     - +0.015%
      - 10.469
-     - +0.32%
+     - -0.006%
      - +0.157
-     - -0.051
+     - +0.011
    * - typical
      - 0
      - 63
      - 148.93
-     - +0.15%
+     - +0.005%
      - 14.969
-     - +0.31%
+     - -0.010%
      - +0.969
-     - -0.415
+     - +0.029
    * - typical
      - 27
      - 0
      - 64.07
-     - +0.01%
+     - -0.004%
      - 6.361
-     - +0.81%
+     - -0.042%
      - -0.550
-     - +0.444
+     - -0.004
    * - typical
      - 27
      - 31
      - 106.00
-     - +0.08%
+     - -0.010%
      - 10.610
-     - +0.33%
+     - -0.032%
      - +0.188
-     - +0.001
+     - +0.010
    * - typical
      - 27
      - 63
      - 149.53
-     - +0.14%
+     - -0.016%
      - 15.083
-     - +0.06%
+     - -0.052%
      - +0.953
-     - -0.356
+     - +0.026
    * - typical
      - 70
      - 0
      - 65.25
-     - -0.01%
+     - -0.037%
      - 6.464
-     - +1.15%
+     - -0.075%
      - -0.608
-     - +0.617
+     - -0.008
    * - typical
      - 70
      - 31
      - 106.44
-     - +0.06%
+     - -0.041%
      - 10.643
-     - +0.51%
+     - -0.080%
      - +0.097
-     - +0.153
+     - +0.005
    * - typical
      - 70
      - 63
      - 148.11
-     - +0.12%
+     - -0.046%
      - 14.909
-     - +0.26%
+     - -0.016%
      - +0.787
-     - -0.201
+     - +0.019
    * - slow
      - 0
      - 0
      - 49.66
-     - +0.01%
+     - +0.011%
      - 4.941
-     - +0.68%
+     - -0.027%
      - -0.572
-     - +0.363
+     - +0.002
    * - slow
      - 0
      - 31
      - 82.90
-     - +0.08%
+     - +0.008%
      - 8.306
-     - +0.37%
+     - -0.019%
      - +0.178
-     - -0.058
+     - +0.014
    * - slow
      - 0
      - 63
      - 118.08
-     - +0.15%
+     - +0.002%
      - 11.859
-     - +0.46%
+     - -0.030%
      - +0.986
-     - -0.409
+     - +0.029
    * - slow
      - 27
      - 0
      - 50.84
-     - +0.01%
+     - -0.010%
      - 5.057
-     - +0.75%
+     - -0.041%
      - -0.508
-     - +0.411
+     - +0.002
    * - slow
      - 27
      - 31
      - 84.13
-     - +0.08%
+     - -0.009%
      - 8.433
-     - +0.33%
+     - -0.031%
      - +0.228
-     - -0.017
+     - +0.013
    * - slow
      - 27
      - 63
      - 118.77
-     - +0.15%
+     - -0.012%
      - 11.987
-     - +0.13%
+     - -0.052%
      - +0.994
-     - -0.363
+     - +0.026
    * - slow
      - 70
      - 0
      - 51.83
-     - -0.01%
+     - -0.034%
      - 5.149
-     - +1.00%
+     - -0.065%
      - -0.504
-     - +0.528
+     - -0.001
    * - slow
      - 70
      - 31
      - 84.64
-     - +0.07%
+     - -0.033%
      - 8.486
-     - +0.41%
+     - -0.045%
      - +0.195
-     - +0.088
+     - +0.009
    * - slow
      - 70
      - 63
      - 117.91
-     - +0.13%
+     - -0.035%
      - 11.847
-     - +0.57%
+     - -0.061%
      - +0.889
-     - -0.252
+     - +0.020
    * - fast
      - 0
      - 0
      - 80.77
-     - +0.04%
+     - +0.038%
      - 8.009
-     - +0.81%
+     - +0.001%
      - -0.634
-     - +0.414
+     - -0.012
    * - fast
      - 0
      - 31
      - 134.91
-     - +0.09%
+     - +0.022%
      - 13.490
-     - +0.30%
+     - +0.003%
      - +0.130
-     - -0.040
+     - +0.008
    * - fast
      - 0
      - 63
      - 192.14
-     - +0.15%
+     - +0.008%
      - 19.325
-     - +0.17%
+     - +0.005%
      - +0.949
-     - -0.418
+     - +0.030
    * - fast
      - 27
      - 0
      - 82.51
-     - +0.01%
+     - +0.002%
      - 8.175
-     - +0.90%
+     - -0.037%
      - -0.620
-     - +0.503
+     - -0.011
    * - fast
      - 27
      - 31
      - 136.50
-     - +0.08%
+     - -0.010%
      - 13.639
-     - +0.38%
+     - -0.036%
      - +0.126
-     - +0.036
+     - +0.006
    * - fast
      - 27
      - 63
      - 192.53
-     - +0.14%
+     - -0.021%
      - 19.386
-     - +0.09%
+     - -0.048%
      - +0.897
-     - -0.337
+     - +0.026
    * - fast
      - 70
      - 0
      - 83.78
-     - -0.00%
+     - -0.040%
      - 8.263
-     - +1.45%
+     - -0.106%
      - -0.822
-     - +0.807
+     - -0.019
    * - fast
      - 70
      - 31
      - 136.62
-     - +0.06%
+     - -0.049%
      - 13.607
-     - +0.72%
+     - -0.077%
      - -0.086
-     - +0.292
+     - -0.002
    * - fast
      - 70
      - 63
      - 190.05
-     - +0.12%
+     - -0.059%
      - 19.050
-     - +0.49%
+     - -0.124%
      - +0.612
-     - -0.089
+     - +0.017
 
-The f0 rows and the bandwidth rows are met at every corner, with worst errors of +0.15% in f0 (code 63, 0 C
-at every corner) and +1.15%, +1.00% and +1.45% in bandwidth at typical, slow and fast
-(code 0, 70 C). Row model_gain_span is missed at every corner: the worst gain errors are +0.62, +0.53 and
-+0.81 dB at typical, slow and fast, all at code 0 and 70 C, against 0.2 dB. The model's gain at f0 is right
-near code 31, where the OTA and the wiring are fitted, but follows the code only half as steeply as the
-transistors' (which rises by about 1.5 dB from code 0 to 63). It is high at code 0 and low at code 63 by a
-few tenths of a dB at every temperature, so the error is one of code rather than of temperature. The OTA's
-load and phase at other codes are the first suspects and were not traced further.
+Every row is met at every corner. The worst errors are -0.06% in f0 (fast, code 63, 70 C), -0.12% in
+bandwidth (fast, code 63, 70 C) and +0.029, +0.029 and +0.030 dB in the gain at f0 at typical, slow
+and fast, all three at code 63 and 0 C. The gain error still grows with the code, from about -0.01 dB at code 0
+to +0.03 dB at code 63, which is a tenth of what it was before the MOS resistors' terminals and the layout
+capacitance were modelled (doc/failures.rst, notes "Model gain off at codes 0 and 63" and the two after it).
 
 Row model_f0 compares the two at the transistor filter's trimmed code at the corner's own temperature:
-+0.066% at typical (code 27), +0.124% at slow (code 47) and -0.000% at fast (code 9), where the model's own
-trim picks the same code. The bandwidth there is within +0.31%, +0.48% and +1.14%, and the gain at f0 within
-+0.05, -0.24 and +0.63 dB.
+-0.013% at typical (code 27), +0.013% at slow (code 47) and -0.061% at fast (code 9, where the model alone
+trims to 10). The bandwidth there is within -0.04%, -0.03% and -0.11%, and the gain at f0 within +0.008,
++0.022 and -0.014 dB.
 
 Distortion and phase
 --------------------
@@ -557,8 +574,9 @@ bandwidth took the OTA's changed phase into rz, which fell by 250 ohm.
 
 The model of commit 1be8e98 has no such calibration. rz is the kit's rppd, and the OTA's gain and output
 impedance go into the model as the OTA bench measures them, so the fault reaches the model while the
-transistor filter keeps the drawn OTAs. The fault has not yet been run against rows model_bw_span and
-model_gain_span, so whether they catch it is open.
+transistor filter keeps the drawn OTAs. Since commit 4732c43 the OTA is fitted as its schematic plus the
+drawn wiring capacitance, so a change in the schematic still reaches the model. The fault has not yet been run
+against rows model_bw_span and model_gain_span, so whether they catch it is open.
 
 What the model leaves out
 -------------------------
@@ -566,5 +584,7 @@ What the model leaves out
 The model has no noise, supply dependence or power-down. Supply and process enter only through the fit at
 each corner, so a card holds at the corner's process and supply, from 0 to 70 C. Only the input resistor
 follows the common mode, and the OTA's common-mode loop is ideal. The OTA is fitted at code 31, and its load
-at other codes enters through the output impedance only. The layout's capacitance at each OTA output
-(about 1.6 pF per side) is left out.
+at other codes enters through the output impedance only. The MOS resistors' terminal conductance gt is linear,
+so it does not follow the odd terms at large swing. The layout's capacitance between the two integrators of a
+resonator and between the lead nodes is taken to the common mode, and the top level's estimated wire loads at
+the outputs (100 fF per side) and the testbench's 1 pF load are left out.

@@ -81,3 +81,38 @@ def test_point_errors():
     assert row["gain_error_db"] == pytest.approx(-0.2)
     assert list(row) == list(model.POINT_COLUMNS)
     assert not math.isnan(row["model_f0_khz"])
+
+
+NETLIST = """\
+.subckt ota vdd vss en enb pbias vcm inp inn outp outn
+XM1 o1p inp t1 t1 sg13_hv_pmos w=120u l=1u ng=12 m=1
+.ends
+.subckt resonator vdd vss en enb rstb pbias vcm vc1 vc2 sump sumn xp xn
+C0 xp xn 500f
+C1 xp vss 400f
+C2 xp zxn 360f
+C3 x1_o1p sump 6f
+C4 x1_o1p net_7 3f
+C5 zxp zxn 0.5p
+.ends
+"""
+
+
+def test_layout_loads_count_a_pair_twice_and_leave_the_plates_to_c():
+    capacitors = model.layout_capacitors(NETLIST)
+    assert len(capacitors) == 6
+    loads = model.layout_loads(capacitors)
+    # x1 carries 2 * 500f + 400f at xp and 2 * 500f at xn, and the y integrator nothing
+    assert loads["o"] == pytest.approx((1.4e-12 + 1.0e-12) / 4)
+    assert loads["z"] == pytest.approx(2 * 2 * 0.5e-12 / 4)
+    assert loads["s"] == 0
+
+
+def test_drawn_ota_maps_the_wiring_onto_its_own_nets():
+    lines = model.drawn_ota(model.layout_capacitors(NETLIST), NETLIST)
+    assert lines[0].startswith(".subckt ota_drawn vdd vss")
+    assert lines[-1] == ".ends ota_drawn"
+    assert "XM1 o1p inp t1 t1 sg13_hv_pmos w=120u l=1u ng=12 m=1" in lines
+    assert "cw3 o1p inp 6e-15" in lines
+    assert "cw4 o1p vss 3e-15" in lines
+    assert not any(line.startswith("cw0") for line in lines)
