@@ -600,3 +600,16 @@ With KLU in place of Sparse 1.3 the bench's run at typical, code 0, stops 52 ns 
 through with Sparse 1.3 (by hand, at commit 1042b74). The bench keeps Sparse 1.3, as it did before, and has no
 retries, so such a stop fails it. It takes 179 s of ngspice CPU time at typical and 167 s at fast for both
 codes.
+
+AC runs four times slower with the slowed enable
+------------------------------------------------
+
+The first CI run with the new code gates and the held and model benches took 35 min 37 s (commit c8e3801,
+spec check 1780 s, with a second worker's model runs on two of the eight cores). Its AC runs of the whole
+filter took 18 to 25 s where they had taken about 5. Run alone, the operating point of one of them needed 55
+Newton iterations. The nodes of the DAC's slowed enable stage (ens, enbd and the two nodes between the
+switches and their starving devices) were left to Newton, because only the nodes that a rule moves to the
+run's code kept their settled level, and the starved stage gives Newton little current to pull them with.
+With those four nodes at their settled level the same operating point took 16 iterations, and an AC run at
+typical is back to about 4 s. Those nodes do not follow the code, so they keep the settled level, and a test
+now holds that every node of the DAC has a rule.
