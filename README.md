@@ -155,12 +155,14 @@ and against the signal across them, whose odd terms make f0 fall as the amplitud
 parameter, and the DAC's line and the bias's vcm set the control voltage and common mode. It has no supply,
 enable or power-down. doc/model.rst gives its equations and how each parameter is fitted.
 
-The model bench (benches/model.py) fits every parameter from block runs at the corner being signed off (the
-OTA, the MOS resistor cells, the bias with the DAC and buffer, the kit's passives and the drawn resonator),
-runs the model at its trimmed code and the transistor filter at the same code, and prints
-`model.f0_error_pct` with the fitted parameters. From `make record-model` (commit 453df2f) the model's
-f0 is +0.078%, +0.085% and +0.072% off the transistors' at typical, slow and fast (row model_f0: within 1%), its
-bandwidth within 0.5% and its gain at f0 within 0.19 dB.
+The model bench (benches/model.py) fits every parameter from block runs at the corner's process and supply at
+0, 27 and 70 C (the OTA over 60 to 150 kHz with its drawn wiring, the MOS resistor cells, the bias with the DAC
+and buffer, and the kit's passives), and the model runs at ngspice's temperature. Only the wiring capacitance
+of the integrators is set against the drawn resonator, from its f0 at code 31 and 27 C. The bench compares the
+model with the transistor filter at codes 0, 31 and 63 and at 0, 27 and 70 C. From `make record-model` at
+commit 76e4dc7 (doc/records/model_points.csv) the worst errors over those 27 points are -0.059% in f0, -0.098%
+in bandwidth and +0.030 dB in gain at f0, all at fast, against the 1%, 2% and 0.2 dB of rows model_f0_span,
+model_bw_span and model_gain_span. doc/model.rst gives the range where the model holds.
 
 ```
 make model
