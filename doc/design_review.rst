@@ -216,7 +216,7 @@ missing, the row says so and the item stands in ``signoff/pending``.
        on its time step is run once more on 70% of its largest step, and every command bench prints
        retried_runs. KLU stopped one wake-up run where pdctl's Schmitt trigger regenerates, so the wake-up run
        solves with Sparse 1.3 (doc/failures.rst, "KLU stops where pdctl releases the reset").
-     - Figure retried_runs of every command bench, in the report and doc/records/rows.csv's run;
+     - Figure retried_runs of every command bench, and its column in doc/records/rows.csv;
        tests/test_benches.py (test_a_retried_run_is_reported) and tests/test_spice.py.
    * - R24
      - f0 after one trim at 27 C is not held over temperature.
@@ -230,10 +230,12 @@ missing, the row says so and the item stands in ``signoff/pending``.
      - The model is checked only where it was fitted.
      - medium
      - Temperature is a model parameter, every parameter is fitted from block runs at 0, 27 and 70 C, rz is
-       the kit's rppd, and the OTA's gain and output impedance are fitted over 60 to 150 kHz. Only the wiring
-       capacitance is set against the drawn resonator, at code 31 and 27 C (doc/model.rst).
+       the kit's rppd, the OTA's gain and output impedance are fitted over 60 to 150 kHz, and every MOS
+       resistor terminal carries its full load. The drawn wiring capacitance is read from the extraction, and
+       only its share on the integrating capacitor is set against the drawn resonator, from f0 at code 31 and
+       27 C (doc/model.rst; three attempts on the gain in doc/failures.rst).
      - Own rows model_f0_span, model_bw_span and model_gain_span at codes 0, 31 and 63 and 0, 27 and 70 C at
-       every corner; model_gain_span is in signoff/pending where it is missed.
+       every corner; doc/records/model_points.csv.
    * - R26
      - The stress count misses gate to bulk and the enable edges.
      - medium

@@ -613,3 +613,27 @@ run's code kept their settled level, and the starved stage gives Newton little c
 With those four nodes at their settled level the same operating point took 16 iterations, and an AC run at
 typical is back to about 4 s. Those nodes do not follow the code, so they keep the settled level, and a test
 now holds that every node of the DAC has a rule.
+
+One settling run still stops with KLU at the enable edge
+--------------------------------------------------------
+
+In the CI run of 1e10653 one of the 556 ngspice decks of the 62 command-bench runs needed the finer grid: the settling run of
+bench trim at slow, 0 C, mismatch sample 3 (row range_top_mismatch, retried_runs 1 in doc/records/rows.csv).
+Run again alone from that CI's deck on its first grid, it stops with KLU at 1.054 us, halfway up the enable
+edge, with "timestep too small ... trouble with node code0", and the same deck with Sparse 1.3 runs through
+the edge. The code gates no longer race, so the stop is not the runt that R22 found, and which node KLU
+stumbles on was not traced in the time left. The settling runs keep KLU, since Sparse would cost about a
+fifth more of their CPU in a CI already over 20 minutes, and the finer grid shows as the figure.
+
+CI at 25 minutes with the rows of the held, model and stress benches
+--------------------------------------------------------------------
+
+With the held bench (eight runs), the model bench at three temperatures, the stress bench at two corners and
+the wake-up run on Sparse, CI on a clean clone of 1e10653 took 25 min 26 s on 8 cores, spec check 1274 s and
+faults 181 s, against 16 min 54 s for dcefdb0. Its ngspice runs add up to about 174 minutes, so the spec
+check was bound by the cores, not by a long run left alone at the end. By bench: trim 53 min (34 runs, 20 of
+them the samples of range_top_mismatch, which reads only f0 at code 63 but runs the whole search), wake-up
+45 min (eight runs, each about 4.7 min of transient), phase 30 min, model 18 min, held 11 min, stress 6 min,
+reject 4 min and ramp 4 min. A bench for range_top_mismatch that runs code 63 alone would save about 13
+minutes of ngspice, about 1.7 min of wall time; that and a shorter wake-up record were not tried, so CI stays
+over its 20 minutes.

@@ -161,8 +161,9 @@ Agreement with the transistors
 The transistor filter uses the resonator extracted from its layout (capacitance only) with the other blocks as
 schematics, and the model is fitted from the same netlists. The figures come from
 ``signoff sim signoff/risbi.toml model --corner CORNER --samples 0`` at commit 4732c43, run by hand at each
-corner (model_points.csv of each run). doc/records/model_points.csv still holds the runs of commit 1be8e98 and
-is made again by ``make record-model``. Errors are the model's less the transistors'. The limits are 1% for f0, 2% for the bandwidth and 0.2 dB for the gain at f0.
+corner (model_points.csv of each run), before Rb gained its rsil part. doc/records/model_points.csv holds the
+runs of ``make record-model`` at commit 76e4dc7, with Rb as built, whose worst errors are -0.059% in f0,
+-0.098% in bandwidth and +0.030 dB in gain at f0, all at fast. Errors are the model's less the transistors'. The limits are 1% for f0, 2% for the bandwidth and 0.2 dB for the gain at f0.
 
 .. list-table::
    :header-rows: 1
@@ -438,10 +439,13 @@ The THD bench (benches/thd.py) fits the model as the model bench does and takes 
 sweeps the model's input from 30 mVpp to 4 Vpp at 100 kHz, and the tone from 90 to 110 kHz at 300 mVpp. It
 then runs the transistor filter (extracted resonator) with tones of 30, 300 and 1000 mVpp from its settled
 state, 60 periods to settle and 10 to measure, and the output noise by .noise at the same code. The figures
-below come from ``make thd-sweep`` at commit 453df2f (doc/records/thd_summary.csv and thd_CORNER.csv).
-Phases are those of the output tone against the input, and inputs are differential. They were made with the
-earlier model, fitted at one temperature with rz set against the resonator's bandwidth and without the OTA's
-output impedance, and have not been made again with the model of commit 1be8e98.
+below come from ``make thd-sweep`` at commit 453df2f. Phases are those of the output tone against the input,
+and inputs are differential. They were made with the earlier model, fitted at one temperature with rz set
+against the resonator's bandwidth and without the OTA's output impedance. doc/records/thd_summary.csv and
+thd_CORNER.csv now hold ``make thd-sweep`` at commit 76e4dc7 with the model as built: from 30 to 300 mVpp the
+transistors' phase falls 5.03, 6.08 and 3.72 deg at typical, slow and fast and the model's 5.19, 6.40 and
+2.97 deg, the 1 dB compression lies at 1032, 1021 and 1430 mVpp, and the dynamic range is 67.5, 68.6 and
+68.7 dB. The discussion below was not redone with these.
 
 .. list-table::
    :header-rows: 1

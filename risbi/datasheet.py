@@ -297,7 +297,7 @@ def stress_counts(stress, rows):
         if len(total) != 1:
             raise RecordError(f"{stress.path}: no single 'all' line for en {state}")
         counts[state] = int(total[0]["devices_over"])
-        signed = {float(row["value"]) for row in rows.where(row=f"overstress_{state}") if row["value"]}
+        signed = {float(row["value"]) for row in rows.where(row=f"overstress_{state}", corner="ff_3v6_70") if row["value"]}
         if signed and signed != {counts[state]}:
             raise RecordError(f"{rows.path}: overstress_{state} reads {', '.join(f'{value:g}' for value in signed)} "
                               f"and {stress.path.name} {counts[state]}, so the two records come from different circuits")

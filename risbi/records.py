@@ -601,12 +601,21 @@ def retried_runs(report_path, figure, where, commands):
     bench = figure.split(".", 1)[0]
     if bench not in commands:
         return ""
-    leaf = where.replace(" sample ", "_sample_").replace(" temp=", "_temp_").replace(" ", "_")
-    log = Path(report_path).parent / "spec" / bench / leaf / "command.log"
-    found = figures(log)
-    if "retried_runs" not in found:
-        raise RecordError(f"{log}: the bench printed no retried_runs")
-    return int(found["retried_runs"])
+    place, _, statistic = where.partition(", ")
+    leaf = place.replace(" sample ", "_sample_").replace(" temp=", "_temp_").replace(" ", "_")
+    base = Path(report_path).parent / "spec" / bench
+
+    # a statistic over samples ("..., 3sigma of 10 samples") adds up the runs of its samples
+    logs = sorted(base.glob(f"{leaf}_sample_*/command.log")) if statistic else [base / leaf / "command.log"]
+    if not logs:
+        raise RecordError(f"{base}: no sample runs for {where!r}")
+    total = 0
+    for log in logs:
+        found = figures(log)
+        if "retried_runs" not in found:
+            raise RecordError(f"{log}: the bench printed no retried_runs")
+        total += int(found["retried_runs"])
+    return total
 
 
 def report_rows(report, values, rows, retried=None):

@@ -15,7 +15,7 @@ make test    # tests of the measurements, the benches and the netlisted cells
 
 Both need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and the tools listed under Use, and run
 with an empty HOME. make stops with a message that names PDK_ROOT when the kit is not under it. `make tt`
-takes about five minutes and ends with a line such as `tt_3v3_27, code 26: f0 99.33 kHz, ...; resonator
+takes about eight minutes on a clean clone and ends with a line such as `tt_3v3_27, code 26: f0 99.33 kHz, ...; resonator
 extracted from its layout (...)`, which names the netlist that it ran. The sign-off is `make signoff`, which
 runs the project's sign-off tool `signoff` on both configurations; only a run whose last line reads
 `SIGNOFF PASS` is signed off. `make signoff J=4` caps it at four cores.
@@ -50,101 +50,96 @@ doc/design_review.rst the faults found in the plan and how each is covered.
 
 ## Results
 
+The results are signoff's, the project's sign-off tool: `signoff run signoff/resonator.toml` and `signoff run
+signoff/risbi.toml`, and only a run whose last line reads `SIGNOFF PASS` is signed off. The figures below
+come from `.ci/run` on a clean clone of commit 1e10653 on this machine with an empty HOME, which ended in
+SIGNOFF PASS for both configurations in 25 min 26 s (spec check 1274 s, faults 3 of 3 in 181 s, and the
+resonator's fault 1 of 1), over the 20 minutes that CI is allowed (doc/failures.rst, "CI over its 20
+minutes"). doc/records/rows.csv holds every row at every corner and sample of that run, with the number of
+ngspice runs behind each value that needed the finer time grid: one of them did, the settling run of
+range_top_mismatch's sample 3 at slow, 0 C (doc/failures.rst, "One settling run still stops with KLU at the
+enable edge"). No run needs a retry with other tolerances, since there is none.
+
 The resonator is drawn in Magic (doc/layout.rst) and the filter uses it three times. Every whole-filter
-figure below (benches trim, wake, noise, standby, ramp and stress) simulates the resonator's extracted netlist,
-capacitance only, with the bias, DAC, buffer, control and the MOS resistors between the resonators as
-schematics. The ota, bias and vbuf rows are block benches on the schematics. signoff's own table marks every
-row "on the schematic", because the other blocks have no layout; each run's cell netlist shows the extracted
-resonator. The model_f0 row compares the Verilog-A model with the same transistor filter. The figures come
-from `.ci/run` on a clean clone of commit dcefdb0 on this machine with an empty HOME, which ended in SIGNOFF
-PASS for both signoff/resonator.toml and signoff/risbi.toml in 16 min 54 s with the machine to itself (earlier
-runs took up to 25 min 21 s; doc/failures.rst, "CI over its 20 minutes"). The same CI on commit 669a4e1, which
-changes only comments, took 19 min 16 s and gave every row the same value within 1e-5 of itself.
-doc/records/rows.csv holds every row at every corner and sample of the run of dcefdb0. In the run of 669a4e1,
-whose run folders were read for it, five ngspice runs stopped and were run again with the largest time step
-at 70%, at the same tolerances: the settling runs of benches trim and wake in mismatch samples 1 and 2, and
-the wake-up run of sample 1 (the two of sample 1, run again alone, stop at the enable edge). The wake-up (338.2 us) and THD
-(-76.3 dBc) of sample 1 therefore come from a 70 ns grid; the same deck with Sparse 1.3 runs at 100 ns
-without a stop and gives 338.9 us and -76.7 dBc (doc/failures.rst, "KLU stops at the enable edge in two
-mismatch samples"). No run needed a retry with other tolerances. Each bench finds its own best code. The wake and trim benches drive
-the input through 1 kohm per side with its common mode at vcm + 50 mV, and load each output with 1 pF. Typical
-is tt at 3.3 V and 27 C, slow is ss at 3.0 V and 0 C with the resistors and capacitors at wcs, and fast is ff
-at 3.6 V and 70 C with them at bcs. The range rows also run each corner at 0 and 70 C, and the mismatch
-samples run at typical with fixed seeds (the range_top_mismatch row at slow).
+figure below simulates the resonator's extracted netlist, capacitance only, with the bias, DAC, buffer,
+control and the MOS resistors between the resonators as schematics. The ota, bias and vbuf rows are block
+benches on the schematics. signoff's own table marks every row "on the schematic", because the other blocks
+have no layout; each run's cell netlist shows the extracted resonator. The model rows compare the Verilog-A
+model with the same transistor filter. Each bench finds its own best code. The benches drive the input through
+1 kohm per side with its common mode at vcm + 50 mV, and load each output with 1 pF. Typical is tt at 3.3 V
+and 27 C, slow is ss at 3.0 V and 0 C with the resistors and capacitors at wcs, and fast is ff at 3.6 V and
+70 C with them at bcs. The range rows also run each corner at 0 and 70 C, and the mismatch samples run at
+typical with fixed seeds (the range_top_mismatch row at slow). The code gates' new devices moved the order of
+the mismatch draws, so the samples are other parts than those of earlier runs.
 
 ![Resonator layout](doc/resonator_layout.png)
 
 The drawn resonator is 530.9 um by 1057.2 um (561,300 um2) and carries 10.15 pF of extracted wiring
 capacitance. Its P and N halves are drawn as mirror images. In `signoff run signoff/resonator.toml` it passes
 signoff's DRC and LVS, and its own row, the integrators' excess phase at Q = 10, reads +0.066, +0.124 and
--0.029 deg at typical, slow and fast (limits -0.06 to +0.15 deg). The table below is the CI run of dcefdb0.
+-0.029 deg at typical, slow and fast (limits -0.06 to +0.15 deg; the CI run of dcefdb0, not read again from
+the run of 1e10653). The table below is the CI run of 1e10653.
 
 | Row | Limit | Worst | Where | Range of all runs |
 |---|---|---|---|---|
-| f0, best code | 98 to 102 kHz | 99.16 kHz | fast | 99.16 to 100.56 kHz |
-| -3 dB bandwidth, best code | 8.5 to 11.5 kHz | 9.81 kHz | fast | 9.81 to 10.08 kHz |
-| gain at f0, best code | -1 to +1 dB | -0.59 dB | fast | -0.59 to +0.57 dB |
-| THD, 300 mVpp at 100 kHz | at most -46 dBc | -72.4 dBc | slow | -80.9 to -72.4 dBc |
-| wake-up, enable to 1% envelope | at most 600 us (stretch 400 us) | 356 us | slow | 237 to 356 us |
-| active supply current | at most 500 uA at typical | 408 uA | typical | |
-| power-down current | at most 200 nA at fast, 3.6 V, 70 C | 2.1 nA | fast | |
-| f0 at code 0, at 0 and 70 C | at most 98 kHz | 83.8 kHz | fast, 70 C | 49.7 to 83.8 kHz |
-| f0 at code 63, at 0 and 70 C | at least 102 kHz | 117.9 kHz | slow, 70 C | 117.9 to 192.1 kHz |
-| f0 at code 63, slow, ten samples, mean less 3 sigma (own row) | at least 102 kHz | 107.0 kHz | slow, 0 C | 107.0 and 110.4 kHz at 0 and 70 C |
-| tone gain after wake-up, typical | -1 to +1 dB | +0.05 dB | typical | |
-| tone gain after wake-up, every corner | -1 to +1 dB | -0.64 dB | fast | -0.64 to +0.56 dB |
-| OTA phase margin in its integrator (schematic) | at least 55 deg | 93.1 deg | fast | 93.1 to 96.5 deg |
-| OTA common-mode loop phase margin (schematic) | at least 45 deg | 52.2 deg | typical | 52.2 to 53.1 deg |
-| OTA sense devices in triode, VDSAT - VSD (own row, schematic) | at least 30 mV | 94 mV | slow | 94 to 249 mV |
-| OTA output common-mode offset, ten samples (own row, schematic) | within +/-30 mV | 24.2 mV | sample 5 | -15.4 to 24.2 mV |
-| VC1 buffer phase margin (schematic) | at least 55 deg | 55.6 deg | fast | 55.6 to 66.4 deg |
+| f0, best code | 98 to 102 kHz | 99.33 kHz | typical | 99.33 to 100.33 kHz |
+| -3 dB bandwidth, best code | 8.5 to 11.5 kHz | 9.93 kHz | fast | 9.93 to 10.04 kHz |
+| gain at f0, best code | -1 to +1 dB | -0.56 dB | fast | -0.56 to 0.55 dB |
+| THD, 300 mVpp at 100 kHz | at most -46 dBc | -73.0 dBc | slow | -79.7 to -73.0 dBc |
+| wake-up, enable to 1% envelope | at most 600 us (stretch 400 us) | 330 us | slow | 248 to 330 us |
+| active supply current | at most 500 uA at typical | 408.6 uA | typical |  |
+| power-down current | at most 200 nA at fast, 3.6 V, 70 C | 2.37 nA | fast |  |
+| f0 at code 0, at 0 and 70 C | at most 98 kHz | 83.3 kHz | fast, 70 C | 49.9 to 83.3 kHz |
+| f0 at code 63, at 0 and 70 C | at least 102 kHz | 116.5 kHz | slow, 70 C | 116.5 to 194.5 kHz |
+| f0 at code 63, slow, ten samples, mean less 3 sigma (own row) | at least 102 kHz | 111.2 kHz | slow, 70 C | 111.2 to 128.5 kHz |
+| f0 at 0, 27 and 70 C with the code trimmed at 27 C, least (own row) | at least 98 kHz | 98.56 kHz | typical | 98.56 to 99.23 kHz |
+| the same, largest (own row) | at most 102 kHz | 100.36 kHz | fast | 99.33 to 100.36 kHz |
+| the same, least, five mismatch samples (own row) | at least 98 kHz | 98.46 kHz | typical, sample 5 | 98.46 to 99.08 kHz |
+| the same, largest, five mismatch samples (own row) | at most 102 kHz | 99.90 kHz | typical, sample 1 | 99.56 to 99.90 kHz |
+| tone gain after wake-up, typical | -1 to +1 dB | 0.06 dB | typical |  |
+| tone gain after wake-up, every corner | -1 to +1 dB | -0.62 dB | fast | -0.62 to 0.55 dB |
+| OTA phase margin in its integrator (schematic) | at least 55 deg | 93.0 deg | fast | 93.0 to 96.6 deg |
+| OTA common-mode loop phase margin (schematic) | at least 45 deg | 52.3 deg | typical | 52.3 to 53.2 deg |
+| OTA sense devices in triode, VDSAT - VSD (own row, schematic) | at least 30 mV | 0.094 V | slow | 0.094 to 0.249 V |
+| OTA output common-mode offset, ten samples (own row, schematic) | within +/-30 mV | -15.5 mV | typical, sample 6 | -15.5 to 6.8 mV |
+| VC1 buffer phase margin (schematic) | at least 55 deg | 55.5 deg | fast | 55.5 to 66.4 deg |
 | bias start-up from enable and from a supply ramp (schematic) | at most 50 us | 11.1 us | slow | 8.9 to 11.1 us |
-| output noise 95 to 105 kHz (stretch) | at most 150 uVrms | 137.5 uVrms | typical | |
-| supply to differential output, 100 kHz, inputs at rest (own row) | at least 60 dB down | 84.5 dB | slow | 84.5 to 85.8 dB |
+| output noise 95 to 105 kHz (stretch) | at most 150 uVrms | 138.5 uVrms | typical |  |
+| supply to differential output, 100 kHz, inputs at rest (own row) | at least 60 dB down | 84.6 dB | slow | 84.6 to 85.6 dB |
 | vcm and vc2 together to differential output, 100 kHz (own row) | at least 60 dB down | 68.4 dB | fast | 68.4 to 69.1 dB |
-| output phase change from 30 to 300 mVpp (own stretch row) | within +/-1 deg | -6.08 deg, missed | slow | -6.08 to -3.83 deg |
-| devices above the 3.3 V rating (stretch, en low / high) | none | 328 / 71 of 844, missed | fast | |
-| f0, five mismatch samples | 98 to 102 kHz | 99.66 kHz | sample 5 | 99.66 to 100.55 kHz |
-| bandwidth, five mismatch samples | 8.5 to 11.5 kHz | 9.95 kHz | sample 1 | 9.95 to 10.09 kHz |
-| gain at f0, five mismatch samples | -1 to +1 dB | +0.11 dB | sample 4 | -0.08 to +0.11 dB |
-| THD, five mismatch samples | at most -46 dBc | -72.2 dBc | sample 4 | -77.0 to -72.2 dBc |
-| wake-up, five mismatch samples | at most 600 us | 338 us | sample 1 | 250 to 338 us |
+| output phase change from 30 to 300 mVpp (own stretch row) | within +/-1 deg | -6.06 deg, missed | slow | -6.06 to -3.71 deg |
+| devices above the 3.3 V rating, en low, over the transient (stretch) | none | 353 MOS, missed | fast | 193 to 353 MOS |
+| devices above the 3.3 V rating, en high, over the transient (stretch) | none | 659 MOS, missed | fast | 405 to 659 MOS |
+| f0, five mismatch samples | 98 to 102 kHz | 99.56 kHz | typical, sample 5 | 99.56 to 99.90 kHz |
+| bandwidth, five mismatch samples | 8.5 to 11.5 kHz | 9.86 kHz | typical, sample 5 | 9.86 to 10.12 kHz |
+| gain at f0, five mismatch samples | -1 to +1 dB | -0.21 dB | typical, sample 1 | -0.21 to 0.14 dB |
+| THD, five mismatch samples | at most -46 dBc | -69.9 dBc | typical, sample 4 | -78.2 to -69.9 dBc |
+| wake-up, five mismatch samples | at most 600 us | 326 us | typical, sample 1 | 247 to 326 us |
 | OTA output common mode after a supply ramp (own row) | at most 20 mV from vcm | 1.8 mV | fast | 0.9 to 1.8 mV |
-| model f0 against transistors | -1 to +1% | +0.085% | slow | +0.072 to +0.085% |
+| model f0 against transistors, trimmed code | -1 to +1% | -0.061 % | fast | -0.061 to 0.012 % |
+| model f0 error, codes 0, 31, 63 at 0, 27, 70 C (own row) | -1 to +1% | -0.059 % | fast | -0.059 to -0.034 % |
+| model bandwidth error, same points (own row) | -2 to +2% | -0.098 % | fast | -0.098 to -0.072 % |
+| model gain error at f0, same points (own row) | -0.2 to +0.2 dB | 0.030 dB | fast | 0.029 to 0.030 dB |
+
+A part is trimmed once at 27 C and keeps its code. With Rb as rppd in series with a 4.2% share of rsil, the
+held bench gives 98.56 / 99.33 / 98.88 kHz at 0 / 27 / 70 C at typical (code 26), 99.88 / 100.21 / 99.10 kHz
+at slow (code 46) and 99.23 / 100.36 / 100.33 kHz at fast (code 10), in the same CI run
+(doc/error_budget.rst, "f0 over temperature with the trimmed code").
 
 The two rejection rows guard the mirrored wiring of the drawn resonator. On the schematic, whose P and N
 halves are identical, the same bench gave 224, 228 and 214 dB for the supply and 212, 206 and 212 dB for vcm
 with vc2 at typical, slow and fast (`signoff sim signoff/risbi.toml reject --schematic`, run by hand at commit
-eac25b6, with Rz at 10.5 um; not rerun at the present Rz of 9 um), so the 85 and 68 dB above are what the
-drawn wiring leaves. The planted fault layout_sum_mirror, which runs one summing track beside the supply on
-one side only, brings the supply row to 45 to 47 dB at the three corners and is caught; with the three planted faults of
-signoff/risbi.toml and the one of signoff/resonator.toml, four of four are caught in the same CI run.
+eac25b6, with Rz at 10.5 um; not rerun since), so the 85 and 68 dB above are what the drawn wiring leaves. The
+planted fault layout_sum_mirror, which runs one summing track beside the supply on one side only, brings the
+supply row under 60 dB and is caught; with the three planted faults of signoff/risbi.toml and the one of
+signoff/resonator.toml, four of four are caught in the same CI run.
 
-The schematic and the extracted resonator side by side, at each corner with its own best code, from before the
-low-noise sizes and the mirrored layout, and before the DAC's string units were lengthened by 5% (doc/failures.rst), which moved every best code down by three to five
-steps. The extracted column is the CI run of commit c47d20a. The schematic column is
-`signoff sim signoff/risbi.toml trim` and `... wake` with `--schematic --samples 0` at each corner (trim at the
-corner's own temperature), run by hand on the same circuit (commit d6d0388).
-
-| Corner | Code | f0 (kHz) | Bandwidth (kHz) | Gain at f0 (dB) | Wake-up (us) |
-|---|---|---|---|---|---|
-| typical, schematic | 30 | 100.13 | 9.967 | -0.323 | 324.7 |
-| typical, extracted | 31 | 100.17 | 9.969 | -0.323 | 324.4 |
-| slow, schematic | 51 | 100.26 | 10.019 | -0.098 | 337.8 |
-| slow, extracted | 52 | 100.16 | 10.012 | -0.081 | 335.8 |
-| fast, schematic | 12 | 99.97 | 9.906 | -0.572 | 298.8 |
-| fast, extracted | 13 | 100.20 | 9.923 | -0.587 | 307.9 |
-
-The wiring lowers f0 at a fixed code by about 1.2%, which one more code step takes back. Bandwidth and gain
-at f0 move by less than 0.02 dB and 0.02 kHz, since the track order in the capacitor array keeps each
-integrator's wiring on its own capacitor. The wake-up figure jumps by tens of microseconds between runs that
-differ little (240 to 327 us in the five samples). The envelope undershoots by about 1.5% after its overshoot,
-and whether that undershoot leaves the 1% band decides whether the last exit from the band is early or late.
-In the CI run of dcefdb0 the smallest margins are the VC1 buffer's phase margin at fast, 0.6 deg, the tone
-gain after wake-up at fast, 0.36 dB, the OTA's output common-mode offset in the samples, 5.8 mV, and f0 at code
-63 in the slow mismatch samples, 5.0 kHz. signoff/pending lists every open
-item, and CI prints that list.
-doc/crossings.rst gives each block at the crossings of the ranges, on the schematic.
+In that run the smallest margins are the VC1 buffer's phase margin at fast, 0.5 deg, the held f0 of sample 5
+at 0 C, 0.46 kHz, and the tone gain after wake-up at fast, 0.38 dB. The wake-up figure jumps by tens of
+microseconds between runs that differ little: the envelope undershoots by about 1.5% after its overshoot, and
+whether that undershoot leaves the 1% band decides whether the last exit from the band is early or late.
+signoff/pending lists every open item, and CI prints that list. doc/crossings.rst gives each block at the
+crossings of the ranges, on the schematic.
 
 ## Behavioural model
 
@@ -170,13 +165,13 @@ make model
 
 prints the comparison at typical, and `make thd-sweep` records THD and output phase against amplitude and
 frequency on the model at every corner, checked against transistor tones at 30, 300 and 1000 mVpp.
-From 30 to 300 mVpp the transistor filter's output phase falls by 4.96, 6.14 and 3.82 deg at typical, slow
-and fast (the model's by 5.24, 6.56 and 3.14 deg; `make thd-sweep` at commit 453df2f). In the model this
+From 30 to 300 mVpp the transistor filter's output phase falls by 5.03, 6.08 and 3.72 deg at typical, slow
+and fast (the model's by 5.19, 6.40 and 2.97 deg; `make thd-sweep` at commit 76e4dc7). In the model this
 comes from the MOS resistors' odd terms, which lower f0 as the amplitude grows; the stretch row
 phase_amplitude asks for at most 1 deg and is missed (doc/error_budget.rst, section "Phase against
-amplitude"). The model's THD levels off near -53 dBc (-57 dBc at fast) and does not reach -46 dBc up to the
-2 Vpp that its fit covers, so the top of the dynamic range is 1 dB of gain compression, at 1.10 to 1.23 Vpp.
-That gives 67.5 to 69.3 dB over the output noise from 95 to 105 kHz (doc/records/thd_summary.csv, same run).
+amplitude"). The model's THD does not reach -46 dBc up to the 2 Vpp that its fit covers, so the top of the
+dynamic range is 1 dB of gain compression, at 1.02 to 1.43 Vpp. That gives 67.5 to 68.7 dB over the output
+noise from 95 to 105 kHz (doc/records/thd_summary.csv, same run).
 
 ## Logic
 
@@ -208,8 +203,8 @@ make records                 # every recorded run in doc/records (long)
 make datasheet               # doc/datasheet.rst and doc/plots from doc/records
 ```
 
-The sign-off of the filter takes about 16 minutes on 8 cores, and that of the resonator under a minute.
-`make core drc lvs pex` takes about half a minute, `make tt` about four minutes, `make trim` about two,
+The sign-off of the filter takes about 25 minutes on 8 cores, and that of the resonator under a minute.
+`make core drc lvs pex` takes about half a minute, `make tt` about five minutes once built, `make trim` about two,
 `make stress` about three and `make test` a few seconds. `.ci/run` installs what it needs, builds everything
 from source in `build/` (netlists and the resonator's layout), runs `make test`, then `signoff run` on
 signoff/resonator.toml and signoff/risbi.toml, and prints signoff/pending.
@@ -275,8 +270,10 @@ resonators are extracted, so each of their fingers counts as a device. At fast, 
 
 Row overstress_off counts the en-low states (standby and the disable edge, 353) and overstress_on the en-high
 states (the enable edge and the settled filter, 659). At typical, 3.3 V, the same bench counts 193 and 405,
-every one of them a node kicked a few tens of millivolts past a rail on an edge (`signoff sim
-signoff/risbi.toml stress --corner tt_3v3_27 --samples 0`, at commit 6d1c3a8 with the code gates as built).
+mostly nodes kicked a few tens of millivolts past a rail on an edge (the CI run of 1e10653). Before the
+code gates were redrawn the same bench counted 134 and 375 at typical and 323 and 629 at fast (commit
+1042b74); the new gates and enable stage add 30 rail-driven devices, each of which sees the whole supply at
+fast, and the kick of the old NOR's floating node (3.79 V) is gone.
 Before the stress bench read the whole transient, it read only the end of an en-low and an en-high record
 and found 328 and 71 at fast.
 
