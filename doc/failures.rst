@@ -634,6 +634,6 @@ faults 181 s, against 16 min 54 s for dcefdb0. Its ngspice runs add up to about 
 check was bound by the cores, not by a long run left alone at the end. By bench: trim 53 min (34 runs, 20 of
 them the samples of range_top_mismatch, which reads only f0 at code 63 but runs the whole search), wake-up
 45 min (eight runs, each about 4.7 min of transient), phase 30 min, model 18 min, held 11 min, stress 6 min,
-reject 4 min and ramp 4 min. A bench for range_top_mismatch that runs code 63 alone would save about 13
+reject 4 min and ramp 4 min. A bench for range_top_mismatch that runs code 63 alone would save about 10
 minutes of ngspice, about 1.7 min of wall time; that and a shorter wake-up record were not tried, so CI stays
 over its 20 minutes.
