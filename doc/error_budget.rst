@@ -450,7 +450,8 @@ periods to settle and 5 to measure) and holds their difference to 1 deg. On the 
 with the resonators extracted and the tones at 25 ns steps, it reads 10.87 deg at 30 mVpp and 5.92 deg at
 300 mVpp at code 27 at typical, a change of -4.95 deg (`signoff sim signoff/risbi.toml phase --corner
 tt_3v3_27 --samples 0`). With the tones at 50 ns steps, as the bench now runs them, the CI run of commit
-0da623b gives -4.94, -6.08 and -3.83 deg at typical, slow and fast (codes 27, 47 and 9). The row is missed and
+0da623b gives -4.94, -6.08 and -3.83 deg at typical, slow and fast (codes 27, 47 and 9), and the CI run of
+1e10653, with Rb's rsil part and the new code gates, -5.05, -6.06 and -3.71 deg. The row is missed and
 stands in signoff/pending.
 
 What the figure means
