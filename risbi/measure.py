@@ -157,6 +157,54 @@ def _crossing(x, y, index, level):
     return brentq(lambda point: spline(point) - level, x[index], x[index + 1])
 
 
+@dataclass(frozen=True)
+class Loop:
+    unity_hz: float
+    pm_deg: float
+    gm_db: float
+    phase_cross_hz: float
+
+
+def loop_margins(freq, loop):
+    """Unity-gain frequency, phase margin and gain margin of a loop gain T, positive and real at low frequency.
+
+    The phase is unwrapped from the first point. The margins are read at the first crossings, with log
+    frequency interpolated linearly. Where the phase never reaches -180 deg inside the sweep, gm_db and
+    phase_cross_hz are nan.
+    """
+    freq, loop = _pair(freq, loop, "freq", "loop")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise ValueError("freq must be positive and rising")
+    magnitude = np.abs(loop)
+    if np.any(magnitude <= 0):
+        raise ValueError("the loop gain is zero at some frequency")
+    level = 20 * np.log10(magnitude)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase -= 360 * np.round(phase[0] / 360)
+    if abs(phase[0]) > 60:
+        raise ValueError(f"the loop gain starts at {phase[0]:.1f} deg, not near 0: the sign of the loop is wrong")
+    if level[0] <= 0:
+        raise ValueError("the loop gain is under 1 at the first frequency")
+    logf = np.log10(freq)
+
+    below = np.nonzero(level < 0)[0]
+    if below.size == 0:
+        raise ValueError(f"the loop gain stays above 1 up to {freq[-1]:g} Hz")
+    index = below[0] - 1
+    share = level[index] / (level[index] - level[index + 1])
+    unity = 10 ** (logf[index] + share * (logf[index + 1] - logf[index]))
+    pm = 180 + phase[index] + share * (phase[index + 1] - phase[index])
+
+    late = np.nonzero(phase <= -180)[0]
+    if late.size == 0:
+        return Loop(float(unity), float(pm), math.nan, math.nan)
+    index = late[0] - 1
+    share = (phase[index] + 180) / (phase[index] - phase[index + 1])
+    cross = 10 ** (logf[index] + share * (logf[index + 1] - logf[index]))
+    gm = -(level[index] + share * (level[index + 1] - level[index]))
+    return Loop(float(unity), float(pm), float(gm), float(cross))
+
+
 # Transient tone
 
 def tone(t, v, freq, start, stop):

@@ -58,7 +58,7 @@ def header(netlists=()):
     typical = corner()
     lines += [f".temp {typical.temp:g}", f".param vdd={typical.vdd:g}"]
     text = "\n".join(lines) + "\n"
-    return text + _cells(netlists)
+    return text + cells_text(netlists)
 
 
 def _project_options():
@@ -70,7 +70,7 @@ def _project_options():
         return str(tomllib.load(file).get("spice", {}).get("options", ""))
 
 
-def _cells(netlists):
+def cells_text(netlists):
     """The netlists' subcircuits, each once.
 
     xschem comments out the top .subckt and .ends lines of the cell that it netlists, and ends the file with

@@ -222,6 +222,15 @@ def netlists():
     return [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS]
 
 
+def cell_text():
+    """The text of the cell netlists that the runs simulate: the sign-off tool's, or build/netlist's by hand."""
+    from . import spice
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        return Path(netlist).read_text()
+    return spice.cells_text(netlists())
+
+
 def resonator_netlist():
     """Which resonator netlist the run simulates, from the cell netlist that it includes."""
     netlist = os.environ.get("SIGNOFF_NETLIST")

@@ -59,7 +59,7 @@ def cmim_area_m2(cells, cell):
 
 
 def filter_text():
-    return spice._cells(testbench.netlists()) + (ROOT / "spice" / "risbi.spice").read_text()
+    return spice.cells_text(testbench.netlists()) + (ROOT / "spice" / "risbi.spice").read_text()
 
 
 def test_counter_on_a_made_up_hierarchy():

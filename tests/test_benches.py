@@ -42,6 +42,7 @@ class Simulator:
         self.fault = fault
         self.faulty = faulty
         self.tone_phase = tone_phase or (lambda vpp: TONE_PHASE_DEG)
+        self.buffer_rising = True
         self.runs = []
 
     def __call__(self, deck, folder, name, minutes=20, retry=True):
@@ -109,6 +110,8 @@ class Simulator:
         points, low, high = re.search(r"^\.ac dec (\d+) (\S+) (\S+)$", deck, re.M).groups()
         low, high = number(low), number(high)
         freq = np.logspace(math.log10(low), math.log10(high), int(int(points) * math.log10(high / low) + 1e-9) + 1)
+        if re.search(r'^\.include ".*risbi_open_buffer\.spice"$', deck, re.M):
+            return self.loop(freq, code, operating)
         response = known.trim_response(freq, code)
         sweep = {"v(vdd)": np.zeros(freq.size, complex), "v(outp)": response / 2, "v(outn)": -response / 2, "v(inps)": np.full(freq.size, 0.5 + 0j),
                  "v(inns)": np.full(freq.size, -0.5 + 0j), "v(vcm)": np.zeros(freq.size, complex),
@@ -116,6 +119,18 @@ class Simulator:
                  "v(xdut.rstb)": np.zeros(freq.size, complex), "i(vsup)": np.zeros(freq.size, complex)}
         return [("Operating Point", "real", kinds, [np.array([value]) for value in operating.values()]),
                 ("AC Analysis", "complex", [("frequency", "frequency"), *kinds], [freq + 0j, *sweep.values()])]
+
+    def loop(self, freq, code, operating):
+        """vc1 and the feedback gates with 1 V in series between them, around the buffer's synthetic loop gain."""
+        loop = buffer_loop(freq, code, self.buffer_rising)
+        operating = {**operating, "v(xdut.vtap)": operating["v(xdut.vc1)"] - BUFFER_OFFSET_V}
+        kinds = [(name, "current" if name.startswith("i(") else "voltage") for name in operating]
+        sweep = {name: np.zeros(freq.size, complex) for name in operating}
+        sweep["v(xdut.vc1)"] = -loop / (1 + loop)
+        sweep["v(xdut.vc1fb)"] = 1 / (1 + loop)
+        variables = [*kinds, ("v(xdut.vc1fb)", "voltage")]
+        return [("Operating Point", "real", kinds, [np.array([value]) for value in operating.values()]),
+                ("AC Analysis", "complex", [("frequency", "frequency"), *variables], [freq + 0j, *sweep.values()])]
 
     @staticmethod
     def rejection(deck, freq):
@@ -173,6 +188,23 @@ class Simulator:
         return [("Noise Spectral Density Curves", "real", variables, columns),
                 ("Integrated Noise", "real", [("v(onoise_total)", "voltage"), ("v(inoise_total)", "voltage")],
                  [band, band / 0.9])]
+
+
+# The buffer's loop: three poles at 1 MHz, so |T| = 1 at x = sqrt(gain^(2/3) - 1) and the phase margin is
+# 180 - 3 atan x. The gain rises with the code or falls with it, so the worst is at either end.
+BUFFER_OFFSET_V = 12e-6
+
+
+def buffer_gain(code, rising=True):
+    return 4.0 + 2.0 * (code if rising else 63 - code) / 63
+
+
+def buffer_loop(freq, code, rising=True):
+    return buffer_gain(code, rising) / (1 + 1j * freq / 1e6) ** 3
+
+
+def buffer_pm(code, rising=True):
+    return 180 - 3 * math.degrees(math.atan(math.sqrt(buffer_gain(code, rising) ** (2 / 3) - 1)))
 
 
 @pytest.fixture
@@ -519,6 +551,62 @@ def test_reject(simulated, capsys):
     assert re.search(r"^vjvc2 vc2 vc2_bias dc 0 ac 1$", top, re.M)
 
 
+def buffer_cells():
+    """The sign-off tool's cell netlist holding the netlisted buffer, as a run of bench vbuf reads it."""
+    cells = Path(os.environ["SIGNOFF_NETLIST"])
+    cells.write_text(spice.cells_text([ROOT / "build" / "netlist" / "vbuf.spice"]))
+    return cells
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_vbuf(simulated, capsys, monkeypatch, rising):
+    simulator = simulated()
+    simulator.buffer_rising = rising
+    buffer_cells()
+    bench("vbuf").main()
+    code = best_code()
+    margins = {point: buffer_pm(point, rising) for point in (0, 63, code)}
+    gain = max(buffer_gain(point, rising) for point in margins)
+    expected = {"code": (code, 0), "broken_gates": (4, 0), "pm_code0_deg": (margins[0], 0.3),
+                "pm_code63_deg": (margins[63], 0.3), "pm_trimmed_deg": (margins[code], 0.3),
+                "pm_deg": (min(margins.values()), 0.3), "gm_db": (20 * math.log10(8 / gain), 0.05),
+                "unity_mhz": (math.sqrt(gain ** (2 / 3) - 1), 0.01), "offset_mv": (BUFFER_OFFSET_V * 1e3, 1e-6),
+                "idd_op_ua": (known.trim_operating_point(code)["idd"] * 1e6, 1e-3), "retried_runs": (0, 0)}
+    check(figures(capsys.readouterr().out), expected)
+    assert sorted(name for name, _ in simulator.runs if name.startswith("loop_")) == sorted(
+        f"loop_{point:02d}" for point in {0, 63, code})
+
+    deck = next(deck for name, deck in simulator.runs if name == "loop_00")
+    top = Path(re.search(r'^\.include "(.*risbi_open_buffer\.spice)"$', deck, re.M)[1]).read_text()
+    assert re.search(r"^xvbuf vdd vss en enb pbias vtap vc1 vc1fb vbuf_open$", top, re.M)
+    assert re.search(r"^vloop vc1fb vc1 dc 0 ac 1$", top, re.M)
+    subckt = top[top.index(".subckt vbuf_open"):]
+    assert subckt.splitlines()[0] == ".subckt vbuf_open vdd vss en enb pbias vtap vc1 fb"
+    gates = [line.split()[0] for line in subckt.splitlines() if line.split()[2:3] == ["fb"]]
+    assert gates == ["XM4A", "XM4B", "XM4C", "XM4D"]
+    assert not any(line.split()[2:3] == ["vc1"] for line in subckt.splitlines() if "mos" in line)
+
+
+def test_vbuf_needs_a_gate_on_vc1(simulated, capsys, monkeypatch):
+    simulated()
+    cells = buffer_cells()
+    cells.write_text(re.sub(r"^(XM4[A-D] \S+) vc1 ", r"\1 vtap ", cells.read_text(), flags=re.M))
+    with pytest.raises(RuntimeError, match="no MOS in the vbuf subcircuit is gated by vc1"):
+        bench("vbuf").main()
+    assert figures(capsys.readouterr().out) == {}
+
+
+def test_vbuf_needs_the_buffer_instance(simulated, capsys, monkeypatch, tmp_path):
+    simulated()
+    buffer_cells()
+    top = tmp_path / "top.spice"
+    top.write_text(testbench.TOP.read_text().replace("vtap vc1 vbuf", "vtap vc1x vbuf"))
+    monkeypatch.setattr(testbench, "TOP", top)
+    with pytest.raises(RuntimeError, match="no single vbuf instance"):
+        bench("vbuf").main()
+    assert figures(capsys.readouterr().out) == {}
+
+
 def test_reject_needs_the_bias_lines(simulated, capsys, monkeypatch, tmp_path):
     simulated()
     top = tmp_path / "top.spice"
@@ -558,10 +646,12 @@ def test_phase(simulated, capsys, base, step):
 # Failures raise before any figure is printed
 
 BENCHES = {"trim": [], "wake": ["wake"], "noise": ["noise"], "reject": ["supply", "vcm_vc2"],
-           "phase": ["tone_30m", "tone_300m"]}
+           "phase": ["tone_30m", "tone_300m"], "vbuf": ["loop_00", "loop_63"]}
 
 
 def run_bench(name):
+    if name == "vbuf":
+        buffer_cells()
     bench(name).main()
 
 
@@ -581,7 +671,8 @@ def test_bad_operating_point(simulated, capsys, name, fault, error, message):
 
 
 @pytest.mark.parametrize("name, run", [("wake", "wake"), ("noise", "noise"), ("reject", "supply"),
-                                       ("reject", "vcm_vc2"), ("phase", "tone_30m"), ("phase", "tone_300m")])
+                                       ("reject", "vcm_vc2"), ("phase", "tone_30m"), ("phase", "tone_300m"),
+                                       ("vbuf", "loop_00"), ("vbuf", "loop_63")])
 @pytest.mark.parametrize("fault, error", [("missing", FileNotFoundError), ("garbled", raw.RawError),
                                           ("fallback", RuntimeError)])
 def test_bad_last_run(simulated, capsys, name, run, fault, error):

@@ -80,7 +80,7 @@ def test_resonator_bench_bias_is_the_bias_cells(corner, tmp_path, monkeypatch):
         f".option {spice._project_options()}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
-        spice._cells([NETLISTS / "bias.spice"]),
+        spice.cells_text([NETLISTS / "bias.spice"]),
         "vdd vdd 0 {vdd}",
         "vens ens 0 {vdd}",
         "ren ens en 1k",

@@ -126,6 +126,58 @@ def transient():
     return raw.read(CASES / "tone.raw")
 
 
+# loop_margins
+
+def triple_pole(freq, gain, pole_hz):
+    return gain / (1 + 1j * freq / pole_hz) ** 3
+
+
+def test_loop_margins_triple_pole():
+    # |T| = 1 where 1 + x^2 = gain^(2/3), and -180 deg at x = tan 60 deg, where |T| = gain / 8
+    gain, pole = 4.0, 1e6
+    freq = np.logspace(2, 8, 1201)
+    result = measure.loop_margins(freq, triple_pole(freq, gain, pole))
+    unity = pole * math.sqrt(gain ** (2 / 3) - 1)
+    assert result.unity_hz == pytest.approx(unity, rel=2e-3)
+    assert result.pm_deg == pytest.approx(180 - 3 * math.degrees(math.atan(unity / pole)), abs=0.1)
+    assert result.phase_cross_hz == pytest.approx(pole * math.sqrt(3), rel=2e-3)
+    assert result.gm_db == pytest.approx(20 * math.log10(8 / gain), abs=0.02)
+
+
+def test_loop_margins_single_pole_has_no_phase_crossing():
+    freq = np.logspace(0, 8, 321)
+    result = measure.loop_margins(freq, 1e4 / (1 + 1j * freq / 100))
+    assert result.unity_hz == pytest.approx(1e6, rel=1e-2)
+    assert result.pm_deg == pytest.approx(90, abs=0.1)
+    assert math.isnan(result.gm_db) and math.isnan(result.phase_cross_hz)
+
+
+def test_loop_margins_halved_gain():
+    # a loop of half the gain crosses later in phase, so a factor of 2 shows in both margins
+    freq = np.logspace(2, 8, 1201)
+    full = measure.loop_margins(freq, triple_pole(freq, 8.0, 1e6))
+    half = measure.loop_margins(freq, triple_pole(freq, 4.0, 1e6))
+    assert half.pm_deg - full.pm_deg > 20
+    assert half.gm_db - full.gm_db == pytest.approx(20 * math.log10(2), abs=0.02)
+
+
+def test_loop_margins_bad_input():
+    freq = np.logspace(2, 8, 241)
+    loop = triple_pole(freq, 4.0, 1e6)
+    with pytest.raises(ValueError, match="sign"):
+        measure.loop_margins(freq, -loop)
+    with pytest.raises(ValueError, match="under 1"):
+        measure.loop_margins(freq, loop / 10)
+    with pytest.raises(ValueError, match="stays above"):
+        measure.loop_margins(freq, loop * 1e9)
+    with pytest.raises(ValueError):
+        measure.loop_margins(freq[::-1], loop)
+    with pytest.raises(ValueError):
+        measure.loop_margins(freq, np.where(freq > 1e5, np.nan, loop))
+    with pytest.raises(ValueError):
+        measure.loop_margins(freq[:-1], loop)
+
+
 def test_tone(transient):
     result = measure.tone(transient["time"], transient["v(tone)"], known.TONE["freq"], 50e-6, 355.5e-6)
     assert result.periods == 30
