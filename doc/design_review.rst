@@ -271,6 +271,11 @@ missing, the row says so and the item stands in ``signoff/pending``.
      - medium
      - See P5 and doc/error_budget.rst, section "Phase against amplitude".
      - Own stretch row phase_amplitude (bench phase, transistor tones at the trimmed code, every corner).
+   * - R31
+     - In the filter, vtap behind the DAC tree and the real vc1 load left the buffer 45.6 deg at fast.
+     - medium
+     - 2 pF on vtap, Miller capacitor 2.4 pF.
+     - Bench vbuf in the whole filter, rows vbuf_pm and vbuf_pm_trimmed.
    * - P1
      - The internal rail rejects little and has no loop to measure near dropout.
      - medium

@@ -637,3 +637,11 @@ them the samples of range_top_mismatch, which reads only f0 at code 63 but runs 
 reject 4 min and ramp 4 min. A bench for range_top_mismatch that runs code 63 alone would save about 10
 minutes of ngspice, about 1.7 min of wall time; that and a shorter wake-up record were not tried, so CI stays
 over its 20 minutes.
+
+VC1 buffer under 55 deg with the DAC's tap and the filter's load
+----------------------------------------------------------------
+
+The buffer's compensation was sized for 2.7 pF on vc1, on a bench that drove vtap from an ideal source. In
+the filter vtap sits 50 to 120 kohm behind the DAC string and tree, so the input pair coupled the
+loop signal onto it, and vc1 carries about 6.2 pF. The loop read 45.6 deg at fast. A 2 pF capacitor now
+holds vtap and the Miller capacitor is 2.4 pF, and the vbuf bench runs the buffer in the whole filter.

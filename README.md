@@ -62,9 +62,10 @@ enable edge"). No run needs a retry with other tolerances, since there is none.
 
 The resonator is drawn in Magic (doc/layout.rst) and the filter uses it three times. Every whole-filter
 figure below simulates the resonator's extracted netlist, capacitance only, with the bias, DAC, buffer,
-control and the MOS resistors between the resonators as schematics. The ota, bias and vbuf rows are block
-benches on the schematics. signoff's own table marks every row "on the schematic", because the other blocks
-have no layout; each run's cell netlist shows the extracted resonator. The model rows compare the Verilog-A
+control and the MOS resistors between the resonators as schematics. The ota and bias rows are block
+benches on the schematics, and the vbuf rows run the buffer in the whole filter. signoff's own table marks
+every row "on the schematic", because the other blocks have no layout; each run's cell netlist shows the
+extracted resonator. The model rows compare the Verilog-A
 model with the same transistor filter. Each bench finds its own best code. The benches drive the input through
 1 kohm per side with its common mode at vcm + 50 mV, and load each output with 1 pF. Typical is tt at 3.3 V
 and 27 C, slow is ss at 3.0 V and 0 C with the resistors and capacitors at wcs, and fast is ff at 3.6 V and
