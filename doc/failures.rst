@@ -645,3 +645,13 @@ The buffer's compensation was sized for 2.7 pF on vc1, on a bench that drove vta
 the filter vtap sits 50 to 120 kohm behind the DAC string and tree, so the input pair coupled the
 loop signal onto it, and vc1 carries about 6.2 pF. The loop read 45.6 deg at fast. A 2 pF capacitor now
 holds vtap and the Miller capacitor is 2.4 pF, and the vbuf bench runs the buffer in the whole filter.
+
+Bias bench stopping at pdctl's switching point
+----------------------------------------------
+
+With the buffer's new capacitors the bias bench stopped at typical with "timestep too small" at 5.05 us,
+halfway up the en edge, at node b of the pdctl of copy a. Removing either capacitor, or a finer or coarser
+time grid, let it run, so the stop lived on the step sequence at the Schmitt trigger's switching point. The
+deck fed each en pin through 1 kohm with nothing but gate capacitance behind it. Every en pin now carries
+the 1 pF of pad and ESD capacitance that the whole-filter testbench gives it, and the bench runs at every
+corner with the start-up figures of before (9.9, 11.1 and 8.9 us at typical, slow and fast).
