@@ -1,22 +1,16 @@
 * bias: start-up from en and from a supply ramp, reset delay against the control voltages' settling, power-down current
 
-* Each en pin carries 1 pF of pad and ESD capacitance, as in the whole-filter testbench. With only gate
-* capacitance behind its 1 kohm, the en edge stopped with "timestep too small" at the switching point of
-* pdctl's Schmitt trigger (node b).
-
 * copy a: steady supply, en steps up at 5 us
 vdda vdda 0 {vdd}
 vsa vdda vca 0
 vena enas 0 pwl(0 0 5u 0 5.1u {vdd})
 rena enas ena 1k
-cena ena 0 1p
 xba vca 0 ena enba pba vcma vc2a bias
 xpa vca 0 ena pba enba rsta pdctl
 
 * copy b: supply ramps from 0 in 10 us, en tied high
 vddb vddb 0 pwl(0 0 10u {vdd})
 renb vddb enb_in 1k
-cenb_in enb_in 0 1p
 xbb vddb 0 enb_in enbb pbb vcmb vc2b bias
 xpb vddb 0 enb_in pbb enbb rstb_b pdctl
 
@@ -24,7 +18,6 @@ xpb vddb 0 enb_in pbb enbb rstb_b pdctl
 vddc vddc 0 {vdd}
 vsc vddc vcc 0
 renc enc 0 1k
-cenc enc 0 1p
 xbc vcc 0 enc enbc pbc vcmc vc2c bias
 xpc vcc 0 enc pbc enbc rstc pdctl
 
@@ -32,7 +25,6 @@ xpc vcc 0 enc pbc enbc rstc pdctl
 vddd vddd 0 {vdd}
 vend ends 0 pwl(0 0 5u 0 5.1u {vdd})
 rend ends end 1k
-cend end 0 1p
 vcoded codes 0 {vdd}
 rc0 codes c0 10k
 rc1 codes c1 10k

@@ -646,12 +646,15 @@ the filter vtap sits 50 to 120 kohm behind the DAC string and tree, so the input
 loop signal onto it, and vc1 carries about 6.2 pF. The loop read 45.6 deg at fast. A 2 pF capacitor now
 holds vtap and the Miller capacitor is 2.4 pF, and the vbuf bench runs the buffer in the whole filter.
 
-Bias bench stopping at pdctl's switching point
-----------------------------------------------
+Bias bench stopping where pdctl's Schmitt trigger switches
+----------------------------------------------------------
 
 With the buffer's new capacitors the bias bench stopped at typical with "timestep too small" at 5.05 us,
-halfway up the en edge, at node b of the pdctl of copy a. Removing either capacitor, or a finer or coarser
-time grid, let it run, so the stop lived on the step sequence at the Schmitt trigger's switching point. The
-deck fed each en pin through 1 kohm with nothing but gate capacitance behind it. Every en pin now carries
-the 1 pF of pad and ESD capacitance that the whole-filter testbench gives it, and the bench runs at every
-corner with the start-up figures of before (9.9, 11.1 and 8.9 us at typical, slow and fast).
+halfway up the en edge, at node b of the pdctl of copy a. 1 pF on each en pin let the clean deck run, but
+with the start-up fault planted it then stopped at typical and slow in the same place, where en reaches about 1.6 V and node a begins to fall. Any small change
+(1% on one en resistor, 1 ns on one edge, another chgtol) let the deck run, so the stop lived on the step
+sequence, and 100 Newton iterations a time point did not help. The nodes of the enable buffer's Schmitt
+trigger (a, b, sp1, sn1) carried only their devices' capacitance. With 2 fF of estimated wiring on each
+internal node of the enable buffer and the reset release, every deck that had stopped runs through, and the
+bench gives the start-up figures of before (9.9, 11.1 and 8.9 us at typical, slow and fast). The faulted
+copy now runs and misses bias_startup at all three corners.
