@@ -213,29 +213,29 @@ T {drives 1 pF of reset gates} 1860 -150 0 0 0.2 0.2 {}
 T {rail gate} 1860 -10 0 0 0.2 0.2 {}
 T {rail gate} 2000 10 0 0 0.2 0.2 {}
 T {wiring} -60 260 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -40 380 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -40 380 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} -40 350 0 1 {name=l900 lab=a}
 C {lab_pin.sym} -40 410 0 1 {name=l901 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 80 380 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 80 380 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 80 350 0 1 {name=l902 lab=b}
 C {lab_pin.sym} 80 410 0 1 {name=l903 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 380 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 380 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 200 350 0 1 {name=l904 lab=sp1}
 C {lab_pin.sym} 200 410 0 1 {name=l905 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 380 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 320 380 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 320 350 0 1 {name=l906 lab=sn1}
 C {lab_pin.sym} 320 410 0 1 {name=l907 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 440 380 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 440 380 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 440 350 0 1 {name=l908 lab=dn}
 C {lab_pin.sym} 440 410 0 1 {name=l909 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 560 380 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 560 380 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 560 350 0 1 {name=l910 lab=sp2}
 C {lab_pin.sym} 560 410 0 1 {name=l911 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 680 380 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 680 380 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 680 350 0 1 {name=l912 lab=sn2}
 C {lab_pin.sym} 680 410 0 1 {name=l913 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 380 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 380 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 800 350 0 1 {name=l914 lab=nx}
 C {lab_pin.sym} 800 410 0 1 {name=l915 lab=vss}
-T {about 20 um of Metal1 on each internal node of the enable buffer and the reset release;
+T {about 50 um of Metal1 on each internal node of the enable buffer and the reset release;
 with device capacitance alone, Newton stopped as a trigger began to regenerate} -60 440 0 0 0.2 0.2 {}

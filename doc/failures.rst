@@ -655,6 +655,10 @@ with the start-up fault planted it then stopped at typical and slow in the same 
 (1% on one en resistor, 1 ns on one edge, another chgtol) let the deck run, so the stop lived on the step
 sequence, and 100 Newton iterations a time point did not help. The nodes of the enable buffer's Schmitt
 trigger (a, b, sp1, sn1) carried only their devices' capacitance. With 2 fF of estimated wiring on each
-internal node of the enable buffer and the reset release, every deck that had stopped runs through, and the
-bench gives the start-up figures of before (9.9, 11.1 and 8.9 us at typical, slow and fast). The faulted
-copy now runs and misses bias_startup at all three corners.
+internal node of the enable buffer and the reset release, every bias deck that had stopped ran through, but
+in the CI run of 4928ba1 the settling run of every whole-filter bench at slow then stopped with KLU at
+1.054 us, at the same point of the en edge, and passed on the finer grid. With 5 fF (about 50 um of Metal1)
+that settling run and all the bias decks run through, as they do with 10 and 20 fF, and the bench gives
+the start-up figures of before (9.9, 11.1 and 8.9 us at typical, slow and fast). The faulted copy runs and
+misses bias_startup at all three corners. Which term of the device model Newton stumbles on at the start
+of the regeneration was not traced.
