@@ -18,6 +18,22 @@ CM_OFFSET_V = 0.05
 EDGE_S = 100e-9
 
 
+@dataclass(frozen=True)
+class Source:
+    """The differential input's common mode against the vcm pin and its resistance per side."""
+    cm_offset_v: float = CM_OFFSET_V
+    ohm: float = SOURCE_OHM
+
+
+SOURCE = Source()
+
+
+def drive(cm_offset_v=CM_OFFSET_V, ohm=SOURCE_OHM):
+    """Drive the input of every deck written from now on from this source."""
+    global SOURCE
+    SOURCE = Source(cm_offset_v, ohm)
+
+
 def code_bits(code):
     if not 0 <= code <= 63:
         raise ValueError(f"tune code {code} is outside 0 to 63")
@@ -46,9 +62,10 @@ def harness(code, enable_at=None, tone=False, ac=False, tone_vpp=TONE_VPP, tone_
     lines.append("ren ens en 1k")
     lines.append(f"cen en 0 {PIN_F:g}")
 
-    # input at vcm + 50 mV, taken from the vcm pin, through the source resistance
+    # input at vcm + 50 mV unless a bench drives it otherwise, taken from the vcm pin, through the source
+    # resistance
     lines.append(f"ecm incm 0 vcm 0 1")
-    lines.append(f"voff incmo incm {CM_OFFSET_V:g}")
+    lines.append(f"voff incmo incm {SOURCE.cm_offset_v:g}")
     amplitude = tone_vpp / 4
     sine = f" sin(0 {amplitude:g} {tone_hz:g})" if tone else ""
     sine_n = f" sin(0 {-amplitude:g} {tone_hz:g})" if tone else ""
@@ -56,8 +73,8 @@ def harness(code, enable_at=None, tone=False, ac=False, tone_vpp=TONE_VPP, tone_
     ac_n = " ac 0.5 180" if ac else ""
     lines.append(f"vinp inps incmo dc 0{ac_p}{sine}")
     lines.append(f"vinn inns incmo dc 0{ac_n}{sine_n}")
-    lines.append(f"rsp inps inp {SOURCE_OHM:g}")
-    lines.append(f"rsn inns inn {SOURCE_OHM:g}")
+    lines.append(f"rsp inps inp {SOURCE.ohm:g}")
+    lines.append(f"rsn inns inn {SOURCE.ohm:g}")
 
     # next stage's load
     lines.append(f"clp outp 0 {LOAD_F:g}")

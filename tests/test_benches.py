@@ -27,6 +27,7 @@ def number(text):
 # Synthetic ngspice
 
 TONE_PHASE_DEG = 3.3
+PIN_OHM = 20e3
 TONE_GAIN = 0.96
 
 
@@ -112,13 +113,19 @@ class Simulator:
         freq = np.logspace(math.log10(low), math.log10(high), int(int(points) * math.log10(high / low) + 1e-9) + 1)
         if re.search(r'^\.include ".*risbi_open_buffer\.spice"$', deck, re.M):
             return self.loop(freq, code, operating)
-        response = known.trim_response(freq, code)
+        response = known.trim_response(freq, code) * self.source_scale(deck)
         sweep = {"v(vdd)": np.zeros(freq.size, complex), "v(outp)": response / 2, "v(outn)": -response / 2, "v(inps)": np.full(freq.size, 0.5 + 0j),
                  "v(inns)": np.full(freq.size, -0.5 + 0j), "v(vcm)": np.zeros(freq.size, complex),
                  "v(xdut.vc1)": np.zeros(freq.size, complex), "v(xdut.vc2)": np.zeros(freq.size, complex),
                  "v(xdut.rstb)": np.zeros(freq.size, complex), "i(vsup)": np.zeros(freq.size, complex)}
         return [("Operating Point", "real", kinds, [np.array([value]) for value in operating.values()]),
                 ("AC Analysis", "complex", [("frequency", "frequency"), *kinds], [freq + 0j, *sweep.values()])]
+
+    @staticmethod
+    def source_scale(deck):
+        """The input divider against a 1 kohm source, for an input cell of PIN_OHM per side."""
+        ohm = number(re.search(r"^rsp inps inp (\S+)$", deck, re.M)[1])
+        return (PIN_OHM + 1e3) / (PIN_OHM + ohm)
 
     def loop(self, freq, code, operating):
         """vc1 and the feedback gates with 1 V in series between them, around the buffer's synthetic loop gain."""
@@ -218,6 +225,7 @@ def simulated(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tool / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setattr(testbench, "_settled", {})
+    monkeypatch.setattr(testbench, "SOURCE", testbench.Source())
     monkeypatch.setattr(spice, "RETRIED", [])
 
     def install(fault=None, faulty=("ac_", "settle", "wake", "noise", "tone_"), tone_phase=None):
@@ -551,6 +559,39 @@ def test_reject(simulated, capsys):
     assert re.search(r"^vjvc2 vc2 vc2_bias dc 0 ac 1$", top, re.M)
 
 
+def test_lowcm(simulated, capsys):
+    simulator = simulated()
+    bench("lowcm").main()
+    code = best_code()
+    shape = known.trim_shape(code)
+    stiff = 20 * math.log10((PIN_OHM + 1e3) / (PIN_OHM + 1))
+    expected = {"code": (code, 0), "f0_khz": (shape.f0 / 1e3, 0.002), "bw_khz": (shape.bw / 1e3, 0.004 * shape.bw / 1e3),
+                "gain_db": (shape.gain_db, 0.001), "stiff_f0_khz": (shape.f0 / 1e3, 0.002),
+                "stiff_gain_db": (shape.gain_db + stiff, 0.001), "vcm_v": (known.trim_operating_point(code)["vcm"], 1e-6),
+                "retried_runs": (0, 0)}
+    check(figures(capsys.readouterr().out), expected)
+
+    # every run drives the input from vcm - 50 mV, through 1 kohm until the stiff source's run at the chosen code
+    sources = [(name, re.search(r"^voff incmo incm (\S+)$", deck, re.M)[1], re.search(r"^rsp inps inp (\S+)$", deck, re.M)[1])
+               for name, deck in simulator.runs]
+    assert all(offset == "-0.05" for _, offset, _ in sources)
+    assert [ohm for _, _, ohm in sources] == ["1000"] * (len(sources) - 1) + ["1"]
+    assert sources[-1][0] == f"ac_{code:02d}"
+    assert testbench.SOURCE == testbench.Source(-0.05, 1.0)
+
+
+def test_drive_sets_the_source():
+    try:
+        testbench.drive(-0.05, 1.0)
+        lines = testbench.harness(5, ac=True)
+        assert "voff incmo incm -0.05" in lines
+        assert "rsp inps inp 1" in lines and "rsn inns inn 1" in lines
+    finally:
+        testbench.drive()
+    lines = testbench.harness(5, ac=True)
+    assert "voff incmo incm 0.05" in lines and "rsp inps inp 1000" in lines
+
+
 def buffer_cells():
     """The sign-off tool's cell netlist holding the netlisted buffer, as a run of bench vbuf reads it."""
     cells = Path(os.environ["SIGNOFF_NETLIST"])
@@ -646,7 +687,7 @@ def test_phase(simulated, capsys, base, step):
 # Failures raise before any figure is printed
 
 BENCHES = {"trim": [], "wake": ["wake"], "noise": ["noise"], "reject": ["supply", "vcm_vc2"],
-           "phase": ["tone_30m", "tone_300m"], "vbuf": ["loop_00", "loop_63"]}
+           "phase": ["tone_30m", "tone_300m"], "vbuf": ["loop_00", "loop_63"], "lowcm": []}
 
 
 def run_bench(name):
