@@ -276,6 +276,12 @@ missing, the row says so and the item stands in ``signoff/pending``.
      - medium
      - 2 pF on vtap, Miller capacitor 2.4 pF.
      - Bench vbuf in the whole filter, rows vbuf_pm and vbuf_pm_trimmed.
+   * - R32
+     - At slow, vcm - 50 mV from a stiff source gave +1.35 dB at f0; the benches drove only vcm + 50 mV
+       through 1 kohm.
+     - medium
+     - Input resistor 5.13 R0, centred over the input range.
+     - Rows gain_low_cm and gain_low_cm_stiff (bench lowcm), every corner.
    * - P1
      - The internal rail rejects little and has no loop to measure near dropout.
      - medium

@@ -118,9 +118,9 @@ in f0 falls from about 2.1% at code 0 to 0.9% at code 63, and the best code land
 
 The large-signal column is the conductance at 240 mV differential (1.6 times the 150 mV input peak, the
 largest state swing) against 10 mV. The common-mode column is the change of the input resistor's conductance
-when its input sits 50 mV above vcm, as the benches drive it. That costs the gain at f0 0.19 to 0.39 dB.
-Each input pin sees 138 kohm to its summing node at typical (bench mrc, 27.7 kohm per side of R0, times 5),
-so a 1 kohm source costs 0.06 dB.
+when its input sits 50 mV above the summing node's common mode. Each input pin drives a VC1 device and a VC2
+device that lead to opposite summing nodes, so the pin sees the sum of their conductances, not G, and its
+resistance per side is well below 5 R0. Section "Gain at f0" gives what both cost.
 
 Channel RC
 ----------
@@ -210,8 +210,8 @@ k = 2.25 is 36 capacitor units of 30 um in place of 16, which fills a 12 by 12 c
 MOS resistors keep their lengths and become 2.25 times wider in conductance. The narrow-channel loss of each
 width shrinks with it, so the widths were set on bench mrc to R0 = 32.66 kohm against 73.43 kohm before, and
 5, 10 and 20 R0 at 4.996, 9.992 and 19.90 times R0. Rz becomes 123.2 ohm (rppd 9 by 4 um, bench passives at
-typical), 16/36 of its value, so that Rz C and the lead stay as they were. The input resistor is 4.92 R0
-rather than 5 R0, which centres the gain at f0 between slow and fast (doc/failures.rst).
+typical), 16/36 of its value, so that Rz C and the lead stay as they were. The input resistor is
+set in section "Gain at f0".
 
 In the OTA the first stage carries 22 uA in place of 15 uA, and the input pair is three times wider
 (120 um by 1 um a side), which takes it from gm/Id near 13 to near 17 and gm from about 110 to 184 uS. The
@@ -298,36 +298,62 @@ trimmed once holds f0 within about 1% over temperature. Mismatch moves f0 at cod
 Gain at f0
 ----------
 
-The trim bench measures the gain at f0 after trim at -0.37 dB at typical, -0.13 dB at slow and -0.64 dB
-at fast, and from -0.75 to -0.37 dB in the five mismatch samples. The whole-filter transients from enable
-give -0.39, -0.16 and -0.65 dB for the tone. The known terms at typical are:
+The gain at f0 after trim moves with the input's common mode and source as much as with the corner. The CI
+run of 30b2522 gives, with 1 pF on each output (rows gain, gain_low_cm, gain_low_cm_stiff and function):
 
 .. list-table::
    :header-rows: 1
 
-   * - Term
-     - Gain at f0 (dB)
-     - Source
-   * - 1 kohm source against 138 kohm per side
-     - -0.06
-     - bench mrc
-   * - input common mode at vcm + 50 mV
-     - -0.29 (-0.19 to -0.39 over corners)
-     - bench mrc
-   * - 2/A0 with A0 of 84 dB
-     - below 0.01
-     - bench ota
-   * - MOS resistor channel RC
-     - below 0.001
-     - bench mrc
-   * - residue of the Rz lead against the OTA lag, and MOS resistor ratios
-     - -0.02
-     - the rest of the -0.37 dB that bench trim measures
+   * - Corner
+     - vcm + 50 mV, 1 kohm
+     - vcm - 50 mV, 1 kohm
+     - vcm - 50 mV, 1 ohm
+     - Tone after wake-up, vcm + 50 mV, 1 kohm
+   * - typical (code 26)
+     - -0.29 dB
+     - +0.18 dB
+     - +0.35 dB
+     - -0.30 dB
+   * - slow (code 46)
+     - +0.18 dB
+     - +0.82 dB
+     - +0.98 dB
+     - +0.19 dB
+   * - fast (code 10)
+     - -0.92 dB
+     - -0.69 dB
+     - -0.52 dB
+     - -0.98 dB
 
-At fast the residue grows to about -0.3 dB. There the OTA's crossover is 24.7 MHz against 19.1 MHz at
-typical, while Rz C falls by 19% with the bcs passives, so the lead is slightly larger than the lag. In
-mismatch the gain at f0 falls further where the resistor ratios tilt the passband (sample 2 has a peak of
--0.51 dB and -0.75 dB at f0). The worst of all runs is -0.75 dB against the -1 dB limit.
+Three terms set the spread.
+
+- The input cell's conductance falls as its input common mode rises above the summing node's, so the gain
+  falls by 0.48, 0.64 and 0.24 dB from vcm - 50 mV to vcm + 50 mV at typical, slow and fast. The slope is
+  steepest where the VC2 devices have the least overdrive (slow). No other resistor sees it, since their
+  inputs are OTA outputs at vcm.
+- Each pin sees the summed conductance of two devices of the input cell, so a 1 kohm source against 1 ohm
+  costs 0.16, 0.16 and 0.17 dB.
+- The trim puts the corners with wcs passives at high codes and those with bcs passives at low ones, and
+  at a fixed corner the gain at f0 rises with the code: -0.55, +0.19 and +0.95 dB at codes 0, 31 and 63 at
+  typical, 27 C (transistor columns of doc/records/model_points.csv, make record-model at 76e4dc7, with the
+  input resistor then at 4.92 R0). A MOS resistor terminal draws the sum of both devices' conductance,
+  3.5 times G at code 0 and 2.1 times at code 63 for mrc_r1 (doc/model.rst), so the OTAs carry relatively
+  more load at low codes. The model, which carries that load, follows the transistor gain at those codes
+  within 0.03 dB (row model_gain_span).
+
+The residue of the Rz lead against the OTA lag comes on top. The input resistor (mrc_r5, 2.22 um wide, 5.13 R0 at typical on bench mrc) sets the gain of every case by the
+same amount, and it is set so that the two ends balance: +0.98 dB at slow with the input at vcm - 50 mV
+from 1 ohm, and -0.98 dB for the tone at fast, which the MOS resistors' compression at 300 mVpp puts
+0.06 dB under the small-signal gain. The margin at both ends is 0.018 dB, and the five mismatch samples at
+typical give -0.69 to -0.20 dB. At the crossings of doc/crossings.rst the same code runs from -0.93 dB
+(ff, 3.0 V, 70 C, vcm + 50 mV through 1 kohm) to +0.59 dB (ff transistors with wcs passives, vcm - 50 mV
+from 1 ohm), by `signoff sim benches/crossings.toml trim` and `lowcm` on the circuit of 30b2522; the tone
+was not run there.
+
+A wider margin needs a smaller spread rather than another centre. Raising the VC2 overdrive flattens the
+common-mode slope but loses more gain at fast than it saves at slow, lowering it breaks the 0.25 V that the
+swing needs, and making the lead follow the passives needs Rz of another resistor type in the drawn
+resonator.
 
 f0 over temperature at a fixed code
 -----------------------------------

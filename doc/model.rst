@@ -56,7 +56,8 @@ where u is the per-side voltage across it, so 2u is the differential voltage. G 
 with vd = VC1 - VC2, and a3 and a5 are quadratics in vd. The odd terms make f0 fall as the amplitude grows.
 cf is the feed capacitance of the channel under the gate, a sixth of the gate's capacitance to first order, and
 is linear in vd. The input resistor's conductance also follows the common mode of the inputs above vcm by the
-slope kcm (a quadratic in vd), because the testbench and the application hold the inputs 50 mV above vcm.
+slope kcm (a quadratic in vd), a straight line fitted from -100 to +100 mV. The inputs may sit anywhere from
+vcm - 50 mV to vcm + 50 mV, but the model bench compares model and transistors at vcm + 50 mV only.
 
 Each terminal of a MOS resistor drives two devices, one gated by VC1 and one by VC2, which lead to opposite
 sides of the far pair. Only the difference of their conductances, G, arrives, but the terminal sees their sum.

@@ -52,14 +52,11 @@ doc/design_review.rst the faults found in the plan and how each is covered.
 
 The results are signoff's, the project's sign-off tool: `signoff run signoff/resonator.toml` and `signoff run
 signoff/risbi.toml`, and only a run whose last line reads `SIGNOFF PASS` is signed off. The figures below
-come from `.ci/run` on a clean clone of commit 3afd8f2 on this machine with an empty HOME, which ended in
-SIGNOFF PASS for both configurations in 22 min 25 s (spec check 1170 s, faults 3 of 3 in 123 s, and the
-resonator's fault 1 of 1), over the 20 minutes that CI is allowed (doc/failures.rst, "CI over its 20
-minutes"), with other simulations on the machine for part of that time. doc/records/rows.csv holds every row
-at every corner and sample of that run, with the number of ngspice runs behind each value that needed the
-finer time grid: one of them did, the settling run of range_top_mismatch's sample 2 at slow, 0 C
-(doc/failures.rst, "One settling run still stops with KLU at the enable edge"). No run needs a retry with
-other tolerances, since there is none.
+come from `.ci/run` on a clean clone of commit 30b2522 on this machine with an empty HOME, which ended in
+SIGNOFF PASS for both configurations in 18 min 42 s (spec check 948 s, faults 3 of 3 in 121 s, and the
+resonator's fault 1 of 1). doc/records/rows.csv holds every row at every corner and sample of that run, with
+the number of ngspice runs behind each value that needed the finer time grid. None did in that run, and no
+run needs a retry with other tolerances, since there is none.
 
 The resonator is drawn in Magic (doc/layout.rst) and the filter uses it three times. Every whole-filter
 figure below simulates the resonator's extracted netlist, capacitance only, with the bias, DAC, buffer,
@@ -68,7 +65,8 @@ benches on the schematics, and the vbuf rows run the buffer in the whole filter.
 every row "on the schematic", because the other blocks have no layout; each run's cell netlist shows the
 extracted resonator. The model rows compare the Verilog-A
 model with the same transistor filter. Each bench finds its own best code. The benches drive the input through
-1 kohm per side with its common mode at vcm + 50 mV, and load each output with 1 pF. Typical is tt at 3.3 V
+1 kohm per side with its common mode at vcm + 50 mV, and load each output with 1 pF. Bench lowcm takes the
+other end of the input range, vcm - 50 mV, through 1 kohm and from 1 ohm. Typical is tt at 3.3 V
 and 27 C, slow is ss at 3.0 V and 0 C with the resistors and capacitors at wcs, and fast is ff at 3.6 V and
 70 C with them at bcs. The range rows also run each corner at 0 and 70 C, and the mismatch samples run at
 typical with fixed seeds (the range_top_mismatch row at slow). The capacitors added to the buffer and to pdctl
@@ -80,15 +78,17 @@ The drawn resonator is 530.9 um by 1057.2 um (561,300 um2) and carries 10.15 pF 
 capacitance. Its P and N halves are drawn as mirror images. In `signoff run signoff/resonator.toml` it passes
 signoff's DRC and LVS, and its own row, the integrators' excess phase at Q = 10, reads +0.066, +0.124 and
 -0.029 deg at typical, slow and fast (limits -0.06 to +0.15 deg). The table below and those figures are the
-CI run of 3afd8f2.
+CI run of 30b2522.
 
 | Row | Limit | Worst | Where | Range of all runs |
 |---|---|---|---|---|
 | f0, best code | 98 to 102 kHz | 99.33 kHz | typical | 99.33 to 100.33 kHz |
 | -3 dB bandwidth, best code | 8.5 to 11.5 kHz | 9.93 kHz | fast | 9.93 to 10.04 kHz |
-| gain at f0, best code | -1 to +1 dB | -0.56 dB | fast | -0.56 to 0.55 dB |
-| THD, 300 mVpp at 100 kHz | at most -46 dBc | -74.1 dBc | slow | -80.4 to -74.1 dBc |
-| wake-up, enable to 1% envelope | at most 600 us (stretch 400 us) | 330 us | slow | 248 to 330 us |
+| gain at f0, best code | -1 to +1 dB | -0.92 dB | fast | -0.92 to 0.18 dB |
+| the same, input at vcm - 50 mV through 1 kohm (own row) | -1 to +1 dB | 0.82 dB | slow | -0.69 to 0.82 dB |
+| the same, input at vcm - 50 mV from 1 ohm (own row) | -1 to +1 dB | 0.98 dB | slow | -0.52 to 0.98 dB |
+| THD, 300 mVpp at 100 kHz | at most -46 dBc | -74.8 dBc | slow | -81.1 to -74.8 dBc |
+| wake-up, enable to 1% envelope | at most 600 us (stretch 400 us) | 334 us | slow | 248 to 334 us |
 | active supply current | at most 500 uA at typical | 408.6 uA | typical |  |
 | power-down current | at most 200 nA at fast, 3.6 V, 70 C | 2.37 nA | fast |  |
 | f0 at code 0, at 0 and 70 C | at most 98 kHz | 83.3 kHz | fast, 70 C | 49.9 to 83.3 kHz |
@@ -98,31 +98,31 @@ CI run of 3afd8f2.
 | the same, largest (own row) | at most 102 kHz | 100.36 kHz | fast | 99.33 to 100.36 kHz |
 | the same, least, five mismatch samples (own row) | at least 98 kHz | 98.47 kHz | typical, sample 4 | 98.47 to 99.86 kHz |
 | the same, largest, five mismatch samples (own row) | at most 102 kHz | 100.67 kHz | typical, sample 2 | 99.66 to 100.67 kHz |
-| tone gain after wake-up, typical | -1 to +1 dB | 0.06 dB | typical |  |
-| tone gain after wake-up, every corner | -1 to +1 dB | -0.62 dB | fast | -0.62 to 0.55 dB |
+| tone gain after wake-up, typical | -1 to +1 dB | -0.30 dB | typical |  |
+| tone gain after wake-up, every corner | -1 to +1 dB | -0.98 dB | fast | -0.98 to 0.19 dB |
 | OTA phase margin in its integrator (schematic) | at least 55 deg | 93.0 deg | fast | 93.0 to 96.6 deg |
 | OTA common-mode loop phase margin (schematic) | at least 45 deg | 52.3 deg | typical | 52.3 to 53.2 deg |
 | OTA sense devices in triode, VDSAT - VSD (own row, schematic) | at least 30 mV | 0.094 V | slow | 0.094 to 0.249 V |
 | OTA output common-mode offset, ten samples (own row, schematic) | within +/-30 mV | -15.5 mV | typical, sample 6 | -15.5 to 6.8 mV |
-| VC1 buffer phase margin in the filter, codes 0 and 63 and the trimmed code | at least 55 deg | 64.3 deg | fast | 64.3 to 74.3 deg |
-| the same at the trimmed code (own row) | at least 55 deg | 64.6 deg | fast | 64.6 to 74.4 deg |
+| VC1 buffer phase margin in the filter, codes 0 and 63 and the trimmed code | at least 55 deg | 64.3 deg | fast | 64.3 to 74.4 deg |
+| the same at the trimmed code (own row) | at least 55 deg | 64.7 deg | fast | 64.7 to 74.4 deg |
 | bias start-up from enable and from a supply ramp (schematic) | at most 50 us | 11.1 us | slow | 8.9 to 11.1 us |
 | output noise 95 to 105 kHz (stretch) | at most 150 uVrms | 138.5 uVrms | typical |  |
-| supply to differential output, 100 kHz, inputs at rest (own row) | at least 60 dB down | 84.7 dB | slow | 84.7 to 85.6 dB |
+| supply to differential output, 100 kHz, inputs at rest (own row) | at least 60 dB down | 84.8 dB | slow | 84.8 to 85.6 dB |
 | vcm and vc2 together to differential output, 100 kHz (own row) | at least 60 dB down | 68.4 dB | fast | 68.4 to 69.2 dB |
-| output phase change from 30 to 300 mVpp (own stretch row) | within +/-1 deg | -6.05 deg, missed | slow | -6.05 to -3.71 deg |
+| output phase change from 30 to 300 mVpp (own stretch row) | within +/-1 deg | -5.56 deg, missed | slow | -5.56 to -3.42 deg |
 | devices above the 3.3 V rating, en low, over the transient (stretch) | none | 353 MOS, missed | fast | 164 to 353 MOS |
 | devices above the 3.3 V rating, en high, over the transient (stretch) | none | 659 MOS, missed | fast | 391 to 659 MOS |
 | f0, five mismatch samples | 98 to 102 kHz | 100.67 kHz | typical, sample 2 | 99.64 to 100.67 kHz |
 | bandwidth, five mismatch samples | 8.5 to 11.5 kHz | 10.04 kHz | typical, sample 1 | 9.96 to 10.04 kHz |
-| gain at f0, five mismatch samples | -1 to +1 dB | -0.33 dB | typical, sample 2 | -0.33 to 0.16 dB |
-| THD, five mismatch samples | at most -46 dBc | -70.0 dBc | typical, sample 2 | -78.8 to -70.0 dBc |
-| wake-up, five mismatch samples | at most 600 us | 337 us | typical, sample 3 | 295 to 337 us |
+| gain at f0, five mismatch samples | -1 to +1 dB | -0.69 dB | typical, sample 2 | -0.69 to -0.20 dB |
+| THD, five mismatch samples | at most -46 dBc | -70.3 dBc | typical, sample 2 | -79.4 to -70.3 dBc |
+| wake-up, five mismatch samples | at most 600 us | 337 us | typical, sample 3 | 300 to 337 us |
 | OTA output common mode after a supply ramp (own row) | at most 20 mV from vcm | 1.8 mV | fast | 0.9 to 1.8 mV |
-| model f0 against transistors, trimmed code | -1 to +1% | -0.060% | fast | -0.060 to 0.012% |
+| model f0 against transistors, trimmed code | -1 to +1% | -0.060% | fast | -0.060 to 0.013% |
 | model f0 error, codes 0, 31, 63 at 0, 27, 70 C (own row) | -1 to +1% | -0.059% | fast | -0.059 to -0.034% |
-| model bandwidth error, same points (own row) | -2 to +2% | -0.097% | fast | -0.097 to -0.072% |
-| model gain error at f0, same points (own row) | -0.2 to +0.2 dB | 0.030 dB | fast | 0.029 to 0.030 dB |
+| model bandwidth error, same points (own row) | -2 to +2% | -0.096% | fast | -0.096 to -0.071% |
+| model gain error at f0, same points (own row) | -0.2 to +0.2 dB | 0.031 dB | fast | 0.030 to 0.031 dB |
 
 A part is trimmed once at 27 C and keeps its code. With Rb as rppd in series with a 4.2% share of rsil, the
 held bench gives 98.56 / 99.33 / 98.88 kHz at 0 / 27 / 70 C at typical (code 26), 99.88 / 100.21 / 99.10 kHz
@@ -137,8 +137,10 @@ planted fault layout_sum_mirror, which runs one summing track beside the supply 
 supply row under 60 dB and is caught; with the three planted faults of signoff/risbi.toml and the one of
 signoff/resonator.toml, four of four are caught in the same CI run.
 
-In that run the smallest margins are the tone gain after wake-up at fast, 0.38 dB, the held f0 of sample 4
-at 0 C, 0.47 kHz, and the gain at f0 at fast, 0.44 dB. The wake-up figure jumps by tens of
+In that run the smallest margins are the gain at f0 at the two ends of the input range, 0.018 dB for the
+tone after wake-up at fast (vcm + 50 mV through 1 kohm) and 0.018 dB at slow with the input at vcm - 50 mV
+from 1 ohm, then the gain at f0 at fast, 0.075 dB. The input resistor is set to balance those two ends
+(doc/error_budget.rst, "Gain at f0"). The wake-up figure jumps by tens of
 microseconds between runs that differ little: the envelope undershoots by about 1.5% after its overshoot, and
 whether that undershoot leaves the 1% band decides whether the last exit from the band is early or late.
 signoff/pending lists every open item, and CI prints that list. doc/crossings.rst gives each block at the
@@ -249,8 +251,14 @@ report.json of a whole sign-off run and the spec/values.csv beside it.
 | outp, outn | output | common mode at vcm | load at most 1 pF per side |
 | vcm | output | about 0.8 V | common-mode reference for the stage ahead, gates only |
 
-The input resistor is about 140 kohm per side, so a 1 kohm source costs about 0.06 dB of gain, which the gain
-budget carries. A larger source costs more and is not covered.
+Each input pin drives two devices of the input cell, one gated by VC1 and one by VC2, which lead to opposite
+summing nodes, so the pin sees the sum of their conductances rather than the differential G. Its input resistance per side is therefore well
+below 5 R0, and a 1 kohm source costs more than that ratio suggests: against 1 ohm it lowers the gain at f0 by
+0.16 dB at typical and slow and 0.17 dB at fast (bench lowcm, input at vcm - 50 mV, CI run of 30b2522). The
+gain at f0 also falls as the input common mode rises, by 0.48, 0.64 and 0.24 dB from vcm - 50 mV to
+vcm + 50 mV at typical, slow and fast (benches lowcm and trim, both through 1 kohm). The gain rows cover both
+ends of the common-mode range, from 1 kohm and from 1 ohm, with 1 pF on each output, and hold with the margins
+given under Results. No run has a load under 1 pF, and a larger source costs more and is not covered.
 
 ## Device rating
 
@@ -273,7 +281,7 @@ resonators are extracted, so each of their fingers counts as a device. At fast, 
 
 Row overstress_off counts the en-low states (standby and the disable edge, 353) and overstress_on the en-high
 states (the enable edge and the settled filter, 659). At typical, 3.3 V, the same bench counts 164 and 391,
-mostly nodes kicked a few tens of millivolts past a rail on an edge (the CI run of 3afd8f2). Before the
+mostly nodes kicked a few tens of millivolts past a rail on an edge (the CI run of 30b2522). Before the
 code gates were redrawn the same bench counted 134 and 375 at typical and 323 and 629 at fast (commit
 1042b74); the new gates and enable stage add 30 rail-driven devices, each of which sees the whole supply at
 fast, and the kick of the old NOR's floating node (3.79 V) is gone.
