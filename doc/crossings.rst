@@ -7,8 +7,7 @@ allow. Each block's shortest bench was run once at each of them on the schematic
 commit 0fc27aa (benches/crossings.toml adds the corners, and each runs at its own temperature). The pin
 crossing drives en and the code pins at 3.3 V with vdd at 3.6 V (`--at pin_v=3.3`). The power-down column comes
 from a later run of the standby bench alone at commit 164a5e9, which simulates the extracted resonator, with
-`signoff sim benches/crossings.toml standby --corner C --samples 0 --at temp=T` at each crossing and
-`signoff sim signoff/risbi.toml standby --corner ff_3v6_70 --samples 0 --at temp=70 --at pin_v=3.3` for the pins.
+`signoff sim benches/crossings.toml standby --corner C --samples 0 --at temp=T` at each crossing.
 The buffer column comes from a run of the vbuf bench alone at commit bd6ee67, with
 `signoff sim benches/crossings.toml vbuf --corner C --samples 0 --at temp=T`. That bench runs the buffer in the
 whole filter on the extracted resonator and gives the least phase margin of codes 0 and 63 and the trimmed code.
@@ -72,7 +71,7 @@ These runs are not part of CI.
      - not run
      - not run
      - not run
-     - 2.05 nA
+     - grows with the high code pins (below)
 
 Every row that these benches measure is met at every crossing that ran. The MOS resistor ratios stay within
 0.9% of 5, 10 and 20 (20 R0 is 19.83 R0 at ss, 70 C), and the DAC is monotonic everywhere. Two figures that no row holds
@@ -82,5 +81,7 @@ only, where it is 364 uA. The smallest common-mode phase margin is 49.1 degrees 
 
 At ss transistors with bcs passives the standby bench first found no operating point with en low
 (doc/failures.rst). It now powers the filter up from zero, so it needs none, and the power-down current is
-met at every crossing. The largest is 2.05 nA, at ff, 3.6 V, 70 C with the pins at 3.3 V. With the pins at
+met at every crossing with the pins at vdd. Each code pin held high at 3.3 V while vdd is 3.6 V leaves the
+PMOS of its input inverter with its gate 0.3 V below its source, so that inverter leaks, and the power-down
+current grows with the number of high pins. The column gives no figure for that row. With the pins at
 3.3 V the stress bench counts 130 and 68 devices above the rating instead of 136 and 71.

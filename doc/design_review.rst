@@ -80,12 +80,12 @@ missing, the row says so and the item stands in ``signoff/pending``.
        loop brings the outputs up to vcm.
      - The ramp bench (supply ramp with en high, every OTA's output common mode at vcm), and row function.
    * - R9
-     - A 10 kohm source costs about 0.6 dB of gain against the input resistor's 140 kohm per side, which no
-       budget or bench bounded.
+     - A 10 kohm source per side loses gain at the input cell, which no budget or bench bounded.
      - medium
-     - The pin table allows at most 1 kohm per side (about 0.06 dB), the gain budget carries that loss, and the
-       trim and wake benches drive the input through 1 kohm per side.
-     - Rows gain and function.
+     - The pin table allows at most 1 kohm per side. Each pin sees the summed conductance of two input
+       devices, so 1 kohm costs 0.16 to 0.17 dB, which the gain budget carries. The trim and wake benches drive
+       the input through 1 kohm per side, bench lowcm through 1 kohm and 1 ohm.
+     - Rows gain, function, gain_low_cm and gain_low_cm_stiff.
    * - R10
      - The OTA's common-mode sense devices M11 to M14 were saturated (VSD - VDSAT of +0.04 to +0.13 V), not in
        triode as the specification asks, so the output common mode moved 150 to 250 mV with the swing.
@@ -282,6 +282,12 @@ missing, the row says so and the item stands in ``signoff/pending``.
      - medium
      - Input resistor 5.13 R0, centred over the input range.
      - Rows gain_low_cm and gain_low_cm_stiff (bench lowcm), every corner.
+   * - R33
+     - Three statements did not hold: the cost of a 1 kohm source, the power-down current with the pins at
+       3.3 V, and the held code with slow transistors and bcs passives.
+     - low
+     - Corrected in the README and crossings.
+     - Reading.
    * - P1
      - The internal rail rejects little and has no loop to measure near dropout.
      - medium

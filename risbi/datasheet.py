@@ -391,7 +391,9 @@ DESIGN = (
     "filter is the leapfrog simulation of a doubly terminated third-order Butterworth ladder, built as three "
     "coupled resonators of two integrators each. Every resistor is a cross-coupled four-transistor MOS "
     "resistor whose conductance is set by VC1 - VC2, and a 6-bit DAC sets that voltage from the tune code. "
-    "The bias makes each conductance track 1/Rb, so f0 holds over temperature once the code has trimmed it. "
+    "The bias makes each conductance track 1/Rb, so at typical, slow and fast f0 holds over temperature once "
+    "the code has trimmed it. With slow transistors and bcs passives at 3.0 V, f0 at a held code falls as the "
+    "die heats, so such a part must be trimmed at the temperature and supply that it runs at. "
     "RISBI runs from one 3.0 to 3.6 V supply over 0 to 70 C, wakes from power-down in a few hundred "
     "microseconds and draws a few nanoamperes while it is off."
 )

@@ -3,8 +3,8 @@
 RISBI is a tunable sixth-order Butterworth bandpass filter in MOSFET-C form on IHP SG13G2. It is centred on
 100 kHz with a 10 kHz bandwidth and selects the carrier in the bioimpedance channel of a wearable patch, ahead
 of the demodulator. It runs from one 3.0 to 3.6 V supply over 0 to 70 C, wakes from power-down in a few
-hundred microseconds and draws a few nanoamperes while it is off. A 6-bit pin code trims f0 once, and the bias
-makes every MOS resistor track 1/Rb, so f0 holds over temperature after that trim.
+hundred microseconds and draws a few nanoamperes while it is off. A 6-bit pin code trims f0, and the bias
+makes every MOS resistor track 1/Rb, so at typical, slow and fast f0 holds over temperature after one trim.
 
 ## Quick start
 
@@ -124,10 +124,13 @@ CI run of 30b2522.
 | model bandwidth error, same points (own row) | -2 to +2% | -0.096% | fast | -0.096 to -0.071% |
 | model gain error at f0, same points (own row) | -0.2 to +0.2 dB | 0.031 dB | fast | 0.030 to 0.031 dB |
 
-A part is trimmed once at 27 C and keeps its code. With Rb as rppd in series with a 4.2% share of rsil, the
-held bench gives 98.56 / 99.33 / 98.88 kHz at 0 / 27 / 70 C at typical (code 26), 99.88 / 100.21 / 99.10 kHz
-at slow (code 46) and 99.23 / 100.36 / 100.33 kHz at fast (code 10), in the same CI run
-(doc/error_budget.rst, "f0 over temperature with the trimmed code").
+At typical, slow and fast a part is trimmed once at 27 C and keeps its code. With Rb as rppd in series with a
+4.2% share of rsil, the held bench gives 98.56 / 99.33 / 98.88 kHz at 0 / 27 / 70 C at typical (code 26),
+99.88 / 100.21 / 99.10 kHz at slow (code 46) and 99.23 / 100.36 / 100.33 kHz at fast (code 10), in the same
+CI run (doc/error_budget.rst, "f0 over temperature with the trimmed code"). That does not hold at every
+crossing of the ranges. With slow transistors and bcs passives at 3.0 V, f0 at a held code falls as the die
+heats and leaves the +/-2% window by 70 C, so such a part must be trimmed at the temperature and supply that
+it runs at.
 
 The two rejection rows guard the mirrored wiring of the drawn resonator. On the schematic, whose P and N
 halves are identical, the same bench gave 224, 228 and 214 dB for the supply and 212, 206 and 212 dB for vcm
