@@ -63,11 +63,7 @@ def loop_gain(folder, code, top):
     testbench.check_operating_point(log, f"the loop run at code {code}")
 
     point = raw.read(path, "operating")
-    idd = -float(point["i(vsup)"][0])
-    if idd < testbench.DEAD_BIAS_A:
-        raise RuntimeError(f"supply current {idd * 1e6:.3g} uA at code {code}: the bias is dead")
-    if float(point["v(xdut.rstb)"][0]) < float(point["v(vdd)"][0]) / 2:
-        raise RuntimeError(f"rstb is low at code {code}: the operating point holds the filter in reset")
+    testbench.check_running(point, f"the loop run at code {code}")
 
     sweep = raw.read(path, "ac")
     loop = -sweep["v(xdut.vc1)"] / sweep["v(xdut.vc1fb)"]

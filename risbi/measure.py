@@ -113,19 +113,24 @@ def _fit(grid, values, freq, harmonics):
 
 # AC response
 
+def _response(freq, h, name, what):
+    """freq and h checked as a sweep, and the level of h in dB."""
+    freq, h = _pair(freq, h, "freq", name)
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise ValueError("freq must be positive and rising")
+    magnitude = np.abs(h)
+    if np.any(magnitude <= 0):
+        raise ValueError(f"{what} is zero at some frequency")
+    return freq, h, 20 * np.log10(magnitude)
+
+
 def bandpass(freq, h, drop_db=3.0):
     """Peak, the edges drop_db under it, their geometric centre f0, the bandwidth and the gain at f0.
 
     The peak is the largest sample. The edges come from a local cubic spline of dB on log frequency, which
     holds those of a sixth-order response to about 0.1% of the bandwidth at 200 points a decade.
     """
-    freq, h = _pair(freq, h, "freq", "h")
-    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
-        raise ValueError("freq must be positive and rising")
-    magnitude = np.abs(h)
-    if np.any(magnitude <= 0):
-        raise ValueError("the response is zero at some frequency")
-    level = 20 * np.log10(magnitude)
+    freq, h, level = _response(freq, h, "h", "the response")
     logf = np.log10(freq)
 
     top = int(np.argmax(level))
@@ -172,13 +177,7 @@ def loop_margins(freq, loop):
     frequency interpolated linearly. Where the phase never reaches -180 deg inside the sweep, gm_db and
     phase_cross_hz are nan.
     """
-    freq, loop = _pair(freq, loop, "freq", "loop")
-    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
-        raise ValueError("freq must be positive and rising")
-    magnitude = np.abs(loop)
-    if np.any(magnitude <= 0):
-        raise ValueError("the loop gain is zero at some frequency")
-    level = 20 * np.log10(magnitude)
+    freq, loop, level = _response(freq, loop, "loop", "the loop gain")
     phase = np.degrees(np.unwrap(np.angle(loop)))
     phase -= 360 * np.round(phase[0] / 360)
     if abs(phase[0]) > 60:

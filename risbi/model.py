@@ -722,11 +722,7 @@ def transistor_response(folder, code, temp, settled):
             if start == code:
                 raise
     point = raw.read(path, "operating")
-    idd = -float(point["i(vsup)"][0])
-    if idd < testbench.DEAD_BIAS_A:
-        raise RuntimeError(f"supply current {idd * 1e6:.3g} uA at code {code}, {temp:g} C: the bias is dead")
-    if float(point["v(xdut.rstb)"][0]) < float(point["v(vdd)"][0]) / 2:
-        raise RuntimeError(f"rstb is low at code {code}, {temp:g} C: the operating point holds the filter in reset")
+    idd = testbench.check_running(point, f"code {code}, {temp:g} C")
     sweep = raw.read(path, "ac")
     gain = (sweep["v(outp)"] - sweep["v(outn)"]) / (sweep["v(inps)"] - sweep["v(inns)"])
     return testbench.Response(code, measure.bandpass(sweep.scale.real, gain), idd, float(point["v(xdut.vc1)"][0]),

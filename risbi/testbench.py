@@ -154,6 +154,16 @@ def check_operating_point(log, what):
         raise NoOperatingPoint(f"no operating point by Newton for {what}, only ngspice's transient fallback")
 
 
+def check_running(point, what):
+    """The operating point's supply current, after checking that the bias runs and the reset is released."""
+    idd = -float(point["i(vsup)"][0])
+    if idd < DEAD_BIAS_A:
+        raise RuntimeError(f"supply current {idd * 1e6:.3g} uA at {what}: the bias is dead")
+    if float(point["v(xdut.rstb)"][0]) < float(point["v(vdd)"][0]) / 2:
+        raise RuntimeError(f"rstb is low at {what}: the operating point holds the filter in reset")
+    return idd
+
+
 def settled_state(folder, code=SETTLE_CODE, target=None):
     """.nodeset lines from the end of a transient from enable, one run for each folder and code.
 
@@ -314,12 +324,7 @@ def ac_response(code, folder):
             if start == code:
                 raise
     point = raw.read(path, "operating")
-    idd = -float(point["i(vsup)"][0])
-    if idd < DEAD_BIAS_A:
-        raise RuntimeError(f"supply current {idd * 1e6:.3g} uA at code {code}: the bias is dead")
-    supply = float(point["v(vdd)"][0])
-    if float(point["v(xdut.rstb)"][0]) < supply / 2:
-        raise RuntimeError(f"rstb is low at code {code}: the operating point holds the filter in reset")
+    idd = check_running(point, f"code {code}")
     sweep = raw.read(path, "ac")
     gain = (sweep["v(outp)"] - sweep["v(outn)"]) / (sweep["v(inps)"] - sweep["v(inns)"])
     shape = measure.bandpass(sweep.scale.real, gain)
