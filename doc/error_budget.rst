@@ -359,7 +359,7 @@ f0 over temperature at a fixed code
 -----------------------------------
 
 The sign-off run of commit 3ee8871 gives f0 at code 31 at both ends of the temperature range at every corner
-(bench trim, the range rows). A part trimmed once keeps its code, so this is how far f0 moves afterwards.
+(bench trim, the range rows). For a part trimmed once that keeps its code, this is how far f0 moves afterwards.
 
 .. list-table::
    :header-rows: 1
@@ -390,7 +390,7 @@ and does not ask for one trim across temperature, but a part trimmed cold at slo
 f0 over temperature with the trimmed code
 -----------------------------------------
 
-A part is trimmed once, at 27 C, and keeps its code. The bench held does the same at every corner. It
+The bench held trims a part once, at 27 C, and keeps its code, at every corner. It
 searches the code at 27 C whatever the corner's own temperature, then runs that code at 0 and 70 C, and the
 rows held_low and held_high hold the least and largest of the three f0 within 98 to 102 kHz. The AC runs at 0
 and 70 C start Newton from the state settled at 27 C. At typical a settling run at each temperature gave the
