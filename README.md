@@ -211,7 +211,7 @@ make records                 # every recorded run in doc/records (long)
 make datasheet               # doc/datasheet.rst and doc/plots from doc/records
 ```
 
-The sign-off of the filter takes about 25 minutes on 8 cores, and that of the resonator under a minute.
+The sign-off of the filter takes about 20 minutes on 8 cores, and that of the resonator under a minute.
 `make core drc lvs pex` takes about half a minute, `make tt` about five minutes once built, `make trim` about two,
 `make stress` about three and `make test` a few seconds. `.ci/run` installs what it needs, builds everything
 from source in `build/` (netlists and the resonator's layout), runs `make test`, then `signoff run` on
