@@ -54,6 +54,32 @@ def open_top(folder):
     return moved, path
 
 
+# The load that the buffer drives: a copy of the top level whose buffer regulates a node of its own, with vc1
+# held at its operating level by a source that carries the load's current.
+LOAD_HZ = 1e6
+
+
+def load_top(folder, vc1_v):
+    text = testbench.TOP.read_text()
+    _, subckt = open_buffer(testbench.cell_text())
+    text = BUFFER_LINE.sub(rf"\1vc1x vc1fbx\2vbuf_open\nvloop vc1fbx vc1x dc 0\nvload vc1 vss dc {vc1_v:.6g} ac 1", text)
+    path = Path(folder) / "risbi_buffer_load.spice"
+    path.write_text(f"{text}\n{subckt}\n")
+    return path
+
+
+def load_pf(folder, code, vc1_v):
+    """The capacitance on vc1 outside the buffer at LOAD_HZ, at the operating point of the loop run."""
+    text = testbench.deck(f"RISBI VC1 load at code {code}", [
+        *testbench.harness(code, top=load_top(folder, vc1_v)), ".save i(v.xdut.vload) v(vdd) v(xdut.rstb) i(vsup)",
+        *testbench.operating_point(folder, target=code), testbench.KLU, f".ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}"])
+    log, path = spice.run(text, folder, f"load_{code:02d}", retry=False)
+    testbench.check_operating_point(log, f"the load run at code {code}")
+    testbench.check_running(raw.read(path, "operating"), f"the load run at code {code}")
+    current = complex(raw.read(path, "ac")["i(v.xdut.vload)"][0])
+    return -current.imag / (2 * math.pi * LOAD_HZ) * 1e12
+
+
 def loop_gain(folder, code, top):
     """The buffer's loop margins at a code, and the operating point's vc1 and vtap."""
     text = testbench.deck(f"RISBI VC1 buffer loop at code {code}", [
@@ -79,6 +105,7 @@ def main():
     chosen = testbench.search(folder, responses=responses)
 
     results = {code: loop_gain(folder, code, top) for code in sorted({*CODES, chosen.code})}
+    load = load_pf(folder, chosen.code, results[chosen.code][1])
     for code, (margins, vc1, vtap) in results.items():
         print(f"code {code}: unity {margins.unity_hz / 1e6:.3f} MHz, phase margin {margins.pm_deg:.2f} deg, "
               f"gain margin {margins.gm_db:.1f} dB, vc1 {vc1:.4f} V, vc1 - vtap {(vc1 - vtap) * 1e3:.3f} mV", flush=True)
@@ -94,6 +121,7 @@ def main():
         figure("gm_db", min(crossed))
     figure("unity_mhz", max(margins.unity_hz for margins, _, _ in results.values()) / 1e6)
     figure("offset_mv", max(abs(vc1 - vtap) for _, vc1, vtap in results.values()) * 1e3)
+    figure("load_pf", load)
     figure("idd_op_ua", chosen.idd_a * 1e6)
     figure("retried_runs", spice.retried_count())
 

@@ -147,21 +147,22 @@ C {lab_pin.sym} 1060 -270 0 1 {name=l64 lab=vc1}
 T {4 times M7, 10 uA; Vdsat near 0.13 V
 so vc1 reaches vdd - 0.2 V} 1020 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1240 -100 0 0 {name=R1 w=1u l=120u b=0 m=1 model=rppd body=vss spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1240 40 0 0 {name=C1 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1240 40 0 0 {name=C1[1:0] model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
 N 1240 -70 1240 10 {lab=cz}
 C {lab_pin.sym} 1240 -130 0 1 {name=l65 lab=o1}
 C {lab_pin.sym} 1240 -30 0 1 {name=l66 lab=cz}
 C {lab_pin.sym} 1240 70 0 1 {name=l67 lab=vc1}
 T {about 31 kohm; its zero
 cancels the load pole} 1280 -110 0 0 0.2 0.2 {}
-T {2.4 pF against about 6 pF of gates
-and wiring on vc1; bottom plate on vc1} 1280 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1240 330 0 0 {name=C2 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+T {two 28 um units, 2.4 pF, against about 6 pF
+of gates and wiring on vc1; bottom plate on vc1;
+units of at most 30 um, as the kit's MIM draws} 1280 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1240 330 0 0 {name=C2[1:0] model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1240 300 0 1 {name=l84 lab=vtap}
 C {lab_pin.sym} 1240 360 0 1 {name=l85 lab=vss}
-T {2 pF holds vtap, 50 to 120 kohm behind
-the DAC string and tree, against the input
-pair's coupling through the crossover} 1280 310 0 0 0.2 0.2 {}
+T {two 26 um units, 2 pF, hold vtap against the input
+pair's coupling through the crossover; the string
+alone puts vtap 52 to 117 kohm above vc2} 1280 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 200 0 0 {name=M9 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 1 {name=l68 lab=vc1}
 C {lab_pin.sym} 1020 200 0 0 {name=l69 lab=nb}

@@ -343,17 +343,20 @@ Three terms set the spread.
 
 The residue of the Rz lead against the OTA lag comes on top. The input resistor (mrc_r5, 2.22 um wide, 5.13 R0 at typical on bench mrc) sets the gain of every case by the
 same amount, and it is set so that the two ends balance: +0.98 dB at slow with the input at vcm - 50 mV
-from 1 ohm, and -0.98 dB for the tone at fast, which the MOS resistors' compression at 300 mVpp puts
-0.06 dB under the small-signal gain. The margin at both ends is 0.018 dB, and the five mismatch samples at
+from 1 ohm, and -0.98 dB for the 300 mVpp tone at fast, which sits 0.06 dB under the gain at f0 from the
+AC run there. The margin at both ends is 0.018 dB, and the five mismatch samples at
 typical give -0.69 to -0.20 dB. At the crossings of doc/crossings.rst the same code runs from -0.93 dB
 (ff, 3.0 V, 70 C, vcm + 50 mV through 1 kohm) to +0.59 dB (ff transistors with wcs passives, vcm - 50 mV
 from 1 ohm), by `signoff sim benches/crossings.toml trim` and `lowcm` on the circuit of 30b2522; the tone
 was not run there.
 
-A wider margin needs a smaller spread rather than another centre. Raising the VC2 overdrive flattens the
-common-mode slope but loses more gain at fast than it saves at slow, lowering it breaks the 0.25 V that the
-swing needs, and making the lead follow the passives needs Rz of another resistor type in the drawn
-resonator.
+A wider margin needs a smaller spread rather than another centre. Runs by hand of bench lowcm's AC decks on
+edited copies of the netlists (commit c072712, not kept) found no lever that does it here. With the VC2
+overdrive about 0.1 V higher (bias M14 10 um wide) the span at slow fell from 0.81 to 0.59 dB but the whole
+span grew from 1.91 to 2.32 dB, since fast lost more. A lower overdrive narrows the span a little but takes
+Vov2 at slow under the 0.25 V that the swing and the input range need. Rz as 35% rppd and 65% rhigh moved the
+gain by -0.20 dB at slow and +0.16 dB at fast, mostly through rhigh's temperature coefficient, and would need
+the resonator redrawn.
 
 f0 over temperature at a fixed code
 -----------------------------------

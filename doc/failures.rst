@@ -642,9 +642,14 @@ VC1 buffer under 55 deg with the DAC's tap and the filter's load
 ----------------------------------------------------------------
 
 The buffer's compensation was sized for 2.7 pF on vc1, on a bench that drove vtap from an ideal source. In
-the filter vtap sits 50 to 120 kohm behind the DAC string and tree, so the input pair coupled the
-loop signal onto it, and vc1 carries about 6.2 pF. The loop read 45.6 deg at fast. A 2 pF capacitor now
-holds vtap and the Miller capacitor is 2.4 pF, and the vbuf bench runs the buffer in the whole filter.
+the filter vtap sits behind the DAC's tree and string, (50 + code) units above vc2 of about 1 kohm each at
+typical (VC1 - VC2 is 0.468 V at code 63 in bench trim, over 113 units of the 4 uA string), and the input
+pair coupled the loop signal onto it: at the crossover vtap moved by 14 to 19% of the signal at the feedback
+gates (runs by hand of bench vbuf's loop decks at commit cc095f0, not kept). vc1 carries 6.0 to 6.2 pF at
+typical, slow and fast (bench vbuf, load_pf). The loop read 45.6 deg at fast. Two 26 um MIM units (2 pF) now
+hold vtap, the Miller capacitor is two 28 um units (2.4 pF), and the vbuf bench runs the buffer in the whole
+filter. A first cut drew them as one 40 um and one 36 um MIM, wider than the 30 um that the kit's MIM
+generator draws.
 
 Bias bench stopping where pdctl's Schmitt trigger switches
 ----------------------------------------------------------
@@ -658,7 +663,7 @@ trigger (a, b, sp1, sn1) carried only their devices' capacitance. With 2 fF of e
 internal node of the enable buffer and the reset release, every bias deck that had stopped ran through, but
 in the CI run of 4928ba1 the settling run of every whole-filter bench at slow then stopped with KLU at
 1.054 us, at the same point of the en edge, and passed on the finer grid. With 5 fF (about 50 um of Metal1)
-that settling run and all the bias decks run through, as they do with 10 and 20 fF, and the bench gives
-the start-up figures of before (9.9, 11.1 and 8.9 us at typical, slow and fast). The faulted copy runs and
+that settling run and all the bias decks run through (the settling run also with 10 and 20 fF; runs by hand
+of the stopped decks), and the bench gives the start-up figures of before (9.9, 11.1 and 8.9 us at typical, slow and fast). The faulted copy runs and
 misses bias_startup at all three corners. Which term of the device model Newton stumbles on at the start
 of the regeneration was not traced.

@@ -104,6 +104,12 @@ class Simulator:
         kinds = [(name, "current" if name.startswith("i(") else "voltage") for name in operating]
 
         single = re.search(r"^\.ac lin 1 (\S+) (\S+)$", deck, re.M)
+        if single and re.search(r'^\.include ".*risbi_buffer_load\.spice"$', deck, re.M):
+            freq = number(single[1])
+            current = -2j * math.pi * freq * BUFFER_LOAD_F
+            return [("Operating Point", "real", kinds, [np.array([value]) for value in operating.values()]),
+                    ("AC Analysis", "complex", [("frequency", "frequency"), ("i(v.xdut.vload)", "current")],
+                     [np.array([freq + 0j]), np.array([current])])]
         if single:
             return [("Operating Point", "real", kinds, [np.array([value]) for value in operating.values()]),
                     *self.rejection(deck, number(single[1]))]
@@ -200,6 +206,7 @@ class Simulator:
 # The buffer's loop: three poles at 1 MHz, so |T| = 1 at x = sqrt(gain^(2/3) - 1) and the phase margin is
 # 180 - 3 atan x. The gain rises with the code or falls with it, so the worst is at either end.
 BUFFER_OFFSET_V = 12e-6
+BUFFER_LOAD_F = 6.2e-12
 
 
 def buffer_gain(code, rising=True):
@@ -612,6 +619,7 @@ def test_vbuf(simulated, capsys, monkeypatch, rising):
                 "pm_code63_deg": (margins[63], 0.3), "pm_trimmed_deg": (margins[code], 0.3),
                 "pm_deg": (min(margins.values()), 0.3), "gm_db": (20 * math.log10(8 / gain), 0.05),
                 "unity_mhz": (math.sqrt(gain ** (2 / 3) - 1), 0.01), "offset_mv": (BUFFER_OFFSET_V * 1e3, 1e-6),
+                "load_pf": (BUFFER_LOAD_F * 1e12, 1e-6),
                 "idd_op_ua": (known.trim_operating_point(code)["idd"] * 1e6, 1e-3), "retried_runs": (0, 0)}
     check(figures(capsys.readouterr().out), expected)
     assert sorted(name for name, _ in simulator.runs if name.startswith("loop_")) == sorted(
@@ -627,6 +635,13 @@ def test_vbuf(simulated, capsys, monkeypatch, rising):
     assert gates == ["XM4A", "XM4B", "XM4C", "XM4D"]
     assert not any(line.split()[2:3] == ["vc1"] for line in subckt.splitlines() if "mos" in line)
 
+    # the load run holds vc1 at the trimmed code's operating level and lets the buffer drive a node of its own
+    deck = next(deck for name, deck in simulator.runs if name == f"load_{code:02d}")
+    top = Path(re.search(r'^\.include "(.*risbi_buffer_load\.spice)"$', deck, re.M)[1]).read_text()
+    assert re.search(r"^xvbuf vdd vss en enb pbias vtap vc1x vc1fbx vbuf_open$", top, re.M)
+    level = known.trim_operating_point(code)["vc1"]
+    assert re.search(rf"^vload vc1 vss dc {level:.6g} ac 1$", top, re.M)
+
 
 def test_vbuf_needs_a_gate_on_vc1(simulated, capsys, monkeypatch):
     simulated()
@@ -637,24 +652,18 @@ def test_vbuf_needs_a_gate_on_vc1(simulated, capsys, monkeypatch):
     assert figures(capsys.readouterr().out) == {}
 
 
-def test_vbuf_needs_the_buffer_instance(simulated, capsys, monkeypatch, tmp_path):
+@pytest.mark.parametrize("name, line, changed, message", [
+    ("reject", "pbias vcm vc2 bias", "pbias vcmx vc2 bias", "no single bias instance"),
+    ("vbuf", "vtap vc1 vbuf", "vtap vc1x vbuf", "no single vbuf instance"),
+])
+def test_bench_needs_the_instance_it_opens(simulated, capsys, monkeypatch, tmp_path, name, line, changed, message):
     simulated()
     buffer_cells()
     top = tmp_path / "top.spice"
-    top.write_text(testbench.TOP.read_text().replace("vtap vc1 vbuf", "vtap vc1x vbuf"))
+    top.write_text(testbench.TOP.read_text().replace(line, changed))
     monkeypatch.setattr(testbench, "TOP", top)
-    with pytest.raises(RuntimeError, match="no single vbuf instance"):
-        bench("vbuf").main()
-    assert figures(capsys.readouterr().out) == {}
-
-
-def test_reject_needs_the_bias_lines(simulated, capsys, monkeypatch, tmp_path):
-    simulated()
-    top = tmp_path / "top.spice"
-    top.write_text(testbench.TOP.read_text().replace("pbias vcm vc2 bias", "pbias vcmx vc2 bias"))
-    monkeypatch.setattr(testbench, "TOP", top)
-    with pytest.raises(RuntimeError, match="no single bias instance"):
-        bench("reject").main()
+    with pytest.raises(RuntimeError, match=message):
+        bench(name).main()
     assert figures(capsys.readouterr().out) == {}
 
 
@@ -713,7 +722,7 @@ def test_bad_operating_point(simulated, capsys, name, fault, error, message):
 
 @pytest.mark.parametrize("name, run", [("wake", "wake"), ("noise", "noise"), ("reject", "supply"),
                                        ("reject", "vcm_vc2"), ("phase", "tone_30m"), ("phase", "tone_300m"),
-                                       ("vbuf", "loop_00"), ("vbuf", "loop_63")])
+                                       ("vbuf", "loop_00"), ("vbuf", "loop_63"), ("vbuf", "load_")])
 @pytest.mark.parametrize("fault, error", [("missing", FileNotFoundError), ("garbled", raw.RawError),
                                           ("fallback", RuntimeError)])
 def test_bad_last_run(simulated, capsys, name, run, fault, error):
