@@ -8,7 +8,7 @@ commit 0fc27aa (benches/crossings.toml adds the corners, and each runs at its ow
 crossing drives en and the code pins at 3.3 V with vdd at 3.6 V (`--at pin_v=3.3`). The power-down column comes
 from a later run of the standby bench alone at commit 164a5e9, which simulates the extracted resonator, with
 `signoff sim benches/crossings.toml standby --corner C --samples 0 --at temp=T` at each crossing.
-The buffer column comes from a run of the vbuf bench alone at commit bd6ee67, with
+The buffer column comes from a run of the vbuf bench alone at commit 2dd8c04, with
 `signoff sim benches/crossings.toml vbuf --corner C --samples 0 --at temp=T`. That bench runs the buffer in the
 whole filter on the extracted resonator and gives the least phase margin of codes 0 and 63 and the trimmed code.
 These runs are not part of CI.
@@ -27,42 +27,42 @@ These runs are not part of CI.
      - 51, 99.72 kHz, 10.00 kHz, -0.06 dB
      - 48.9, 111.5
      - 86.5, 56.8 deg, 0.120 V
-     - 74.4 deg
+     - 73.6 deg
      - 10.8 us, 8.3 us
      - 0.106 nA
    * - ff, 3.0 V, 70 C
      - 14, 100.80 kHz, 9.99 kHz, -0.57 dB
      - 78.4, 178.3
      - 81.5, 49.1 deg, 0.144 V
-     - 64.3 deg
+     - 63.5 deg
      - 9.7 us, 4.2 us
      - 0.913 nA
    * - ff, 3.0 V, 0 C
      - 15, 99.73 kHz, 9.87 kHz, -0.63 dB
      - 75.5, 179.6
      - 79.9, 52.7 deg, 0.118 V
-     - 64.3 deg
+     - 63.6 deg
      - 10.0 us, 6.5 us
      - 0.212 nA
    * - ff, 3.6 V, 0 C
      - 15, 100.51 kHz, 9.94 kHz, -0.62 dB
      - 76.1, 181.0
      - 80.0, 54.5 deg, 0.217 V
-     - 64.2 deg
+     - 63.5 deg
      - 9.0 us, 8.0 us
      - 0.643 nA
    * - ss transistors, bcs passives, 3.0 V, 0 C
      - 18, 100.31 kHz, 9.96 kHz, -0.50 dB
      - 72.7, 170.0
      - 80.9, 51.9 deg, 0.090 V
-     - 66.8 deg
+     - 66.0 deg
      - 10.8 us, 5.7 us
      - 0.029 nA
    * - ff transistors, wcs passives, 3.6 V, 70 C
      - 46, 99.88 kHz, 9.98 kHz, -0.14 dB
      - 50.9, 118.0
      - 85.2, 58.8 deg, 0.245 V
-     - 71.8 deg
+     - 71.1 deg
      - 9.2 us, 11.5 us
      - 2.03 nA
    * - ff, 3.6 V, 70 C, pins at 3.3 V
