@@ -52,8 +52,8 @@ doc/design_review.rst the faults found in the plan and how each is covered.
 
 The results are signoff's, the project's sign-off tool: `signoff run signoff/resonator.toml` and `signoff run
 signoff/risbi.toml`, and only a run whose last line reads `SIGNOFF PASS` is signed off. The figures below
-come from `.ci/run` on a clean clone of commit 30b2522 on this machine with an empty HOME, which ended in
-SIGNOFF PASS for both configurations in 18 min 42 s (spec check 948 s, faults 3 of 3 in 121 s, and the
+come from `.ci/run` on a clean clone of commit 2e96057 on this machine with an empty HOME, which ended in
+SIGNOFF PASS for both configurations in 20 min 18 s (spec check 1035 s, faults 3 of 3 in 129 s, and the
 resonator's fault 1 of 1). doc/records/rows.csv holds every row at every corner and sample of that run, with
 the number of ngspice runs behind each value that needed the finer time grid. None did in that run, and no
 run needs a retry with other tolerances, since there is none.
@@ -78,7 +78,7 @@ The drawn resonator is 530.9 um by 1057.2 um (561,300 um2) and carries 10.15 pF 
 capacitance. Its P and N halves are drawn as mirror images. In `signoff run signoff/resonator.toml` it passes
 signoff's DRC and LVS, and its own row, the integrators' excess phase at Q = 10, reads +0.066, +0.124 and
 -0.029 deg at typical, slow and fast (limits -0.06 to +0.15 deg). The table below and those figures are the
-CI run of 30b2522.
+CI run of 2e96057.
 
 | Row | Limit | Worst | Where | Range of all runs |
 |---|---|---|---|---|
@@ -87,25 +87,25 @@ CI run of 30b2522.
 | gain at f0, best code | -1 to +1 dB | -0.92 dB | fast | -0.92 to 0.18 dB |
 | the same, input at vcm - 50 mV through 1 kohm (own row) | -1 to +1 dB | 0.82 dB | slow | -0.69 to 0.82 dB |
 | the same, input at vcm - 50 mV from 1 ohm (own row) | -1 to +1 dB | 0.98 dB | slow | -0.52 to 0.98 dB |
-| THD, 300 mVpp at 100 kHz | at most -46 dBc | -74.8 dBc | slow | -81.1 to -74.8 dBc |
+| THD, 300 mVpp at 100 kHz | at most -46 dBc | -74.9 dBc | slow | -81.2 to -74.9 dBc |
 | wake-up, enable to 1% envelope | at most 600 us (stretch 400 us) | 334 us | slow | 248 to 334 us |
 | active supply current | at most 500 uA at typical | 408.6 uA | typical |  |
 | power-down current | at most 200 nA at fast, 3.6 V, 70 C | 2.37 nA | fast |  |
 | f0 at code 0, at 0 and 70 C | at most 98 kHz | 83.3 kHz | fast, 70 C | 49.9 to 83.3 kHz |
 | f0 at code 63, at 0 and 70 C | at least 102 kHz | 116.5 kHz | slow, 70 C | 116.5 to 194.5 kHz |
-| f0 at code 63, slow, ten samples, mean less 3 sigma (own row) | at least 102 kHz | 111.4 kHz | slow, 0 C | 111.4 to 128.9 kHz |
+| f0 at code 63, slow, ten samples, mean less 3 sigma (own row) | at least 102 kHz | 111.7 kHz | slow, 70 C | 111.7 to 128.0 kHz |
 | f0 at 0, 27 and 70 C with the code trimmed at 27 C, least (own row) | at least 98 kHz | 98.56 kHz | typical | 98.56 to 99.23 kHz |
 | the same, largest (own row) | at most 102 kHz | 100.36 kHz | fast | 99.33 to 100.36 kHz |
-| the same, least, five mismatch samples (own row) | at least 98 kHz | 98.47 kHz | typical, sample 4 | 98.47 to 99.86 kHz |
-| the same, largest, five mismatch samples (own row) | at most 102 kHz | 100.67 kHz | typical, sample 2 | 99.66 to 100.67 kHz |
+| the same, least, five mismatch samples (own row) | at least 98 kHz | 98.31 kHz | typical, sample 5 | 98.31 to 99.58 kHz |
+| the same, largest, five mismatch samples (own row) | at most 102 kHz | 100.30 kHz | typical, sample 3 | 99.36 to 100.30 kHz |
 | tone gain after wake-up, typical | -1 to +1 dB | -0.30 dB | typical |  |
 | tone gain after wake-up, every corner | -1 to +1 dB | -0.98 dB | fast | -0.98 to 0.19 dB |
 | OTA phase margin in its integrator (schematic) | at least 55 deg | 93.0 deg | fast | 93.0 to 96.6 deg |
 | OTA common-mode loop phase margin (schematic) | at least 45 deg | 52.3 deg | typical | 52.3 to 53.2 deg |
 | OTA sense devices in triode, VDSAT - VSD (own row, schematic) | at least 30 mV | 0.094 V | slow | 0.094 to 0.249 V |
 | OTA output common-mode offset, ten samples (own row, schematic) | within +/-30 mV | -15.5 mV | typical, sample 6 | -15.5 to 6.8 mV |
-| VC1 buffer phase margin in the filter, codes 0 and 63 and the trimmed code | at least 55 deg | 64.3 deg | fast | 64.3 to 74.4 deg |
-| the same at the trimmed code (own row) | at least 55 deg | 64.7 deg | fast | 64.7 to 74.4 deg |
+| VC1 buffer phase margin in the filter, codes 0 and 63 and the trimmed code | at least 55 deg | 63.5 deg | fast | 63.5 to 73.6 deg |
+| the same at the trimmed code (own row) | at least 55 deg | 63.9 deg | fast | 63.9 to 73.7 deg |
 | bias start-up from enable and from a supply ramp (schematic) | at most 50 us | 11.1 us | slow | 8.9 to 11.1 us |
 | output noise 95 to 105 kHz (stretch) | at most 150 uVrms | 138.5 uVrms | typical |  |
 | supply to differential output, 100 kHz, inputs at rest (own row) | at least 60 dB down | 84.8 dB | slow | 84.8 to 85.6 dB |
@@ -113,15 +113,15 @@ CI run of 30b2522.
 | output phase change from 30 to 300 mVpp (own stretch row) | within +/-1 deg | -5.56 deg, missed | slow | -5.56 to -3.42 deg |
 | devices above the 3.3 V rating, en low, over the transient (stretch) | none | 353 MOS, missed | fast | 164 to 353 MOS |
 | devices above the 3.3 V rating, en high, over the transient (stretch) | none | 659 MOS, missed | fast | 391 to 659 MOS |
-| f0, five mismatch samples | 98 to 102 kHz | 100.67 kHz | typical, sample 2 | 99.64 to 100.67 kHz |
-| bandwidth, five mismatch samples | 8.5 to 11.5 kHz | 10.04 kHz | typical, sample 1 | 9.96 to 10.04 kHz |
-| gain at f0, five mismatch samples | -1 to +1 dB | -0.69 dB | typical, sample 2 | -0.69 to -0.20 dB |
-| THD, five mismatch samples | at most -46 dBc | -70.3 dBc | typical, sample 2 | -79.4 to -70.3 dBc |
-| wake-up, five mismatch samples | at most 600 us | 337 us | typical, sample 3 | 300 to 337 us |
+| f0, five mismatch samples | 98 to 102 kHz | 99.36 kHz | typical, sample 5 | 99.36 to 100.30 kHz |
+| bandwidth, five mismatch samples | 8.5 to 11.5 kHz | 9.83 kHz | typical, sample 3 | 9.83 to 10.14 kHz |
+| gain at f0, five mismatch samples | -1 to +1 dB | -0.67 dB | typical, sample 3 | -0.67 to -0.24 dB |
+| THD, five mismatch samples | at most -46 dBc | -71.5 dBc | typical, sample 2 | -76.2 to -71.5 dBc |
+| wake-up, five mismatch samples | at most 600 us | 342 us | typical, sample 3 | 244 to 342 us |
 | OTA output common mode after a supply ramp (own row) | at most 20 mV from vcm | 1.8 mV | fast | 0.9 to 1.8 mV |
-| model f0 against transistors, trimmed code | -1 to +1% | -0.060% | fast | -0.060 to 0.013% |
+| model f0 against transistors, trimmed code | -1 to +1% | -0.060% | fast | -0.060 to 0.012% |
 | model f0 error, codes 0, 31, 63 at 0, 27, 70 C (own row) | -1 to +1% | -0.059% | fast | -0.059 to -0.034% |
-| model bandwidth error, same points (own row) | -2 to +2% | -0.096% | fast | -0.096 to -0.071% |
+| model bandwidth error, same points (own row) | -2 to +2% | -0.097% | fast | -0.097 to -0.071% |
 | model gain error at f0, same points (own row) | -0.2 to +0.2 dB | 0.031 dB | fast | 0.030 to 0.031 dB |
 
 At typical, slow and fast a part is trimmed once at 27 C and keeps its code. With Rb as rppd in series with a
@@ -284,7 +284,7 @@ resonators are extracted, so each of their fingers counts as a device. At fast, 
 
 Row overstress_off counts the en-low states (standby and the disable edge, 353) and overstress_on the en-high
 states (the enable edge and the settled filter, 659). At typical, 3.3 V, the same bench counts 164 and 391,
-mostly nodes kicked a few tens of millivolts past a rail on an edge (the CI run of 30b2522). Before the
+mostly nodes kicked a few tens of millivolts past a rail on an edge (the CI run of 2e96057). Before the
 code gates were redrawn the same bench counted 134 and 375 at typical and 323 and 629 at fast (commit
 1042b74); the new gates and enable stage add 30 rail-driven devices, each of which sees the whole supply at
 fast, and the kick of the old NOR's floating node (3.79 V) is gone.
