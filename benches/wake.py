@@ -30,8 +30,8 @@ def record_s():
     return limit_us * 1e-6 + WINDOW_PERIODS / TONE_HZ
 
 
-def main():
-    folder = testbench.run_folder("wake")
+def main(name="wake"):
+    folder = testbench.run_folder(name)
 
     chosen = testbench.search(folder)
     stop = ENABLE_S + record_s()

@@ -30,7 +30,7 @@ TONE_VPP = 0.3
 MAX_POINTS = 300
 
 # Benches that simulate the whole filter, and with it the drawn resonator
-WHOLE_FILTER = ("trim", "held", "wake", "noise", "standby", "ramp", "stress", "reject", "phase", "vbuf", "lowcm")
+WHOLE_FILTER = ("trim", "held", "wake", "noise", "standby", "ramp", "stress", "reject", "phase", "vbuf", "lowcm", "lowtone")
 
 
 class RecordError(ValueError):

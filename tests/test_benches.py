@@ -514,6 +514,23 @@ def test_wake(simulated, capsys):
     assert stop - 10 / 100e3 - enable == pytest.approx(600e-6)
 
 
+def test_lowtone(simulated, capsys):
+    simulator = simulated()
+    bench("lowtone").main()
+    code = best_code()
+    found = figures(capsys.readouterr().out)
+    assert found["code"] == code
+    assert found["tone_gain_db"] == pytest.approx(known.WAKE["gain_db"], abs=0.002)
+
+    # the search and the transient from enable all drive the input from vcm - 50 mV through 1 ohm
+    sources = [(re.search(r"^voff incmo incm (\S+)$", deck, re.M)[1], re.search(r"^rsp inps inp (\S+)$", deck, re.M)[1])
+               for _, deck in simulator.runs]
+    assert sources and set(sources) == {("-0.05", "1")}
+    deck = dict(simulator.runs)["wake"]
+    assert Simulator.code(deck) == code
+    assert re.search(r"^vinp inps incmo dc 0 sin\(0 0\.075 100000\)$", deck, re.M)
+
+
 def test_wake_record_follows_the_limits(tmp_path, monkeypatch):
     wake = bench("wake")
     limits = tmp_path / "limits.toml"
@@ -696,7 +713,8 @@ def test_phase(simulated, capsys, base, step):
 # Failures raise before any figure is printed
 
 BENCHES = {"trim": [], "wake": ["wake"], "noise": ["noise"], "reject": ["supply", "vcm_vc2"],
-           "phase": ["tone_30m", "tone_300m"], "vbuf": ["loop_00", "loop_63"], "lowcm": []}
+           "phase": ["tone_30m", "tone_300m"], "vbuf": ["loop_00", "loop_63"], "lowcm": [],
+           "lowtone": ["wake"]}
 
 
 def run_bench(name):
