@@ -288,6 +288,11 @@ missing, the row says so and the item stands in ``signoff/pending``.
      - low
      - Corrected in the README and crossings.
      - Reading.
+   * - R34
+     - At slow the 300 mVpp tone from vcm - 50 mV through 1 ohm gave +1.0002 dB; no bench ran it.
+     - low
+     - Input resistor centred on the tone at both ends, 0.008 and 0.010 dB margin.
+     - Row function_low_cm_stiff (bench lowtone), every corner.
    * - P1
      - The internal rail rejects little and has no loop to measure near dropout.
      - medium

@@ -667,3 +667,46 @@ that settling run and all the bias decks run through (the settling run also with
 of the stopped decks), and the bench gives the start-up figures of before (9.9, 11.1 and 8.9 us at typical, slow and fast). The faulted copy runs and
 misses bias_startup at all three corners. Which term of the device model Newton stumbles on at the start
 of the regeneration was not traced.
+
+Tone at slow over +1 dB at the low end of the input range
+---------------------------------------------------------
+
+The input resistor had been centred on the AC gain at f0 at slow, with the input at vcm - 50 mV from 1 ohm
+(+0.98 dB), against the 300 mVpp tone after wake-up at fast, vcm + 50 mV through 1 kohm (-0.98 dB). At fast
+the tone sits 0.06 dB under the AC gain and the centre allowed for it, but at slow the tone sits 0.02 dB above
+it, and no bench ran the tone at the low end of the common mode: the wake bench drives vcm + 50 mV through
+1 kohm and bench lowcm is an AC bench. Bench lowtone, the wake bench driven from vcm - 50 mV through 1 ohm,
+gave +1.0002 dB at slow (signoff sim at ss_3v0_0 on the circuit of 823b1db, code 46).
+
+The input resistor now sets the centre on the tone at both ends. Runs by hand of lowtone at slow and wake at
+fast on worktree copies (resonators extracted), with mrc_r5's two stacked lengths:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mrc_r5 stack
+     - Tone at slow, vcm - 50 mV, 1 ohm
+     - Tone at fast, vcm + 50 mV, 1 kohm
+   * - 7.8 um and 7.8 um (before)
+     - +1.0002 dB
+     - -0.9817 dB
+   * - 7.81 um and 7.81 um
+     - +0.9887 dB
+     - -0.9928 dB
+   * - 7.81 um and 7.805 um (kept)
+     - +0.9916 dB
+     - -0.9900 dB
+
+The margins at both ends are now 0.008 and 0.010 dB. The spread between the ends is 1.98 dB and the centre
+does not narrow it. The levers tried against the spread when the input resistor was first centred (commit
+30b2522, runs by hand of bench lowcm's AC decks on copies of the netlists, not kept) count as the attempts
+on it:
+
+- The VC2 overdrive about 0.1 V higher (bias M14 10 um wide) narrowed the span at slow from 0.81 to
+  0.59 dB, but fast fell by 0.44 to 0.60 dB and the whole span grew from 1.91 to 2.32 dB.
+- The VC2 overdrive lower (M14 26 um) narrowed the whole span to 1.80 dB, but took Vov2 at slow under the
+  0.25 V that the swing and the input range need.
+- Rz as 35% rppd and 65% rhigh moved the gain by -0.20 dB at slow and +0.16 dB at fast, mostly through
+  rhigh's temperature coefficient, and would need the resonator redrawn.
+- Shorter input devices (W L of 6.75 um2) cut the common-mode slope at slow from 7.6% to 5.9% per 100 mV,
+  with a fifth of the gate area, so about 2.3 times the mismatch.
