@@ -299,7 +299,8 @@ Gain at f0
 ----------
 
 The gain at f0 after trim moves with the input's common mode and source as much as with the corner. The CI
-run of 30b2522 gives, with 1 pF on each output (rows gain, gain_low_cm, gain_low_cm_stiff and function):
+run of 954d901 gives, with 1 pF on each output (rows gain, gain_low_cm, gain_low_cm_stiff, function and
+function_low_cm_stiff):
 
 .. list-table::
    :header-rows: 1
@@ -309,26 +310,30 @@ run of 30b2522 gives, with 1 pF on each output (rows gain, gain_low_cm, gain_low
      - vcm - 50 mV, 1 kohm
      - vcm - 50 mV, 1 ohm
      - Tone after wake-up, vcm + 50 mV, 1 kohm
+     - Tone after wake-up, vcm - 50 mV, 1 ohm
    * - typical (code 26)
-     - -0.29 dB
-     - +0.18 dB
-     - +0.35 dB
      - -0.30 dB
-   * - slow (code 46)
      - +0.18 dB
+     - +0.34 dB
+     - -0.31 dB
+     - +0.33 dB
+   * - slow (code 46)
+     - +0.17 dB
      - +0.82 dB
-     - +0.98 dB
-     - +0.19 dB
+     - +0.97 dB
+     - +0.18 dB
+     - +0.99 dB
    * - fast (code 10)
-     - -0.92 dB
+     - -0.93 dB
      - -0.69 dB
-     - -0.52 dB
-     - -0.98 dB
+     - -0.53 dB
+     - -0.99 dB
+     - -0.58 dB
 
 Three terms set the spread.
 
 - The input cell's conductance falls as its input common mode rises above the summing node's, so the gain
-  falls by 0.48, 0.64 and 0.24 dB from vcm - 50 mV to vcm + 50 mV at typical, slow and fast. The slope is
+  falls by 0.47, 0.64 and 0.24 dB from vcm - 50 mV to vcm + 50 mV at typical, slow and fast. The slope is
   steepest where the VC2 devices have the least overdrive (slow). No other resistor sees it, since their
   inputs are OTA outputs at vcm.
 - Each pin sees the summed conductance of two devices of the input cell, so a 1 kohm source against 1 ohm
@@ -341,14 +346,23 @@ Three terms set the spread.
   more load at low codes. The model, which carries that load, follows the transistor gain at those codes
   within 0.03 dB (row model_gain_span).
 
-The residue of the Rz lead against the OTA lag comes on top. The input resistor (mrc_r5, 2.22 um wide, 5.13 R0 at typical on bench mrc) sets the gain of every case by the
-same amount, and it is set so that the two ends balance: +0.98 dB at slow with the input at vcm - 50 mV
-from 1 ohm, and -0.98 dB for the 300 mVpp tone at fast, which sits 0.06 dB under the gain at f0 from the
-AC run there. The margin at both ends is 0.018 dB, and the five mismatch samples at
-typical give -0.69 to -0.20 dB. At the crossings of doc/crossings.rst the same code runs from -0.93 dB
-(ff, 3.0 V, 70 C, vcm + 50 mV through 1 kohm) to +0.59 dB (ff transistors with wcs passives, vcm - 50 mV
-from 1 ohm), by `signoff sim benches/crossings.toml trim` and `lowcm` on the circuit of 30b2522; the tone
-was not run there.
+The residue of the Rz lead against the OTA lag comes on top, and the 300 mVpp tone differs from the gain at
+f0 by its own amplitude dependence: 0.02 dB above it at slow and 0.06 dB below it at fast. The input resistor
+(mrc_r5, 2.22 um wide and 15.615 um long, 5.133 R0 at typical on bench mrc) sets the gain of every case by
+the same amount, and it is set so that the two ends of the tone balance: +0.992 dB at slow with the input at
+vcm - 50 mV from 1 ohm, and -0.990 dB at fast with vcm + 50 mV through 1 kohm. The margins there are 0.008
+and 0.010 dB. At the crossings of doc/crossings.rst the gain at f0 runs from -0.93 dB (ff, 3.0 V, 70 C,
+vcm + 50 mV through 1 kohm) to +0.58 dB (ff transistors with wcs passives, vcm - 50 mV from 1 ohm), and the
+tone from -0.987 dB (ff, 3.6 V, 70 C, pins at 3.3 V, vcm + 50 mV through 1 kohm) to +0.530 dB (ff
+transistors with wcs passives, vcm - 50 mV from 1 ohm), by `signoff sim benches/crossings.toml` with
+benches trim, lowcm, wake and lowtone on the circuit of cb557b5.
+
+Mismatch finds no room left at the ends. The five samples of the gain row at typical give -0.68 to -0.25 dB
+(CI run of 954d901), about 0.1 dB under the nominal -0.30 dB on average. At slow and fast no row holds the
+gain with mismatch; five samples of the tone with the sign-off's seeds, run by hand at cb557b5
+(`signoff sim` with a copy of the configuration that adds a row with samples), give -1.23 to -0.98 dB at
+fast (vcm + 50 mV through 1 kohm; four of five under -1 dB) and +0.44 to +1.02 dB at slow (vcm - 50 mV from
+1 ohm; one over +1 dB). signoff/pending lists this as gain-mismatch-corners.
 
 A wider margin needs a smaller spread rather than another centre. Runs by hand of bench lowcm's AC decks on
 edited copies of the netlists (commit c072712, not kept) found no lever that does it here. With the VC2
@@ -356,7 +370,8 @@ overdrive about 0.1 V higher (bias M14 10 um wide) the span at slow fell from 0.
 span grew from 1.91 to 2.32 dB, since fast lost more. A lower overdrive narrows the span a little but takes
 Vov2 at slow under the 0.25 V that the swing and the input range need. Rz as 35% rppd and 65% rhigh moved the
 gain by -0.20 dB at slow and +0.16 dB at fast, mostly through rhigh's temperature coefficient, and would need
-the resonator redrawn.
+the resonator redrawn. Shorter input devices cut the common-mode slope at slow from 7.6% to 5.9% per 100 mV
+with a fifth of the gate area, so about 2.3 times the mismatch.
 
 f0 over temperature at a fixed code
 -----------------------------------

@@ -52,8 +52,8 @@ doc/design_review.rst the faults found in the plan and how each is covered.
 
 The results are signoff's, the project's sign-off tool: `signoff run signoff/resonator.toml` and `signoff run
 signoff/risbi.toml`, and only a run whose last line reads `SIGNOFF PASS` is signed off. The figures below
-come from `.ci/run` on a clean clone of commit 2e96057 on this machine with an empty HOME, which ended in
-SIGNOFF PASS for both configurations in 20 min 18 s (spec check 1035 s, faults 3 of 3 in 129 s, and the
+come from `.ci/run` on a clean clone of commit 954d901 on this machine with an empty HOME, which ended in
+SIGNOFF PASS for both configurations in 35 min 26 s (spec check 1876 s, faults 3 of 3 in 168 s, and the
 resonator's fault 1 of 1). doc/records/rows.csv holds every row at every corner and sample of that run, with
 the number of ngspice runs behind each value that needed the finer time grid. None did in that run, and no
 run needs a retry with other tolerances, since there is none.
@@ -66,7 +66,8 @@ every row "on the schematic", because the other blocks have no layout; each run'
 extracted resonator. The model rows compare the Verilog-A
 model with the same transistor filter. Each bench finds its own best code. The benches drive the input through
 1 kohm per side with its common mode at vcm + 50 mV, and load each output with 1 pF. Bench lowcm takes the
-other end of the input range, vcm - 50 mV, through 1 kohm and from 1 ohm. Typical is tt at 3.3 V
+other end of the input range, vcm - 50 mV, through 1 kohm and from 1 ohm, and bench lowtone runs the wake-up
+with the tone from vcm - 50 mV and 1 ohm. Typical is tt at 3.3 V
 and 27 C, slow is ss at 3.0 V and 0 C with the resistors and capacitors at wcs, and fast is ff at 3.6 V and
 70 C with them at bcs. The range rows also run each corner at 0 and 70 C, and the mismatch samples run at
 typical with fixed seeds (the range_top_mismatch row at slow). The capacitors added to the buffer and to pdctl
@@ -78,15 +79,15 @@ The drawn resonator is 530.9 um by 1057.2 um (561,300 um2) and carries 10.15 pF 
 capacitance. Its P and N halves are drawn as mirror images. In `signoff run signoff/resonator.toml` it passes
 signoff's DRC and LVS, and its own row, the integrators' excess phase at Q = 10, reads +0.066, +0.124 and
 -0.029 deg at typical, slow and fast (limits -0.06 to +0.15 deg). The table below and those figures are the
-CI run of 2e96057.
+CI run of 954d901.
 
 | Row | Limit | Worst | Where | Range of all runs |
 |---|---|---|---|---|
 | f0, best code | 98 to 102 kHz | 99.33 kHz | typical | 99.33 to 100.33 kHz |
 | -3 dB bandwidth, best code | 8.5 to 11.5 kHz | 9.93 kHz | fast | 9.93 to 10.04 kHz |
-| gain at f0, best code | -1 to +1 dB | -0.92 dB | fast | -0.92 to 0.18 dB |
+| gain at f0, best code | -1 to +1 dB | -0.93 dB | fast | -0.93 to 0.17 dB |
 | the same, input at vcm - 50 mV through 1 kohm (own row) | -1 to +1 dB | 0.82 dB | slow | -0.69 to 0.82 dB |
-| the same, input at vcm - 50 mV from 1 ohm (own row) | -1 to +1 dB | 0.98 dB | slow | -0.52 to 0.98 dB |
+| the same, input at vcm - 50 mV from 1 ohm (own row) | -1 to +1 dB | 0.97 dB | slow | -0.53 to 0.97 dB |
 | THD, 300 mVpp at 100 kHz | at most -46 dBc | -74.9 dBc | slow | -81.2 to -74.9 dBc |
 | wake-up, enable to 1% envelope | at most 600 us (stretch 400 us) | 334 us | slow | 248 to 334 us |
 | active supply current | at most 500 uA at typical | 408.6 uA | typical |  |
@@ -97,9 +98,10 @@ CI run of 2e96057.
 | f0 at 0, 27 and 70 C with the code trimmed at 27 C, least (own row) | at least 98 kHz | 98.56 kHz | typical | 98.56 to 99.23 kHz |
 | the same, largest (own row) | at most 102 kHz | 100.36 kHz | fast | 99.33 to 100.36 kHz |
 | the same, least, five mismatch samples (own row) | at least 98 kHz | 98.31 kHz | typical, sample 5 | 98.31 to 99.58 kHz |
-| the same, largest, five mismatch samples (own row) | at most 102 kHz | 100.30 kHz | typical, sample 3 | 99.36 to 100.30 kHz |
-| tone gain after wake-up, typical | -1 to +1 dB | -0.30 dB | typical |  |
-| tone gain after wake-up, every corner | -1 to +1 dB | -0.98 dB | fast | -0.98 to 0.19 dB |
+| the same, largest, five mismatch samples (own row) | at most 102 kHz | 100.31 kHz | typical, sample 3 | 99.36 to 100.31 kHz |
+| tone gain after wake-up, typical | -1 to +1 dB | -0.31 dB | typical |  |
+| tone gain after wake-up, every corner | -1 to +1 dB | -0.99 dB | fast | -0.99 to 0.18 dB |
+| the same, input at vcm - 50 mV from 1 ohm (own row) | -1 to +1 dB | 0.99 dB | slow | -0.58 to 0.99 dB |
 | OTA phase margin in its integrator (schematic) | at least 55 deg | 93.0 deg | fast | 93.0 to 96.6 deg |
 | OTA common-mode loop phase margin (schematic) | at least 45 deg | 52.3 deg | typical | 52.3 to 53.2 deg |
 | OTA sense devices in triode, VDSAT - VSD (own row, schematic) | at least 30 mV | 0.094 V | slow | 0.094 to 0.249 V |
@@ -110,12 +112,12 @@ CI run of 2e96057.
 | output noise 95 to 105 kHz (stretch) | at most 150 uVrms | 138.5 uVrms | typical |  |
 | supply to differential output, 100 kHz, inputs at rest (own row) | at least 60 dB down | 84.8 dB | slow | 84.8 to 85.6 dB |
 | vcm and vc2 together to differential output, 100 kHz (own row) | at least 60 dB down | 68.4 dB | fast | 68.4 to 69.2 dB |
-| output phase change from 30 to 300 mVpp (own stretch row) | within +/-1 deg | -5.56 deg, missed | slow | -5.56 to -3.42 deg |
+| output phase change from 30 to 300 mVpp (own stretch row) | within +/-1 deg | -5.54 deg, missed | slow | -5.54 to -3.41 deg |
 | devices above the 3.3 V rating, en low, over the transient (stretch) | none | 353 MOS, missed | fast | 164 to 353 MOS |
 | devices above the 3.3 V rating, en high, over the transient (stretch) | none | 659 MOS, missed | fast | 391 to 659 MOS |
-| f0, five mismatch samples | 98 to 102 kHz | 99.36 kHz | typical, sample 5 | 99.36 to 100.30 kHz |
+| f0, five mismatch samples | 98 to 102 kHz | 99.36 kHz | typical, sample 5 | 99.36 to 100.31 kHz |
 | bandwidth, five mismatch samples | 8.5 to 11.5 kHz | 9.83 kHz | typical, sample 3 | 9.83 to 10.14 kHz |
-| gain at f0, five mismatch samples | -1 to +1 dB | -0.67 dB | typical, sample 3 | -0.67 to -0.24 dB |
+| gain at f0, five mismatch samples | -1 to +1 dB | -0.68 dB | typical, sample 3 | -0.68 to -0.25 dB |
 | THD, five mismatch samples | at most -46 dBc | -71.5 dBc | typical, sample 2 | -76.2 to -71.5 dBc |
 | wake-up, five mismatch samples | at most 600 us | 342 us | typical, sample 3 | 244 to 342 us |
 | OTA output common mode after a supply ramp (own row) | at most 20 mV from vcm | 1.8 mV | fast | 0.9 to 1.8 mV |
@@ -140,10 +142,13 @@ planted fault layout_sum_mirror, which runs one summing track beside the supply 
 supply row under 60 dB and is caught; with the three planted faults of signoff/risbi.toml and the one of
 signoff/resonator.toml, four of four are caught in the same CI run.
 
-In that run the smallest margins are the gain at f0 at the two ends of the input range, 0.018 dB for the
-tone after wake-up at fast (vcm + 50 mV through 1 kohm) and 0.018 dB at slow with the input at vcm - 50 mV
-from 1 ohm, then the gain at f0 at fast, 0.075 dB. The input resistor is set to balance those two ends
-(doc/error_budget.rst, "Gain at f0"). The wake-up figure jumps by tens of
+In that run the smallest margins are the 300 mVpp tone after wake-up at the two ends of the input range,
+0.008 dB at slow with the input at vcm - 50 mV from 1 ohm (+0.992 dB) and 0.010 dB at fast with vcm + 50 mV
+through 1 kohm (-0.990 dB), then the gain at f0 at slow from 1 ohm, 0.026 dB. The input resistor is set to
+balance those two ends (doc/error_budget.rst, "Gain at f0"), and that leaves no room for mismatch there: no
+row holds the gain with mismatch at slow or fast, and five mismatch samples of the tone, run by hand at
+commit cb557b5 with the sign-off's seeds, give -1.23 to -0.98 dB at fast (four of five under -1 dB) and
++0.44 to +1.02 dB at slow (one over +1 dB). This is listed in signoff/pending as gain-mismatch-corners. The wake-up figure jumps by tens of
 microseconds between runs that differ little: the envelope undershoots by about 1.5% after its overshoot, and
 whether that undershoot leaves the 1% band decides whether the last exit from the band is early or late.
 signoff/pending lists every open item, and CI prints that list. doc/crossings.rst gives each block at the
@@ -211,7 +216,7 @@ make records                 # every recorded run in doc/records (long)
 make datasheet               # doc/datasheet.rst and doc/plots from doc/records
 ```
 
-The sign-off of the filter takes about 20 minutes on 8 cores, and that of the resonator under a minute.
+The sign-off of the filter takes about 35 minutes on 8 cores (CI run of 954d901), and that of the resonator under a minute.
 `make core drc lvs pex` takes about half a minute, `make tt` about five minutes once built, `make trim` about two,
 `make stress` about three and `make test` a few seconds. `.ci/run` installs what it needs, builds everything
 from source in `build/` (netlists and the resonator's layout), runs `make test`, then `signoff run` on
@@ -257,11 +262,13 @@ report.json of a whole sign-off run and the spec/values.csv beside it.
 Each input pin drives two devices of the input cell, one gated by VC1 and one by VC2, which lead to opposite
 summing nodes, so the pin sees the sum of their conductances rather than the differential G. Its input resistance per side is therefore well
 below 5 R0, and a 1 kohm source costs more than that ratio suggests: against 1 ohm it lowers the gain at f0 by
-0.16 dB at typical and slow and 0.17 dB at fast (bench lowcm, input at vcm - 50 mV, CI run of 30b2522). The
-gain at f0 also falls as the input common mode rises, by 0.48, 0.64 and 0.24 dB from vcm - 50 mV to
-vcm + 50 mV at typical, slow and fast (benches lowcm and trim, both through 1 kohm). The gain rows cover both
-ends of the common-mode range, from 1 kohm and from 1 ohm, with 1 pF on each output, and hold with the margins
-given under Results. No run has a load under 1 pF, and a larger source costs more and is not covered.
+0.16 dB at typical and slow and 0.17 dB at fast (bench lowcm, input at vcm - 50 mV, CI run of 954d901). The
+gain at f0 also falls as the input common mode rises, by 0.47, 0.64 and 0.24 dB from vcm - 50 mV to
+vcm + 50 mV at typical, slow and fast (benches lowcm and trim, both through 1 kohm). The 300 mVpp tone sits
+0.02 dB above the gain at f0 at slow and 0.06 dB below it at fast. The gain rows cover both ends of the
+common-mode range, from 1 kohm and from 1 ohm, and the tone rows the end nearer each limit (vcm + 50 mV
+through 1 kohm, vcm - 50 mV from 1 ohm), with 1 pF on each output, and hold with the margins given under
+Results. No run has a load under 1 pF, and a larger source costs more and is not covered.
 
 ## Device rating
 
@@ -284,7 +291,7 @@ resonators are extracted, so each of their fingers counts as a device. At fast, 
 
 Row overstress_off counts the en-low states (standby and the disable edge, 353) and overstress_on the en-high
 states (the enable edge and the settled filter, 659). At typical, 3.3 V, the same bench counts 164 and 391,
-mostly nodes kicked a few tens of millivolts past a rail on an edge (the CI run of 2e96057). Before the
+mostly nodes kicked a few tens of millivolts past a rail on an edge (the CI run of 954d901). Before the
 code gates were redrawn the same bench counted 134 and 375 at typical and 323 and 629 at fast (commit
 1042b74); the new gates and enable stage add 30 rail-driven devices, each of which sees the whole supply at
 fast, and the kick of the old NOR's floating node (3.79 V) is gone.
