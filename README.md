@@ -142,15 +142,16 @@ planted fault layout_sum_mirror, which runs one summing track beside the supply 
 supply row under 60 dB and is caught; with the three planted faults of signoff/risbi.toml and the one of
 signoff/resonator.toml, four of four are caught in the same CI run.
 
-In that run the smallest margins are the 300 mVpp tone after wake-up at the two ends of the input range,
-0.008 dB at slow with the input at vcm - 50 mV from 1 ohm (+0.992 dB) and 0.010 dB at fast with vcm + 50 mV
-through 1 kohm (-0.990 dB), then the gain at f0 at slow from 1 ohm, 0.026 dB. The input resistor is set to
-balance those two ends (doc/error_budget.rst, "Gain at f0"), and that leaves no room for mismatch there: no
-row holds the gain with mismatch at slow or fast, and five mismatch samples of the tone, run by hand at
-commit cb557b5 with the sign-off's seeds, give -1.23 to -0.98 dB at fast (four of five under -1 dB) and
-+0.44 to +1.02 dB at slow (one over +1 dB). This is listed in signoff/pending as gain-mismatch-corners. The wake-up figure jumps by tens of
-microseconds between runs that differ little: the envelope undershoots by about 1.5% after its overshoot, and
-whether that undershoot leaves the 1% band decides whether the last exit from the band is early or late.
+In that run the smallest margins are the 300 mVpp tone after wake-up at the two ends of the input range, 0.008
+dB at slow with the input at vcm - 50 mV from 1 ohm (+0.992 dB) and 0.010 dB at fast with vcm + 50 mV through
+1 kohm (-0.990 dB), then the gain at f0 at slow from 1 ohm, 0.026 dB. The input resistor is set to balance
+those two ends (doc/error_budget.rst, "Gain at f0"), and that leaves no room for mismatch there: no row holds
+the gain with mismatch at slow or fast, and five mismatch samples of the tone, run by hand at commit cb557b5
+with the sign-off's seeds, give -1.23 to -0.98 dB at fast (four of five under -1 dB) and +0.44 to +1.02 dB at
+slow (one over +1 dB). This is listed in signoff/pending as gain-mismatch-corners. The wake-up figure jumps by
+tens of microseconds between runs that differ little: the envelope undershoots by about 1.5% after its
+overshoot, and whether that undershoot leaves the 1% band decides whether the last exit from the band is early
+or late.
 signoff/pending lists every open item, and CI prints that list. doc/crossings.rst gives each block at the
 crossings of the ranges, on the schematic.
 
