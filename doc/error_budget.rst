@@ -299,7 +299,7 @@ Gain at f0
 ----------
 
 The gain at f0 after trim moves with the input's common mode and source as much as with the corner. The CI
-run of 954d901 gives, with 1 pF on each output (rows gain, gain_low_cm, gain_low_cm_stiff, function and
+run of 251982f gives, with 1 pF on each output (rows gain, gain_low_cm, gain_low_cm_stiff, function and
 function_low_cm_stiff):
 
 .. list-table::
@@ -358,7 +358,7 @@ transistors with wcs passives, vcm - 50 mV from 1 ohm), by `signoff sim benches/
 benches trim, lowcm, wake and lowtone on the circuit of cb557b5.
 
 Mismatch finds no room left at the ends. The five samples of the gain row at typical give -0.68 to -0.25 dB
-(CI run of 954d901), about 0.1 dB under the nominal -0.30 dB on average. At slow and fast no row holds the
+(CI run of 251982f), about 0.1 dB under the nominal -0.30 dB on average. At slow and fast no row holds the
 gain with mismatch; five samples of the tone with the sign-off's seeds, run by hand at cb557b5
 (`signoff sim` with a copy of the configuration that adds a row with samples), give -1.23 to -0.98 dB at
 fast (vcm + 50 mV through 1 kohm; four of five under -1 dB) and +0.44 to +1.02 dB at slow (vcm - 50 mV from

@@ -717,7 +717,8 @@ CI at 35 minutes with bench lowtone
 CI on a clean clone of 954d901, the first with bench lowtone, took 35 min 26 s on 8 cores (spec check
 1876 s, faults 168 s), against 20 min 18 s for 2e96057 and the 30 minutes that CI aims at. The three
 lowtone runs took 354 to 412 s each, and their row stood among the short rows, so they started at 1461 to
-1508 s and ended 70 s after every other run. Their row now stands first among the project's own rows. The
+1508 s and ended 70 s after every other run. Their row now stands first among the project's own rows, and
+CI on a clean clone of 251982f took 33 min 24 s (spec check 1765 s, faults 148 s), still over 30 minutes. The
 rest of the rise was not traced: in that run the nominal wake-up runs took 373 to 397 s and the wake-up
 samples 473 to 558 s with all 8 cores busy, against about 4.7 min each in the run of 1e10653, and the same
 lowtone run took 237 to 255 s with three runs side by side.

@@ -52,8 +52,8 @@ doc/design_review.rst the faults found in the plan and how each is covered.
 
 The results are signoff's, the project's sign-off tool: `signoff run signoff/resonator.toml` and `signoff run
 signoff/risbi.toml`, and only a run whose last line reads `SIGNOFF PASS` is signed off. The figures below
-come from `.ci/run` on a clean clone of commit 954d901 on this machine with an empty HOME, which ended in
-SIGNOFF PASS for both configurations in 35 min 26 s (spec check 1876 s, faults 3 of 3 in 168 s, and the
+come from `.ci/run` on a clean clone of commit 251982f on this machine with an empty HOME, which ended in
+SIGNOFF PASS for both configurations in 33 min 24 s (spec check 1765 s, faults 3 of 3 in 148 s, and the
 resonator's fault 1 of 1). doc/records/rows.csv holds every row at every corner and sample of that run, with
 the number of ngspice runs behind each value that needed the finer time grid. None did in that run, and no
 run needs a retry with other tolerances, since there is none.
@@ -79,7 +79,7 @@ The drawn resonator is 530.9 um by 1057.2 um (561,300 um2) and carries 10.15 pF 
 capacitance. Its P and N halves are drawn as mirror images. In `signoff run signoff/resonator.toml` it passes
 signoff's DRC and LVS, and its own row, the integrators' excess phase at Q = 10, reads +0.066, +0.124 and
 -0.029 deg at typical, slow and fast (limits -0.06 to +0.15 deg). The table below and those figures are the
-CI run of 954d901.
+CI run of 251982f.
 
 | Row | Limit | Worst | Where | Range of all runs |
 |---|---|---|---|---|
@@ -217,7 +217,7 @@ make records                 # every recorded run in doc/records (long)
 make datasheet               # doc/datasheet.rst and doc/plots from doc/records
 ```
 
-The sign-off of the filter takes about 35 minutes on 8 cores (CI run of 954d901), and that of the resonator under a minute.
+The sign-off of the filter takes about 33 minutes on 8 cores (CI run of 251982f), and that of the resonator under a minute.
 `make core drc lvs pex` takes about half a minute, `make tt` about five minutes once built, `make trim` about two,
 `make stress` about three and `make test` a few seconds. `.ci/run` installs what it needs, builds everything
 from source in `build/` (netlists and the resonator's layout), runs `make test`, then `signoff run` on
@@ -263,7 +263,7 @@ report.json of a whole sign-off run and the spec/values.csv beside it.
 Each input pin drives two devices of the input cell, one gated by VC1 and one by VC2, which lead to opposite
 summing nodes, so the pin sees the sum of their conductances rather than the differential G. Its input resistance per side is therefore well
 below 5 R0, and a 1 kohm source costs more than that ratio suggests: against 1 ohm it lowers the gain at f0 by
-0.16 dB at typical and slow and 0.17 dB at fast (bench lowcm, input at vcm - 50 mV, CI run of 954d901). The
+0.16 dB at typical and slow and 0.17 dB at fast (bench lowcm, input at vcm - 50 mV, CI run of 251982f). The
 gain at f0 also falls as the input common mode rises, by 0.47, 0.64 and 0.24 dB from vcm - 50 mV to
 vcm + 50 mV at typical, slow and fast (benches lowcm and trim, both through 1 kohm). The 300 mVpp tone sits
 0.02 dB above the gain at f0 at slow and 0.06 dB below it at fast. The gain rows cover both ends of the
@@ -292,7 +292,7 @@ resonators are extracted, so each of their fingers counts as a device. At fast, 
 
 Row overstress_off counts the en-low states (standby and the disable edge, 353) and overstress_on the en-high
 states (the enable edge and the settled filter, 659). At typical, 3.3 V, the same bench counts 164 and 391,
-mostly nodes kicked a few tens of millivolts past a rail on an edge (the CI run of 954d901). Before the
+mostly nodes kicked a few tens of millivolts past a rail on an edge (the CI run of 251982f). Before the
 code gates were redrawn the same bench counted 134 and 375 at typical and 323 and 629 at fast (commit
 1042b74); the new gates and enable stage add 30 rail-driven devices, each of which sees the whole supply at
 fast, and the kick of the old NOR's floating node (3.79 V) is gone.
