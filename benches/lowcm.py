@@ -9,21 +9,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from risbi import spice, testbench  # noqa: E402
 from risbi.testbench import figure  # noqa: E402
 
-CM_OFFSET_V = -0.05
-STIFF_OHM = 1.0
-
 
 def main():
     folder = testbench.run_folder("lowcm")
 
-    testbench.drive(CM_OFFSET_V, testbench.SOURCE_OHM)
+    testbench.drive(testbench.LOW_CM_OFFSET_V, testbench.SOURCE_OHM)
     responses = {code: testbench.ac_response(code, folder) for code in (0, 63)}
     chosen = testbench.search(folder, responses=responses)
 
     # The stiff source starts Newton from the same settled state, in a folder of its own.
     stiff = folder / "stiff"
     testbench.reuse_settled(folder, stiff)
-    testbench.drive(CM_OFFSET_V, STIFF_OHM)
+    testbench.drive(testbench.LOW_CM_OFFSET_V, testbench.STIFF_OHM)
     direct = testbench.ac_response(chosen.code, stiff)
 
     figure("code", chosen.code)

@@ -15,12 +15,9 @@ sys.path.insert(0, str(HERE))
 from risbi import testbench  # noqa: E402
 import wake  # noqa: E402
 
-CM_OFFSET_V = -0.05
-STIFF_OHM = 1.0
-
 
 def main():
-    testbench.drive(CM_OFFSET_V, STIFF_OHM)
+    testbench.drive(testbench.LOW_CM_OFFSET_V, testbench.STIFF_OHM)
     wake.main("lowtone")
 
 

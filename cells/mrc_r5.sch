@@ -9,7 +9,8 @@ T {Each device is a stack of two devices on one gate, because the model ends at 
 L = 15.615 um in all put the input resistor at 5.133 R0 (bench mrc at typical, ratio5), which centres the
 300 mVpp tone after wake-up between the ends of the input range, vcm - 50 mV from a stiff source at slow and
 vcm + 50 mV through 1 kohm at fast. The stack is 7.81 um on the outer pin and 7.805 um on the summing node:
-one 5 nm grid step on one device moves the gain by 0.003 dB, the finest step of the centre. The length keeps
+one 5 nm grid step on one device moved the tone by 0.003 dB at slow and fast (benches lowtone and
+wake against 7.81 um on both), the finest step of the centre. The length keeps
 the channel RC negligible, W L = 35 um^2} -260 800 0 0 0.25 0.25 {}
 N -160 0 -100 0 {lab=ap}
 N -100 0 -30 0 {lab=ap}

@@ -6,7 +6,9 @@ worked concrete cases through it by hand and reported faults that they could sho
 added R8 and R9. The first landed schematic was then reviewed by reading its netlists and waveforms and by
 taking the operating point of every MOS at the corners and crossings, which added R10 to R15. Extracting the
 drawn resonator added R16, and building the Verilog-A model and redrawing the DAC added R17 to R20. The review of the
-landing that met the specification added R21 to R30, and the review of the plan's next steps P1 to P5. The table keeps
+landing that met the specification added R21 to R30, and the review of the plan's next steps P1 to P5. Later
+landings added R31 to R34: the VC1 buffer in the filter, the gain over the input's common-mode range, three
+statements corrected, and the tone at the low end of that range. The table keeps
 each fault, its severity, the fix as built and the test or run that covers it. Where the covering run is still
 missing, the row says so and the item stands in ``signoff/pending``.
 

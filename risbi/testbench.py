@@ -15,6 +15,9 @@ CODE_OHM = 10e3
 PIN_F = 1e-12
 LOAD_F = 1e-12
 CM_OFFSET_V = 0.05
+# the other end of the input's range: common mode at vcm - 50 mV, and a source stiff against the input cell
+LOW_CM_OFFSET_V = -0.05
+STIFF_OHM = 1.0
 EDGE_S = 100e-9
 
 
