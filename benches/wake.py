@@ -8,10 +8,15 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from risbi import measure, raw, spice, testbench  # noqa: E402
-from risbi.testbench import TONE_HZ, TONE_VPP, figure  # noqa: E402
+from risbi.testbench import TONE_HZ, TONE_STEP_S, TONE_VPP, figure  # noqa: E402
 
 ENABLE_S = 20e-6
-STEP_S = 100e-9
+
+# Time points at most 25 ns apart, the tone runs' step. Gear's damping lowers the tone gain as the step grows.
+# At commit 8dd806d, 25 ns gave +1.0057 dB at slow (bench lowtone) and -0.9717 dB at fast (bench wake), where
+# 100 ns had given +0.9916 and -0.9900 dB (CI run of 251982f, same circuit), and 12.5 ns gave -0.9715 dB at
+# fast, 0.0002 dB from 25 ns.
+STEP_S = TONE_STEP_S
 WINDOW_PERIODS = 10
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "risbi.limits.toml"
@@ -21,8 +26,8 @@ def record_s():
     """Enable to the end of the record.
 
     The settled window starts at the loosest wake-up limit (600 us), so every wake-up within the limits is
-    measured and a later one stops the bench. The envelope is flat to 0.01% from about 500 us at typical, and
-    each 100 us of record cost about 17 s of ngspice there.
+    measured and a later one stops the bench. The envelope is flat to 0.01% from about 500 us at typical. On
+    the 25 ns grid a whole wake run took about 10 min at each corner with seven runs side by side.
     """
     with open(LIMITS, "rb") as file:
         rows = tomllib.load(file).get("spec", [])
@@ -36,7 +41,7 @@ def main(name="wake"):
     chosen = testbench.search(folder)
     stop = ENABLE_S + record_s()
 
-    # Sparse 1.3, not KLU: KLU stopped on the 100 ns grid where pdctl's Schmitt trigger regenerates to release
+    # Sparse 1.3, not KLU: KLU stopped on a 100 ns grid where pdctl's Schmitt trigger regenerates to release
     # rstb, in one mismatch sample, and Sparse runs that deck through.
     text = testbench.deck(f"RISBI wake-up at code {chosen.code}", [
         *testbench.harness(chosen.code, enable_at=ENABLE_S, tone=True),

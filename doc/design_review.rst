@@ -185,7 +185,8 @@ missing, the row says so and the item stands in ``signoff/pending``.
        frequency error moves f0 and the phase of so narrow a filter follows f0 at 0.023 deg/Hz.
      - medium
      - The THD bench's transistor tones run at 25 ns steps, where the 30 mVpp tone is within 0.25 deg of the
-       AC. The wake bench keeps 100 ns, since it reads the envelope and THD, not the phase.
+       AC. The wake bench runs at 25 ns too, since Gear's damping at 100 ns read the tone gain 0.014 to
+       0.018 dB low.
      - Bench thd at every corner (make thd-sweep).
    * - R21
      - The drawn resonator's summing nodes were wired unevenly. sump and ysump carried 13 fF to vdd against 0.2
