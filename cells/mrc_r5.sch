@@ -6,11 +6,11 @@ S {}
 E {}
 T {Czarnul cross-coupled MOS resistor, 5 R0 per side} -260 -200 0 0 0.4 0.4 {}
 T {Each device is a stack of two devices on one gate, because the model ends at L = 10 um. W = 2.22 um and
-L = 15.615 um in all put the input resistor at 5.133 R0 (bench mrc at typical, ratio5), which centres the
-300 mVpp tone after wake-up between the ends of the input range, vcm - 50 mV from a stiff source at slow and
-vcm + 50 mV through 1 kohm at fast. The stack is 7.81 um on the outer pin and 7.805 um on the summing node:
-one 5 nm grid step on one device moved the tone by 0.003 dB at slow and fast (benches lowtone and
-wake against 7.81 um on both), the finest step of the centre. The length keeps
+L = 15.645 um in all put the input resistor at 5.143 R0 (bench mrc at typical, ratio5), which centres the
+300 mVpp tone after wake-up between the ends of the input range on the 25 ns step: +0.989 dB at slow with
+vcm - 50 mV from a stiff source (bench lowtone) and -0.988 dB at fast with vcm + 50 mV through 1 kohm (bench
+wake). The stack is 7.825 um on the outer pin and 7.82 um on the summing node; one 5 nm grid step on one
+device moves the tone by 0.003 dB at slow and fast, the finest step of the centre. The length keeps
 the channel RC negligible, W L = 35 um^2} -260 800 0 0 0.25 0.25 {}
 N -160 0 -100 0 {lab=ap}
 N -100 0 -30 0 {lab=ap}
@@ -67,23 +67,23 @@ C {iopin.sym} 330 600 0 0 {name=p4 lab=bn}
 C {iopin.sym} -160 700 0 1 {name=p5 lab=vc1}
 C {iopin.sym} -160 730 0 1 {name=p6 lab=vc2}
 C {iopin.sym} -160 760 0 1 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 20 3 0 {name=M1A l=7.81u w=2.22u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 140 20 3 0 {name=M1B l=7.805u w=2.22u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 20 3 0 {name=M1A l=7.825u w=2.22u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 20 3 0 {name=M1B l=7.82u w=2.22u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 100 0 0 0 {name=l1 lab=m1_1}
 C {lab_pin.sym} 0 -80 1 0 {name=l2 lab=vss}
 C {lab_pin.sym} -40 60 0 0 {name=l3 lab=vc1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 620 3 0 {name=M2A l=7.81u w=2.22u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 140 620 3 0 {name=M2B l=7.805u w=2.22u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 620 3 0 {name=M2A l=7.825u w=2.22u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 620 3 0 {name=M2B l=7.82u w=2.22u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 100 600 0 0 {name=l4 lab=m2_1}
 C {lab_pin.sym} 0 520 1 0 {name=l5 lab=vss}
 C {lab_pin.sym} -40 660 0 0 {name=l6 lab=vc1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 3 0 {name=M3A l=7.81u w=2.22u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 140 220 3 0 {name=M3B l=7.805u w=2.22u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 3 0 {name=M3A l=7.825u w=2.22u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 220 3 0 {name=M3B l=7.82u w=2.22u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 100 200 0 0 {name=l7 lab=m3_1}
 C {lab_pin.sym} 0 120 1 0 {name=l8 lab=vss}
 C {lab_pin.sym} -40 260 0 0 {name=l9 lab=vc2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 420 3 0 {name=M4A l=7.81u w=2.22u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 140 420 3 0 {name=M4B l=7.805u w=2.22u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 420 3 0 {name=M4A l=7.825u w=2.22u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 420 3 0 {name=M4B l=7.82u w=2.22u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 100 400 0 0 {name=l10 lab=m4_1}
 C {lab_pin.sym} 0 320 1 0 {name=l11 lab=vss}
 C {lab_pin.sym} -40 460 0 0 {name=l12 lab=vc2}

@@ -7,8 +7,8 @@ added R8 and R9. The first landed schematic was then reviewed by reading its net
 taking the operating point of every MOS at the corners and crossings, which added R10 to R15. Extracting the
 drawn resonator added R16, and building the Verilog-A model and redrawing the DAC added R17 to R20. The review of the
 landing that met the specification added R21 to R30, and the review of the plan's next steps P1 to P5. Later
-landings added R31 to R34: the VC1 buffer in the filter, the gain over the input's common-mode range, three
-statements corrected, and the tone at the low end of that range. The table keeps
+landings added R31 to R35: the VC1 buffer in the filter, the gain over the input's common-mode range, three
+statements corrected, the tone at the low end of that range, and the time step of the tone. The table keeps
 each fault, its severity, the fix as built and the test or run that covers it. Where the covering run is still
 missing, the row says so and the item stands in ``signoff/pending``.
 
@@ -283,7 +283,7 @@ missing, the row says so and the item stands in ``signoff/pending``.
      - At slow, vcm - 50 mV from a stiff source gave +1.35 dB at f0; the benches drove only vcm + 50 mV
        through 1 kohm.
      - medium
-     - Input resistor 5.13 R0, centred over the input range.
+     - Input resistor 5.14 R0, centred over the input range.
      - Rows gain_low_cm and gain_low_cm_stiff (bench lowcm), every corner.
    * - R33
      - Three statements did not hold: the cost of a 1 kohm source, the power-down current with the pins at
@@ -294,8 +294,14 @@ missing, the row says so and the item stands in ``signoff/pending``.
    * - R34
      - At slow the 300 mVpp tone from vcm - 50 mV through 1 ohm gave +1.0002 dB; no bench ran it.
      - low
-     - Input resistor centred on the tone at both ends, 0.008 and 0.010 dB margin.
+     - Input resistor centred on the tone at both ends.
      - Row function_low_cm_stiff (bench lowtone), every corner.
+   * - R35
+     - Gear's damping at the wake bench's 100 ns step read the tone 0.014 to 0.018 dB low; converged, slow
+       gave +1.006 dB.
+     - low
+     - Benches wake and lowtone at 25 ns; input resistor 5.143 R0, margins 0.011 and 0.012 dB.
+     - Rows function_tt, function and function_low_cm_stiff, every corner.
    * - P1
      - The internal rail rejects little and has no loop to measure near dropout.
      - medium

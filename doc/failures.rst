@@ -678,8 +678,8 @@ it, and no bench ran the tone at the low end of the common mode: the wake bench 
 1 kohm and bench lowcm is an AC bench. Bench lowtone, the wake bench driven from vcm - 50 mV through 1 ohm,
 gave +1.0002 dB at slow (signoff sim at ss_3v0_0 on the circuit of 823b1db, code 46).
 
-The input resistor now sets the centre on the tone at both ends. Runs by hand of lowtone at slow and wake at
-fast on worktree copies (resonators extracted), with mrc_r5's two stacked lengths:
+The input resistor was then centred on the tone at both ends, on the wake bench's 100 ns step. Runs by hand of
+lowtone at slow and wake at fast on worktree copies (resonators extracted), with mrc_r5's two stacked lengths:
 
 .. list-table::
    :header-rows: 1
@@ -693,12 +693,12 @@ fast on worktree copies (resonators extracted), with mrc_r5's two stacked length
    * - 7.81 um and 7.81 um
      - +0.9887 dB
      - -0.9928 dB
-   * - 7.81 um and 7.805 um (kept)
+   * - 7.81 um and 7.805 um (kept then)
      - +0.9916 dB
      - -0.9900 dB
 
-The margins at both ends are now 0.008 and 0.010 dB. The spread between the ends is 1.98 dB and the centre
-does not narrow it. The levers tried against the spread when the input resistor was first centred (commit
+That left margins of 0.008 and 0.010 dB, which the next note shows to lie inside the step's error. The spread
+between the ends is 1.98 dB and the centre does not narrow it. The levers tried against the spread when the input resistor was first centred (commit
 30b2522, runs by hand of bench lowcm's AC decks on copies of the netlists, not kept) count as the attempts
 on it:
 
@@ -722,3 +722,32 @@ CI on a clean clone of 251982f took 33 min 24 s (spec check 1765 s, faults 148 s
 rest of the rise was not traced: in that run the nominal wake-up runs took 373 to 397 s and the wake-up
 samples 473 to 558 s with all 8 cores busy, against about 4.7 min each in the run of 1e10653, and the same
 lowtone run took 237 to 255 s with three runs side by side.
+
+Tone gain read low on the 100 ns step
+-------------------------------------
+
+Benches wake and lowtone ran their transient with a largest step of 100 ns, and Gear's damping at that step
+lowers the 300 mVpp tone gain. With the circuit of 8dd806d, runs by hand at one corner each (resonators
+extracted) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - 100 ns (CI run of 251982f)
+     - 25 ns
+     - 12.5 ns
+   * - lowtone, slow
+     - +0.9916 dB
+     - +1.0057 dB
+     - not run
+   * - wake, fast
+     - -0.9900 dB
+     - -0.9717 dB
+     - -0.9715 dB
+
+So the centre of the previous note sat 0.014 to 0.018 dB low, and the tone at slow with the input at vcm -
+50 mV from 1 ohm missed by 0.006 dB. Both benches now run at the tone runs' 25 ns, where halving the step
+moves the gain by 0.0002 dB, and mrc_r5's stacks are 7.825 um and 7.82 um (5.143 R0 at typical on bench
+mrc), which lowers every gain by 0.017 dB. On the 25 ns step that gives +0.9886 dB at slow and -0.9883 dB at
+fast (-0.9739 dB at ff, 3.0 V, 70 C), margins of 0.011 and 0.012 dB. The spread is still 1.98 dB.

@@ -42,7 +42,7 @@ runs the project's sign-off tool `signoff` on both configurations; only a run wh
 
 The filter is the leapfrog simulation of the doubly terminated third-order Butterworth ladder, turned into
 three coupled resonators of two integrators each (R0 = 32.7 kohm, C = 48.8 pF of thirty-six MIM units, at
-typical; the input resistor is 5.13 R0). Every resistor is Czarnul's
+typical; the input resistor is 5.14 R0). Every resistor is Czarnul's
 cross-coupled four-transistor MOS resistor, whose conductance is set by VC1 - VC2. The DAC sets VC1 - VC2
 through the buffer, and the bias gives vc2 and the common mode vcm. An rppd resistor in series with each
 integrating capacitor cancels the OTAs' excess phase. doc/error_budget.rst explains the budgets and
