@@ -299,8 +299,8 @@ Gain at f0
 ----------
 
 The gain at f0 after trim moves with the input's common mode and source as much as with the corner. The CI
-run of 251982f gives, with 1 pF on each output (rows gain, gain_low_cm, gain_low_cm_stiff, function and
-function_low_cm_stiff):
+run of 658dcf8 gives, with 1 pF on each output (rows gain, gain_low_cm, gain_low_cm_stiff, function and
+function_low_cm_stiff, the tone on a 25 ns step):
 
 .. list-table::
    :header-rows: 1
@@ -312,28 +312,28 @@ function_low_cm_stiff):
      - Tone after wake-up, vcm + 50 mV, 1 kohm
      - Tone after wake-up, vcm - 50 mV, 1 ohm
    * - typical (code 26)
-     - -0.30 dB
-     - +0.18 dB
-     - +0.34 dB
+     - -0.32 dB
+     - +0.16 dB
+     - +0.32 dB
      - -0.31 dB
      - +0.33 dB
    * - slow (code 46)
-     - +0.17 dB
-     - +0.82 dB
-     - +0.97 dB
+     - +0.16 dB
+     - +0.80 dB
+     - +0.96 dB
      - +0.18 dB
      - +0.99 dB
    * - fast (code 10)
-     - -0.93 dB
-     - -0.69 dB
-     - -0.53 dB
+     - -0.95 dB
+     - -0.71 dB
+     - -0.54 dB
      - -0.99 dB
      - -0.58 dB
 
 Three terms set the spread.
 
 - The input cell's conductance falls as its input common mode rises above the summing node's, so the gain
-  falls by 0.47, 0.64 and 0.24 dB from vcm - 50 mV to vcm + 50 mV at typical, slow and fast. The slope is
+  falls by 0.48, 0.64 and 0.24 dB from vcm - 50 mV to vcm + 50 mV at typical, slow and fast. The slope is
   steepest where the VC2 devices have the least overdrive (slow). No other resistor sees it, since their
   inputs are OTA outputs at vcm.
 - Each pin sees the summed conductance of two devices of the input cell, so a 1 kohm source against 1 ohm
@@ -347,22 +347,23 @@ Three terms set the spread.
   within 0.03 dB (row model_gain_span).
 
 The residue of the Rz lead against the OTA lag comes on top, and the 300 mVpp tone differs from the gain at
-f0 by its own amplitude dependence: 0.02 dB above it at slow and 0.06 dB below it at fast. The input resistor
-(mrc_r5, 2.22 um wide and 15.615 um long, 5.133 R0 at typical on bench mrc) sets the gain of every case by
-the same amount, and it is set so that the two ends of the tone balance: +0.992 dB at slow with the input at
-vcm - 50 mV from 1 ohm, and -0.990 dB at fast with vcm + 50 mV through 1 kohm. The margins there are 0.008
-and 0.010 dB. At the crossings of doc/crossings.rst the gain at f0 runs from -0.93 dB (ff, 3.0 V, 70 C,
-vcm + 50 mV through 1 kohm) to +0.58 dB (ff transistors with wcs passives, vcm - 50 mV from 1 ohm), and the
-tone from -0.987 dB (ff, 3.6 V, 70 C, pins at 3.3 V, vcm + 50 mV through 1 kohm) to +0.530 dB (ff
-transistors with wcs passives, vcm - 50 mV from 1 ohm), by `signoff sim benches/crossings.toml` with
-benches trim, lowcm, wake and lowtone on the circuit of cb557b5.
+f0 by its own amplitude dependence: 0.02 to 0.03 dB above it at slow and 0.04 dB below it at fast. The tone
+is read on a 25 ns step, where halving the step moves it by 0.0002 dB; on 100 ns Gear's damping read it
+0.014 to 0.018 dB low. The input resistor (mrc_r5, 2.22 um wide and 15.645 um long, 5.143 R0 at typical on
+bench mrc) sets the gain of every case by the same amount, and it is set so that the two ends of the tone
+balance: +0.989 dB at slow with the input at vcm - 50 mV from 1 ohm, and -0.988 dB at fast with vcm + 50 mV
+through 1 kohm. The margins there are 0.011 and 0.012 dB. At the crossings of doc/crossings.rst the gain at
+f0 runs from -0.95 dB (ff, 3.0 V, 70 C, vcm + 50 mV through 1 kohm) to +0.56 dB (ff transistors with wcs
+passives, vcm - 50 mV from 1 ohm), and the tone from -0.985 dB (ff, 3.6 V, 70 C, pins at 3.3 V, vcm + 50 mV
+through 1 kohm) to +0.530 dB (ff transistors with wcs passives, vcm - 50 mV from 1 ohm), by `signoff sim
+benches/crossings.toml` with benches trim, lowcm, wake and lowtone on the circuit of 658dcf8.
 
-Mismatch finds no room left at the ends. The five samples of the gain row at typical give -0.68 to -0.25 dB
-(CI run of 251982f), about 0.1 dB under the nominal -0.30 dB on average. At slow and fast no row holds the
-gain with mismatch; five samples of the tone with the sign-off's seeds, run by hand at cb557b5
-(`signoff sim` with a copy of the configuration that adds a row with samples), give -1.23 to -0.98 dB at
-fast (vcm + 50 mV through 1 kohm; four of five under -1 dB) and +0.44 to +1.02 dB at slow (vcm - 50 mV from
-1 ohm; one over +1 dB). signoff/pending lists this as gain-mismatch-corners.
+Mismatch finds no room left at the ends. The five samples of the gain row at typical give -0.70 to -0.26 dB
+(CI run of 658dcf8), about 0.1 dB under the nominal -0.32 dB on average. At slow and fast no row holds the
+gain with mismatch; five samples of the tone on the 25 ns step with the sign-off's seeds, run by hand at
+658dcf8 (`signoff sim` with a copy of the configuration that adds a row with samples), give -1.23 to
+-0.98 dB at fast (vcm + 50 mV through 1 kohm; four of five under -1 dB) and +0.44 to +1.02 dB at slow (vcm -
+50 mV from 1 ohm; one over +1 dB). signoff/pending lists this as gain-mismatch-corners.
 
 A wider margin needs a smaller spread rather than another centre. Runs by hand of bench lowcm's AC decks on
 edited copies of the netlists (commit c072712, not kept) found no lever that does it here. With the VC2

@@ -750,4 +750,7 @@ So the centre of the previous note sat 0.014 to 0.018 dB low, and the tone at sl
 50 mV from 1 ohm missed by 0.006 dB. Both benches now run at the tone runs' 25 ns, where halving the step
 moves the gain by 0.0002 dB, and mrc_r5's stacks are 7.825 um and 7.82 um (5.143 R0 at typical on bench
 mrc), which lowers every gain by 0.017 dB. On the 25 ns step that gives +0.9886 dB at slow and -0.9883 dB at
-fast (-0.9739 dB at ff, 3.0 V, 70 C), margins of 0.011 and 0.012 dB. The spread is still 1.98 dB.
+fast (-0.9739 dB at ff, 3.0 V, 70 C), margins of 0.011 and 0.012 dB, and the CI run of 658dcf8 gives the
+same two figures. The spread is still 1.98 dB. That CI run took 28 min 21 s on 8 cores (spec check 1535 s,
+faults 116 s), with the eleven wake and lowtone runs on the 25 ns step; why it took less than the run of
+251982f on the 100 ns step was not traced.
