@@ -9,9 +9,12 @@ T {Each device is a stack of two devices on one gate, because the model ends at 
 L = 15.645 um in all put the input resistor at 5.143 R0 (bench mrc at typical, ratio5), which centres the
 300 mVpp tone after wake-up between the ends of the input range on the 25 ns step: +0.989 dB at slow with
 vcm - 50 mV from a stiff source (bench lowtone) and -0.988 dB at fast with vcm + 50 mV through 1 kohm (bench
-wake). The stack is 7.825 um on the outer pin and 7.82 um on the summing node; one 5 nm grid step on one
-device moves the tone by 0.003 dB at slow and fast, the finest step of the centre. The length keeps
-the channel RC negligible, W L = 35 um^2} -260 800 0 0 0.25 0.25 {}
+wake), in the CI run of 658dcf8. The stack is 7.825 um on the outer pin and 7.82 um on the summing node; one
+5 nm grid step on one device moved the tone by 0.003 dB at slow and fast (runs at cb557b5 on the 100 ns
+step, 7.81 um on both against 7.81 and 7.805 um), the finest step of the centre. The length keeps
+the channel RC negligible, W L = 35 um^2. At the operating point of bench lowcm's decks at the trimmed code
+(circuit of 658dcf8, input at vcm -/+ 50 mV) every device is in triode: VDSAT - VDS is at least 0.21 V, on
+the VC2 devices at slow with vcm + 50 mV (Vov 0.27 V), and VGS at most 1.60 V} -260 800 0 0 0.25 0.25 {}
 N -160 0 -100 0 {lab=ap}
 N -100 0 -30 0 {lab=ap}
 N -100 0 -100 200 {lab=ap}

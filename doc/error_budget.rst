@@ -360,8 +360,8 @@ benches/crossings.toml` with benches trim, lowcm, wake and lowtone on the circui
 
 Mismatch finds no room left at the ends. The five samples of the gain row at typical give -0.70 to -0.26 dB
 (CI run of 658dcf8), about 0.1 dB under the nominal -0.32 dB on average. At slow and fast no row holds the
-gain with mismatch; five samples of the tone on the 25 ns step with the sign-off's seeds, run by hand at
-658dcf8 (`signoff sim` with a copy of the configuration that adds a row with samples), give -1.23 to
+gain with mismatch; five samples of the tone on the 25 ns step with the sign-off's seeds, run by hand on the
+circuit of 658dcf8 (`signoff sim` with a copy of the configuration that adds a row with samples), give -1.23 to
 -0.98 dB at fast (vcm + 50 mV through 1 kohm; four of five under -1 dB) and +0.44 to +1.02 dB at slow (vcm -
 50 mV from 1 ohm; one over +1 dB). signoff/pending lists this as gain-mismatch-corners.
 

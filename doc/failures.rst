@@ -698,9 +698,9 @@ lowtone at slow and wake at fast on worktree copies (resonators extracted), with
      - -0.9900 dB
 
 That left margins of 0.008 and 0.010 dB, which the next note shows to lie inside the step's error. The spread
-between the ends is 1.98 dB and the centre does not narrow it. The levers tried against the spread when the input resistor was first centred (commit
-30b2522, runs by hand of bench lowcm's AC decks on copies of the netlists, not kept) count as the attempts
-on it:
+between the ends is 1.98 dB and the centre does not narrow it. The levers tried against the spread when the
+input resistor was first centred (commit 30b2522, runs by hand of bench lowcm's AC decks on copies of the
+netlists, not kept) count as the attempts on it:
 
 - The VC2 overdrive about 0.1 V higher (bias M14 10 um wide) narrowed the span at slow from 0.81 to
   0.59 dB, but fast fell by 0.44 to 0.60 dB and the whole span grew from 1.91 to 2.32 dB.

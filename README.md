@@ -15,8 +15,9 @@ make test    # tests of the measurements, the benches and the netlisted cells
 
 Both need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and the tools listed under Use, and run
 with an empty HOME. make stops with a message that names PDK_ROOT when the kit is not under it. `make tt`
-takes about ten minutes on a clean clone and ends with a line such as `tt_3v3_27, code 26: f0 99.33 kHz, ...; resonator
-extracted from its layout (...)`, which names the netlist that it ran. The sign-off is `make signoff`, which
+takes about nine and a half minutes on a clean clone (562 s at a425951) and ends with a line such as
+`tt_3v3_27, code 26: f0 99.33 kHz, ...; resonator extracted from its layout (...)`, which names the netlist
+that it ran. The sign-off is `make signoff`, which
 runs the project's sign-off tool `signoff` on both configurations; only a run whose last line reads
 `SIGNOFF PASS` is signed off. `make signoff J=4` caps it at four cores.
 
@@ -147,9 +148,9 @@ dB at slow with the input at vcm - 50 mV from 1 ohm (+0.989 dB) and 0.012 dB at 
 1 kohm (-0.988 dB), then the gain at f0 at slow from 1 ohm, 0.043 dB. The wake and lowtone benches run on a
 25 ns step, where halving it moves the tone gain by 0.0002 dB. The input resistor is set to balance those two
 ends (doc/error_budget.rst, "Gain at f0"), and that leaves no room for mismatch there: no row holds the gain
-with mismatch at slow or fast, and five mismatch samples of the tone, run by hand at commit 658dcf8 with the
-sign-off's seeds, give -1.23 to -0.98 dB at fast (four of five under -1 dB) and +0.44 to +1.02 dB at slow
-(one over +1 dB). This is listed in signoff/pending as gain-mismatch-corners. The wake-up figure jumps by
+with mismatch at slow or fast, and five mismatch samples of the tone, run by hand on the circuit of 658dcf8
+with the sign-off's seeds, give -1.23 to -0.98 dB at fast (four of five under -1 dB) and +0.44 to +1.02 dB
+at slow (one over +1 dB). This is listed in signoff/pending as gain-mismatch-corners. The wake-up figure jumps by
 tens of microseconds between runs that differ little: the envelope undershoots by about 1.5% after its
 overshoot, and whether that undershoot leaves the 1% band decides whether the last exit from the band is early
 or late.
